@@ -1,0 +1,163 @@
+#include "cells/description.hpp"
+
+#include <boost/json.hpp>
+
+#include <fstream>
+#include <sstream>
+
+namespace aglo::cells {
+
+namespace json = boost::json;
+
+namespace {
+
+json::value parse_file(const std::filesystem::path& file) {
+    std::ifstream in(file);
+    if (!in) throw DescriptionError(file.string() + ": cannot be read");
+    std::stringstream text;
+    text << in.rdbuf();
+    boost::system::error_code error;
+    json::value value = json::parse(text.str(), error);
+    if (error) throw DescriptionError(file.string() + ": not valid JSON: " + error.message());
+    return value;
+}
+
+const json::value& field(const json::object& object, const std::string& key,
+                         const std::filesystem::path& file) {
+    const auto* found = object.if_contains(key);
+    if (!found) throw DescriptionError(file.string() + ": " + key + ": missing");
+    return *found;
+}
+
+std::string text_field(const json::object& object, const std::string& key,
+                       const std::filesystem::path& file) {
+    const auto& value = field(object, key, file);
+    if (!value.is_string()) throw DescriptionError(file.string() + ": " + key + ": not a string");
+    return std::string(value.as_string());
+}
+
+double number_field(const json::object& object, const std::string& key,
+                    const std::filesystem::path& file) {
+    const auto& value = field(object, key, file);
+    if (!value.is_number()) throw DescriptionError(file.string() + ": " + key + ": not a number");
+    return value.to_number<double>();
+}
+
+const json::object& object_field(const json::object& object, const std::string& key,
+                                 const std::filesystem::path& file) {
+    const auto& value = field(object, key, file);
+    if (!value.is_object()) throw DescriptionError(file.string() + ": " + key + ": not an object");
+    return value.as_object();
+}
+
+std::vector<std::string> names(const json::value& value, const std::string& key,
+                               const std::filesystem::path& file) {
+    if (!value.is_array()) throw DescriptionError(file.string() + ": " + key + ": not a list");
+    std::vector<std::string> out;
+    for (const auto& item : value.as_array()) {
+        if (!item.is_string()) throw DescriptionError(file.string() + ": " + key + ": not a name");
+        out.emplace_back(item.as_string());
+    }
+    return out;
+}
+
+layout::Pin read_pin(const json::object& object, const std::filesystem::path& file) {
+    layout::Pin pin;
+    pin.name = text_field(object, "name", file);
+    const std::string direction = text_field(object, "direction", file);
+    if (direction == "input") {
+        pin.direction = layout::Direction::input;
+    } else if (direction == "output") {
+        pin.direction = layout::Direction::output;
+    } else if (direction == "power" || direction == "ground") {
+        pin.direction = layout::Direction::inout;
+        pin.use = direction == "power" ? layout::Use::power : layout::Use::ground;
+    } else {
+        throw DescriptionError(file.string() + ": pins: " + pin.name + ": unknown direction " + direction);
+    }
+    return pin;
+}
+
+}  // namespace
+
+// DESCRIPTION
+
+Description Description::load(const std::filesystem::path& file) {
+    const json::value root = parse_file(file);
+    if (!root.is_object()) throw DescriptionError(file.string() + ": not a JSON object");
+    const auto& object = root.as_object();
+
+    Description d;
+    d.file = file;
+    d.name = text_field(object, "name", file);
+    d.function = text_field(object, "function", file);
+    d.family = text_field(object, "family", file);
+    d.drive = static_cast<int>(number_field(object, "drive", file));
+    d.nearest_kit_cell = text_field(object, "nearest_kit_cell", file);
+
+    const auto& pins = field(object, "pins", file);
+    if (!pins.is_array()) throw DescriptionError(file.string() + ": pins: not a list");
+    for (const auto& pin : pins.as_array()) {
+        if (!pin.is_object()) throw DescriptionError(file.string() + ": pins: not an object");
+        d.pins.push_back(read_pin(pin.as_object(), file));
+    }
+
+    const auto& topology = object_field(object, "topology", file);
+    d.topology.series_network = text_field(topology, "series_network", file);
+    d.topology.series = names(field(topology, "series", file), "topology.series", file);
+    d.topology.parallel = names(field(topology, "parallel", file), "topology.parallel", file);
+    d.topology.branches = static_cast<int>(number_field(topology, "branches", file));
+    if (d.topology.branches < 1) throw DescriptionError(file.string() + ": topology.branches: below 1");
+
+    for (const auto& [key, value] : object_field(object, "sizing", file)) {
+        if (!value.is_object()) throw DescriptionError(file.string() + ": sizing: not an object");
+        const auto& entry = value.as_object();
+        const std::string where = "sizing." + std::string(key);
+        Parameter p;
+        p.start = number_field(entry, "start", file);
+        p.minimum = number_field(entry, "min", file);
+        p.maximum = number_field(entry, "max", file);
+        p.step = number_field(entry, "step", file);
+        if (p.start < p.minimum || p.start > p.maximum)
+            throw DescriptionError(file.string() + ": " + where + ": start lies outside min and max");
+        d.sizing[std::string(key)] = p;
+    }
+    return d;
+}
+
+const layout::Pin& Description::pin(const std::string& name) const {
+    for (const auto& p : pins)
+        if (p.name == name) return p;
+    throw DescriptionError(file.string() + ": pins: no pin " + name);
+}
+
+std::map<std::string, double> sizing_of(const Description& description,
+                                         const std::filesystem::path& sizing_file) {
+    std::map<std::string, double> values;
+    for (const auto& [key, parameter] : description.sizing) values[key] = parameter.start;
+    if (!std::filesystem::exists(sizing_file)) return values;
+
+    const json::value root = parse_file(sizing_file);
+    if (!root.is_object()) throw DescriptionError(sizing_file.string() + ": not a JSON object");
+    const auto& chosen = object_field(root.as_object(), "values", sizing_file);
+    for (auto& [key, value] : values) {
+        value = number_field(chosen, key, sizing_file);
+        const auto& range = description.sizing.at(key);
+        if (value < range.minimum || value > range.maximum)
+            throw DescriptionError(sizing_file.string() + ": " + key + ": outside the description's range");
+    }
+    return values;
+}
+
+// DRIVE CHECK
+
+void check_drive(const std::string& cell_name, const kit::CellList& kit_cells) {
+    const std::string prefix = "ag_";
+    if (cell_name.rfind(prefix, 0) != 0)
+        throw DescriptionError(cell_name + ": cell names start with " + prefix);
+    const std::string kit_name = "sg13g2_" + cell_name.substr(prefix.size());
+    if (kit_cells.contains(kit_name))
+        throw DescriptionError(cell_name + ": the kit already has this function and drive as " + kit_name);
+}
+
+}  // namespace aglo::cells

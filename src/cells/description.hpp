@@ -1,0 +1,54 @@
+#pragma once
+
+#include "layout/layout.hpp"
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace aglo::cells {
+
+class DescriptionError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Parameter {
+    double start = 0;
+    double minimum = 0;
+    double maximum = 0;
+    double step = 0;
+};
+
+struct Topology {
+    std::vector<std::string> series;    // order from the output towards the rail
+    std::vector<std::string> parallel;
+    std::string series_network;         // "pulldown" or "pullup"
+    int branches = 1;
+};
+
+struct Description {
+    std::string name;
+    std::string function;               // Liberty function of the output
+    std::string family;
+    int drive = 1;
+    std::string nearest_kit_cell;
+    std::vector<layout::Pin> pins;
+    Topology topology;
+    std::map<std::string, Parameter> sizing;
+    std::filesystem::path file;
+
+    static Description load(const std::filesystem::path& file);
+    const layout::Pin& pin(const std::string& name) const;
+};
+
+// Chosen sizing: the loop's file where there is one, else each parameter's start point.
+std::map<std::string, double> sizing_of(const Description& description,
+                                         const std::filesystem::path& sizing_file);
+
+// Refuses a cell whose function and drive the kit already has.
+void check_drive(const std::string& cell_name, const kit::CellList& kit_cells);
+
+}  // namespace aglo::cells

@@ -1,0 +1,18 @@
+#include "cells/generator.hpp"
+
+namespace aglo::cells {
+
+std::unique_ptr<layout::CellLayout> draw(const kit::Kit& kit, const Description& description,
+                                         const Sizing& sizing) {
+    if (description.family == "nand") return draw_nand(kit, description, sizing);
+    throw DescriptionError(description.file.string() + ": family: no generator for " + description.family);
+}
+
+double parameter(const Description& description, const Sizing& sizing, const std::string& name) {
+    const auto found = sizing.find(name);
+    if (found == sizing.end())
+        throw DescriptionError(description.file.string() + ": sizing: " + name + ": missing");
+    return found->second;
+}
+
+}  // namespace aglo::cells

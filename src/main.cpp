@@ -1,0 +1,95 @@
+#include "cells/description.hpp"
+#include "cells/generator.hpp"
+#include "gds/writer.hpp"
+#include "kit/kit.hpp"
+#include "views/views.hpp"
+
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+using namespace aglo;
+
+namespace {
+
+const char* usage =
+    "usage: aglo draw CELL... [--root DIR] [--kit NAME] [--dump FILE]\n"
+    "  draw   writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
+    "  --root project root (default: current folder)\n"
+    "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
+    "  --dump writes the intended shapes of the one CELL as JSON\n";
+
+void write_text(const fs::path& file, const std::string& text) {
+    fs::create_directories(file.parent_path());
+    std::ofstream out(file, std::ios::binary);
+    out << text;
+    if (!out) throw std::runtime_error(file.string() + ": cannot be written");
+}
+
+int draw(const std::vector<std::string>& names, const fs::path& root, const std::string& kit_name,
+         const std::string& dump_file) {
+    if (names.empty()) throw std::runtime_error("draw: no cell named");
+    if (!dump_file.empty() && names.size() != 1) throw std::runtime_error("draw: --dump takes one cell");
+
+    const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), kit_name);
+    for (const auto& name : names) {
+        cells::check_drive(name, kit.cells);
+        const fs::path source = root / "cells" / (name + ".json");
+        const auto description = cells::Description::load(source);
+        if (description.name != name) throw std::runtime_error(source.string() + ": name: not " + name);
+        const auto sizing = cells::sizing_of(description, root / "cells" / (name + ".sizing.json"));
+        const auto cell = cells::draw(kit, description, sizing);
+        const auto library = views::gds_library(*cell);
+
+        const fs::path gds_file = root / "build" / "gds" / (name + ".gds");
+        fs::create_directories(gds_file.parent_path());
+        gds::write_file(library, gds_file.string());
+        const fs::path views = root / "build" / "views";
+        const std::string relative = "cells/" + name + ".json";
+        write_text(views / "cdl" / (name + ".cdl"), views::cdl(description, sizing, cell->rules().gate_length));
+        write_text(views / "lef" / (name + ".lef"), views::lef(*cell, relative));
+        write_text(views / "svg" / (name + ".svg"), views::svg(*cell));
+        if (!dump_file.empty()) write_text(dump_file, views::dump(*cell));
+        std::cout << name << ": " << views::micrometres(cell->width()) << " um wide, "
+                  << cell->width() / cell->row().site << " sites\n";
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    std::vector<std::string> args(argv + 1, argv + argc);
+    if (args.empty() || args[0] == "help" || args[0] == "--help") {
+        std::cout << usage;
+        return args.empty() ? 2 : 0;
+    }
+    try {
+        const std::string command = args[0];
+        std::vector<std::string> names;
+        fs::path root = fs::current_path();
+        std::string kit_name = "ihp-sg13g2";
+        std::string dump_file;
+        for (std::size_t i = 1; i < args.size(); ++i) {
+            const std::string& arg = args[i];
+            auto value = [&]() {
+                if (i + 1 >= args.size()) throw std::runtime_error(arg + ": needs a value");
+                return args[++i];
+            };
+            if (arg == "--root") root = value();
+            else if (arg == "--kit") kit_name = value();
+            else if (arg == "--dump") dump_file = value();
+            else if (arg.rfind("--", 0) == 0) throw std::runtime_error(arg + ": unknown option");
+            else names.push_back(arg);
+        }
+        if (command == "draw") return draw(names, root, kit_name, dump_file);
+        std::cerr << "aglo: unknown command " << command << "\n" << usage;
+        return 2;
+    } catch (const std::exception& error) {
+        std::cerr << "aglo: " << error.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,76 @@
+#include "views/views.hpp"
+
+#include <sstream>
+
+namespace aglo::views {
+
+namespace {
+
+const char* pin_code(const layout::Pin& pin) {
+    switch (pin.direction) {
+    case layout::Direction::input: return "I";
+    case layout::Direction::output: return "O";
+    default: return "B";
+    }
+}
+
+std::string size(double um) {
+    std::ostringstream text;
+    text.precision(6);
+    text << um << "u";
+    return text.str();
+}
+
+}  // namespace
+
+// Written from the description's topology and the sizing, never from the layout.
+std::string cdl(const cells::Description& description, const std::map<std::string, double>& sizing,
+                geometry::Coord gate_length) {
+    const auto& topology = description.topology;
+    const bool series_down = topology.series_network == "pulldown";
+    const std::string series_model = series_down ? "sg13_lv_nmos" : "sg13_lv_pmos";
+    const std::string parallel_model = series_down ? "sg13_lv_pmos" : "sg13_lv_nmos";
+    const std::string series_rail = series_down ? "VSS" : "VDD";
+    const std::string parallel_rail = series_down ? "VDD" : "VSS";
+    const double series_width = sizing.at(series_down ? "wn_um" : "wp_um");
+    const double parallel_width = sizing.at(series_down ? "wp_um" : "wn_um");
+    const std::string length = size(gate_length / 1000.0);
+    const std::string output = "Y";
+
+    std::ostringstream out;
+    out << "* " << description.name << ", written by aglo draw from " << description.file.filename().string()
+        << "; do not edit\n";
+    out << ".SUBCKT " << description.name;
+    for (const auto& pin : description.pins) out << " " << pin.name;
+    out << "\n*.PININFO";
+    for (const auto& pin : description.pins) out << " " << pin.name << ":" << pin_code(pin);
+    out << "\n";
+
+    const std::string parallel_prefix = series_down ? "MP" : "MN";
+    const std::string series_prefix = series_down ? "MN" : "MP";
+
+    // PARALLEL NETWORK
+    int device = 0;
+    for (int branch = 0; branch < topology.branches; ++branch)
+        for (const auto& input : topology.parallel)
+            out << parallel_prefix << device++ << " " << output << " " << input << " " << parallel_rail << " "
+                << parallel_rail << " " << parallel_model << " w=" << size(parallel_width) << " l=" << length
+                << "\n";
+
+    // SERIES BRANCHES
+    device = 0;
+    for (int branch = 0; branch < topology.branches; ++branch) {
+        std::string upper = output;
+        for (std::size_t i = 0; i < topology.series.size(); ++i) {
+            const bool last = i + 1 == topology.series.size();
+            const std::string lower = last ? series_rail : "n" + std::to_string(branch) + "_" + std::to_string(i);
+            out << series_prefix << device++ << " " << upper << " " << topology.series[i] << " " << lower << " "
+                << series_rail << " " << series_model << " w=" << size(series_width) << " l=" << length << "\n";
+            upper = lower;
+        }
+    }
+    out << ".ENDS\n";
+    return out.str();
+}
+
+}  // namespace aglo::views

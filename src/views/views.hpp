@@ -1,0 +1,21 @@
+#pragma once
+
+#include "cells/description.hpp"
+#include "gds/writer.hpp"
+#include "layout/layout.hpp"
+
+#include <map>
+#include <string>
+
+namespace aglo::views {
+
+std::string cdl(const cells::Description& description, const std::map<std::string, double>& sizing,
+                geometry::Coord gate_length);
+std::string lef(const layout::CellLayout& cell, const std::string& source);
+std::string svg(const layout::CellLayout& cell);
+std::string dump(const layout::CellLayout& cell);
+gds::Library gds_library(const layout::CellLayout& cell);
+
+std::string micrometres(geometry::Coord value);  // "1.234", trailing zeros kept to 3 places
+
+}  // namespace aglo::views
