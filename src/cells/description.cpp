@@ -92,7 +92,10 @@ Description Description::load(const std::filesystem::path& file) {
     d.name = text_field(object, "name", file);
     d.function = text_field(object, "function", file);
     d.family = text_field(object, "family", file);
-    d.drive = static_cast<int>(number_field(object, "drive", file));
+    const double drive = number_field(object, "drive", file);
+    if (drive < 1 || drive != static_cast<int>(drive))
+        throw DescriptionError(file.string() + ": drive: not a whole number of at least 1");
+    d.drive = static_cast<int>(drive);
     d.nearest_kit_cell = text_field(object, "nearest_kit_cell", file);
 
     const auto& pins = field(object, "pins", file);
@@ -106,8 +109,10 @@ Description Description::load(const std::filesystem::path& file) {
     d.topology.series_network = text_field(topology, "series_network", file);
     d.topology.series = names(field(topology, "series", file), "topology.series", file);
     d.topology.parallel = names(field(topology, "parallel", file), "topology.parallel", file);
-    d.topology.branches = static_cast<int>(number_field(topology, "branches", file));
-    if (d.topology.branches < 1) throw DescriptionError(file.string() + ": topology.branches: below 1");
+    const double branches = number_field(topology, "branches", file);
+    if (branches < 1 || branches != static_cast<int>(branches))
+        throw DescriptionError(file.string() + ": topology.branches: not a whole number of at least 1");
+    d.topology.branches = static_cast<int>(branches);
 
     for (const auto& [key, value] : object_field(object, "sizing", file)) {
         if (!value.is_object()) throw DescriptionError(file.string() + ": sizing: not an object");

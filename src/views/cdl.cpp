@@ -38,7 +38,7 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
     const std::string output = "Y";
 
     std::ostringstream out;
-    out << "* " << description.name << ", written by aglo draw from " << description.file.filename().string()
+    out << "* " << description.name << ", written by aglo draw from cells/" << description.file.filename().string()
         << "; do not edit\n";
     out << ".SUBCKT " << description.name;
     for (const auto& pin : description.pins) out << " " << pin.name;

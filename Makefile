@@ -1,0 +1,59 @@
+# AGLO build, views and checks. `make` builds every view; `make check` is what CI runs.
+
+SHELL := /bin/bash
+ROOT := $(CURDIR)
+CMAKE_DIR := build/cmake
+AGLO := $(CMAKE_DIR)/aglo
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := $(basename $(notdir $(filter-out %.sizing.json,$(wildcard cells/ag_*.json))))
+
+export CCACHE_BASEDIR := $(ROOT)
+export CCACHE_DIR ?= $(ROOT)/build/ccache
+
+.PHONY: all aglo draw views unit checks signoff check venv clean
+
+all: draw
+
+# BUILD
+# A build folder copied from another tree (as in a fault copy) names that tree in its cache,
+# so it is configured afresh.
+aglo:
+	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(ROOT)" $(CMAKE_DIR)/CMakeCache.txt; then \
+	  rm -rf $(CMAKE_DIR); fi
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+# VIEWS
+draw: aglo
+	@mkdir -p build/dump
+	@for cell in $(CELLS); do \
+	  $(AGLO) draw $$cell --root . --dump build/dump/$$cell.json || exit 1; done
+
+views: draw
+	@for view in lef cdl; do \
+	  mkdir -p $$view && rm -f $$view/*.$$view && cp build/views/$$view/*.$$view $$view/; done
+	@echo "copied build/views/{lef,cdl} into lef/ and cdl/"
+
+# TESTS
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet klayout==0.30.12 gdstk==1.0.2 pytest==9.2.0
+
+unit: aglo
+	cd $(CMAKE_DIR) && ctest --output-on-failure
+
+checks: draw venv
+	$(PYTHON) -m pytest -q tests/checks
+
+signoff: draw
+	signoff run signoff/ag.toml
+
+check:
+	@bash tests/check.sh
+
+clean:
+	rm -rf build

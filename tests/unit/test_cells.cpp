@@ -1,0 +1,332 @@
+#define BOOST_TEST_MODULE cells
+#include <boost/test/unit_test.hpp>
+
+#include "cells/description.hpp"
+#include "cells/generator.hpp"
+#include "views/views.hpp"
+
+#include <boost/json.hpp>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+namespace fs = std::filesystem;
+namespace json = boost::json;
+using aglo::cells::Description;
+using aglo::cells::DescriptionError;
+using aglo::cells::Sizing;
+using aglo::kit::Kit;
+
+namespace {
+
+const fs::path nand_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nand3_4.json";
+
+const Kit& real_kit() {
+    static const Kit kit = Kit::open(aglo::kit::pdk_root_from_environment(), "ihp-sg13g2");
+    return kit;
+}
+
+std::string read_text(const fs::path& file) {
+    std::ifstream in(file);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    for (std::string line; std::getline(in, line);) lines.push_back(line);
+    return lines;
+}
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+std::function<bool(const DescriptionError&)> names(const std::string& subject, const std::string& key) {
+    return [subject, key](const DescriptionError& error) {
+        const std::string message = error.what();
+        BOOST_TEST_MESSAGE(message);
+        return contains(message, subject) && contains(message, key);
+    };
+}
+
+Sizing start_sizing(const Description& description) {
+    return aglo::cells::sizing_of(description, nand_file.parent_path() / "no.sizing.json");
+}
+
+// FIXTURE
+
+// A fresh temporary folder for broken copies of the description and for sizing files.
+struct Folder {
+    fs::path path;
+
+    Folder() {
+        std::string pattern = (fs::temp_directory_path() / "aglo-cells-XXXXXX").string();
+        BOOST_REQUIRE(mkdtemp(pattern.data()) != nullptr);
+        path = pattern;
+    }
+
+    ~Folder() {
+        std::error_code error;
+        fs::remove_all(path, error);
+    }
+
+    fs::path write(const std::string& name, const std::string& text) const {
+        std::ofstream out(path / name, std::ios::binary);
+        out << text;
+        BOOST_REQUIRE(out.good());
+        return path / name;
+    }
+
+    // The description with one change made to its JSON
+    fs::path write_changed(const std::string& name, const std::function<void(json::object&)>& change) const {
+        json::value root = json::parse(read_text(nand_file));
+        change(root.as_object());
+        return write(name, json::serialize(root));
+    }
+};
+
+struct Device {
+    std::string name, drain, gate, source, bulk, model, width, length;
+};
+
+std::vector<Device> devices(const std::string& netlist, const std::string& model) {
+    std::vector<Device> out;
+    for (const auto& line : lines_of(netlist)) {
+        if (line.empty() || line[0] != 'M') continue;
+        std::istringstream fields(line);
+        Device device;
+        fields >> device.name >> device.drain >> device.gate >> device.source >> device.bulk >> device.model >>
+            device.width >> device.length;
+        if (device.model == model) out.push_back(device);
+    }
+    return out;
+}
+
+}  // namespace
+
+// DESCRIPTION
+
+BOOST_AUTO_TEST_CASE(load_nand) {
+    const Description d = Description::load(nand_file);
+
+    BOOST_TEST(d.name == "ag_nand3_4");
+    BOOST_TEST(d.function == "!(A&B&C)");
+    BOOST_TEST(d.family == "nand");
+    BOOST_TEST(d.drive == 4);
+
+    BOOST_TEST_REQUIRE(d.pins.size() == 6u);
+    const std::vector<std::string> order = {"Y", "A", "B", "C", "VDD", "VSS"};
+    for (std::size_t i = 0; i < order.size(); ++i) BOOST_TEST(d.pins[i].name == order[i]);
+    BOOST_TEST((d.pin("Y").direction == aglo::layout::Direction::output));
+    BOOST_TEST((d.pin("A").direction == aglo::layout::Direction::input));
+    BOOST_TEST((d.pin("VDD").use == aglo::layout::Use::power));
+    BOOST_TEST((d.pin("VSS").use == aglo::layout::Use::ground));
+
+    BOOST_TEST(d.topology.series_network == "pulldown");
+    BOOST_TEST((d.topology.series == std::vector<std::string>{"A", "B", "C"}));
+    BOOST_TEST((d.topology.parallel == std::vector<std::string>{"A", "B", "C"}));
+    BOOST_TEST(d.topology.branches == 4);
+    BOOST_TEST(d.sizing.at("wn_um").start == 0.74);
+}
+
+BOOST_AUTO_TEST_CASE(missing_file) {
+    const Folder folder;
+    const fs::path file = folder.path / "ag_nand3_4.json";
+    BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "cannot be read"));
+}
+
+BOOST_AUTO_TEST_CASE(garbled_json) {
+    const Folder folder;
+    const std::string text = read_text(nand_file);
+    const fs::path file = folder.write("ag_nand3_4.json", text.substr(0, text.size() / 2));
+    BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "not valid JSON"));
+}
+
+BOOST_AUTO_TEST_CASE(missing_field) {
+    const Folder folder;
+    const fs::path file = folder.write_changed("ag_nand3_4.json", [](json::object& root) { root.erase("family"); });
+    BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "family"));
+}
+
+BOOST_AUTO_TEST_CASE(start_outside_range) {
+    const Folder folder;
+    const fs::path file = folder.write_changed("ag_nand3_4.json", [](json::object& root) {
+        root["sizing"].as_object()["wn_um"].as_object()["start"] = 0.9;
+    });
+    BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "sizing.wn_um"));
+}
+
+// DRIVE CHECK
+
+BOOST_AUTO_TEST_CASE(drive_the_kit_has) {
+    BOOST_CHECK_EXCEPTION(aglo::cells::check_drive("ag_nor4_2", real_kit().cells), DescriptionError,
+                          names("ag_nor4_2", "sg13g2_nor4_2"));
+    BOOST_CHECK_NO_THROW(aglo::cells::check_drive("ag_nand3_4", real_kit().cells));
+}
+
+// SIZING
+
+BOOST_AUTO_TEST_CASE(sizing_from_start_points) {
+    const Description d = Description::load(nand_file);
+    const Sizing sizing = start_sizing(d);
+    BOOST_TEST(sizing.size() == 2u);
+    BOOST_TEST(sizing.at("wn_um") == 0.74);
+    BOOST_TEST(sizing.at("wp_um") == 1.08);
+}
+
+BOOST_AUTO_TEST_CASE(sizing_from_file) {
+    const Folder folder;
+    const fs::path file = folder.write("ag_nand3_4.sizing.json", R"({"values": {"wn_um": 0.7, "wp_um": 1.0}})");
+    const Sizing sizing = aglo::cells::sizing_of(Description::load(nand_file), file);
+    BOOST_TEST(sizing.at("wn_um") == 0.7);
+    BOOST_TEST(sizing.at("wp_um") == 1.0);
+}
+
+BOOST_AUTO_TEST_CASE(sizing_file_out_of_range) {
+    const Folder folder;
+    const fs::path file = folder.write("ag_nand3_4.sizing.json", R"({"values": {"wn_um": 0.9, "wp_um": 1.0}})");
+    BOOST_CHECK_EXCEPTION(aglo::cells::sizing_of(Description::load(nand_file), file), DescriptionError,
+                          names(file.string(), "wn_um"));
+}
+
+BOOST_AUTO_TEST_CASE(sizing_file_missing_key) {
+    const Folder folder;
+    const fs::path file = folder.write("ag_nand3_4.sizing.json", R"({"values": {"wn_um": 0.7}})");
+    BOOST_CHECK_EXCEPTION(aglo::cells::sizing_of(Description::load(nand_file), file), DescriptionError,
+                          names(file.string(), "wp_um"));
+}
+
+// DRAWING
+
+BOOST_AUTO_TEST_CASE(draw_nand) {
+    const Description d = Description::load(nand_file);
+    const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
+
+    BOOST_TEST(cell->width() == 7680);
+    BOOST_TEST_REQUIRE(cell->pins().size() == d.pins.size());
+    for (std::size_t i = 0; i < d.pins.size(); ++i) {
+        BOOST_TEST(cell->pins()[i].name == d.pins[i].name);
+        BOOST_TEST(cell->metal1_nets().count(d.pins[i].name) == 1u, "no Metal1 on " << d.pins[i].name);
+    }
+
+    const aglo::geometry::Grid grid(5);
+    for (const auto& layer : cell->shapes().layer_keys())
+        for (const auto& rect : cell->shapes().rectangles(layer))
+            BOOST_TEST((grid.on_grid(rect.x0) && grid.on_grid(rect.y0) && grid.on_grid(rect.x1) &&
+                        grid.on_grid(rect.y1)),
+                       "off grid on " << layer.layer << "/" << layer.datatype << ": " << rect.x0 << " " << rect.y0
+                                      << " " << rect.x1 << " " << rect.y1);
+    for (const auto& label : cell->shapes().labels())
+        BOOST_TEST((grid.on_grid(label.at.x) && grid.on_grid(label.at.y)), "label " << label.text << " off grid");
+}
+
+BOOST_AUTO_TEST_CASE(wide_pmos_refused) {
+    const Description d = Description::load(nand_file);
+    const Sizing sizing = {{"wn_um", 0.74}, {"wp_um", 1.24}};
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, sizing), DescriptionError,
+                          names(nand_file.string(), "wp_um"));
+}
+
+BOOST_AUTO_TEST_CASE(family_without_generator) {
+    Description d = Description::load(nand_file);
+    d.family = "nor";
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, start_sizing(d)), DescriptionError,
+                          names(nand_file.string(), "nor"));
+}
+
+// VIEWS
+
+BOOST_AUTO_TEST_CASE(cdl_netlist) {
+    const Description d = Description::load(nand_file);
+    const std::string netlist = aglo::views::cdl(d, start_sizing(d), 130);
+    const auto lines = lines_of(netlist);
+
+    BOOST_TEST_REQUIRE(lines.size() > 2u);
+    BOOST_TEST(lines[0].rfind("* ", 0) == 0u);
+    BOOST_TEST(contains(lines[0], "written by aglo"));
+    BOOST_TEST(lines[1] == ".SUBCKT ag_nand3_4 Y A B C VDD VSS");
+
+    const auto pmos = devices(netlist, "sg13_lv_pmos");
+    const auto nmos = devices(netlist, "sg13_lv_nmos");
+    BOOST_TEST(pmos.size() == 12u);
+    BOOST_TEST_REQUIRE(nmos.size() == 12u);
+    for (const auto& device : pmos) {
+        BOOST_TEST(device.width == "w=1.08u");
+        BOOST_TEST(device.length == "l=0.13u");
+    }
+    for (const auto& device : nmos) {
+        BOOST_TEST(device.width == "w=0.74u");
+        BOOST_TEST(device.length == "l=0.13u");
+    }
+
+    // BRANCHES FROM Y TO VSS
+    std::map<std::string, const Device*> by_drain;
+    for (const auto& device : nmos)
+        if (device.drain != "Y") by_drain[device.drain] = &device;
+    int branches = 0;
+    for (const auto& top : nmos) {
+        if (top.drain != "Y") continue;
+        ++branches;
+        std::vector<std::string> gates = {top.gate};
+        std::string node = top.source;
+        while (node != "VSS" && gates.size() <= nmos.size()) {
+            const auto below = by_drain.find(node);
+            BOOST_TEST_REQUIRE((below != by_drain.end()), "nothing below " << node);
+            gates.push_back(below->second->gate);
+            node = below->second->source;
+        }
+        BOOST_TEST((gates == std::vector<std::string>{"A", "B", "C"}));
+    }
+    BOOST_TEST(branches == 4);
+}
+
+BOOST_AUTO_TEST_CASE(lef_macro) {
+    const Description d = Description::load(nand_file);
+    const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
+    const std::string lef = aglo::views::lef(*cell, "cells/ag_nand3_4.json");
+
+    BOOST_TEST(contains(lef, "  SIZE 7.680 BY 3.780 ;\n"));
+    BOOST_TEST(contains(lef, "  SITE CoreSite ;\n"));
+
+    std::size_t last = 0;
+    for (const auto& pin : d.pins) {
+        const std::size_t at = lef.find("  PIN " + pin.name + "\n");
+        BOOST_TEST_REQUIRE(at != std::string::npos);
+        BOOST_TEST(at > last, pin.name << " out of order");
+        last = at;
+    }
+
+    auto block = [&](const std::string& pin) {
+        const std::size_t from = lef.find("  PIN " + pin + "\n");
+        return lef.substr(from, lef.find("  END " + pin + "\n", from) - from);
+    };
+    BOOST_TEST(contains(block("VDD"), "USE POWER ;"));
+    BOOST_TEST(contains(block("VSS"), "USE GROUND ;"));
+    BOOST_TEST(contains(block("A"), "USE SIGNAL ;"));
+}
+
+BOOST_AUTO_TEST_CASE(micrometres_text) {
+    BOOST_TEST(aglo::views::micrometres(1234) == "1.234");
+    BOOST_TEST(aglo::views::micrometres(5) == "0.005");
+    BOOST_TEST(aglo::views::micrometres(-70) == "-0.070");
+    BOOST_TEST(aglo::views::micrometres(0) == "0.000");
+}
+
+BOOST_AUTO_TEST_CASE(dump_is_json) {
+    const Description d = Description::load(nand_file);
+    const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
+
+    const json::value root = json::parse(aglo::views::dump(*cell));
+    BOOST_TEST(root.at("cell").as_string() == "ag_nand3_4");
+    BOOST_TEST(root.at("units").at("user_per_db").as_double() == 0.001);
+    BOOST_TEST(root.at("units").at("metres_per_db").as_double() == 1e-9);
+    BOOST_TEST(!root.at("layers").as_object().empty());
+    BOOST_TEST(root.at("labels").as_array().size() == d.pins.size());
+}
