@@ -23,7 +23,7 @@ aglo:
 	@if [ -f $(CMAKE_DIR)/CMakeCache.txt ] && ! grep -qx "CMAKE_HOME_DIRECTORY:INTERNAL=$(ROOT)" $(CMAKE_DIR)/CMakeCache.txt; then \
 	  rm -rf $(CMAKE_DIR); fi
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target aglo
 
 # VIEWS
 draw: aglo
@@ -44,6 +44,7 @@ $(PYTHON):
 	$(VENV)/bin/pip install --quiet klayout==0.30.12 gdstk==1.0.2 pytest==9.2.0
 
 unit: aglo
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
 checks: draw venv
