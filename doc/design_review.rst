@@ -1,10 +1,11 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work, from the requirements and the plan alone, and a second
-review of the plan added cases R1 to R4 (issue 8). Each finding is listed with the failing case that
-showed it, the fix taken into the plan, and the test or run that covers it. Where the covering test
-belongs to a part that is not built yet, the part is named and the item stands in signoff/pending.
+Findings DR1 to DR12 come from the design review of the plan that preceded any design work, as
+recorded with the plan. Cases R1 to R4 come from a second reading of the plan and the specification
+(issue 8), in which nothing was simulated. Each finding is listed with its failing case, the fix taken
+into the plan, and the test or run that covers it. Where the covering test belongs to a part that is
+not built yet, the part is named and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -1,37 +1,16 @@
 import functools
-import os
-import re
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(os.environ.get("AGLO_ROOT") or Path(__file__).resolve().parents[2])
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+from project import DBU, ROOT, kit_root, listed_cells, to_dbu
+
+KIT = kit_root()
 TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
-DBU = 0.001
 METAL1_TEXT = (8, 25)
-
-
-def listed_cells():
-    path = ROOT / "signoff" / "ag.toml"
-    try:
-        with path.open("rb") as file:
-            return [str(cell) for cell in tomllib.load(file)["library"]["cells"]], None
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        return [], f"cannot read the cell list in {path}: {error!r}"
-
-
 CELLS, CELLS_ERROR = listed_cells()
-
-
-def to_dbu(text):
-    if not re.fullmatch(r"[+-]?\d+(\.\d+)?", text):
-        raise ValueError(f"{text!r} is not a number")
-    return round(float(text) / DBU)
 
 
 # HELPERS

@@ -1,14 +1,13 @@
 import functools
 import json
 import math
-import os
-from pathlib import Path
 
 import gdstk
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(os.environ.get("AGLO_ROOT") or Path(__file__).resolve().parents[2])
+from project import ROOT
+
 GDS_FILES = sorted((ROOT / "build" / "gds").glob("*.gds"))
 UNITS = {"user_per_db": 0.001, "metres_per_db": 1e-9}
 

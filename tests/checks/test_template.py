@@ -1,22 +1,19 @@
 import functools
-import os
 import re
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from collections import namedtuple
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-ROOT = Path(os.environ.get("AGLO_ROOT") or Path(__file__).resolve().parents[2])
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+from project import DBU, ROOT, kit_root, listed_cells, to_dbu
+
+KIT = kit_root()
 LAYER_PROPERTIES = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 KIT_GDS = KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
 NEIGHBOUR = "sg13g2_inv_1"
 
-DBU = 0.001
 SITE_WIDTH = 480
 ROW_HEIGHT = 3780
 FAR = 10_000_000
@@ -30,26 +27,11 @@ SIDES = [("left", False), ("right", False), ("left", True), ("right", True)]
 SIDE_NAMES = ["left", "right", "left-flipped", "right-flipped"]
 
 
-def listed_cells():
-    path = ROOT / "signoff" / "ag.toml"
-    try:
-        with path.open("rb") as file:
-            return [str(cell) for cell in tomllib.load(file)["library"]["cells"]], None
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        return [], f"cannot read the cell list in {path}: {error!r}"
-
-
 CELLS, CELLS_ERROR = listed_cells()
 
 
 def um(value):
     return round(value * DBU, 3)
-
-
-def to_dbu(text):
-    if not re.fullmatch(r"[+-]?\d+(\.\d+)?", text):
-        raise ValueError(f"{text!r} is not a number")
-    return round(float(text) / DBU)
 
 
 # TEMPLATE
