@@ -69,6 +69,7 @@ layout::Pin read_pin(const json::object& object, const std::filesystem::path& fi
         pin.direction = layout::Direction::input;
     } else if (direction == "output") {
         pin.direction = layout::Direction::output;
+        pin.function = text_field(object, "function", file);
     } else if (direction == "power" || direction == "ground") {
         pin.direction = layout::Direction::inout;
         pin.use = direction == "power" ? layout::Use::power : layout::Use::ground;
@@ -90,7 +91,6 @@ Description Description::load(const std::filesystem::path& file) {
     Description d;
     d.file = file;
     d.name = text_field(object, "name", file);
-    d.function = text_field(object, "function", file);
     d.family = text_field(object, "family", file);
     const double drive = number_field(object, "drive", file);
     if (drive < 1 || drive != static_cast<int>(drive))

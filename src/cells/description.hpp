@@ -31,7 +31,6 @@ struct Topology {
 
 struct Description {
     std::string name;
-    std::string function;               // Liberty function of the output
     std::string family;
     int drive = 1;
     std::string nearest_kit_cell;

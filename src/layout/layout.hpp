@@ -77,6 +77,7 @@ struct Pin {
     std::string name;
     Direction direction = Direction::input;
     Use use = Use::signal;
+    std::string function;  // Liberty function, outputs only
 };
 
 // A cell under construction: shapes per layer, Metal1 per net, pins and labels.

@@ -117,7 +117,7 @@ BOOST_AUTO_TEST_CASE(load_nand) {
     const Description d = Description::load(nand_file);
 
     BOOST_TEST(d.name == "ag_nand3_4");
-    BOOST_TEST(d.function == "!(A&B&C)");
+    BOOST_TEST(d.pin("Y").function == "!(A&B&C)");
     BOOST_TEST(d.family == "nand");
     BOOST_TEST(d.drive == 4);
 
