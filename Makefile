@@ -7,7 +7,8 @@ AGLO := $(CMAKE_DIR)/aglo
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-CELLS := $(basename $(notdir $(filter-out %.sizing.json,$(wildcard cells/ag_*.json))))
+# The cells drawn are the ones signed off, as listed in signoff/ag.toml.
+CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ag.toml | tr -d '",')
 
 export CCACHE_BASEDIR := $(ROOT)
 export CCACHE_DIR ?= $(ROOT)/build/ccache
@@ -30,11 +31,13 @@ draw: aglo
 	@mkdir -p build/dump
 	@for cell in $(CELLS); do \
 	  $(AGLO) draw $$cell --root . --dump build/dump/$$cell.json || exit 1; done
+	$(AGLO) verilog $(CELLS) --root .
 
 views: draw
 	@for view in lef cdl; do \
 	  mkdir -p $$view && rm -f $$view/*.$$view && cp build/views/$$view/*.$$view $$view/; done
-	@echo "copied build/views/{lef,cdl} into lef/ and cdl/"
+	@mkdir -p verilog && cp build/views/verilog/ag_cells.v verilog/
+	@echo "copied build/views/{lef,cdl,verilog} into lef/, cdl/ and verilog/"
 
 # TESTS
 venv: $(PYTHON)

@@ -17,7 +17,9 @@ namespace {
 
 const char* usage =
     "usage: aglo draw CELL... [--root DIR] [--kit NAME] [--dump FILE]\n"
-    "  draw   writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
+    "       aglo verilog CELL... [--root DIR]\n"
+    "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
+    "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
     "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
     "  --dump writes the intended shapes of the one CELL as JSON\n";
@@ -59,6 +61,18 @@ int draw(const std::vector<std::string>& names, const fs::path& root, const std:
     return 0;
 }
 
+int verilog(const std::vector<std::string>& names, const fs::path& root) {
+    if (names.empty()) throw std::runtime_error("verilog: no cell named");
+    std::vector<cells::Description> descriptions;
+    for (const auto& name : names) {
+        const fs::path source = root / "cells" / (name + ".json");
+        descriptions.push_back(cells::Description::load(source));
+        if (descriptions.back().name != name) throw std::runtime_error(source.string() + ": name: not " + name);
+    }
+    write_text(root / "build" / "views" / "verilog" / "ag_cells.v", views::verilog(descriptions));
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -86,6 +100,7 @@ int main(int argc, char** argv) {
             else names.push_back(arg);
         }
         if (command == "draw") return draw(names, root, kit_name, dump_file);
+        if (command == "verilog") return verilog(names, root);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {

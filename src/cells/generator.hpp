@@ -17,6 +17,9 @@ std::unique_ptr<layout::CellLayout> draw(const kit::Kit& kit, const Description&
 std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Description& description,
                                               const Sizing& sizing);
 
+std::unique_ptr<layout::CellLayout> draw_nor(const kit::Kit& kit, const Description& description,
+                                             const Sizing& sizing);
+
 double parameter(const Description& description, const Sizing& sizing, const std::string& name);
 
 }  // namespace aglo::cells

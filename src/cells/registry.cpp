@@ -5,6 +5,7 @@ namespace aglo::cells {
 std::unique_ptr<layout::CellLayout> draw(const kit::Kit& kit, const Description& description,
                                          const Sizing& sizing) {
     if (description.family == "nand") return draw_nand(kit, description, sizing);
+    if (description.family == "nor") return draw_nor(kit, description, sizing);
     throw DescriptionError(description.file.string() + ": family: no generator for " + description.family);
 }
 

@@ -6,6 +6,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace aglo::views {
 
@@ -15,6 +16,9 @@ std::string lef(const layout::CellLayout& cell, const std::string& source);
 std::string svg(const layout::CellLayout& cell);
 std::string dump(const layout::CellLayout& cell);
 gds::Library gds_library(const layout::CellLayout& cell);
+
+std::string verilog(const std::vector<cells::Description>& descriptions);
+std::string verilog_expression(const std::string& function, const std::string& where);
 
 std::string micrometres(geometry::Coord value);  // "1.234", trailing zeros kept to 3 places
 

@@ -26,6 +26,7 @@ using aglo::kit::Kit;
 namespace {
 
 const fs::path nand_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nand3_4.json";
+const fs::path nor_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nor3_4.json";
 
 const Kit& real_kit() {
     static const Kit kit = Kit::open(aglo::kit::pdk_root_from_environment(), "ihp-sg13g2");
@@ -236,9 +237,9 @@ BOOST_AUTO_TEST_CASE(wide_pmos_refused) {
 
 BOOST_AUTO_TEST_CASE(family_without_generator) {
     Description d = Description::load(nand_file);
-    d.family = "nor";
+    d.family = "xor";
     BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, start_sizing(d)), DescriptionError,
-                          names(nand_file.string(), "nor"));
+                          names(nand_file.string(), "xor"));
 }
 
 // VIEWS
@@ -329,4 +330,73 @@ BOOST_AUTO_TEST_CASE(dump_is_json) {
     BOOST_TEST(root.at("units").at("metres_per_db").as_double() == 1e-9);
     BOOST_TEST(!root.at("layers").as_object().empty());
     BOOST_TEST(root.at("labels").as_array().size() == d.pins.size());
+}
+
+// NOR3
+
+BOOST_AUTO_TEST_CASE(draw_nor) {
+    const Description d = Description::load(nor_file);
+    const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
+    BOOST_TEST(cell->width() == 8640);
+    BOOST_TEST_REQUIRE(cell->pins().size() == d.pins.size());
+    for (std::size_t i = 0; i < d.pins.size(); ++i) BOOST_TEST(cell->pins()[i].name == d.pins[i].name);
+}
+
+BOOST_AUTO_TEST_CASE(nor_too_wide_refused) {
+    const Description d = Description::load(nor_file);
+    const Sizing sizing = {{"wn_um", 0.64}, {"wp_um", 0.95}};
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, sizing), DescriptionError,
+                          names(nor_file.string(), "wp_um"));
+}
+
+BOOST_AUTO_TEST_CASE(cdl_nor_branches) {
+    const Description d = Description::load(nor_file);
+    const std::string netlist = aglo::views::cdl(d, start_sizing(d), 130);
+    const auto pmos = devices(netlist, "sg13_lv_pmos");
+    const auto nmos = devices(netlist, "sg13_lv_nmos");
+    BOOST_TEST(nmos.size() == 15u);
+    BOOST_TEST_REQUIRE(pmos.size() == 15u);
+    for (const auto& device : nmos) BOOST_TEST((device.drain == "Y" && device.source == "VSS"));
+
+    std::map<std::string, const Device*> by_drain;
+    for (const auto& device : pmos)
+        if (device.drain != "Y") by_drain[device.drain] = &device;
+    int branches = 0;
+    for (const auto& top : pmos) {
+        if (top.drain != "Y") continue;
+        ++branches;
+        std::vector<std::string> gates = {top.gate};
+        std::string node = top.source;
+        while (node != "VDD" && gates.size() <= pmos.size()) {
+            const auto below = by_drain.find(node);
+            BOOST_TEST_REQUIRE((below != by_drain.end()), "nothing below " << node);
+            gates.push_back(below->second->gate);
+            node = below->second->source;
+        }
+        BOOST_TEST((gates == std::vector<std::string>{"C", "B", "A"}));
+    }
+    BOOST_TEST(branches == 5);
+}
+
+// VERILOG
+
+BOOST_AUTO_TEST_CASE(verilog_expressions) {
+    using aglo::views::verilog_expression;
+    BOOST_TEST(verilog_expression("!(A&B&C)", "t") == "~(A & B & C)");
+    BOOST_TEST(verilog_expression("A1 A2 | B1'", "t") == "A1 & A2 | ~B1");
+    BOOST_TEST(verilog_expression("!(A | B) ^ C + 0", "t") == "~(A | B) ^ C | 1'b0");
+    for (const char* garbled : {"", "A &", "(A | B", "A | | B", "A # B", "A)"})
+        BOOST_CHECK_EXCEPTION(verilog_expression(garbled, "where"), DescriptionError,
+                              names("where", "function"));
+}
+
+BOOST_AUTO_TEST_CASE(verilog_modules) {
+    const std::vector<Description> cells = {Description::load(nand_file), Description::load(nor_file)};
+    const std::string text = aglo::views::verilog(cells);
+    BOOST_TEST(contains(lines_of(text)[0], "written by aglo verilog"));
+    BOOST_TEST(contains(text, "module ag_nand3_4 (Y, A, B, C);"));
+    BOOST_TEST(contains(text, "assign Y = ~(A & B & C);"));
+    BOOST_TEST(contains(text, "module ag_nor3_4 (Y, A, B, C);"));
+    BOOST_TEST(contains(text, "assign Y = ~(A | B | C);"));
+    BOOST_TEST(!contains(text, "VDD"));
 }

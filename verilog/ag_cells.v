@@ -1,0 +1,14 @@
+// AGLO cell functions, written by aglo verilog from cells/*.json; do not edit
+`timescale 1ns/1ps
+
+module ag_nand3_4 (Y, A, B, C);
+  output Y;
+  input A, B, C;
+  assign Y = ~(A & B & C);
+endmodule
+
+module ag_nor3_4 (Y, A, B, C);
+  output Y;
+  input A, B, C;
+  assign Y = ~(A | B | C);
+endmodule

@@ -19,16 +19,12 @@ W is the cell width, a whole number of CoreSite sites of 0.48 um. All values are
 
 Devices are sg13_lv_nmos and sg13_lv_pmos at the minimum gate length of the kit's rules (`Gat_a`, 0.13 um). Under the kit's rules the widest NMOS finger is 0.96 um (y from 0.48 to 1.44) and the widest PMOS finger is 1.24 um (y from 2.06 to 3.30). The NMOS top edge is bound by the NWell spacing to N+ diffusion (`NW_d`) and the PMOS top edge by the pSD enclosure of a PFET gate (`pSD_i`).
 
-A cell that carries gate contacts in two rows between the devices, and a third row under the NMOS row, needs 0.78 um between the rows and a contact row below them, which leaves 1.82 um for one NMOS and one PMOS finger together. ag_nand3_4 uses 0.74 um and 1.08 um there.
+Gate contacts sit in rows between the NMOS and PMOS rows, each 0.14 um (`Cnt_e`) from the diffusion, and the generators place as many rows as a cell's routing needs. Two rows between the devices and one under the NMOS row leave 1.82 um for one NMOS and one PMOS finger together. Three rows between the devices, 0.21 um tall so that a Via1 lands on them, leave 1.55 um.
 
 ## Pins
 
 Signal pins are Metal1 shapes on Metal1.pin with a label on Metal1.text. The LEF pin of a net holds all of that net's Metal1, as in the kit's LEF. Each signal pin covers at least two Metal2 track positions (0.48 um apart in x) and one Metal1 track (0.42 um apart in y), with the tracks at the cell origin. Metal2 is not used inside cells.
 
-## Sizes beside the kit
+## Cell sizes
 
-| cell | width (um) | area (um2) | nearest kit cell | its width (um) | its area (um2) |
-|---|---|---|---|---|---|
-| ag_nand3_4 | 7.68 | 29.03 | sg13g2_nand3_1 | 2.40 | 9.07 |
-
-Our widths are from `grep SIZE lef/ag_nand3_4.lef` and the area from the figure `ag_nand3_4.area_um2` of `signoff run signoff/ag.toml --only lvs`. The kit's are from the SIZE line of the cell in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`. ag_nand3_4 has four times the kit cell's device width in 3.2 times its area.
+doc/cells.md gives each cell's width and area beside its nearest kit cell.

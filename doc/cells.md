@@ -1,0 +1,25 @@
+# Cells
+
+Each cell is drawn by `aglo draw` from its description in cells/, in the row template of doc/template.md, and signed off by `signoff run signoff/ag.toml`. Drive 4 means four times the device width of the kit's drive-1 cell of the same function in each path.
+
+| cell | function | drive | fingers per input | NMOS finger (um) | PMOS finger (um) | width (um) | area (um2) |
+|---|---|---|---|---|---|---|---|
+| ag_nand3_4 | Y = !(A&B&C) | 4 | 4 | 0.74 | 1.08 | 7.68 | 29.03 |
+| ag_nor3_4 | Y = !(A\|B\|C) | 4 | 5 | 0.64 | 0.90 | 8.64 | 32.66 |
+
+## Beside the kit
+
+| cell | nearest kit cell | its width (um) | its area (um2) | our NMOS / its NMOS | our PMOS / its PMOS | our area / its area |
+|---|---|---|---|---|---|---|
+| ag_nand3_4 | sg13g2_nand3_1 | 2.40 | 9.07 | 4.0 | 3.9 | 3.2 |
+| ag_nor3_4 | sg13g2_nor3_2 | 4.32 | 16.33 | 2.2 | 2.0 | 2.0 |
+
+Our widths are the SIZE lines of lef/CELL.lef and our areas the figures `CELL.area_um2` of `signoff run signoff/ag.toml --only lvs`. The kit's widths are the SIZE lines of its cells in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and its device widths are from the kit's CDL in the same folder. Device-width ratios are per input, summed over fingers.
+
+## Why the cells are drawn as they are
+
+Both cells draw their series network as mirrored branches, so that only the diffusions at the branch ends carry contacts and the internal nodes need no metal. Metal1 is the only routing layer inside a cell, so the inputs and the output must reach every finger without crossing.
+
+ag_nand3_4 takes its inputs on two gate rows between the devices and on one row under the NMOS row. The output crosses the gate rows at the cell's edges and once in the middle, where the near input passes under it on a poly strap and the middle input on a link inside the NMOS row. The PMOS finger is 1.08 um, 0.04 um short of four times the kit's 1.12 um, because the row under the NMOS row leaves 1.82 um for the two fingers together.
+
+ag_nor3_4 has its series branches in the PMOS row, where no row fits above them, so each input has a gate row of its own between the devices and the output joins its two buses by one column at the left edge. Three gate rows leave 1.55 um for one NMOS and one PMOS finger, so the cell uses five fingers per input (0.64 um and 0.90 um) instead of four. That makes it 18 sites wide, the 8.6 um that the plan expected.
