@@ -1,4 +1,5 @@
 #include "cells/generator.hpp"
+#include "cells/rows.hpp"
 
 #include <algorithm>
 #include <map>
@@ -127,7 +128,6 @@ std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Descrip
     auto cell = std::make_unique<layout::CellLayout>(kit, description.name, sites);
     auto& lay = *cell;
     lay.rails_and_wells();
-    const Coord w = lay.width();
     const Coord h = row.height;
 
     // DIFFUSION
@@ -242,20 +242,11 @@ std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Descrip
     }
 
     // PINS
-    const std::map<std::string, Rect> access = {
-        {near, near_bar},
-        {middle, middle_bar},
-        {far, far_landing},
-        {output, {end_x.front() - line_half, bus_y0, end_x.back() + line_half, bus_y1}},
-        {"VDD", {0, h - row.rail_half, w, h + row.rail_half}},
-        {"VSS", {0, -row.rail_half, w, row.rail_half}},
-    };
-    for (const auto& pin : description.pins) {
-        const auto found = access.find(pin.name);
-        if (found == access.end())
-            throw DescriptionError(description.file.string() + ": pins: the nand generator has no pin " + pin.name);
-        lay.pin(pin, found->second);
-    }
+    attach_pins(lay, description,
+                {{near, near_bar},
+                 {middle, middle_bar},
+                 {far, far_landing},
+                 {output, {end_x.front() - line_half, bus_y0, end_x.back() + line_half, bus_y1}}});
     return cell;
 }
 

@@ -1,19 +1,9 @@
 #include "cells/generator.hpp"
+#include "cells/rows.hpp"
 
-#include <algorithm>
-#include <map>
 #include <set>
 
 namespace aglo::cells {
-
-namespace {
-
-using geometry::Coord;
-using geometry::Rect;
-
-Coord ceil_half(Coord value, const geometry::Grid& grid) { return grid.snap_up((value + 1) / 2); }
-
-}  // namespace
 
 // The pull-up is drawn as mirrored series branches with contacts only at branch ends, the
 // pull-down as parallel fingers. Each input has a gate row of its own between the device rows,
@@ -34,10 +24,11 @@ std::unique_ptr<layout::CellLayout> draw_nor(const kit::Kit& kit, const Descript
     const geometry::Grid grid(rules.grid);
     const Coord wn = grid.from_um(parameter(description, sizing, "wn_um"));
     const Coord wp = grid.from_um(parameter(description, sizing, "wp_um"));
-    const Coord length = rules.gate_length;
     const Coord cut = rules.cont_size;
     const Coord endcap = rules.metal1_endcap;
     const Coord space = rules.metal1_space;
+    const Coord pad_half = cut / 2 + endcap;
+    const Coord line_half = cut / 2;
     const std::string output = "Y";
     const int per_branch = static_cast<int>(topology.series.size());
     const int gate_count = per_branch * topology.branches;
@@ -47,26 +38,9 @@ std::unique_ptr<layout::CellLayout> draw_nor(const kit::Kit& kit, const Descript
     for (int branch = 0; branch < topology.branches; ++branch)
         for (int i = 0; i < per_branch; ++i)
             order.push_back(branch % 2 == 0 ? topology.series[i] : topology.series[per_branch - 1 - i]);
-
-    // X POSITIONS
-    const Coord near_pitch = length / 2 + rules.activ_cont_to_poly + cut / 2;
-    const Coord pad_half = cut / 2 + endcap;
-    const Coord line_half = cut / 2;
-    const Coord wide_pitch = std::max(near_pitch, pad_half + space + line_half);
-    const Coord activ_x0 = grid.snap_up(std::max(ceil_half(rules.activ_space, grid),
-                                                 rules.psd_over_pactiv - row.psd_overhang));
-    std::vector<Coord> diffusion_x(gate_count + 1);
-    std::vector<Coord> gate_x(gate_count);
-    diffusion_x[0] = activ_x0 + rules.activ_over_cont + cut / 2;
-    gate_x[0] = diffusion_x[0] + wide_pitch;  // the output column passes the gate rows here
-    for (int gate = 1; gate < gate_count; ++gate) gate_x[gate] = gate_x[gate - 1] + 2 * near_pitch;
-    for (int d = 1; d <= gate_count; ++d) diffusion_x[d] = gate_x[d - 1] + near_pitch;
-    const Coord activ_x1 = diffusion_x.back() + cut / 2 + rules.activ_over_cont;
-    const Coord drawn_width = activ_x1 + activ_x0;
-    const int sites = static_cast<int>((drawn_width + row.site - 1) / row.site);
-    const Coord shift = grid.snap_down((sites * row.site - drawn_width) / 2);
-    for (auto& x : gate_x) x += shift;
-    for (auto& x : diffusion_x) x += shift;
+    const Columns columns = uniform_columns(rules, row, gate_count);
+    const auto& gate_x = columns.gate_x;
+    const auto& diffusion_x = columns.diffusion_x;
 
     // Y POSITIONS
     const Coord pin_bar = rules.via1_size + 2 * rules.metal1_over_via1;
@@ -77,11 +51,10 @@ std::unique_ptr<layout::CellLayout> draw_nor(const kit::Kit& kit, const Descript
     const std::string where = description.file.string() + ": sizing: ";
     if (nbus_y0 - rail_cut_top < space) throw DescriptionError(where + "wn_um leaves no room for two contact rows");
 
-    std::vector<Coord> gate_row_y0(per_branch);  // lower edge of each gate row's Metal1
-    gate_row_y0[0] = nmos_y1 + rules.poly_cont_to_activ;
-    for (int r = 1; r < per_branch; ++r) gate_row_y0[r] = gate_row_y0[r - 1] + pin_bar + space;
-    const Coord top_row_cut_y1 = gate_row_y0.back() + pin_bar;
-    const Coord pmos_y0 = top_row_cut_y1 + rules.poly_cont_to_activ;
+    std::vector<Coord> row_y0(per_branch);
+    row_y0[0] = nmos_y1 + rules.poly_cont_to_activ;
+    for (int r = 1; r < per_branch; ++r) row_y0[r] = row_y0[r - 1] + pin_bar + space;
+    const Coord pmos_y0 = row_y0.back() + pin_bar + rules.poly_cont_to_activ;
     const Coord pmos_y1 = pmos_y0 + wp;
     if (pmos_y1 > row.psd_top - rules.psd_over_pgate)
         throw DescriptionError(where + "wn_um and wp_um do not fit the row template");
@@ -91,39 +64,18 @@ std::unique_ptr<layout::CellLayout> draw_nor(const kit::Kit& kit, const Descript
     const Coord upper_cut_y1 = pmos_y1 - rules.activ_over_cont;
     if (upper_cut_y1 - upper_cut_y0 < cut) throw DescriptionError(where + "wp_um leaves no room for VDD contacts");
 
-    auto cell = std::make_unique<layout::CellLayout>(kit, description.name, sites);
+    auto cell = std::make_unique<layout::CellLayout>(kit, description.name, columns.sites);
     auto& lay = *cell;
     lay.rails_and_wells();
-    const Coord w = lay.width();
     const Coord h = row.height;
 
     // DIFFUSION AND GATES
-    lay.activ({activ_x0 + shift, nmos_y0, activ_x1 + shift, nmos_y1});
-    lay.activ({activ_x0 + shift, pmos_y0, activ_x1 + shift, pmos_y1});
+    lay.activ({columns.activ_x0, nmos_y0, columns.activ_x1, nmos_y1});
+    lay.activ({columns.activ_x0, pmos_y0, columns.activ_x1, pmos_y1});
     for (int gate = 0; gate < gate_count; ++gate)
-        lay.poly({gate_x[gate] - length / 2, nmos_y0 - rules.poly_endcap, gate_x[gate] + length / 2,
-                  pmos_y1 + rules.poly_endcap});
-
-    // GATE ROWS
-    std::map<std::string, int> row_of;
-    for (int r = 0; r < per_branch; ++r) row_of[topology.parallel[r]] = r;
-    std::map<std::string, std::pair<int, int>> span;
-    for (int gate = 0; gate < gate_count; ++gate) {
-        const std::string& input = order[gate];
-        const Coord y = gate_row_y0[row_of[input]];
-        const Coord cut_y = row_of[input] == per_branch - 1 ? y + pin_bar - cut : y;
-        lay.poly_contact(input, gate_x[gate] - cut / 2, cut_y);
-        auto found = span.find(input);
-        if (found == span.end()) span[input] = {gate, gate};
-        else found->second.second = gate;
-    }
-    std::map<std::string, Rect> access;
-    for (const auto& [input, range] : span) {
-        const Coord y = gate_row_y0[row_of[input]];
-        const Rect bar{gate_x[range.first] - pad_half, y, gate_x[range.second] + pad_half, y + pin_bar};
-        lay.metal1(input, bar);
-        access[input] = bar;
-    }
+        lay.poly({gate_x[gate] - rules.gate_length / 2, nmos_y0 - rules.poly_endcap,
+                  gate_x[gate] + rules.gate_length / 2, pmos_y1 + rules.poly_endcap});
+    auto access = gate_rows(lay, order, topology.parallel, row_y0, pin_bar, gate_x);
 
     // NMOS CONTACTS
     for (int d = 0; d <= gate_count; ++d) {
@@ -159,16 +111,8 @@ std::unique_ptr<layout::CellLayout> draw_nor(const kit::Kit& kit, const Descript
     // OUTPUT COLUMN
     lay.metal1(output, {diffusion_x[0] - line_half, nbus_y0, diffusion_x[0] + line_half, pbus_y1});
 
-    // PINS
     access[output] = pbus;
-    access["VDD"] = {0, h - row.rail_half, w, h + row.rail_half};
-    access["VSS"] = {0, -row.rail_half, w, row.rail_half};
-    for (const auto& pin : description.pins) {
-        const auto found = access.find(pin.name);
-        if (found == access.end())
-            throw DescriptionError(description.file.string() + ": pins: the nor generator has no pin " + pin.name);
-        lay.pin(pin, found->second);
-    }
+    attach_pins(lay, description, access);
     return cell;
 }
 
