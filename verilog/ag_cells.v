@@ -12,3 +12,9 @@ module ag_nor3_4 (Y, A, B, C);
   input A, B, C;
   assign Y = ~(A | B | C);
 endmodule
+
+module ag_a21oi_4 (Y, A1, A2, B1);
+  output Y;
+  input A1, A2, B1;
+  assign Y = ~(A1 & A2 | B1);
+endmodule

@@ -109,6 +109,8 @@ Description Description::load(const std::filesystem::path& file) {
     d.topology.series_network = text_field(topology, "series_network", file);
     d.topology.series = names(field(topology, "series", file), "topology.series", file);
     d.topology.parallel = names(field(topology, "parallel", file), "topology.parallel", file);
+    if (topology.if_contains("shunt"))
+        d.topology.shunt = names(topology.at("shunt"), "topology.shunt", file);
     const double branches = number_field(topology, "branches", file);
     if (branches < 1 || branches != static_cast<int>(branches))
         throw DescriptionError(file.string() + ": topology.branches: not a whole number of at least 1");

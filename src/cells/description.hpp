@@ -22,9 +22,14 @@ struct Parameter {
     double step = 0;
 };
 
+// The series network holds, per branch, a chain of `series` from the output to its rail and one
+// device of each `shunt` input from the output to the rail. The other network holds, per
+// branch, one device of each `parallel` input from its rail to a shared node, which is the output
+// when there is no shunt input and otherwise feeds the shunt inputs in series to the output.
 struct Topology {
     std::vector<std::string> series;    // order from the output towards the rail
     std::vector<std::string> parallel;
+    std::vector<std::string> shunt;
     std::string series_network;         // "pulldown" or "pullup"
     int branches = 1;
 };

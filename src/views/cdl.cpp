@@ -49,13 +49,26 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
     const std::string parallel_prefix = series_down ? "MP" : "MN";
     const std::string series_prefix = series_down ? "MN" : "MP";
 
+    const std::string shared = topology.shunt.empty() ? output : "n";
+
     // PARALLEL NETWORK
     int device = 0;
     for (int branch = 0; branch < topology.branches; ++branch)
         for (const auto& input : topology.parallel)
-            out << parallel_prefix << device++ << " " << output << " " << input << " " << parallel_rail << " "
+            out << parallel_prefix << device++ << " " << shared << " " << input << " " << parallel_rail << " "
                 << parallel_rail << " " << parallel_model << " w=" << size(parallel_width) << " l=" << length
                 << "\n";
+    for (int branch = 0; branch < topology.branches; ++branch) {
+        std::string lower = shared;
+        for (std::size_t i = 0; i < topology.shunt.size(); ++i) {
+            const bool last = i + 1 == topology.shunt.size();
+            const std::string upper = last ? output : "s" + std::to_string(branch) + "_" + std::to_string(i);
+            out << parallel_prefix << device++ << " " << upper << " " << topology.shunt[i] << " " << lower << " "
+                << parallel_rail << " " << parallel_model << " w=" << size(parallel_width) << " l=" << length
+                << "\n";
+            lower = upper;
+        }
+    }
 
     // SERIES BRANCHES
     device = 0;
@@ -68,6 +81,9 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
                 << series_rail << " " << series_model << " w=" << size(series_width) << " l=" << length << "\n";
             upper = lower;
         }
+        for (const auto& input : topology.shunt)
+            out << series_prefix << device++ << " " << output << " " << input << " " << series_rail << " "
+                << series_rail << " " << series_model << " w=" << size(series_width) << " l=" << length << "\n";
     }
     out << ".ENDS\n";
     return out.str();

@@ -27,6 +27,7 @@ namespace {
 
 const fs::path nand_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nand3_4.json";
 const fs::path nor_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nor3_4.json";
+const fs::path aoi_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_a21oi_4.json";
 
 const Kit& real_kit() {
     static const Kit kit = Kit::open(aglo::kit::pdk_root_from_environment(), "ihp-sg13g2");
@@ -399,4 +400,52 @@ BOOST_AUTO_TEST_CASE(verilog_modules) {
     BOOST_TEST(contains(text, "module ag_nor3_4 (Y, A, B, C);"));
     BOOST_TEST(contains(text, "assign Y = ~(A | B | C);"));
     BOOST_TEST(!contains(text, "VDD"));
+}
+
+// A21OI
+
+BOOST_AUTO_TEST_CASE(draw_aoi) {
+    const Description d = Description::load(aoi_file);
+    BOOST_TEST((d.topology.shunt == std::vector<std::string>{"B1"}));
+    const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
+    BOOST_TEST(cell->width() == 8640);
+    BOOST_TEST(cell->metal1_nets().count("n") == 1u);
+}
+
+BOOST_AUTO_TEST_CASE(aoi_pmos_too_short_for_three_bands) {
+    const Description d = Description::load(aoi_file);
+    const Sizing sizing = {{"wn_um", 0.64}, {"wp_um", 1.0}};
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, sizing), DescriptionError,
+                          names(aoi_file.string(), "wp_um"));
+}
+
+BOOST_AUTO_TEST_CASE(cdl_aoi_networks) {
+    const Description d = Description::load(aoi_file);
+    const std::string netlist = aglo::views::cdl(d, start_sizing(d), 130);
+    const auto pmos = devices(netlist, "sg13_lv_pmos");
+    const auto nmos = devices(netlist, "sg13_lv_nmos");
+    BOOST_TEST_REQUIRE(pmos.size() == 15u);
+    BOOST_TEST_REQUIRE(nmos.size() == 15u);
+
+    // PULL-UP: A1 and A2 into n, B1 from n to Y
+    int into_n = 0;
+    int n_to_y = 0;
+    for (const auto& device : pmos) {
+        if (device.drain == "n" && device.source == "VDD" && (device.gate == "A1" || device.gate == "A2")) ++into_n;
+        if (device.drain == "Y" && device.source == "n" && device.gate == "B1") ++n_to_y;
+    }
+    BOOST_TEST(into_n == 10);
+    BOOST_TEST(n_to_y == 5);
+
+    // PULL-DOWN: A1 over A2 in five chains, B1 from Y to VSS
+    int chains = 0;
+    int shunts = 0;
+    for (const auto& top : nmos) {
+        if (top.drain == "Y" && top.gate == "B1" && top.source == "VSS") ++shunts;
+        if (top.drain != "Y" || top.gate != "A1") continue;
+        for (const auto& below : nmos)
+            if (below.drain == top.source && below.gate == "A2" && below.source == "VSS") ++chains;
+    }
+    BOOST_TEST(chains == 5);
+    BOOST_TEST(shunts == 5);
 }
