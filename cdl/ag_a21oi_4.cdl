@@ -3,18 +3,18 @@
 *.PININFO Y:O A1:I A2:I B1:I VDD:B VSS:B
 MP0 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
 MP1 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
-MP2 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
-MP3 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
-MP4 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
-MP5 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
+MP2 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
+MP3 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
+MP4 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
+MP5 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
 MP6 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
 MP7 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
-MP8 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
-MP9 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
-MP10 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
+MP8 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
+MP9 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
+MP10 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
 MP11 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
-MP12 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
-MP13 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
+MP12 n A1 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
+MP13 n A2 VDD VDD sg13_lv_pmos w=1.03u l=0.13u
 MP14 Y B1 n VDD sg13_lv_pmos w=1.03u l=0.13u
 MN0 Y A1 n0_0 VSS sg13_lv_nmos w=0.64u l=0.13u
 MN1 n0_0 A2 VSS VSS sg13_lv_nmos w=0.64u l=0.13u

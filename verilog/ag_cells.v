@@ -18,3 +18,9 @@ module ag_a21oi_4 (Y, A1, A2, B1);
   input A1, A2, B1;
   assign Y = ~(A1 & A2 | B1);
 endmodule
+
+module ag_o21ai_4 (Y, A1, A2, B1);
+  output Y;
+  input A1, A2, B1;
+  assign Y = ~((A1 | A2) & B1);
+endmodule

@@ -111,6 +111,10 @@ Description Description::load(const std::filesystem::path& file) {
     d.topology.parallel = names(field(topology, "parallel", file), "topology.parallel", file);
     if (topology.if_contains("shunt"))
         d.topology.shunt = names(topology.at("shunt"), "topology.shunt", file);
+    if (const auto* split = topology.if_contains("split")) {
+        if (!split->is_bool()) throw DescriptionError(file.string() + ": topology.split: not true or false");
+        d.topology.split = split->as_bool();
+    }
     const double branches = number_field(topology, "branches", file);
     if (branches < 1 || branches != static_cast<int>(branches))
         throw DescriptionError(file.string() + ": topology.branches: not a whole number of at least 1");

@@ -26,10 +26,13 @@ struct Parameter {
 // device of each `shunt` input from the output to the rail. The other network holds, per
 // branch, one device of each `parallel` input from its rail to a shared node, which is the output
 // when there is no shunt input and otherwise feeds the shunt inputs in series to the output.
+// A split topology gives each parallel device a node and shunt chain of its own, and repeats the
+// shunt devices of the series network once per parallel input.
 struct Topology {
     std::vector<std::string> series;    // order from the output towards the rail
     std::vector<std::string> parallel;
     std::vector<std::string> shunt;
+    bool split = false;
     std::string series_network;         // "pulldown" or "pullup"
     int branches = 1;
 };

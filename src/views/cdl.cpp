@@ -53,21 +53,27 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
 
     // PARALLEL NETWORK
     int device = 0;
-    for (int branch = 0; branch < topology.branches; ++branch)
-        for (const auto& input : topology.parallel)
-            out << parallel_prefix << device++ << " " << shared << " " << input << " " << parallel_rail << " "
-                << parallel_rail << " " << parallel_model << " w=" << size(parallel_width) << " l=" << length
-                << "\n";
-    for (int branch = 0; branch < topology.branches; ++branch) {
-        std::string lower = shared;
+    auto parallel_device = [&](const std::string& drain, const std::string& gate, const std::string& source) {
+        out << parallel_prefix << device++ << " " << drain << " " << gate << " " << source << " " << parallel_rail
+            << " " << parallel_model << " w=" << size(parallel_width) << " l=" << length << "\n";
+    };
+    auto shunt_chain = [&](const std::string& start, const std::string& prefix) {
+        std::string lower = start;
         for (std::size_t i = 0; i < topology.shunt.size(); ++i) {
             const bool last = i + 1 == topology.shunt.size();
-            const std::string upper = last ? output : "s" + std::to_string(branch) + "_" + std::to_string(i);
-            out << parallel_prefix << device++ << " " << upper << " " << topology.shunt[i] << " " << lower << " "
-                << parallel_rail << " " << parallel_model << " w=" << size(parallel_width) << " l=" << length
-                << "\n";
+            const std::string upper = last ? output : prefix + "_" + std::to_string(i);
+            parallel_device(upper, topology.shunt[i], lower);
             lower = upper;
         }
+    };
+    for (int branch = 0; branch < topology.branches; ++branch) {
+        const std::string b = std::to_string(branch);
+        for (std::size_t p = 0; p < topology.parallel.size(); ++p) {
+            const std::string node = topology.split ? "p" + b + "_" + std::to_string(p) : shared;
+            parallel_device(node, topology.parallel[p], parallel_rail);
+            if (topology.split) shunt_chain(node, "s" + b + "_" + std::to_string(p));
+        }
+        if (!topology.split) shunt_chain(shared, "s" + b);
     }
 
     // SERIES BRANCHES
@@ -81,9 +87,12 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
                 << series_rail << " " << series_model << " w=" << size(series_width) << " l=" << length << "\n";
             upper = lower;
         }
-        for (const auto& input : topology.shunt)
-            out << series_prefix << device++ << " " << output << " " << input << " " << series_rail << " "
-                << series_rail << " " << series_model << " w=" << size(series_width) << " l=" << length << "\n";
+        const std::size_t repeats = topology.split ? topology.parallel.size() : 1;
+        for (std::size_t r = 0; r < repeats; ++r)
+            for (const auto& input : topology.shunt)
+                out << series_prefix << device++ << " " << output << " " << input << " " << series_rail << " "
+                    << series_rail << " " << series_model << " w=" << size(series_width) << " l=" << length
+                    << "\n";
     }
     out << ".ENDS\n";
     return out.str();

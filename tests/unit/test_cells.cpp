@@ -28,6 +28,7 @@ namespace {
 const fs::path nand_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nand3_4.json";
 const fs::path nor_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nor3_4.json";
 const fs::path aoi_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_a21oi_4.json";
+const fs::path oai_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_o21ai_4.json";
 
 const Kit& real_kit() {
     static const Kit kit = Kit::open(aglo::kit::pdk_root_from_environment(), "ihp-sg13g2");
@@ -448,4 +449,51 @@ BOOST_AUTO_TEST_CASE(cdl_aoi_networks) {
     }
     BOOST_TEST(chains == 5);
     BOOST_TEST(shunts == 5);
+}
+
+// O21AI
+
+BOOST_AUTO_TEST_CASE(draw_oai) {
+    const Description d = Description::load(oai_file);
+    BOOST_TEST(d.topology.split);
+    const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
+    BOOST_TEST(cell->width() == 11040);
+}
+
+BOOST_AUTO_TEST_CASE(oai_needs_split) {
+    Description d = Description::load(oai_file);
+    d.topology.split = false;
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, start_sizing(d)), DescriptionError,
+                          names(oai_file.string(), "split"));
+}
+
+BOOST_AUTO_TEST_CASE(cdl_oai_networks) {
+    const Description d = Description::load(oai_file);
+    const std::string netlist = aglo::views::cdl(d, start_sizing(d), 130);
+    const auto pmos = devices(netlist, "sg13_lv_pmos");
+    const auto nmos = devices(netlist, "sg13_lv_nmos");
+    BOOST_TEST_REQUIRE(pmos.size() == 20u);
+    BOOST_TEST_REQUIRE(nmos.size() == 20u);
+
+    // PULL-DOWN: each A finger into a node of its own, B1 from that node to Y
+    std::map<std::string, std::string> a_of_node;
+    for (const auto& device : nmos)
+        if (device.source == "VSS" && (device.gate == "A1" || device.gate == "A2")) a_of_node[device.drain] = device.gate;
+    BOOST_TEST(a_of_node.size() == 10u);
+    int split_chains = 0;
+    for (const auto& device : nmos)
+        if (device.gate == "B1" && device.drain == "Y" && a_of_node.count(device.source)) ++split_chains;
+    BOOST_TEST(split_chains == 10);
+
+    // PULL-UP: A1 over A2 in five chains, B1 twice per chain
+    int chains = 0;
+    int shunts = 0;
+    for (const auto& top : pmos) {
+        if (top.drain == "Y" && top.gate == "B1" && top.source == "VDD") ++shunts;
+        if (top.drain != "Y" || top.gate != "A1") continue;
+        for (const auto& below : pmos)
+            if (below.drain == top.source && below.gate == "A2" && below.source == "VDD") ++chains;
+    }
+    BOOST_TEST(chains == 5);
+    BOOST_TEST(shunts == 10);
 }

@@ -1,0 +1,26 @@
+#pragma once
+
+#include "cells/generator.hpp"
+
+#include <string>
+#include <vector>
+
+namespace aglo::cells {
+
+// What a diffusion is in one device row: the output, the row's supply rail, or a chain node
+// that needs no contact.
+enum class Node { output, rail, chain };
+
+struct Banded {
+    std::vector<std::string> order;       // gate inputs from left to right
+    std::vector<Node> nmos;               // one per diffusion, gate count plus one
+    std::vector<Node> pmos;
+    std::vector<std::string> rows;        // inputs from the NMOS side to the PMOS side
+};
+
+// Two contact bands in each device row (output on the gap side, rail on the far side), one gate
+// row per input between them, and one output column at the left edge.
+std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Description& description,
+                                                const Sizing& sizing, const Banded& plan);
+
+}  // namespace aglo::cells

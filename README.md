@@ -2,7 +2,7 @@
 
 AGLO is a small library of static CMOS cells for the pre-driver of a segmented, calibrated pad driver on IHP SG13G2, with the C++ program `aglo` that draws them. The cells sit in the kit's 3.78 um rows beside sg13g2_stdcell cells and cover drives that the kit lacks. They are meant for I/O pre-drivers placed next to a receiver front end, where peak supply current counts as much as delay.
 
-Today the library holds ag_nand3_4 and ag_nor3_4, listed with their sizes in doc/cells.md. signoff/pending lists every cell, view, block and figure of the plan that is not built or not met yet.
+Today the library holds the four central logic cells ag_nand3_4, ag_nor3_4, ag_a21oi_4 and ag_o21ai_4, listed with their sizes in doc/cells.md. signoff/pending lists every cell, view, block and figure of the plan that is not built or not met yet.
 
 ## Commands
 

@@ -7,6 +7,7 @@ Each cell is drawn by `aglo draw` from its description in cells/, in the row tem
 | ag_nand3_4 | Y = !(A&B&C) | 4 | 4 | 0.74 | 1.08 | 7.68 | 29.03 |
 | ag_nor3_4 | Y = !(A\|B\|C) | 4 | 5 | 0.64 | 0.90 | 8.64 | 32.66 |
 | ag_a21oi_4 | Y = !(A1&A2 \| B1) | 4 | 5 | 0.64 | 1.03 | 8.64 | 32.66 |
+| ag_o21ai_4 | Y = !((A1\|A2)&B1) | 4 | 5 (B1: 10) | 0.64 | 0.90 | 11.04 | 41.73 |
 
 ## Beside the kit
 
@@ -15,12 +16,13 @@ Each cell is drawn by `aglo draw` from its description in cells/, in the row tem
 | ag_nand3_4 | sg13g2_nand3_1 | 2.40 | 9.07 | 4.0 | 3.9 | 3.2 |
 | ag_nor3_4 | sg13g2_nor3_2 | 4.32 | 16.33 | 2.2 | 2.0 | 2.0 |
 | ag_a21oi_4 | sg13g2_a21oi_2 | 3.84 | 14.52 | 2.2 | 2.3 | 2.2 |
+| ag_o21ai_4 | sg13g2_o21ai_1 | 2.40 | 9.07 | 4.3 | 4.0 | 4.6 |
 
 Our widths are the SIZE lines of lef/CELL.lef and our areas the figures `CELL.area_um2` of `signoff run signoff/ag.toml --only lvs`. The kit's widths are the SIZE lines of its cells in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef`, and its device widths are from the kit's CDL in the same folder. Device-width ratios are per input, summed over fingers.
 
 ## Why the cells are drawn as they are
 
-All three cells draw their series network as mirrored branches, so that only the diffusions at the branch ends carry contacts and the internal nodes need no metal. Metal1 is the only routing layer inside a cell, so the inputs and the output must reach every finger without crossing.
+All four cells draw their series network as mirrored branches, so that only the diffusions at the branch ends carry contacts and the internal nodes need no metal. Metal1 is the only routing layer inside a cell, so the inputs and the output must reach every finger without crossing.
 
 ag_nand3_4 takes its inputs on two gate rows between the devices and on one row under the NMOS row. The output crosses the gate rows at the cell's edges and once in the middle, where the near input passes under it on a poly strap and the middle input on a link inside the NMOS row. The PMOS finger is 1.08 um, 0.04 um short of four times the kit's 1.12 um, because the row under the NMOS row leaves 1.82 um for the two fingers together.
 
@@ -28,4 +30,4 @@ ag_nor3_4 has its series branches in the PMOS row, where no row fits above them,
 
 ag_a21oi_4 has two-high A1 over A2 chains beside single B1 fingers in the NMOS row, and A1 and A2 in parallel into a shared node that feeds B1 in the PMOS row. Units of three gates alternate between (A1, A2, B1) and (B1, A2, A1), so the chain nodes need no contact, but the shared PMOS node does. The PMOS row therefore carries three contact bands, the output bus on the gap side, the shared-node bus in the middle and the VDD contacts at the top, and needs a finger of at least 1.03 um. With three gate rows between the devices this leaves room for five fingers per input as in ag_nor3_4, so the cell is 8.64 um wide against the plan's 7.7 um, and its PMOS is 15 % stronger than four times the kit's drive-1 cell.
 
-ag_o21ai_4 is not drawn yet. Its shared node lies in the NMOS row, where three contact bands need 0.98 um against the template's widest NMOS finger of 0.96 um, and splitting the node into separate chains doubles the B1 fingers and takes 20 gates.
+ag_o21ai_4 would put the shared node in the NMOS row, where three contact bands need 0.98 um against the template's widest NMOS finger of 0.96 um. Its pull-down is therefore split into an A1 over B1 chain beside an A2 over B1 chain, which gives the same function with no shared node, and its pull-up is A1 over A2 chains beside B1 fingers. Units of four gates, (B1, A1, A2, B1) and its mirror, leave every chain node without a contact, as in ag_nor3_4. The split doubles B1's fingers in both rows, so B1 has twice the input capacitance of A1 and A2 and the cell is 11.04 um wide against the plan's 7.7 um. The device-width ratios in the table are for A1 and A2.
