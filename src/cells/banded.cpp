@@ -1,6 +1,8 @@
 #include "cells/banded.hpp"
 #include "cells/rows.hpp"
 
+#include <algorithm>
+
 namespace aglo::cells {
 
 std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Description& description,
@@ -18,8 +20,10 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     const std::string output = "Y";
     const int gate_count = static_cast<int>(plan.order.size());
     if (plan.nmos.size() != plan.order.size() + 1 || plan.pmos.size() != plan.order.size() + 1 ||
-        plan.nmos.front() != Node::output)
+        plan.nmos.front() != Node::output ||
+        std::find(plan.nmos.begin(), plan.nmos.end(), Node::shared) != plan.nmos.end())
         throw std::logic_error(description.name + ": banded plan does not match its gates");
+    const bool shared_band = std::find(plan.pmos.begin(), plan.pmos.end(), Node::shared) != plan.pmos.end();
 
     const Columns columns = uniform_columns(rules, row, gate_count);
     const auto& gate_x = columns.gate_x;
@@ -34,18 +38,21 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     const std::string where = description.file.string() + ": sizing: ";
     if (nbus_y0 - rail_cut_top < space) throw DescriptionError(where + "wn_um leaves no room for two contact rows");
 
+    const Coord row_height = plan.thin_rows ? cut : pin_bar;
     std::vector<Coord> row_y0(plan.rows.size());
     row_y0[0] = nmos_y1 + rules.poly_cont_to_activ;
-    for (std::size_t r = 1; r < row_y0.size(); ++r) row_y0[r] = row_y0[r - 1] + pin_bar + space;
-    const Coord pmos_y0 = row_y0.back() + pin_bar + rules.poly_cont_to_activ;
+    for (std::size_t r = 1; r < row_y0.size(); ++r) row_y0[r] = row_y0[r - 1] + row_height + space;
+    const Coord pmos_y0 = row_y0.back() + row_height + rules.poly_cont_to_activ;
     const Coord pmos_y1 = pmos_y0 + wp;
     if (pmos_y1 > row.psd_top - rules.psd_over_pgate)
         throw DescriptionError(where + "wn_um and wp_um do not fit the row template");
     const Coord pbus_y0 = pmos_y0 + rules.activ_over_cont;
     const Coord pbus_y1 = pbus_y0 + pin_bar;
-    const Coord upper_cut_y0 = pbus_y1 + space;
+    const Coord sbus_y0 = pbus_y1 + space;
+    const Coord upper_cut_y0 = shared_band ? sbus_y0 + cut + space : pbus_y1 + space;
     const Coord upper_cut_y1 = pmos_y1 - rules.activ_over_cont;
-    if (upper_cut_y1 - upper_cut_y0 < cut) throw DescriptionError(where + "wp_um leaves no room for VDD contacts");
+    if (upper_cut_y1 - upper_cut_y0 < cut)
+        throw DescriptionError(where + "wp_um leaves no room for the PMOS contact bands");
 
     auto cell = std::make_unique<layout::CellLayout>(kit, description.name, columns.sites);
     auto& lay = *cell;
@@ -58,7 +65,7 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     for (int gate = 0; gate < gate_count; ++gate)
         lay.poly({gate_x[gate] - rules.gate_length / 2, nmos_y0 - rules.poly_endcap,
                   gate_x[gate] + rules.gate_length / 2, pmos_y1 + rules.poly_endcap});
-    auto access = gate_rows(lay, plan.order, plan.rows, row_y0, pin_bar, gate_x);
+    auto access = gate_rows(lay, plan.order, plan.rows, row_y0, row_height, gate_x);
 
     // NMOS CONTACTS
     int last_nbus = 0;
@@ -76,14 +83,22 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     lay.metal1(output, {diffusion_x[0] - pad_half, nbus_y0, diffusion_x[last_nbus] + pad_half, nbus_y0 + cut});
 
     // PMOS CONTACTS
+    // Output diffusions take more cuts above their bus unless a shared band lies in the way.
+    const std::string shared = "n";
     int last_pbus = 0;
+    int last_shared = 0;
     for (int d = 0; d <= gate_count; ++d) {
         const Coord x = diffusion_x[d];
         if (plan.pmos[d] == Node::output) {
             last_pbus = d;
             lay.contact(output, x - cut / 2, pbus_y0);
-            const Coord high = lay.contact_column(output, x, upper_cut_y0, upper_cut_y1).second;
-            lay.metal1(output, {x - line_half, pbus_y0, x + line_half, high + endcap});
+            if (!shared_band) {
+                const Coord high = lay.contact_column(output, x, upper_cut_y0, upper_cut_y1).second;
+                lay.metal1(output, {x - line_half, pbus_y0, x + line_half, high + endcap});
+            }
+        } else if (plan.pmos[d] == Node::shared) {
+            lay.contact(shared, x - cut / 2, sbus_y0);
+            last_shared = d;
         } else if (plan.pmos[d] == Node::rail) {
             const Coord low = lay.contact_column("VDD", x, upper_cut_y0, upper_cut_y1).first;
             lay.metal1("VDD", {x - pad_half, low, x + pad_half, h});
@@ -91,6 +106,8 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     }
     const Rect pbus{diffusion_x[0] - pad_half, pbus_y0, diffusion_x[last_pbus] + pad_half, pbus_y1};
     lay.metal1(output, pbus);
+    if (shared_band)
+        lay.metal1(shared, {diffusion_x[0] - pad_half, sbus_y0, diffusion_x[last_shared] + pad_half, sbus_y0 + cut});
 
     // OUTPUT COLUMN
     lay.metal1(output, {diffusion_x[0] - line_half, nbus_y0, diffusion_x[0] + line_half, pbus_y1});
