@@ -3,6 +3,9 @@ import re
 import tomllib
 from pathlib import Path
 
+import klayout.db as kdb
+import pytest
+
 ROOT = Path(os.environ.get("AGLO_ROOT") or Path(__file__).resolve().parents[2])
 DBU = 0.001
 
@@ -28,3 +31,17 @@ def to_dbu(text):
     if not re.fullmatch(r"[+-]?\d+(\.\d+)?", text):
         raise ValueError(f"{text!r} is not a number")
     return round(float(text) / DBU)
+
+
+def read_gds(path, name):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        pytest.fail(f"klayout cannot read {path}: {error}")
+    cell = layout.cell(name)
+    if cell is None:
+        pytest.fail(f"{path} has no cell {name}")
+    return layout, cell

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 import pytest
 
-from project import DBU, ROOT, kit_root, listed_cells, to_dbu
+from project import DBU, ROOT, kit_root, listed_cells, read_gds, to_dbu
 
 KIT = kit_root()
 TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
@@ -112,17 +112,7 @@ def read_pins(name):
 
 
 def read_labels(name):
-    path = ROOT / "build" / "gds" / f"{name}.gds"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        pytest.fail(f"klayout cannot read {path}: {error}")
-    cell = layout.cell(name)
-    if cell is None:
-        pytest.fail(f"{path} has no cell {name}")
+    layout, cell = read_gds(ROOT / "build" / "gds" / f"{name}.gds", name)
 
     index = layout.find_layer(*METAL1_TEXT)
     if index is None:

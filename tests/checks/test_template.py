@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 import pytest
 
-from project import DBU, ROOT, kit_root, listed_cells, to_dbu
+from project import DBU, ROOT, kit_root, listed_cells, read_gds, to_dbu
 
 KIT = kit_root()
 LAYER_PROPERTIES = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
@@ -145,19 +145,9 @@ def layer_region(cell, source):
 
 
 def read_layout(path, name):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        pytest.fail(f"klayout cannot read {path}: {error}")
+    layout, cell = read_gds(path, name)
     if abs(layout.dbu - DBU) > 1e-12:
         pytest.fail(f"{path} has a database unit of {layout.dbu} um, not {DBU}")
-
-    cell = layout.cell(name)
-    if cell is None:
-        pytest.fail(f"{path} has no cell {name}")
     boundary = layer_region(cell, layer_sources()[BOUNDARY]).bbox()
     if boundary.empty():
         pytest.fail(f"{name} in {path} has no {BOUNDARY}")
