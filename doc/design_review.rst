@@ -129,3 +129,71 @@ not built yet, the part is named and the item stands in signoff/pending.
      - The comparison is with kit cells of the same function paralleled to the same total drive;
        cells/ag_nand3_4.json states it as ``kit_reference`` (four sg13g2_nand3_1).
      - Not built yet: the score bench (``brief:review:equal_drive``).
+
+Review of the drawn cells
+-------------------------
+
+Findings R5 to R10 come from a design review of the four drawn cells and of the changes they make to
+the plan's layout style (doc/cells.md), made by a fresh reviewer from the requirements and the changed
+plan. The reviewer ran OpenROAD's ``pin_access`` on the committed LEF, ngspice at tt and ff on
+capacitance-only Magic extractions of the built GDS against the kit's netlists, and ``aglo draw``
+sweeps of every sizing parameter; the electromigration and resistance figures were reasoned, not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R5
+     - critical
+     - ag_a21oi_4, drawn with a shared PMOS node, had input rows 0.16 um tall. A Via1 needs a
+       Metal1 landing of 0.21 by 0.29 um, and ``pin_access`` stopped with DRT-0073 (no access point)
+       on A1 and A2 in every orientation. The pin test only counted covered track points, so it
+       passed.
+     - ag_a21oi_4 splits its pull-up and has 0.21 um rows. The pin test now requires a Via1 landing
+       centred on a Metal2 track in some RECT of every signal pin, and ag_nand3_4 places its devices
+       so that its C landing holds one.
+     - tests/checks/test_pins.py (``test_signal_pins_take_a_via`` and its window cases).
+   * - R6
+     - major
+     - ag_o21ai_4's split pull-down doubles B1: 9.0 um of PMOS against 4.48 um for four
+       sg13g2_o21ai_1 (which are drawn at L = 0.15 um). With B1 falling and A1 = A2 = 1 at tt the
+       peak VDD current was 1.94 mA against 0.83 mA, and B1 takes 37.4 fC per edge against A1's
+       18.0 fC. ag_a21oi_4's split now doubles B1 the same way.
+     - Not fixed yet. One way is to drop the PMOS half of every other B1 finger (or the NMOS half in
+       ag_a21oi_4), or to give B1 its own width parameter. The figures stand in signoff/pending.
+     - ``brief:review:b1_doubled``; the score bench against the kit reference, when built.
+   * - R7
+     - major
+     - The sizing ranges in cells/*.json could not be drawn: ag_nand3_4 failed at wn_um 0.66 and
+       wp_um 0.68 inside its declared ranges, and the five-finger cells could not move wn_um at all.
+       A failed draw is neither a DRC marker nor a mismatch, so the plan's loop would stop or never
+       move.
+     - Ranges are set to what the generators draw (ag_nand3_4 wn_um 0.70 to 0.74 and wp_um 0.72 to
+       1.08, the others wn_um 0.64 and wp_um 0.70 to 0.90). The loop's handling of a failed draw is
+       left to ``aglo size``.
+     - tests/unit/test_cells.cpp ``ranges_are_drawable``; the loop comes with ``aglo size``.
+   * - R8
+     - major
+     - ag_a21oi_4 with a shared node needed a 1.03 um PMOS finger, 15 % over four times the kit's
+       drive-1 cell, and gave 14 to 27 % more peak VDD current than two sg13g2_a21oi_2 for at most
+       7 % less delay.
+     - The split pull-up of R5 brings the A1 and A2 PMOS to 4.5 um per input (1.0 times).
+     - doc/cells.md; the score bench when built.
+   * - R9
+     - minor
+     - The drive definition has no tolerance: ag_nand3_4's PMOS is 3.6 % short of four times the
+       kit's, ag_nor3_4's NMOS 4 % over, and the kit's o21ai_1 is drawn at L = 0.15 um, so equal
+       widths at 0.13 um are not equal strength.
+     - Not fixed yet. A tolerance measured on current, not width, belongs in the plan.
+     - ``brief:review:drive_tolerance``.
+   * - R10
+     - minor
+     - ``kit_reference`` in the descriptions is read by nothing, so a wrong cell name or parallel
+       count would pass the build.
+     - Not fixed yet; it is read when the score bench is built.
+     - ``brief:review:equal_drive``.

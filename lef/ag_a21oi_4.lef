@@ -7,7 +7,7 @@ MACRO ag_a21oi_4
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ag_a21oi_4 0 0 ;
-  SIZE 8.640 BY 3.780 ;
+  SIZE 11.040 BY 3.780 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN Y
@@ -15,9 +15,15 @@ MACRO ag_a21oi_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.295 0.890 8.340 1.050 ;
-        RECT 0.345 1.050 0.505 2.310 ;
-        RECT 0.295 2.310 8.340 2.520 ;
+        RECT 0.220 0.890 10.305 1.050 ;
+        RECT 0.270 1.050 0.430 2.460 ;
+        RECT 0.220 2.460 10.815 2.670 ;
+        RECT 0.270 2.670 0.430 3.165 ;
+        RECT 2.445 2.670 2.605 3.165 ;
+        RECT 4.485 2.670 4.645 3.165 ;
+        RECT 6.525 2.670 6.685 3.165 ;
+        RECT 8.565 2.670 8.725 3.165 ;
+        RECT 10.605 2.670 10.765 3.165 ;
     END
   END Y
   PIN A1
@@ -25,7 +31,7 @@ MACRO ag_a21oi_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 1.940 7.065 2.100 ;
+        RECT 1.630 2.040 10.050 2.250 ;
     END
   END A1
   PIN A2
@@ -33,7 +39,7 @@ MACRO ag_a21oi_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 1.600 7.575 1.760 ;
+        RECT 1.120 1.650 9.540 1.860 ;
     END
   END A2
   PIN B1
@@ -41,7 +47,7 @@ MACRO ag_a21oi_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.705 1.260 8.085 1.420 ;
+        RECT 0.610 1.260 10.560 1.470 ;
     END
   END B1
   PIN VDD
@@ -50,12 +56,12 @@ MACRO ag_a21oi_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.940 3.040 1.200 3.560 ;
-        RECT 2.980 3.040 3.240 3.560 ;
-        RECT 4.000 3.040 4.260 3.560 ;
-        RECT 6.040 3.040 6.300 3.560 ;
-        RECT 7.060 3.040 7.320 3.560 ;
-        RECT 0.000 3.560 8.640 4.000 ;
+        RECT 1.375 2.955 1.635 3.560 ;
+        RECT 3.415 2.955 3.675 3.560 ;
+        RECT 5.455 2.955 5.715 3.560 ;
+        RECT 7.495 2.955 7.755 3.560 ;
+        RECT 9.535 2.955 9.795 3.560 ;
+        RECT 0.000 3.560 11.040 4.000 ;
     END
   END VDD
   PIN VSS
@@ -64,23 +70,25 @@ MACRO ag_a21oi_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 -0.220 8.640 0.220 ;
-        RECT 1.500 0.220 1.660 0.550 ;
-        RECT 2.520 0.220 2.680 0.550 ;
-        RECT 4.560 0.220 4.720 0.550 ;
-        RECT 5.580 0.220 5.740 0.550 ;
-        RECT 7.620 0.220 7.780 0.550 ;
-        RECT 1.450 0.550 1.710 0.710 ;
-        RECT 2.470 0.550 2.730 0.710 ;
-        RECT 4.510 0.550 4.770 0.710 ;
-        RECT 5.530 0.550 5.790 0.710 ;
-        RECT 7.570 0.550 7.830 0.710 ;
+        RECT 0.000 -0.220 11.040 0.220 ;
+        RECT 0.915 0.220 1.075 0.550 ;
+        RECT 2.445 0.220 2.605 0.550 ;
+        RECT 3.975 0.220 4.135 0.550 ;
+        RECT 4.995 0.220 5.155 0.550 ;
+        RECT 6.525 0.220 6.685 0.550 ;
+        RECT 8.055 0.220 8.215 0.550 ;
+        RECT 9.075 0.220 9.235 0.550 ;
+        RECT 10.605 0.220 10.765 0.550 ;
+        RECT 0.865 0.550 1.125 0.710 ;
+        RECT 2.395 0.550 2.655 0.710 ;
+        RECT 3.925 0.550 4.185 0.710 ;
+        RECT 4.945 0.550 5.205 0.710 ;
+        RECT 6.475 0.550 6.735 0.710 ;
+        RECT 8.005 0.550 8.265 0.710 ;
+        RECT 9.025 0.550 9.285 0.710 ;
+        RECT 10.555 0.550 10.815 0.710 ;
     END
   END VSS
-  OBS
-      LAYER Metal1 ;
-        RECT 0.295 2.700 7.830 2.860 ;
-  END
 END ag_a21oi_4
 
 END LIBRARY

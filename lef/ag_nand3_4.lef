@@ -15,17 +15,17 @@ MACRO ag_nand3_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.295 0.770 0.455 2.290 ;
-        RECT 3.760 1.120 3.920 2.290 ;
-        RECT 7.225 0.770 7.385 2.290 ;
-        RECT 0.295 2.290 7.385 2.530 ;
-        RECT 0.295 2.530 0.455 3.230 ;
-        RECT 1.450 2.530 1.610 3.230 ;
-        RECT 2.605 2.530 2.765 3.230 ;
-        RECT 3.760 2.530 3.920 3.230 ;
-        RECT 4.915 2.530 5.075 3.230 ;
-        RECT 6.070 2.530 6.230 3.230 ;
-        RECT 7.225 2.530 7.385 3.230 ;
+        RECT 0.290 0.770 0.450 2.290 ;
+        RECT 3.755 1.120 3.915 2.290 ;
+        RECT 7.220 0.770 7.380 2.290 ;
+        RECT 0.290 2.290 7.380 2.530 ;
+        RECT 0.290 2.530 0.450 3.230 ;
+        RECT 1.445 2.530 1.605 3.230 ;
+        RECT 2.600 2.530 2.760 3.230 ;
+        RECT 3.755 2.530 3.915 3.230 ;
+        RECT 4.910 2.530 5.070 3.230 ;
+        RECT 6.065 2.530 6.225 3.230 ;
+        RECT 7.220 2.530 7.380 3.230 ;
     END
   END Y
   PIN A
@@ -33,10 +33,10 @@ MACRO ag_nand3_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.900 0.735 7.045 0.945 ;
-        RECT 6.835 0.945 6.995 1.920 ;
-        RECT 0.635 1.920 3.580 2.080 ;
-        RECT 4.100 1.920 7.045 2.080 ;
+        RECT 5.895 0.735 7.040 0.945 ;
+        RECT 6.830 0.945 6.990 1.920 ;
+        RECT 0.630 1.920 3.575 2.080 ;
+        RECT 4.095 1.920 7.040 2.080 ;
     END
   END A
   PIN B
@@ -44,13 +44,13 @@ MACRO ag_nand3_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.860 0.780 4.820 0.940 ;
-        RECT 0.635 0.735 1.780 0.945 ;
-        RECT 1.195 0.945 1.355 1.580 ;
-        RECT 2.860 0.940 3.020 1.580 ;
-        RECT 4.660 0.940 4.820 1.580 ;
-        RECT 1.145 1.580 3.070 1.740 ;
-        RECT 4.610 1.580 6.535 1.740 ;
+        RECT 2.855 0.780 4.815 0.940 ;
+        RECT 0.630 0.735 1.775 0.945 ;
+        RECT 1.190 0.945 1.350 1.580 ;
+        RECT 2.855 0.940 3.015 1.580 ;
+        RECT 4.655 0.940 4.815 1.580 ;
+        RECT 1.140 1.580 3.065 1.740 ;
+        RECT 4.605 1.580 6.530 1.740 ;
     END
   END B
   PIN C
@@ -58,10 +58,10 @@ MACRO ag_nand3_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.300 0.400 2.560 0.440 ;
-        RECT 5.120 0.400 5.380 0.440 ;
-        RECT 2.300 0.440 5.380 0.600 ;
-        RECT 2.300 0.600 2.680 1.400 ;
+        RECT 2.295 0.400 2.555 0.440 ;
+        RECT 5.115 0.400 5.375 0.440 ;
+        RECT 2.295 0.440 5.375 0.600 ;
+        RECT 2.295 0.600 2.675 1.400 ;
     END
   END C
   PIN VDD
@@ -70,12 +70,12 @@ MACRO ag_nand3_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.890 2.710 1.150 3.560 ;
-        RECT 1.910 2.710 2.170 3.560 ;
-        RECT 3.065 2.710 3.325 3.560 ;
-        RECT 4.355 2.710 4.615 3.560 ;
-        RECT 5.510 2.710 5.770 3.560 ;
-        RECT 6.530 2.710 6.790 3.560 ;
+        RECT 0.885 2.710 1.145 3.560 ;
+        RECT 1.905 2.710 2.165 3.560 ;
+        RECT 3.060 2.710 3.320 3.560 ;
+        RECT 4.350 2.710 4.610 3.560 ;
+        RECT 5.505 2.710 5.765 3.560 ;
+        RECT 6.525 2.710 6.785 3.560 ;
         RECT 0.000 3.560 7.680 4.000 ;
     END
   END VDD
@@ -86,8 +86,8 @@ MACRO ag_nand3_4
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.220 7.680 0.220 ;
-        RECT 1.960 0.220 2.120 1.370 ;
-        RECT 5.560 0.220 5.720 1.370 ;
+        RECT 1.955 0.220 2.115 1.370 ;
+        RECT 5.555 0.220 5.715 1.370 ;
     END
   END VSS
 END ag_nand3_4

@@ -1,8 +1,6 @@
 #include "cells/banded.hpp"
 #include "cells/rows.hpp"
 
-#include <algorithm>
-
 namespace aglo::cells {
 
 std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Description& description,
@@ -20,10 +18,8 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     const std::string output = "Y";
     const int gate_count = static_cast<int>(plan.order.size());
     if (plan.nmos.size() != plan.order.size() + 1 || plan.pmos.size() != plan.order.size() + 1 ||
-        plan.nmos.front() != Node::output ||
-        std::find(plan.nmos.begin(), plan.nmos.end(), Node::shared) != plan.nmos.end())
+        plan.nmos.front() != Node::output)
         throw std::logic_error(description.name + ": banded plan does not match its gates");
-    const bool shared_band = std::find(plan.pmos.begin(), plan.pmos.end(), Node::shared) != plan.pmos.end();
 
     const Columns columns = uniform_columns(rules, row, gate_count);
     const auto& gate_x = columns.gate_x;
@@ -38,7 +34,7 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     const std::string where = description.file.string() + ": sizing: ";
     if (nbus_y0 - rail_cut_top < space) throw DescriptionError(where + "wn_um leaves no room for two contact rows");
 
-    const Coord row_height = plan.thin_rows ? cut : pin_bar;
+    const Coord row_height = pin_bar;
     std::vector<Coord> row_y0(plan.rows.size());
     row_y0[0] = nmos_y1 + rules.poly_cont_to_activ;
     for (std::size_t r = 1; r < row_y0.size(); ++r) row_y0[r] = row_y0[r - 1] + row_height + space;
@@ -48,8 +44,7 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
         throw DescriptionError(where + "wn_um and wp_um do not fit the row template");
     const Coord pbus_y0 = pmos_y0 + rules.activ_over_cont;
     const Coord pbus_y1 = pbus_y0 + pin_bar;
-    const Coord sbus_y0 = pbus_y1 + space;
-    const Coord upper_cut_y0 = shared_band ? sbus_y0 + cut + space : pbus_y1 + space;
+    const Coord upper_cut_y0 = pbus_y1 + space;
     const Coord upper_cut_y1 = pmos_y1 - rules.activ_over_cont;
     if (upper_cut_y1 - upper_cut_y0 < cut)
         throw DescriptionError(where + "wp_um leaves no room for the PMOS contact bands");
@@ -83,22 +78,14 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     lay.metal1(output, {diffusion_x[0] - pad_half, nbus_y0, diffusion_x[last_nbus] + pad_half, nbus_y0 + cut});
 
     // PMOS CONTACTS
-    // Output diffusions take more cuts above their bus unless a shared band lies in the way.
-    const std::string shared = "n";
     int last_pbus = 0;
-    int last_shared = 0;
     for (int d = 0; d <= gate_count; ++d) {
         const Coord x = diffusion_x[d];
         if (plan.pmos[d] == Node::output) {
             last_pbus = d;
             lay.contact(output, x - cut / 2, pbus_y0);
-            if (!shared_band) {
-                const Coord high = lay.contact_column(output, x, upper_cut_y0, upper_cut_y1).second;
-                lay.metal1(output, {x - line_half, pbus_y0, x + line_half, high + endcap});
-            }
-        } else if (plan.pmos[d] == Node::shared) {
-            lay.contact(shared, x - cut / 2, sbus_y0);
-            last_shared = d;
+            const Coord high = lay.contact_column(output, x, upper_cut_y0, upper_cut_y1).second;
+            lay.metal1(output, {x - line_half, pbus_y0, x + line_half, high + endcap});
         } else if (plan.pmos[d] == Node::rail) {
             const Coord low = lay.contact_column("VDD", x, upper_cut_y0, upper_cut_y1).first;
             lay.metal1("VDD", {x - pad_half, low, x + pad_half, h});
@@ -106,8 +93,6 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     }
     const Rect pbus{diffusion_x[0] - pad_half, pbus_y0, diffusion_x[last_pbus] + pad_half, pbus_y1};
     lay.metal1(output, pbus);
-    if (shared_band)
-        lay.metal1(shared, {diffusion_x[0] - pad_half, sbus_y0, diffusion_x[last_shared] + pad_half, sbus_y0 + cut});
 
     // OUTPUT COLUMN
     lay.metal1(output, {diffusion_x[0] - line_half, nbus_y0, diffusion_x[0] + line_half, pbus_y1});

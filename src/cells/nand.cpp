@@ -87,7 +87,30 @@ std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Descrip
     const Coord activ_x1 = x + cut / 2 + rules.activ_over_cont;
     const Coord drawn_width = activ_x1 + activ_x0;
     const int sites = static_cast<int>((drawn_width + row.site - 1) / row.site);
-    const Coord shift = grid.snap_down((sites * row.site - drawn_width) / 2);
+
+    // The far input's pin is a short landing beside the first rail contact, so the devices are
+    // moved within the spare width, nearest the centre first, until a Via1 centred on a Metal2
+    // track fits on that landing.
+    int landing_gate = first_rail_gate + 1;
+    while (order[landing_gate] != middle) ++landing_gate;
+    const Coord landing_gap = cut / 2 + rules.metal1_space;
+    const Coord landing_x0 = end_x[1] + landing_gap;
+    const Coord landing_x1 = gate_x[landing_gate] - landing_gap;
+    const Coord via_half = rules.via1_size / 2 + rules.metal1_over_via1;
+    const Coord track = geometry::nm(kit.tech.layer("Metal2").pitch);
+    const Coord track_offset = geometry::nm(kit.tech.layer("Metal2").offset);
+    const Coord spare = sites * row.site - drawn_width;
+    auto holds_via = [&](Coord s) {
+        const Coord low = landing_x0 + s + via_half - track_offset;
+        const Coord centre = (low + track - 1) / track * track + track_offset;
+        return centre + via_half <= landing_x1 + s;
+    };
+    Coord shift = -1;
+    for (Coord step = 0; step <= spare && shift < 0; step += rules.grid)
+        for (Coord s : {grid.snap_down(spare / 2) + step, grid.snap_down(spare / 2) - step})
+            if (shift < 0 && s >= 0 && s <= spare && holds_via(s)) shift = s;
+    if (shift < 0)
+        throw DescriptionError(description.file.string() + ": no placement gives input " + far + " a Via1 landing");
     for (auto& gx : gate_x) gx += shift;
     for (auto& ex : end_x) ex += shift;
 

@@ -1,4 +1,5 @@
 import functools
+import json
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
@@ -22,6 +23,18 @@ def count_tracks(low, high, pitch, offset, inclusive):
     else:
         first, last = (low - offset) // pitch + 1, -((offset - high) // pitch) - 1
     return max(0, last - first + 1)
+
+
+def has_landing(rect, width, height, pitch, offset):
+    """A width by height window, centred on a Metal2 track, fits inside the rect either way round."""
+    left, bottom, right, top = rect
+    for across, along in ((width, height), (height, width)):
+        if top - bottom < along:
+            continue
+        first = -((offset - (left + across // 2)) // pitch)
+        if offset + first * pitch + across - across // 2 <= right:
+            return True
+    return False
 
 
 @dataclass
@@ -86,6 +99,18 @@ def read_tracks(text):
 
 
 # READERS
+
+@functools.cache
+def via1_landing():
+    """Metal1 under a Via1 with its enclosure, narrow side first, in dbu."""
+    path = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    try:
+        rules = json.loads(path.read_text())["drc_rules"]
+        size, side, end = (round(float(rules[key]) / DBU) for key in ("V1_a", "V1_c", "V1_c1"))
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        pytest.fail(f"cannot read the Via1 rules from {path}: {error!r}")
+    return size + 2 * side, size + 2 * end
+
 
 @functools.cache
 def kit_tracks():
@@ -154,6 +179,27 @@ def test_signal_pins_on_tracks(name):
         if rows < 1:
             wrong.append(f"{pin_name} covers no Metal1 track")
     assert not wrong, f"{name}: " + "; ".join(wrong)
+
+
+# A router reaches a Metal1 pin through a Via1 dropped from a Metal2 track, so some RECT of each
+# signal pin must hold the via's Metal1 landing on one.
+@pytest.mark.parametrize("name", CELLS)
+def test_signal_pins_take_a_via(name):
+    metal2_pitch, metal2_offset = kit_tracks()["Metal2"]
+    width, height = via1_landing()
+    unreachable = [pin_name for pin_name, pin in read_pins(name).items() if pin.use == "SIGNAL" and not any(
+        has_landing(rect[1:], width, height, metal2_pitch, metal2_offset) for rect in pin.rects)]
+    assert not unreachable, f"{name}: no Via1 landing on a Metal2 track for " + ", ".join(unreachable)
+
+
+def test_landing_needs_the_full_window():
+    pitch, offset = 480, 0
+    assert has_landing((380, 0, 580, 290), 210, 290, pitch, offset) is False
+    assert has_landing((375, 0, 585, 290), 210, 290, pitch, offset)
+    assert has_landing((335, 0, 625, 210), 210, 290, pitch, offset)
+    assert has_landing((335, 0, 625, 205), 210, 290, pitch, offset) is False
+    assert has_landing((0, 0, 2000, 160), 210, 290, pitch, offset) is False
+    assert has_landing((500, 0, 700, 400), 210, 290, pitch, offset) is False
 
 
 @pytest.mark.parametrize("name", CELLS)

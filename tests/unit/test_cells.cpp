@@ -408,16 +408,16 @@ BOOST_AUTO_TEST_CASE(verilog_modules) {
 BOOST_AUTO_TEST_CASE(draw_aoi) {
     const Description d = Description::load(aoi_file);
     BOOST_TEST((d.topology.shunt == std::vector<std::string>{"B1"}));
+    BOOST_TEST(d.topology.split);
     const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
-    BOOST_TEST(cell->width() == 8640);
-    BOOST_TEST(cell->metal1_nets().count("n") == 1u);
+    BOOST_TEST(cell->width() == 11040);
 }
 
-BOOST_AUTO_TEST_CASE(aoi_pmos_too_short_for_three_bands) {
-    const Description d = Description::load(aoi_file);
-    const Sizing sizing = {{"wn_um", 0.64}, {"wp_um", 1.0}};
-    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, sizing), DescriptionError,
-                          names(aoi_file.string(), "wp_um"));
+BOOST_AUTO_TEST_CASE(aoi_needs_split) {
+    Description d = Description::load(aoi_file);
+    d.topology.split = false;
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, start_sizing(d)), DescriptionError,
+                          names(aoi_file.string(), "split"));
 }
 
 BOOST_AUTO_TEST_CASE(cdl_aoi_networks) {
@@ -425,20 +425,20 @@ BOOST_AUTO_TEST_CASE(cdl_aoi_networks) {
     const std::string netlist = aglo::views::cdl(d, start_sizing(d), 130);
     const auto pmos = devices(netlist, "sg13_lv_pmos");
     const auto nmos = devices(netlist, "sg13_lv_nmos");
-    BOOST_TEST_REQUIRE(pmos.size() == 15u);
-    BOOST_TEST_REQUIRE(nmos.size() == 15u);
+    BOOST_TEST_REQUIRE(pmos.size() == 20u);
+    BOOST_TEST_REQUIRE(nmos.size() == 20u);
 
-    // PULL-UP: A1 and A2 into n, B1 from n to Y
-    int into_n = 0;
-    int n_to_y = 0;
-    for (const auto& device : pmos) {
-        if (device.drain == "n" && device.source == "VDD" && (device.gate == "A1" || device.gate == "A2")) ++into_n;
-        if (device.drain == "Y" && device.source == "n" && device.gate == "B1") ++n_to_y;
-    }
-    BOOST_TEST(into_n == 10);
-    BOOST_TEST(n_to_y == 5);
+    // PULL-UP: each A finger into a node of its own, B1 from that node to Y
+    std::map<std::string, std::string> a_of_node;
+    for (const auto& device : pmos)
+        if (device.source == "VDD" && (device.gate == "A1" || device.gate == "A2")) a_of_node[device.drain] = device.gate;
+    BOOST_TEST(a_of_node.size() == 10u);
+    int split_chains = 0;
+    for (const auto& device : pmos)
+        if (device.gate == "B1" && device.drain == "Y" && a_of_node.count(device.source)) ++split_chains;
+    BOOST_TEST(split_chains == 10);
 
-    // PULL-DOWN: A1 over A2 in five chains, B1 from Y to VSS
+    // PULL-DOWN: A1 over A2 in five chains, B1 twice per chain
     int chains = 0;
     int shunts = 0;
     for (const auto& top : nmos) {
@@ -448,7 +448,21 @@ BOOST_AUTO_TEST_CASE(cdl_aoi_networks) {
             if (below.drain == top.source && below.gate == "A2" && below.source == "VSS") ++chains;
     }
     BOOST_TEST(chains == 5);
-    BOOST_TEST(shunts == 5);
+    BOOST_TEST(shunts == 10);
+}
+
+BOOST_AUTO_TEST_CASE(cdl_shared_node_without_split) {
+    Description d = Description::load(aoi_file);
+    d.topology.split = false;
+    const auto pmos = devices(aglo::views::cdl(d, start_sizing(d), 130), "sg13_lv_pmos");
+    int into_n = 0;
+    int n_to_y = 0;
+    for (const auto& device : pmos) {
+        if (device.drain == "n" && device.source == "VDD") ++into_n;
+        if (device.drain == "Y" && device.source == "n" && device.gate == "B1") ++n_to_y;
+    }
+    BOOST_TEST(into_n == 10);
+    BOOST_TEST(n_to_y == 5);
 }
 
 // O21AI
@@ -496,4 +510,22 @@ BOOST_AUTO_TEST_CASE(cdl_oai_networks) {
     }
     BOOST_TEST(chains == 5);
     BOOST_TEST(shunts == 10);
+}
+
+// SIZING RANGES
+
+// Every parameter range in a description must be drawable at both ends, the others at their
+// start points, so a sizing loop can reach what the description allows.
+BOOST_AUTO_TEST_CASE(ranges_are_drawable) {
+    for (const auto& file : {nand_file, nor_file, aoi_file, oai_file}) {
+        const Description d = Description::load(file);
+        for (const auto& [name, range] : d.sizing) {
+            for (double value : {range.minimum, range.maximum}) {
+                Sizing sizing = start_sizing(d);
+                sizing[name] = value;
+                BOOST_CHECK_NO_THROW(aglo::cells::draw(real_kit(), d, sizing));
+                BOOST_TEST_MESSAGE(d.name << " " << name << " = " << value);
+            }
+        }
+    }
 }

@@ -19,7 +19,7 @@ W is the cell width, a whole number of CoreSite sites of 0.48 um. All values are
 
 Devices are sg13_lv_nmos and sg13_lv_pmos at the minimum gate length of the kit's rules (`Gat_a`, 0.13 um). Under the kit's rules the widest NMOS finger is 0.96 um (y from 0.48 to 1.44) and the widest PMOS finger is 1.24 um (y from 2.06 to 3.30). The NMOS top edge is bound by the NWell spacing to N+ diffusion (`NW_d`) and the PMOS top edge by the pSD enclosure of a PFET gate (`pSD_i`).
 
-Gate contacts sit in rows between the NMOS and PMOS rows, each 0.14 um (`Cnt_e`) from the diffusion, and the generators place as many rows as a cell's routing needs. Two rows between the devices and one under the NMOS row leave 1.82 um for one NMOS and one PMOS finger together. Three rows between the devices, 0.21 um tall so that a Via1 lands on them, leave 1.55 um.
+Gate contacts sit in rows between the NMOS and PMOS rows, each 0.14 um (`Cnt_e`) from the diffusion, and the generators place as many rows as a cell's routing needs. Two rows between the devices and one under the NMOS row leave 1.82 um for one NMOS and one PMOS finger together. Three rows between the devices, 0.21 um tall so that a Via1 lands on them, leave 1.55 um. tests/checks/test_pins.py requires such a landing, centred on a Metal2 track, on every signal pin.
 
 ## Pins
 
