@@ -157,7 +157,9 @@ sweeps of every sizing parameter; the electromigration and resistance figures we
      - ag_a21oi_4 splits its pull-up and has 0.21 um rows. The pin test now requires a Via1 landing
        centred on a Metal2 track in some RECT of every signal pin, and ag_nand3_4 places its devices
        so that its C landing holds one.
-     - tests/checks/test_pins.py (``test_signal_pins_take_a_via`` and its window cases).
+     - tests/checks/test_pins.py (``test_signal_pins_take_a_via`` and its window cases) and
+       tests/checks/test_pin_access.py, which runs ``pin_access`` on every listed cell in rows facing
+       north and flipped. Given the earlier ag_a21oi_4 LEF it fails with DRT-0073 on A1.
    * - R6
      - major
      - ag_o21ai_4's split pull-down doubles B1: 9.0 um of PMOS against 4.48 um for four
