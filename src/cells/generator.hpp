@@ -20,11 +20,8 @@ std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Descrip
 std::unique_ptr<layout::CellLayout> draw_nor(const kit::Kit& kit, const Description& description,
                                              const Sizing& sizing);
 
-std::unique_ptr<layout::CellLayout> draw_aoi21(const kit::Kit& kit, const Description& description,
-                                               const Sizing& sizing);
-
-std::unique_ptr<layout::CellLayout> draw_oai21(const kit::Kit& kit, const Description& description,
-                                               const Sizing& sizing);
+std::unique_ptr<layout::CellLayout> draw_split21(const kit::Kit& kit, const Description& description,
+                                                 const Sizing& sizing);
 
 double parameter(const Description& description, const Sizing& sizing, const std::string& name);
 

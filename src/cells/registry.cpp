@@ -6,8 +6,7 @@ std::unique_ptr<layout::CellLayout> draw(const kit::Kit& kit, const Description&
                                          const Sizing& sizing) {
     if (description.family == "nand") return draw_nand(kit, description, sizing);
     if (description.family == "nor") return draw_nor(kit, description, sizing);
-    if (description.family == "aoi21") return draw_aoi21(kit, description, sizing);
-    if (description.family == "oai21") return draw_oai21(kit, description, sizing);
+    if (description.family == "aoi21" || description.family == "oai21") return draw_split21(kit, description, sizing);
     throw DescriptionError(description.file.string() + ": family: no generator for " + description.family);
 }
 

@@ -112,6 +112,39 @@ std::vector<Device> devices(const std::string& netlist, const std::string& model
     return out;
 }
 
+// Five units of a two-high A1 over A2 chain beside two B1 fingers in one network, and in the
+// other each A finger into a node of its own that B1 joins to Y.
+void check_split_networks(const std::string& netlist, const std::string& chain_model, const std::string& chain_rail,
+                          const std::string& split_model, const std::string& split_rail) {
+    const auto chain_devices = devices(netlist, chain_model);
+    const auto split_devices = devices(netlist, split_model);
+    BOOST_TEST_REQUIRE(chain_devices.size() == 20u);
+    BOOST_TEST_REQUIRE(split_devices.size() == 20u);
+
+    // SPLIT NETWORK
+    std::map<std::string, std::string> a_of_node;
+    for (const auto& device : split_devices)
+        if (device.source == split_rail && (device.gate == "A1" || device.gate == "A2"))
+            a_of_node[device.drain] = device.gate;
+    BOOST_TEST(a_of_node.size() == 10u);
+    int split_chains = 0;
+    for (const auto& device : split_devices)
+        if (device.gate == "B1" && device.drain == "Y" && a_of_node.count(device.source)) ++split_chains;
+    BOOST_TEST(split_chains == 10);
+
+    // CHAIN NETWORK
+    int chains = 0;
+    int shunts = 0;
+    for (const auto& top : chain_devices) {
+        if (top.drain == "Y" && top.gate == "B1" && top.source == chain_rail) ++shunts;
+        if (top.drain != "Y" || top.gate != "A1") continue;
+        for (const auto& below : chain_devices)
+            if (below.drain == top.source && below.gate == "A2" && below.source == chain_rail) ++chains;
+    }
+    BOOST_TEST(chains == 5);
+    BOOST_TEST(shunts == 10);
+}
+
 }  // namespace
 
 // DESCRIPTION
@@ -422,33 +455,7 @@ BOOST_AUTO_TEST_CASE(aoi_needs_split) {
 
 BOOST_AUTO_TEST_CASE(cdl_aoi_networks) {
     const Description d = Description::load(aoi_file);
-    const std::string netlist = aglo::views::cdl(d, start_sizing(d), 130);
-    const auto pmos = devices(netlist, "sg13_lv_pmos");
-    const auto nmos = devices(netlist, "sg13_lv_nmos");
-    BOOST_TEST_REQUIRE(pmos.size() == 20u);
-    BOOST_TEST_REQUIRE(nmos.size() == 20u);
-
-    // PULL-UP: each A finger into a node of its own, B1 from that node to Y
-    std::map<std::string, std::string> a_of_node;
-    for (const auto& device : pmos)
-        if (device.source == "VDD" && (device.gate == "A1" || device.gate == "A2")) a_of_node[device.drain] = device.gate;
-    BOOST_TEST(a_of_node.size() == 10u);
-    int split_chains = 0;
-    for (const auto& device : pmos)
-        if (device.gate == "B1" && device.drain == "Y" && a_of_node.count(device.source)) ++split_chains;
-    BOOST_TEST(split_chains == 10);
-
-    // PULL-DOWN: A1 over A2 in five chains, B1 twice per chain
-    int chains = 0;
-    int shunts = 0;
-    for (const auto& top : nmos) {
-        if (top.drain == "Y" && top.gate == "B1" && top.source == "VSS") ++shunts;
-        if (top.drain != "Y" || top.gate != "A1") continue;
-        for (const auto& below : nmos)
-            if (below.drain == top.source && below.gate == "A2" && below.source == "VSS") ++chains;
-    }
-    BOOST_TEST(chains == 5);
-    BOOST_TEST(shunts == 10);
+    check_split_networks(aglo::views::cdl(d, start_sizing(d), 130), "sg13_lv_nmos", "VSS", "sg13_lv_pmos", "VDD");
 }
 
 BOOST_AUTO_TEST_CASE(cdl_shared_node_without_split) {
@@ -483,33 +490,7 @@ BOOST_AUTO_TEST_CASE(oai_needs_split) {
 
 BOOST_AUTO_TEST_CASE(cdl_oai_networks) {
     const Description d = Description::load(oai_file);
-    const std::string netlist = aglo::views::cdl(d, start_sizing(d), 130);
-    const auto pmos = devices(netlist, "sg13_lv_pmos");
-    const auto nmos = devices(netlist, "sg13_lv_nmos");
-    BOOST_TEST_REQUIRE(pmos.size() == 20u);
-    BOOST_TEST_REQUIRE(nmos.size() == 20u);
-
-    // PULL-DOWN: each A finger into a node of its own, B1 from that node to Y
-    std::map<std::string, std::string> a_of_node;
-    for (const auto& device : nmos)
-        if (device.source == "VSS" && (device.gate == "A1" || device.gate == "A2")) a_of_node[device.drain] = device.gate;
-    BOOST_TEST(a_of_node.size() == 10u);
-    int split_chains = 0;
-    for (const auto& device : nmos)
-        if (device.gate == "B1" && device.drain == "Y" && a_of_node.count(device.source)) ++split_chains;
-    BOOST_TEST(split_chains == 10);
-
-    // PULL-UP: A1 over A2 in five chains, B1 twice per chain
-    int chains = 0;
-    int shunts = 0;
-    for (const auto& top : pmos) {
-        if (top.drain == "Y" && top.gate == "B1" && top.source == "VDD") ++shunts;
-        if (top.drain != "Y" || top.gate != "A1") continue;
-        for (const auto& below : pmos)
-            if (below.drain == top.source && below.gate == "A2" && below.source == "VDD") ++chains;
-    }
-    BOOST_TEST(chains == 5);
-    BOOST_TEST(shunts == 10);
+    check_split_networks(aglo::views::cdl(d, start_sizing(d), 130), "sg13_lv_pmos", "VDD", "sg13_lv_nmos", "VSS");
 }
 
 // SIZING RANGES
