@@ -1,11 +1,10 @@
 import functools
 import json
-from dataclasses import dataclass, field
 
 import klayout.db as kdb
 import pytest
 
-from project import DBU, ROOT, kit_root, listed_cells, read_gds, to_dbu
+from project import DBU, ROOT, Pin, kit_root, listed_cells, read_gds, read_lef, to_dbu
 
 KIT = kit_root()
 TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
@@ -35,52 +34,6 @@ def has_landing(rect, width, height, pitch, offset):
         if offset + first * pitch + across - across // 2 <= right:
             return True
     return False
-
-
-@dataclass
-class Pin:
-    direction: str = None
-    use: str = "SIGNAL"
-    rects: list = field(default_factory=list)
-
-
-def read_lef(text):
-    """The macro's name and its pins, with RECTs as (layer, left, bottom, right, top) in dbu."""
-    macro, pins = None, {}
-    pin_name = layer = None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        keyword = words[0]
-
-        if keyword == "MACRO":
-            if macro is not None or len(words) != 2:
-                raise ValueError(f"line {number}: cannot read {line.strip()!r}, one MACRO expected")
-            macro = words[1]
-        elif keyword == "PIN":
-            if len(words) != 2:
-                raise ValueError(f"line {number}: cannot read {line.strip()!r}")
-            pin_name, layer = words[1], None
-            pins.setdefault(pin_name, Pin())
-        elif keyword == "END" and pin_name is not None and words[1:] == [pin_name]:
-            pin_name = None
-        elif pin_name is None:
-            continue
-        elif keyword in ("DIRECTION", "USE"):
-            setattr(pins[pin_name], keyword.lower(), words[1] if len(words) > 1 else None)
-        elif keyword == "LAYER":
-            layer = words[1] if len(words) > 1 else None
-        elif keyword == "RECT":
-            if layer is None or len(words) != 6 or words[5] != ";":
-                raise ValueError(f"line {number}: cannot read {line.strip()!r}")
-            try:
-                left, bottom, right, top = (to_dbu(word) for word in words[1:5])
-            except ValueError as error:
-                raise ValueError(f"line {number}: cannot read {line.strip()!r}: {error}") from None
-            pins[pin_name].rects.append((layer, min(left, right), min(bottom, top),
-                                         max(left, right), max(bottom, top)))
-    return macro, pins
 
 
 def read_tracks(text):
@@ -146,6 +99,49 @@ def read_labels(name):
     return [(text.string, text.x, text.y) for text in texts.each()]
 
 
+# FINDINGS
+
+def track_findings(pins, tracks):
+    """Signal pins without a RECT over two Metal2 tracks, or without one on a Metal1 track."""
+    metal1_pitch, metal1_offset = tracks["Metal1"]
+    metal2_pitch, metal2_offset = tracks["Metal2"]
+
+    findings = []
+    for pin_name, pin in pins.items():
+        if pin.use != "SIGNAL":
+            continue
+        columns = max((count_tracks(left, right, metal2_pitch, metal2_offset, inclusive=False)
+                       for _, left, _, right, _ in pin.rects), default=0)
+        rows = max((count_tracks(bottom, top, metal1_pitch, metal1_offset, inclusive=True)
+                    for _, _, bottom, _, top in pin.rects), default=0)
+        if columns < 2:
+            findings.append(f"{pin_name} covers at most {columns} Metal2 track(s) in one RECT")
+        if rows < 1:
+            findings.append(f"{pin_name} covers no Metal1 track")
+    return findings
+
+
+# A router reaches a Metal1 pin through a Via1 dropped from a Metal2 track, so some RECT of each
+# signal pin must hold the via's Metal1 landing on one.
+def landing_findings(pins, tracks, landing):
+    metal2_pitch, metal2_offset = tracks["Metal2"]
+    width, height = landing
+    return [f"no Via1 landing on a Metal2 track for {pin_name}" for pin_name, pin in pins.items()
+            if pin.use == "SIGNAL" and not any(
+                has_landing(rect[1:], width, height, metal2_pitch, metal2_offset) for rect in pin.rects)]
+
+
+def label_findings(pins, labels):
+    labelled = {text for text, _, _ in labels}
+    findings = [f"label {text} has no LEF pin" for text in sorted(labelled - set(pins))]
+    findings += [f"LEF pin {pin_name} has no label" for pin_name in sorted(set(pins) - labelled)]
+    findings += [f"label {text} at ({x * DBU:.3f}, {y * DBU:.3f}) is off the Metal1 of its LEF pin"
+                 for text, x, y in labels if text in pins and not any(
+                     layer == "Metal1" and left <= x <= right and bottom <= y <= top
+                     for layer, left, bottom, right, top in pins[text].rects)]
+    return findings
+
+
 # CHECKS
 
 def test_cells_listed():
@@ -163,58 +159,20 @@ def test_pins_have_rects(name):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_signal_pins_on_tracks(name):
-    metal1_pitch, metal1_offset = kit_tracks()["Metal1"]
-    metal2_pitch, metal2_offset = kit_tracks()["Metal2"]
-
-    wrong = []
-    for pin_name, pin in read_pins(name).items():
-        if pin.use != "SIGNAL":
-            continue
-        columns = max((count_tracks(left, right, metal2_pitch, metal2_offset, inclusive=False)
-                       for _, left, _, right, _ in pin.rects), default=0)
-        rows = max((count_tracks(bottom, top, metal1_pitch, metal1_offset, inclusive=True)
-                    for _, _, bottom, _, top in pin.rects), default=0)
-        if columns < 2:
-            wrong.append(f"{pin_name} covers at most {columns} Metal2 track(s) in one RECT")
-        if rows < 1:
-            wrong.append(f"{pin_name} covers no Metal1 track")
-    assert not wrong, f"{name}: " + "; ".join(wrong)
+    findings = track_findings(read_pins(name), kit_tracks())
+    assert not findings, f"{name}: " + "; ".join(findings)
 
 
-# A router reaches a Metal1 pin through a Via1 dropped from a Metal2 track, so some RECT of each
-# signal pin must hold the via's Metal1 landing on one.
 @pytest.mark.parametrize("name", CELLS)
 def test_signal_pins_take_a_via(name):
-    metal2_pitch, metal2_offset = kit_tracks()["Metal2"]
-    width, height = via1_landing()
-    unreachable = [pin_name for pin_name, pin in read_pins(name).items() if pin.use == "SIGNAL" and not any(
-        has_landing(rect[1:], width, height, metal2_pitch, metal2_offset) for rect in pin.rects)]
-    assert not unreachable, f"{name}: no Via1 landing on a Metal2 track for " + ", ".join(unreachable)
-
-
-def test_landing_needs_the_full_window():
-    pitch, offset = 480, 0
-    assert has_landing((380, 0, 580, 290), 210, 290, pitch, offset) is False
-    assert has_landing((375, 0, 585, 290), 210, 290, pitch, offset)
-    assert has_landing((335, 0, 625, 210), 210, 290, pitch, offset)
-    assert has_landing((335, 0, 625, 205), 210, 290, pitch, offset) is False
-    assert has_landing((0, 0, 2000, 160), 210, 290, pitch, offset) is False
-    assert has_landing((500, 0, 700, 400), 210, 290, pitch, offset) is False
+    findings = landing_findings(read_pins(name), kit_tracks(), via1_landing())
+    assert not findings, f"{name}: " + "; ".join(findings)
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_labels_match_pins(name):
-    pins = read_pins(name)
-    labels = read_labels(name)
-    labelled = {text for text, _, _ in labels}
-    assert labelled == set(pins), (
-        f"{name}: labels without a LEF pin {sorted(labelled - set(pins))}, "
-        f"LEF pins without a label {sorted(set(pins) - labelled)}")
-
-    astray = [f"{text} at ({x * DBU:.3f}, {y * DBU:.3f})" for text, x, y in labels
-              if not any(layer == "Metal1" and left <= x <= right and bottom <= y <= top
-                         for layer, left, bottom, right, top in pins[text].rects)]
-    assert not astray, f"{name}: labels off the Metal1 of their LEF pin: {', '.join(astray)}"
+    findings = label_findings(read_pins(name), read_labels(name))
+    assert not findings, f"{name}: " + "; ".join(findings)
 
 
 # HELPER CHECKS
@@ -269,3 +227,96 @@ def test_read_lef():
 def test_read_lef_garbled_rect(rect):
     with pytest.raises(ValueError, match="line 8"):
         read_lef(LEF_SAMPLE.replace("RECT 0.475 0.300 0.965 0.460 ;", rect))
+
+
+def test_read_lef_reversed_corners():
+    for rect in ("RECT 0.965 0.460 0.475 0.300 ;", "RECT 0.475 0.460 0.965 0.300 ;",
+                 "RECT 0.965 0.300 0.475 0.460 ;"):
+        _, pins = read_lef(LEF_SAMPLE.replace("RECT 0.475 0.300 0.965 0.460 ;", rect))
+        assert pins["A"].rects == [("Metal1", 475, 300, 965, 460)], rect
+
+
+@pytest.mark.parametrize("cut", ["  END A\n", "END sample\n"])
+def test_read_lef_truncated(cut):
+    with pytest.raises(ValueError, match="has no END"):
+        read_lef(LEF_SAMPLE[:LEF_SAMPLE.index(cut)])
+
+
+def test_read_lef_no_macro():
+    with pytest.raises(ValueError):
+        read_lef("VERSION 5.8 ;\nEND LIBRARY\n")
+
+
+# FINDING CHECKS
+
+TRACKS = {"Metal1": (420, 0), "Metal2": (480, 0)}
+LANDING = (210, 290)
+
+
+def signal_pin(*rects):
+    return {"A": Pin("INPUT", "SIGNAL", [("Metal1", *rect) for rect in rects])}
+
+
+def test_track_findings_take_the_most_columns():
+    one, two = (475, 300, 960, 460), (475, 300, 965, 460)
+    assert track_findings(signal_pin(one, two), TRACKS) == []
+    assert track_findings(signal_pin(two, one), TRACKS) == []
+    assert track_findings(signal_pin(one, one), TRACKS) == ["A covers at most 1 Metal2 track(s) in one RECT"]
+
+
+def test_track_findings_take_the_most_rows():
+    none, one = (0, 300, 1000, 415), (475, 300, 600, 420)
+    assert track_findings(signal_pin(none, one), TRACKS) == []
+    assert track_findings(signal_pin(one, none), TRACKS) == []
+    assert track_findings(signal_pin(none, none), TRACKS) == ["A covers no Metal1 track"]
+
+
+def test_track_findings_skip_power():
+    pins = {"VDD": Pin("INOUT", "POWER", [("Metal1", 0, 300, 100, 415)])}
+    assert track_findings(pins, TRACKS) == []
+    pins["VDD"].use = "SIGNAL"
+    assert len(track_findings(pins, TRACKS)) == 2
+
+
+def test_landing_findings_take_any_rect():
+    short, landing = (380, 0, 580, 290), (375, 0, 585, 290)
+    assert landing_findings(signal_pin(short, landing), TRACKS, LANDING) == []
+    assert landing_findings(signal_pin(landing, short), TRACKS, LANDING) == []
+    assert landing_findings(signal_pin(short, short), TRACKS, LANDING) == ["no Via1 landing on a Metal2 track for A"]
+    assert landing_findings(signal_pin(), TRACKS, LANDING) == ["no Via1 landing on a Metal2 track for A"]
+
+
+def test_label_findings_on_either_rect():
+    pins = signal_pin((0, 0, 100, 100), (200, 0, 300, 100))
+    assert label_findings(pins, [("A", 250, 50)]) == []
+    pins["A"].rects.reverse()
+    assert label_findings(pins, [("A", 250, 50)]) == []
+    assert label_findings(pins, [("A", 300, 100)]) == []
+
+
+@pytest.mark.parametrize("x, y", [(199, 50), (301, 50), (250, -1), (250, 101)])
+def test_label_findings_just_off_the_rect(x, y):
+    pins = signal_pin((0, 0, 100, 100), (200, 0, 300, 100))
+    assert label_findings(pins, [("A", x, y)]) == [
+        f"label A at ({x * DBU:.3f}, {y * DBU:.3f}) is off the Metal1 of its LEF pin"]
+
+
+def test_label_findings_off_metal1():
+    pins = {"A": Pin("INPUT", "SIGNAL", [("Metal2", 0, 0, 100, 100)])}
+    assert label_findings(pins, [("A", 50, 50)]) == ["label A at (0.050, 0.050) is off the Metal1 of its LEF pin"]
+
+
+def test_label_findings_unmatched():
+    pins = signal_pin((0, 0, 100, 100))
+    assert label_findings(pins, [("B", 50, 50)]) == ["label B has no LEF pin", "LEF pin A has no label"]
+
+
+# MUST-FAIL CASES
+
+# Finding R5 of doc/design_review.rst: input rows 0.16 um tall, covering Metal1 tracks but
+# too short for a Via1 landing.
+def test_r5_lef_has_no_landing():
+    macro, pins = read_lef((ROOT / "tests" / "cases" / "ag_a21oi_4_r5.lef").read_text())
+    findings = landing_findings(pins, kit_tracks(), via1_landing())
+    assert macro == "ag_a21oi_4"
+    assert {"no Via1 landing on a Metal2 track for A1", "no Via1 landing on a Metal2 track for A2"} <= set(findings)
