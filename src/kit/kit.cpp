@@ -177,6 +177,15 @@ std::optional<RoutingLayer> routing_layer(const std::string& file, const std::st
     return layer;
 }
 
+// A size in um as a whole number of nm, or nothing.
+std::optional<geometry::Coord> whole_nm(std::string_view text) {
+    const auto value = parse_number(text);
+    if (!value || *value <= 0) return std::nullopt;
+    const geometry::Coord rounded = geometry::nm(*value);
+    if (std::abs(*value * 1000.0 - rounded) > 1e-6) return std::nullopt;
+    return rounded;
+}
+
 }  // namespace
 
 // ERRORS
@@ -329,6 +338,59 @@ const RoutingLayer& TechLef::layer(const std::string& name) const {
     return found->second;
 }
 
+// SITE
+
+Site Site::load(const fs::path& file, const std::string& name) {
+    Site site;
+    site.file = file.string();
+    site.name = name;
+    std::istringstream lines(read_text(file, name));
+
+    // The site block opens with a bare "SITE name" line; "SITE name ;" inside a macro
+    // only refers to it.
+    bool found = false;
+    bool inside = false;
+    Words body;
+    for (std::string line; std::getline(lines, line);) {
+        const Words words = lef_words(line);
+        if (!inside) {
+            if (words.size() == 2 && words[0] == "SITE" && words[1] == name) {
+                if (found) throw KitError(file.string(), name, "site appears twice");
+                found = true;
+                inside = true;
+            }
+            continue;
+        }
+        if (words.size() == 2 && words[0] == "END" && words[1] == name) {
+            inside = false;
+            continue;
+        }
+        body.insert(body.end(), words.begin(), words.end());
+    }
+
+    if (!found) throw KitError(file.string(), name, "no such site");
+    if (inside) throw KitError(file.string(), name, "no END " + name);
+
+    bool sized = false;
+    for (const auto& statement : lef_statements(body)) {
+        if (statement.front() != "SIZE") continue;
+        if (sized) throw KitError(file.string(), name, "SIZE appears twice");
+        std::string text;
+        for (const auto& word : statement) text += (text.empty() ? "" : " ") + word;
+
+        const auto width = statement.size() == 4 ? whole_nm(statement[1]) : std::nullopt;
+        const auto height = statement.size() == 4 ? whole_nm(statement[3]) : std::nullopt;
+        if (statement.size() != 4 || statement[2] != "BY" || !width || !height)
+            throw KitError(file.string(), name,
+                           "SIZE is not a positive whole-nm width BY height: " + in_quotes(text));
+        site.width = *width;
+        site.height = *height;
+        sized = true;
+    }
+    if (!sized) throw KitError(file.string(), name, "no SIZE");
+    return site;
+}
+
 // KIT
 
 Kit Kit::open(const fs::path& pdk_root, const std::string& kit_name) {
@@ -357,7 +419,8 @@ Kit Kit::open(const fs::path& pdk_root, const std::string& kit_name) {
                Rules::load(root / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"),
                LayerTable::load(root / "libs.tech/klayout/tech/sg13g2.lyp"),
                CellList::load(root / "libs.ref/sg13g2_stdcell/doc/sg13g2_stdcell.celllist"),
-               TechLef::load(root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")};
+               TechLef::load(root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"),
+               Site::load(root / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef", "CoreSite")};
 }
 
 fs::path pdk_root_from_environment() {

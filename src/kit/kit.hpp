@@ -81,6 +81,16 @@ private:
     std::map<std::string, RoutingLayer> layers_;
 };
 
+// A placement site of the cell library's LEF, in nm.
+struct Site {
+    std::string file;
+    std::string name;
+    geometry::Coord width = 0;
+    geometry::Coord height = 0;
+
+    static Site load(const std::filesystem::path& file, const std::string& name);
+};
+
 struct Kit {
     std::string name;
     std::filesystem::path root;  // PDK_ROOT/name
@@ -88,6 +98,7 @@ struct Kit {
     LayerTable layers;
     CellList cells;
     TechLef tech;
+    Site site;                   // CoreSite, the row height and the width step of every cell
 
     // Checks kit_name against the kits under pdk_root, then reads its files.
     static Kit open(const std::filesystem::path& pdk_root, const std::string& kit_name);

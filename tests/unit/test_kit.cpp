@@ -20,6 +20,7 @@ const std::string rules_file = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tec
 const std::string layers_file = "libs.tech/klayout/tech/sg13g2.lyp";
 const std::string cells_file = "libs.ref/sg13g2_stdcell/doc/sg13g2_stdcell.celllist";
 const std::string tech_file = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef";
+const std::string cell_lef_file = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef";
 
 const std::string good_rules = R"({
   "drc_rules": {
@@ -60,6 +61,28 @@ LAYER Metal2
 END Metal2
 )";
 
+const std::string good_cell_lef = R"(VERSION 5.8 ;
+
+SITE  CoreSite
+    CLASS       CORE ;
+    SYMMETRY    Y ;
+    SIZE        0.48 BY 3.78 ;
+END  CoreSite
+
+MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 0.96 BY 3.78 ;
+  SITE CoreSite ;
+END sg13g2_inv_1
+)";
+
+// The good LEF with its SIZE statement replaced.
+std::string cell_lef_sized(const std::string& size) {
+    std::string text = good_cell_lef;
+    const std::string good = "SIZE        0.48 BY 3.78 ;";
+    return text.replace(text.find(good), good.size(), size);
+}
+
 std::function<bool(const KitError&)> names(const fs::path& file, const std::string& key) {
     return [file, key](const KitError& error) {
         const std::string message = error.what();
@@ -84,6 +107,7 @@ struct SmallKit {
         write(layers_file, good_layers);
         write(cells_file, good_cells);
         write(tech_file, good_tech);
+        write(cell_lef_file, good_cell_lef);
     }
 
     ~SmallKit() {
@@ -127,6 +151,10 @@ BOOST_AUTO_TEST_CASE(real_kit_values) {
 
     BOOST_TEST(kit.cells.contains("sg13g2_nor4_2"));
     BOOST_TEST(kit.cells.contains("sg13g2_inv_1"));
+
+    BOOST_TEST(kit.site.name == "CoreSite");
+    BOOST_TEST(kit.site.width == 480);
+    BOOST_TEST(kit.site.height == 3780);
 }
 
 BOOST_AUTO_TEST_CASE(unknown_kit_is_named) {
@@ -145,6 +173,8 @@ BOOST_AUTO_TEST_CASE(small_kit_opens) {
     BOOST_TEST(kit.tech.layer("Metal1").offset == 0.0);
     BOOST_TEST(kit.tech.layer("Metal2").width == 0.20);
     BOOST_TEST(kit.cells.names().size() == 2u);
+    BOOST_TEST(kit.site.width == 480);
+    BOOST_TEST(kit.site.height == 3780);
 }
 
 BOOST_AUTO_TEST_CASE(kit_without_readers) {
@@ -218,4 +248,58 @@ BOOST_AUTO_TEST_CASE(garbled_pitch) {
 END Metal2
 )");
     BOOST_CHECK_EXCEPTION(small.open(), KitError, names(small.file(tech_file), "Metal2"));
+}
+
+// CORE SITE
+
+BOOST_AUTO_TEST_CASE(missing_cell_lef) {
+    const SmallKit small;
+    fs::remove(small.file(cell_lef_file));
+    BOOST_CHECK_EXCEPTION(small.open(), KitError, names(small.file(cell_lef_file), "CoreSite"));
+}
+
+BOOST_AUTO_TEST_CASE(site_only_referred_to) {
+    const SmallKit small;
+    small.write(cell_lef_file, R"(MACRO sg13g2_inv_1
+  SITE CoreSite ;
+END sg13g2_inv_1
+)");
+    BOOST_CHECK_EXCEPTION(small.open(), KitError, names(small.file(cell_lef_file), "CoreSite"));
+}
+
+BOOST_AUTO_TEST_CASE(site_without_end) {
+    const SmallKit small;
+    small.write(cell_lef_file, "SITE CoreSite\n  SIZE 0.48 BY 3.78 ;\n");
+    BOOST_CHECK_EXCEPTION(small.open(), KitError, names(small.file(cell_lef_file), "CoreSite"));
+}
+
+BOOST_AUTO_TEST_CASE(site_twice) {
+    const SmallKit small;
+    small.write(cell_lef_file, good_cell_lef + good_cell_lef);
+    BOOST_CHECK_EXCEPTION(small.open(), KitError, names(small.file(cell_lef_file), "CoreSite"));
+}
+
+BOOST_AUTO_TEST_CASE(site_sizes_accepted) {
+    const SmallKit small;
+    small.write(cell_lef_file, cell_lef_sized("SIZE 0.481 BY 3.775 ;"));
+    const Kit kit = small.open();
+    BOOST_TEST(kit.site.width == 481);
+    BOOST_TEST(kit.site.height == 3775);
+
+    small.write(cell_lef_file, cell_lef_sized("SIZE 0.001 BY 3.78;"));
+    BOOST_TEST(small.open().site.width == 1);
+}
+
+BOOST_AUTO_TEST_CASE(garbled_site_size) {
+    const SmallKit small;
+    for (const std::string size : {"", "SIZE 0.48 ;", "SIZE 0.48 BY ;", "SIZE 0.48 X 3.78 ;",
+                                   "SIZE 0.4B BY 3.78 ;", "SIZE 0.48 BY 3.78 0.1 ;",
+                                   "SIZE 0.48 BY 3.78", "SIZE 0.4805 BY 3.78 ;", "SIZE 0.48 BY 3.7805 ;",
+                                   "SIZE 0 BY 3.78 ;", "SIZE 0.48 BY -3.78 ;",
+                                   "SIZE 0.48 BY 3.78 ;\n    SIZE 0.48 BY 3.78 ;"}) {
+        BOOST_TEST_CONTEXT("SIZE statement: " << size) {
+            small.write(cell_lef_file, cell_lef_sized(size));
+            BOOST_CHECK_EXCEPTION(small.open(), KitError, names(small.file(cell_lef_file), "CoreSite"));
+        }
+    }
 }
