@@ -49,14 +49,28 @@ Rules Rules::from(const kit::Rules& rules) {
     return out;
 }
 
+Template Template::from(const kit::Site& site) {
+    Template row;
+    row.height = site.height;
+    row.site = site.width;
+    return row;
+}
+
 // CELL
 
 CellLayout::CellLayout(const kit::Kit& kit, std::string name, int sites)
     : kit_(kit),
       name_(std::move(name)),
       width_(0),
+      row_(Template::from(kit.site)),
       rules_(Rules::from(kit.rules)),
       layers_(Layers::from(kit.layers)) {
+    const Template unread;
+    if (row_.height != unread.height || row_.site != unread.site)
+        throw kit::KitError(kit.site.file, kit.site.name,
+                            "CoreSite is " + std::to_string(row_.site) + " by " + std::to_string(row_.height) +
+                                " nm, but the cell generators still assume " + std::to_string(unread.site) +
+                                " by " + std::to_string(unread.height) + " nm");
     if (sites <= 0) throw std::invalid_argument(name_ + ": cell width must be at least one site");
     width_ = sites * row_.site;
 }

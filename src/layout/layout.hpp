@@ -27,8 +27,11 @@ struct Layers {
     static Layers from(const kit::LayerTable& table);
 };
 
-// Row template, measured from the kit's logic cells (doc/template.md).
+// Row template (doc/template.md). The height and the site are the kit's CoreSite, the other
+// numbers are our own choices, measured from the kit's logic cells.
 struct Template {
+    // The generators in src/cells still build a Template without the kit, so these two keep
+    // the CoreSite's values, and CellLayout refuses a kit whose CoreSite differs from them.
     Coord height = 3780;
     Coord site = 480;
     Coord rail_half = 220;      // Metal1 rails centred on y = 0 and y = height
@@ -40,6 +43,8 @@ struct Template {
     Coord psd_top = 3600;
     Coord psd_tap_half = 180;
     Coord psd_overhang = 70;
+
+    static Template from(const kit::Site& site);
 };
 
 // Design rules used by the generators, read by name from the kit's deck.

@@ -11,6 +11,7 @@ using aglo::kit::Kit;
 using aglo::layout::CellLayout;
 using aglo::layout::Layers;
 using aglo::layout::Rules;
+using aglo::layout::Template;
 
 namespace {
 
@@ -38,6 +39,30 @@ BOOST_AUTO_TEST_CASE(layers_from_kit) {
     BOOST_TEST((layers.metal1_pin == LayerKey{8, 2}));
     BOOST_TEST((layers.metal1_text == LayerKey{8, 25}));
     BOOST_TEST((layers.boundary == LayerKey{189, 4}));
+}
+
+BOOST_AUTO_TEST_CASE(template_from_core_site) {
+    const Template row = Template::from(real_kit().site);
+    BOOST_TEST(row.height == 3780);
+    BOOST_TEST(row.site == 480);
+}
+
+BOOST_AUTO_TEST_CASE(template_keeps_own_numbers) {
+    const Template row = Template::from({"made-up.lef", "CoreSite", 500, 4000});
+    BOOST_TEST(row.height == 4000);
+    BOOST_TEST(row.site == 500);
+    BOOST_TEST(row.rail_half == 220);
+    BOOST_TEST(row.psd_top == 3600);
+}
+
+BOOST_AUTO_TEST_CASE(other_core_site_refused) {
+    for (const auto& [width, height] : {std::pair{490, 3780}, std::pair{470, 3780},
+                                        std::pair{480, 3790}, std::pair{480, 3770}}) {
+        Kit kit = real_kit();
+        kit.site.width = width;
+        kit.site.height = height;
+        BOOST_CHECK_THROW(CellLayout(kit, "three", 3), aglo::kit::KitError);
+    }
 }
 
 // CELL
