@@ -316,7 +316,7 @@ def table(results):
         row = [arc.pair.cell, arc.pin, arc.edge, arc.state_text]
         for key, _, _, scale in COLUMNS:
             ours, reference = sides["ours"][key], sides["reference"][key]
-            row += [f"{ours * scale:#.3g}", f"{reference * scale:#.3g}",
+            row += [f"{ours * scale:#.3g}".rstrip("."), f"{reference * scale:#.3g}".rstrip("."),
                     f"{ours / reference:.2f}" if reference > 0 else "n/a"]
         lines.append("| " + " | ".join(row) + " |")
     value, arc, name = worst_ratio(results, driving=False)
