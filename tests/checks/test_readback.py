@@ -187,8 +187,7 @@ def test_unit_fails(case, cell, tmp_path):
 
 
 def test_truncated_gds_fails(cell, tmp_path):
-    BAD_GDS.truncate(GDS_FOLDER / f"{cell}.gds", tmp_path / f"{cell}.gds")
-    findings = readback(cell, tmp_path, DUMP_FOLDER)
+    findings = bad_gds("truncated", cell, tmp_path)
     assert any(finding.startswith("klayout cannot read") for finding in findings), findings
     assert any(finding.startswith("gdstk cannot read") for finding in findings), findings
 
