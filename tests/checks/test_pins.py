@@ -1,5 +1,6 @@
 import functools
 import json
+import shutil
 
 import klayout.db as kdb
 import pytest
@@ -9,6 +10,8 @@ from project import DBU, ROOT, Pin, kit_root, listed_cells, read_gds, read_lef, 
 KIT = kit_root()
 TECH_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 
+LEF_FOLDER = ROOT / "build" / "views" / "lef"
+GDS_FOLDER = ROOT / "build" / "gds"
 METAL1_TEXT = (8, 25)
 CELLS, CELLS_ERROR = listed_cells()
 
@@ -76,8 +79,8 @@ def kit_tracks():
 
 
 @functools.cache
-def read_pins(name):
-    path = ROOT / "build" / "views" / "lef" / f"{name}.lef"
+def read_pins(name, folder=LEF_FOLDER):
+    path = folder / f"{name}.lef"
     if not path.is_file():
         pytest.fail(f"{path} is missing")
     try:
@@ -89,8 +92,8 @@ def read_pins(name):
     return pins
 
 
-def read_labels(name):
-    layout, cell = read_gds(ROOT / "build" / "gds" / f"{name}.gds", name)
+def read_labels(name, folder=GDS_FOLDER):
+    layout, cell = read_gds(folder / f"{name}.gds", name)
 
     index = layout.find_layer(*METAL1_TEXT)
     if index is None:
@@ -320,3 +323,15 @@ def test_r5_lef_has_no_landing():
     findings = landing_findings(pins, kit_tracks(), via1_landing())
     assert macro == "ag_a21oi_4"
     assert {"no Via1 landing on a Metal2 track for A1", "no Via1 landing on a Metal2 track for A2"} <= set(findings)
+
+
+@pytest.mark.parametrize("reader, suffix", [(read_pins, "lef"), (read_labels, "gds")])
+def test_missing_view_fails(reader, suffix, tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="is missing"):
+        reader("ag_a21oi_4", tmp_path)
+
+
+def test_other_macro_fails(tmp_path):
+    shutil.copy(ROOT / "tests" / "cases" / "ag_a21oi_4_r5.lef", tmp_path / "ag_o21ai_4.lef")
+    with pytest.raises(pytest.fail.Exception, match="holds MACRO ag_a21oi_4, not ag_o21ai_4"):
+        read_pins("ag_o21ai_4", tmp_path)
