@@ -1,22 +1,76 @@
 #include "cells/banded.hpp"
 #include "cells/rows.hpp"
 
+#include <algorithm>
+
 namespace aglo::cells {
+
+using namespace boost::polygon::operators;
+
+namespace {
+
+struct Fingers {
+    std::vector<Coord> width;       // per gate
+    std::vector<std::string> key;   // the sizing parameter of each
+    Coord row = 0;                  // the widest
+};
+
+Fingers fingers(const Description& description, const Sizing& sizing, const geometry::Grid& grid,
+                const std::vector<std::string>& keys, const std::string& row_key, int gate_count) {
+    Fingers out;
+    out.key = keys.empty() ? std::vector<std::string>(gate_count, row_key) : keys;
+    if (static_cast<int>(out.key.size()) != gate_count)
+        throw std::logic_error(description.name + ": banded plan gives " + std::to_string(out.key.size()) +
+                               " finger widths for " + std::to_string(gate_count) + " gates");
+    for (const auto& key : out.key) out.width.push_back(grid.from_um(parameter(description, sizing, key)));
+    out.row = *std::max_element(out.width.begin(), out.width.end());
+    return out;
+}
+
+// The narrowest finger beside diffusion d, or the row's width where neither is narrower.
+std::pair<Coord, std::string> narrowest_beside(const Fingers& row, int d) {
+    std::pair<Coord, std::string> out{row.row, ""};
+    for (const int gate : {d - 1, d})
+        if (gate >= 0 && gate < static_cast<int>(row.width.size()) && row.width[gate] < out.first)
+            out = {row.width[gate], row.key[gate]};
+    return out;
+}
+
+// Activ of one device row: the full row with a notch on the gap side over every narrow finger.
+void notched_row(layout::CellLayout& lay, const Columns& columns, const Fingers& row, Coord y0, Coord y1,
+                 bool gap_above) {
+    const auto& rules = lay.rules();
+    const Coord reach = rules.gate_length / 2 + rules.poly_to_activ;
+    geometry::PolygonSet notches;
+    for (std::size_t gate = 0; gate < row.width.size(); ++gate) {
+        if (row.width[gate] == row.row) continue;
+        const Coord x = columns.gate_x[gate];
+        notches += geometry::to_set(gap_above ? Rect{x - reach, y0 + row.width[gate], x + reach, y1}
+                                              : Rect{x - reach, y0, x + reach, y1 - row.width[gate]});
+    }
+    geometry::PolygonSet diffusion = geometry::to_set(Rect{columns.activ_x0, y0, columns.activ_x1, y1});
+    diffusion -= notches;
+    for (const auto& piece : geometry::to_rects(diffusion)) lay.activ(piece);
+}
+
+}  // namespace
 
 std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Description& description,
                                                 const Sizing& sizing, const Banded& plan) {
     const layout::Rules rules = layout::Rules::from(kit.rules);
     const layout::Template row;
     const geometry::Grid grid(rules.grid);
-    const Coord wn = grid.from_um(parameter(description, sizing, "wn_um"));
-    const Coord wp = grid.from_um(parameter(description, sizing, "wp_um"));
+    const int gate_count = static_cast<int>(plan.order.size());
+    const Fingers nfingers = fingers(description, sizing, grid, plan.nmos_width, "wn_um", gate_count);
+    const Fingers pfingers = fingers(description, sizing, grid, plan.pmos_width, "wp_um", gate_count);
+    const Coord wn = nfingers.row;
+    const Coord wp = pfingers.row;
     const Coord cut = rules.cont_size;
     const Coord endcap = rules.metal1_endcap;
     const Coord space = rules.metal1_space;
     const Coord pad_half = cut / 2 + endcap;
     const Coord line_half = cut / 2;
     const std::string output = "Y";
-    const int gate_count = static_cast<int>(plan.order.size());
     if (plan.nmos.size() != plan.order.size() + 1 || plan.pmos.size() != plan.order.size() + 1 ||
         plan.nmos.front() != Node::output)
         throw std::logic_error(description.name + ": banded plan does not match its gates");
@@ -49,14 +103,24 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     if (upper_cut_y1 - upper_cut_y0 < cut)
         throw DescriptionError(where + "wp_um leaves no room for the PMOS contact bands");
 
+    // Contacts beside a narrow finger keep the diffusion's enclosure from its notch.
+    for (int d = 0; d <= gate_count; ++d) {
+        const auto [nwidth, nkey] = narrowest_beside(nfingers, d);
+        if (plan.nmos[d] != Node::chain && nmos_y0 + nwidth - rules.activ_over_cont < rail_cut_top)
+            throw DescriptionError(where + nkey + " leaves no room for the contacts beside it");
+        const auto [pwidth, pkey] = narrowest_beside(pfingers, d);
+        if (plan.pmos[d] != Node::chain && upper_cut_y1 - (pmos_y1 - pwidth + rules.activ_over_cont) < cut)
+            throw DescriptionError(where + pkey + " leaves no room for the contacts beside it");
+    }
+
     auto cell = std::make_unique<layout::CellLayout>(kit, description.name, columns.sites);
     auto& lay = *cell;
     lay.rails_and_wells();
     const Coord h = row.height;
 
     // DIFFUSION AND GATES
-    lay.activ({columns.activ_x0, nmos_y0, columns.activ_x1, nmos_y1});
-    lay.activ({columns.activ_x0, pmos_y0, columns.activ_x1, pmos_y1});
+    notched_row(lay, columns, nfingers, nmos_y0, nmos_y1, true);
+    notched_row(lay, columns, pfingers, pmos_y0, pmos_y1, false);
     for (int gate = 0; gate < gate_count; ++gate)
         lay.poly({gate_x[gate] - rules.gate_length / 2, nmos_y0 - rules.poly_endcap,
                   gate_x[gate] + rules.gate_length / 2, pmos_y1 + rules.poly_endcap});
@@ -66,7 +130,13 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     int last_nbus = 0;
     for (int d = 0; d <= gate_count; ++d) {
         const Coord x = diffusion_x[d];
-        if (plan.nmos[d] == Node::output) {
+        const bool notched = narrowest_beside(nfingers, d).first < wn;
+        if (plan.nmos[d] == Node::output && notched) {
+            lay.contact(output, x - cut / 2, rail_cut_top - cut);
+            lay.metal1(output, {x - pad_half, rail_cut_top - cut, x + pad_half, rail_cut_top});
+            lay.metal1(output, {x - line_half, rail_cut_top - cut, x + line_half, nbus_y0 + cut});
+            last_nbus = d;
+        } else if (plan.nmos[d] == Node::output) {
             lay.contact(output, x - cut / 2, nbus_y0);
             last_nbus = d;
         } else if (plan.nmos[d] == Node::rail) {
@@ -81,13 +151,15 @@ std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Descr
     int last_pbus = 0;
     for (int d = 0; d <= gate_count; ++d) {
         const Coord x = diffusion_x[d];
+        const Coord narrowest = narrowest_beside(pfingers, d).first;
+        const Coord column_y0 = std::max(upper_cut_y0, pmos_y1 - narrowest + rules.activ_over_cont);
         if (plan.pmos[d] == Node::output) {
             last_pbus = d;
-            lay.contact(output, x - cut / 2, pbus_y0);
-            const Coord high = lay.contact_column(output, x, upper_cut_y0, upper_cut_y1).second;
+            if (narrowest == wp) lay.contact(output, x - cut / 2, pbus_y0);
+            const Coord high = lay.contact_column(output, x, column_y0, upper_cut_y1).second;
             lay.metal1(output, {x - line_half, pbus_y0, x + line_half, high + endcap});
         } else if (plan.pmos[d] == Node::rail) {
-            const Coord low = lay.contact_column("VDD", x, upper_cut_y0, upper_cut_y1).first;
+            const Coord low = lay.contact_column("VDD", x, column_y0, upper_cut_y1).first;
             lay.metal1("VDD", {x - pad_half, low, x + pad_half, h});
         }
     }

@@ -2,6 +2,7 @@
 
 #include <boost/json.hpp>
 
+#include <cctype>
 #include <fstream>
 #include <sstream>
 
@@ -98,6 +99,16 @@ Description Description::load(const std::filesystem::path& file) {
     d.drive = static_cast<int>(drive);
     d.nearest_kit_cell = text_field(object, "nearest_kit_cell", file);
 
+    const auto& reference = object_field(object, "kit_reference", file);
+    d.kit_reference.cell = text_field(reference, "cell", file);
+    const double parallel = number_field(reference, "parallel", file);
+    if (parallel < 1 || parallel != static_cast<int>(parallel))
+        throw DescriptionError(file.string() + ": kit_reference.parallel: not a whole number of at least 1");
+    d.kit_reference.parallel = static_cast<int>(parallel);
+    d.kit_reference.gate_length_um = number_field(reference, "gate_length_um", file);
+    if (d.kit_reference.gate_length_um <= 0)
+        throw DescriptionError(file.string() + ": kit_reference.gate_length_um: not above zero");
+
     const auto& pins = field(object, "pins", file);
     if (!pins.is_array()) throw DescriptionError(file.string() + ": pins: not a list");
     for (const auto& pin : pins.as_array()) {
@@ -134,6 +145,12 @@ Description Description::load(const std::filesystem::path& file) {
         d.sizing[std::string(key)] = p;
     }
     return d;
+}
+
+std::string shunt_width_key(const std::string& input, const std::string& position) {
+    std::string key;
+    for (const char c : input) key += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return key + "_" + position + "_um";
 }
 
 const layout::Pin& Description::pin(const std::string& name) const {

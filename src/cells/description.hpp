@@ -37,11 +37,19 @@ struct Topology {
     int branches = 1;
 };
 
+// Kit cells of the same function in parallel to the same total drive, and their drawn gate length.
+struct KitReference {
+    std::string cell;
+    int parallel = 1;
+    double gate_length_um = 0;
+};
+
 struct Description {
     std::string name;
     std::string family;
     int drive = 1;
     std::string nearest_kit_cell;
+    KitReference kit_reference;
     std::vector<layout::Pin> pins;
     Topology topology;
     std::map<std::string, Parameter> sizing;
@@ -50,6 +58,10 @@ struct Description {
     static Description load(const std::filesystem::path& file);
     const layout::Pin& pin(const std::string& name) const;
 };
+
+// Width parameter of a shunt input's fingers: "shunt" where it bridges the output to the series
+// network's rail, "series" where a split topology chains it with each parallel device.
+std::string shunt_width_key(const std::string& input, const std::string& position);
 
 // Chosen sizing: the loop's file where there is one, else each parameter's start point.
 std::map<std::string, double> sizing_of(const Description& description,

@@ -41,6 +41,16 @@ std::unique_ptr<layout::CellLayout> draw_split21(const kit::Kit& kit, const Desc
     split_row.push_back(Node::output);
     plan.nmos = aoi ? chain_row : split_row;
     plan.pmos = aoi ? split_row : chain_row;
+
+    // The shunt input's fingers carry widths of their own, because the split repeats them
+    // only in the chains and the shunt devices alone set that input's drive.
+    const std::string shunt_key = shunt_width_key(shunt, "shunt");
+    const std::string series_key = shunt_width_key(shunt, "series");
+    for (const auto& input : plan.order) {
+        const bool is_shunt = input == shunt;
+        plan.nmos_width.push_back(is_shunt ? (aoi ? shunt_key : series_key) : "wn_um");
+        plan.pmos_width.push_back(is_shunt ? (aoi ? series_key : shunt_key) : "wp_um");
+    }
     return draw_banded(kit, description, sizing, plan);
 }
 

@@ -1,5 +1,7 @@
 #include "views/views.hpp"
 
+#include "cells/generator.hpp"
+
 #include <sstream>
 
 namespace aglo::views {
@@ -53,16 +55,25 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
 
     // PARALLEL NETWORK
     int device = 0;
-    auto parallel_device = [&](const std::string& drain, const std::string& gate, const std::string& source) {
+    // A shunt input's fingers have widths of their own: in the chains of a split topology and
+    // where they bridge the output to the series rail.
+    const bool shunt_sized = topology.split && !topology.shunt.empty();
+    auto shunt_width = [&](const std::string& input, const std::string& position, double network_width) {
+        return shunt_sized ? cells::parameter(description, sizing, cells::shunt_width_key(input, position))
+                           : network_width;
+    };
+    auto parallel_device = [&](const std::string& drain, const std::string& gate, const std::string& source,
+                               double width) {
         out << parallel_prefix << device++ << " " << drain << " " << gate << " " << source << " " << parallel_rail
-            << " " << parallel_model << " w=" << size(parallel_width) << " l=" << length << "\n";
+            << " " << parallel_model << " w=" << size(width) << " l=" << length << "\n";
     };
     auto shunt_chain = [&](const std::string& start, const std::string& prefix) {
         std::string lower = start;
         for (std::size_t i = 0; i < topology.shunt.size(); ++i) {
             const bool last = i + 1 == topology.shunt.size();
             const std::string upper = last ? output : prefix + "_" + std::to_string(i);
-            parallel_device(upper, topology.shunt[i], lower);
+            parallel_device(upper, topology.shunt[i], lower,
+                            shunt_width(topology.shunt[i], "series", parallel_width));
             lower = upper;
         }
     };
@@ -70,7 +81,7 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
         const std::string b = std::to_string(branch);
         for (std::size_t p = 0; p < topology.parallel.size(); ++p) {
             const std::string node = topology.split ? "p" + b + "_" + std::to_string(p) : shared;
-            parallel_device(node, topology.parallel[p], parallel_rail);
+            parallel_device(node, topology.parallel[p], parallel_rail, parallel_width);
             if (topology.split) shunt_chain(node, "s" + b + "_" + std::to_string(p));
         }
         if (!topology.split) shunt_chain(shared, "s" + b);
@@ -91,8 +102,8 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
         for (std::size_t r = 0; r < repeats; ++r)
             for (const auto& input : topology.shunt)
                 out << series_prefix << device++ << " " << output << " " << input << " " << series_rail << " "
-                    << series_rail << " " << series_model << " w=" << size(series_width) << " l=" << length
-                    << "\n";
+                    << series_rail << " " << series_model << " w=" << size(shunt_width(input, "shunt", series_width))
+                    << " l=" << length << "\n";
     }
     out << ".ENDS\n";
     return out.str();
