@@ -148,6 +148,11 @@ std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Descrip
     const Coord bus_track = (bus_y0 + track_pitch - 1) / track_pitch * track_pitch;
     const Coord bus_y1 = std::max(bus_y0 + pin_bar, bus_track + 2 * rules.grid);
 
+    const Coord top_cut = pmos_y1 - rules.activ_over_cont;
+    const Coord vdd_cut = std::max(pmos_y0 + rules.activ_over_cont, bus_y1 + rules.metal1_space);
+    if (top_cut - vdd_cut < cut)
+        throw DescriptionError(where + "wn_um and wp_um leave no room for the VDD contacts above the output bus");
+
     auto cell = std::make_unique<layout::CellLayout>(kit, description.name, sites);
     auto& lay = *cell;
     lay.rails_and_wells();
@@ -251,16 +256,14 @@ std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Descrip
         else pmos_x.push_back((gate_x[gate - 1] + gate_x[gate]) / 2);
     }
     pmos_x.push_back(end_x.back());
-    const Coord top_cut = pmos_y1 - rules.activ_over_cont;
     for (std::size_t i = 0; i < pmos_x.size(); ++i) {
         const Coord px = pmos_x[i];
         if (i % 2 == 0) {
             const Coord high = lay.contact_column(output, px, bus_y0, top_cut).second;
             lay.metal1(output, {px - line_half, bus_y0, px + line_half, high + rules.metal1_endcap});
         } else {
-            const Coord low = std::max(pmos_y0 + rules.activ_over_cont, bus_y1 + rules.metal1_space);
-            lay.contact_column("VDD", px, low, top_cut);
-            lay.metal1("VDD", {px - pad_half, low, px + pad_half, h});
+            lay.contact_column("VDD", px, vdd_cut, top_cut);
+            lay.metal1("VDD", {px - pad_half, vdd_cut, px + pad_half, h});
         }
     }
 

@@ -7,6 +7,7 @@
 
 #include <boost/json.hpp>
 
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -145,6 +146,55 @@ void check_split_networks(const std::string& netlist, const std::string& chain_m
     BOOST_TEST(shunts == 10);
 }
 
+bool draws(const Description& description, const Sizing& sizing) {
+    try {
+        aglo::cells::draw(real_kit(), description, sizing);
+        return true;
+    } catch (const DescriptionError& error) {
+        BOOST_TEST_MESSAGE(error.what());
+        return false;
+    }
+}
+
+// Widths of each model and gate, as "model gate" keys
+std::map<std::string, std::vector<std::string>> gate_widths(const std::string& netlist) {
+    std::map<std::string, std::vector<std::string>> out;
+    for (const auto& model : {"sg13_lv_nmos", "sg13_lv_pmos"})
+        for (const auto& device : devices(netlist, model))
+            out[std::string(model) + " " + device.gate].push_back(device.width);
+    return out;
+}
+
+aglo::geometry::Rect nmos_row(const aglo::layout::CellLayout& cell) {
+    // The NMOS row is the lower of the two device diffusions, between the taps.
+    const auto rects = cell.shapes().rectangles(cell.layers().activ);
+    aglo::geometry::Rect row{0, 0, 0, 0};
+    bool found = false;
+    for (const auto& rect : rects) {
+        if (rect.y0 <= 0 || rect.y1 >= 1750) continue;
+        row = found ? aglo::geometry::Rect{std::min(row.x0, rect.x0), std::min(row.y0, rect.y0),
+                                           std::max(row.x1, rect.x1), std::max(row.y1, rect.y1)}
+                    : rect;
+        found = true;
+    }
+    BOOST_TEST_REQUIRE(found);
+    return row;
+}
+
+// Count of drawn gates by width in nm, in the NMOS or the PMOS row
+std::map<aglo::geometry::Coord, int> drawn_gates(const aglo::layout::CellLayout& cell, bool nmos) {
+    using namespace boost::polygon::operators;
+    aglo::geometry::PolygonSet gates = cell.shapes().on(cell.layers().activ);
+    gates &= cell.shapes().on(cell.layers().gatpoly);
+    std::map<aglo::geometry::Coord, int> out;
+    std::vector<aglo::geometry::Rect> pieces = aglo::geometry::to_rects(gates);
+    for (const auto& piece : pieces) {
+        const bool lower = piece.y1 < 1750;
+        if (lower == nmos && piece.y0 > 0 && piece.y1 < 3780) ++out[piece.y1 - piece.y0];
+    }
+    return out;
+}
+
 }  // namespace
 
 // DESCRIPTION
@@ -191,12 +241,49 @@ BOOST_AUTO_TEST_CASE(missing_field) {
     BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "family"));
 }
 
+// One 5 nm grid step past each end of wn_um's range, 0.70 to 0.74 um.
 BOOST_AUTO_TEST_CASE(start_outside_range) {
     const Folder folder;
+    for (double start : {0.745, 0.695}) {
+        const fs::path file = folder.write_changed("ag_nand3_4.json", [start](json::object& root) {
+            root["sizing"].as_object()["wn_um"].as_object()["start"] = start;
+        });
+        BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "sizing.wn_um"));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(kit_reference_read) {
+    const Description nand = Description::load(nand_file);
+    BOOST_TEST(nand.kit_reference.cell == "sg13g2_nand3_1");
+    BOOST_TEST(nand.kit_reference.parallel == 4);
+    BOOST_TEST(nand.kit_reference.gate_length_um == 0.13);
+    const Description oai = Description::load(oai_file);
+    BOOST_TEST(oai.kit_reference.cell == "sg13g2_o21ai_1");
+    BOOST_TEST(oai.kit_reference.parallel == 4);
+    BOOST_TEST(oai.kit_reference.gate_length_um == 0.15);
+    for (const auto& file : {nand_file, nor_file, aoi_file, oai_file}) {
+        const Description d = Description::load(file);
+        BOOST_TEST(real_kit().cells.contains(d.kit_reference.cell), d.name << ": " << d.kit_reference.cell);
+        const std::string& cell = d.kit_reference.cell;
+        const int kit_drive = std::stoi(cell.substr(cell.rfind('_') + 1));
+        BOOST_TEST(d.kit_reference.parallel * kit_drive == d.drive, d.name << ": drive of the kit reference");
+    }
+}
+
+BOOST_AUTO_TEST_CASE(kit_reference_refused) {
+    const Folder folder;
+    const std::vector<std::pair<std::string, json::value>> broken = {
+        {"parallel", 0}, {"parallel", 1.5}, {"gate_length_um", 0}, {"gate_length_um", "0.13"}};
+    for (const auto& [key, value] : broken) {
+        const fs::path file = folder.write_changed("ag_nand3_4.json", [&key = key, &value = value](json::object& root) {
+            root["kit_reference"].as_object()[key] = value;
+        });
+        BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), key));
+    }
     const fs::path file = folder.write_changed("ag_nand3_4.json", [](json::object& root) {
-        root["sizing"].as_object()["wn_um"].as_object()["start"] = 0.9;
+        root["kit_reference"].as_object().erase("gate_length_um");
     });
-    BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "sizing.wn_um"));
+    BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), "gate_length_um"));
 }
 
 // DRIVE CHECK
@@ -227,9 +314,12 @@ BOOST_AUTO_TEST_CASE(sizing_from_file) {
 
 BOOST_AUTO_TEST_CASE(sizing_file_out_of_range) {
     const Folder folder;
-    const fs::path file = folder.write("ag_nand3_4.sizing.json", R"({"values": {"wn_um": 0.9, "wp_um": 1.0}})");
-    BOOST_CHECK_EXCEPTION(aglo::cells::sizing_of(Description::load(nand_file), file), DescriptionError,
-                          names(file.string(), "wn_um"));
+    for (const char* text : {R"({"values": {"wn_um": 0.745, "wp_um": 1.0}})",
+                             R"({"values": {"wn_um": 0.695, "wp_um": 1.0}})"}) {
+        const fs::path file = folder.write("ag_nand3_4.sizing.json", text);
+        BOOST_CHECK_EXCEPTION(aglo::cells::sizing_of(Description::load(nand_file), file), DescriptionError,
+                              names(file.string(), "wn_um"));
+    }
 }
 
 BOOST_AUTO_TEST_CASE(sizing_file_missing_key) {
@@ -263,10 +353,27 @@ BOOST_AUTO_TEST_CASE(draw_nand) {
         BOOST_TEST((grid.on_grid(label.at.x) && grid.on_grid(label.at.y)), "label " << label.text << " off grid");
 }
 
+// The refusals sit one 5 nm grid step past the widths that draw.
 BOOST_AUTO_TEST_CASE(wide_pmos_refused) {
     const Description d = Description::load(nand_file);
-    const Sizing sizing = {{"wn_um", 0.74}, {"wp_um", 1.24}};
-    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, sizing), DescriptionError,
+    BOOST_CHECK_NO_THROW(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.74}, {"wp_um", 1.08}}));
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.74}, {"wp_um", 1.085}}), DescriptionError,
+                          names(nand_file.string(), "wp_um"));
+}
+
+BOOST_AUTO_TEST_CASE(wide_nmos_refused) {
+    const Description d = Description::load(nand_file);
+    BOOST_CHECK_NO_THROW(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.74}, {"wp_um", 0.90}}));
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.745}, {"wp_um", 0.90}}), DescriptionError,
+                          names(nand_file.string(), "wn_um"));
+}
+
+// With the narrowest NMOS row the output bus lands on a higher track and leaves the VDD
+// contacts less room.
+BOOST_AUTO_TEST_CASE(narrow_pmos_refused) {
+    const Description d = Description::load(nand_file);
+    BOOST_CHECK_NO_THROW(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.70}, {"wp_um", 0.76}}));
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.70}, {"wp_um", 0.755}}), DescriptionError,
                           names(nand_file.string(), "wp_um"));
 }
 
@@ -379,8 +486,8 @@ BOOST_AUTO_TEST_CASE(draw_nor) {
 
 BOOST_AUTO_TEST_CASE(nor_too_wide_refused) {
     const Description d = Description::load(nor_file);
-    const Sizing sizing = {{"wn_um", 0.64}, {"wp_um", 0.95}};
-    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, sizing), DescriptionError,
+    BOOST_CHECK_NO_THROW(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.64}, {"wp_um", 0.91}}));
+    BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, {{"wn_um", 0.64}, {"wp_um", 0.915}}), DescriptionError,
                           names(nor_file.string(), "wp_um"));
 }
 
@@ -495,18 +602,127 @@ BOOST_AUTO_TEST_CASE(cdl_oai_networks) {
 
 // SIZING RANGES
 
-// Every parameter range in a description must be drawable at both ends, the others at their
-// start points, so a sizing loop can reach what the description allows.
-BOOST_AUTO_TEST_CASE(ranges_are_drawable) {
+// Every point of each description's sizing grid must draw, so the sizing loop can reach all
+// that the description allows.
+BOOST_AUTO_TEST_CASE(every_grid_point_draws) {
     for (const auto& file : {nand_file, nor_file, aoi_file, oai_file}) {
         const Description d = Description::load(file);
+        std::vector<std::pair<std::string, std::vector<double>>> axes;
         for (const auto& [name, range] : d.sizing) {
-            for (double value : {range.minimum, range.maximum}) {
-                Sizing sizing = start_sizing(d);
-                sizing[name] = value;
-                BOOST_CHECK_NO_THROW(aglo::cells::draw(real_kit(), d, sizing));
-                BOOST_TEST_MESSAGE(d.name << " " << name << " = " << value);
-            }
+            const double steps = (range.maximum - range.minimum) / range.step;
+            const double from_start = (range.start - range.minimum) / range.step;
+            BOOST_TEST(std::abs(steps - std::round(steps)) < 1e-6, d.name << " " << name << ": max off the grid");
+            BOOST_TEST(std::abs(from_start - std::round(from_start)) < 1e-6,
+                       d.name << " " << name << ": start off the grid");
+            std::vector<double> values;
+            for (int k = 0; k <= static_cast<int>(std::round(steps)); ++k)
+                values.push_back(std::round((range.minimum + k * range.step) * 1000.0) / 1000.0);
+            axes.emplace_back(name, values);
         }
+
+        int points = 0;
+        std::function<void(std::size_t, Sizing)> visit = [&](std::size_t axis, Sizing sizing) {
+            if (axis == axes.size()) {
+                ++points;
+                std::ostringstream point;
+                for (const auto& [name, value] : sizing) point << " " << name << "=" << value;
+                BOOST_CHECK_MESSAGE(draws(d, sizing), d.name << " does not draw at" << point.str());
+                return;
+            }
+            for (double value : axes[axis].second) {
+                sizing[axes[axis].first] = value;
+                visit(axis + 1, sizing);
+            }
+        };
+        visit(0, {});
+        BOOST_TEST_MESSAGE(d.name << ": " << points << " grid points");
+    }
+}
+
+// B1 SHUNT AND SERIES FINGERS
+
+BOOST_AUTO_TEST_CASE(cdl_shunt_widths) {
+    const Description aoi = Description::load(aoi_file);
+    const Sizing aoi_sizing = start_sizing(aoi);
+    BOOST_TEST(aoi_sizing.at("b1_shunt_um") != aoi_sizing.at("wn_um"));
+    const auto aoi_widths = gate_widths(aglo::views::cdl(aoi, aoi_sizing, 130));
+    BOOST_TEST(aoi_widths.at("sg13_lv_nmos B1") == std::vector<std::string>(10, "w=0.3u"), boost::test_tools::per_element());
+    BOOST_TEST(aoi_widths.at("sg13_lv_pmos B1") == std::vector<std::string>(10, "w=0.9u"), boost::test_tools::per_element());
+    BOOST_TEST(aoi_widths.at("sg13_lv_nmos A1") == std::vector<std::string>(5, "w=0.64u"), boost::test_tools::per_element());
+
+    const Description oai = Description::load(oai_file);
+    const auto oai_widths = gate_widths(aglo::views::cdl(oai, start_sizing(oai), 130));
+    BOOST_TEST(oai_widths.at("sg13_lv_pmos B1") == std::vector<std::string>(10, "w=0.37u"), boost::test_tools::per_element());
+    BOOST_TEST(oai_widths.at("sg13_lv_nmos B1") == std::vector<std::string>(10, "w=0.64u"), boost::test_tools::per_element());
+    BOOST_TEST(oai_widths.at("sg13_lv_pmos A2") == std::vector<std::string>(5, "w=0.9u"), boost::test_tools::per_element());
+}
+
+BOOST_AUTO_TEST_CASE(cdl_shunt_width_missing) {
+    const Description d = Description::load(aoi_file);
+    Sizing sizing = start_sizing(d);
+    sizing.erase("b1_shunt_um");
+    BOOST_CHECK_EXCEPTION(aglo::views::cdl(d, sizing, 130), DescriptionError, names(aoi_file.string(), "b1_shunt_um"));
+}
+
+// The drawn gate widths of each row: a narrow finger under a notch, the row as wide as its
+// widest finger, whichever input that is.
+BOOST_AUTO_TEST_CASE(drawn_finger_widths) {
+    const Description aoi = Description::load(aoi_file);
+    Sizing sizing = start_sizing(aoi);
+    auto nmos = drawn_gates(*aglo::cells::draw(real_kit(), aoi, sizing), true);
+    BOOST_TEST(nmos[300] == 10);
+    BOOST_TEST(nmos[640] == 10);
+
+    for (const auto& [wp, series] : std::vector<std::pair<double, double>>{{0.70, 0.90}, {0.90, 0.70}}) {
+        sizing["wp_um"] = wp;
+        sizing["b1_series_um"] = series;
+        auto pmos = drawn_gates(*aglo::cells::draw(real_kit(), aoi, sizing), false);
+        BOOST_TEST(pmos.size() == 2u);
+        BOOST_TEST(pmos[700] == 10, "wp " << wp << ", b1_series " << series);
+        BOOST_TEST(pmos[900] == 10, "wp " << wp << ", b1_series " << series);
+    }
+
+    const Description oai = Description::load(oai_file);
+    auto pmos = drawn_gates(*aglo::cells::draw(real_kit(), oai, start_sizing(oai)), false);
+    BOOST_TEST(pmos[370] == 10);
+    BOOST_TEST(pmos[900] == 10);
+}
+
+// Contacts beside a narrow finger sit on the rail side of its notch, whether the finger is to
+// their left or to their right.
+BOOST_AUTO_TEST_CASE(contacts_clear_of_notches) {
+    const Description aoi = Description::load(aoi_file);
+    const auto cell = aglo::cells::draw(real_kit(), aoi, start_sizing(aoi));
+    const auto& rules = cell->rules();
+    const auto activ = cell->shapes().on(cell->layers().activ);
+    const auto row = nmos_row(*cell);
+    int left = 0;
+    int right = 0;
+    for (const auto& cut : cell->shapes().rectangles(cell->layers().cont)) {
+        if (cut.y0 < row.y0 || cut.y1 > row.y1) continue;
+        BOOST_TEST(cut.y1 + rules.activ_over_cont <= row.y0 + 300, "contact at x " << cut.x0 << " in a notch");
+        // A notch lies within 0.11 um of the cut on one side.
+        using namespace boost::polygon::operators;
+        const auto notch_area = [&](aglo::geometry::Coord x0, aglo::geometry::Coord x1) {
+            aglo::geometry::PolygonSet beside = aglo::geometry::to_set(aglo::geometry::Rect{x0, row.y1 - 10, x1, row.y1});
+            beside -= activ;
+            return aglo::geometry::area(beside);
+        };
+        if (notch_area(cut.x0 - rules.activ_cont_to_poly, cut.x0) > 0) ++left;
+        if (notch_area(cut.x1, cut.x1 + rules.activ_cont_to_poly) > 0) ++right;
+    }
+    BOOST_TEST(left > 0);
+    BOOST_TEST(right > 0);
+}
+
+BOOST_AUTO_TEST_CASE(narrow_shunt_refused) {
+    for (const auto& file : {aoi_file, oai_file}) {
+        const Description d = Description::load(file);
+        Sizing sizing = start_sizing(d);
+        sizing["b1_shunt_um"] = 0.30;
+        BOOST_CHECK_NO_THROW(aglo::cells::draw(real_kit(), d, sizing));
+        sizing["b1_shunt_um"] = 0.295;
+        BOOST_CHECK_EXCEPTION(aglo::cells::draw(real_kit(), d, sizing), DescriptionError,
+                              names(file.string(), "b1_shunt_um"));
     }
 }
