@@ -41,6 +41,11 @@ def write_stand_ins(folder, **options):
     (folder / "ideal_reference.spice").write_text(stand_in("ideal_reference", "5f", "25f", "25p", **options))
 
 
+def within_1_percent(expected):
+    # pytest's default absolute tolerance of 1e-12 would pass any femtofarad or picosecond figure.
+    return pytest.approx(expected, rel=0.01, abs=0)
+
+
 PAIR = bench.Pair("ideal_cell", "ideal_reference", 2, ("A1", "A2", "B1"), FUNCTION)
 
 
@@ -74,16 +79,16 @@ def test_rising_input_against_hand_calculation(tmp_path, extracted):
     sides = run(tmp_path, extracted, arc("A1", "rise"))
     ours, reference = sides["ours"], sides["reference"]
 
-    assert ours["input_capacitance"] == pytest.approx(20e-15, rel=0.01)
-    assert reference["input_capacitance"] == pytest.approx(2 * 5e-15, rel=0.01)
-    assert ours["delay"] == pytest.approx(50e-12, rel=0.01)
-    assert reference["delay"] == pytest.approx(25e-12, rel=0.01)
+    assert ours["input_capacitance"] == within_1_percent(20e-15)
+    assert reference["input_capacitance"] == within_1_percent(2 * 5e-15)
+    assert ours["delay"] == within_1_percent(50e-12)
+    assert reference["delay"] == within_1_percent(25e-12)
 
     # 100 fF x 1.2 V / 60 ps = 2.0 mA; the reference is two copies of 25 fF
-    assert ours["vdd_peak"] == pytest.approx(100e-15 * VDD / RAMP, rel=0.01)
-    assert ours["vss_peak"] == pytest.approx(100e-15 * VDD / RAMP, rel=0.01)
-    assert reference["vdd_peak"] == pytest.approx(2 * 25e-15 * VDD / RAMP, rel=0.01)
-    assert reference["vss_peak"] == pytest.approx(2 * 25e-15 * VDD / RAMP, rel=0.01)
+    assert ours["vdd_peak"] == within_1_percent(100e-15 * VDD / RAMP)
+    assert ours["vss_peak"] == within_1_percent(100e-15 * VDD / RAMP)
+    assert reference["vdd_peak"] == within_1_percent(2 * 25e-15 * VDD / RAMP)
+    assert reference["vss_peak"] == within_1_percent(2 * 25e-15 * VDD / RAMP)
 
 
 def test_falling_input_reverses_the_supply_current(tmp_path, extracted):
@@ -93,8 +98,8 @@ def test_falling_input_reverses_the_supply_current(tmp_path, extracted):
     # The stand-in now pushes current into VDD, so neither rail sees any drawn or returned.
     assert abs(ours["vdd_peak"]) < 0.01 * 100e-15 * VDD / RAMP
     assert abs(ours["vss_peak"]) < 0.01 * 100e-15 * VDD / RAMP
-    assert ours["input_capacitance"] == pytest.approx(20e-15, rel=0.01)
-    assert ours["delay"] == pytest.approx(50e-12, rel=0.01)
+    assert ours["input_capacitance"] == within_1_percent(20e-15)
+    assert ours["delay"] == within_1_percent(50e-12)
 
 
 # FAILED RUNS
@@ -177,12 +182,15 @@ def test_main_writes_the_table(tmp_path, capsys):
     assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["worker_1", "worker_2"]
 
 
-def test_main_exits_non_zero_on_a_failed_run(tmp_path, extracted, capsys):
-    (extracted / "ideal_cell.spice").write_text(".subckt ideal_cell Y A1 A2 B1 VDD VSS\nQbroken A1\n.ends\n")
-    assert run_main(tmp_path, extracted) == 1
+def test_main_exits_non_zero_on_a_failed_run(tmp_path, capsys):
+    extracted = tmp_path / "extracted"
+    extracted.mkdir()
+    write_stand_ins(extracted, ports="Y A1 VDD VSS")
+    (extracted / "ideal_cell.spice").write_text(".subckt ideal_cell Y A1 VDD VSS\nQbroken A1\n.ends\n")
+    assert run_main(tmp_path, extracted, "!A1", ("A1",)) == 1
     error = capsys.readouterr().err
-    assert "ideal_cell A1 rise (A2=1 B1=0) in " in error
-    assert "10 of 10 runs failed" in error
+    assert "equal_drive: ideal_cell A1 rise in " in error
+    assert "2 of 2 runs failed" in error
     assert not (tmp_path / "report.md").exists()
 
 
