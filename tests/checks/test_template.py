@@ -3,22 +3,29 @@ import re
 import xml.etree.ElementTree as ElementTree
 from collections import namedtuple
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from project import DBU, ROOT, kit_root, listed_cells, read_gds, to_dbu
+from project import DBU, ROOT, kit_root, listed_cells, load_case, to_dbu
 
 KIT = kit_root()
 LAYER_PROPERTIES = KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 KIT_GDS = KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+KIT_LEF = KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+TEMPLATE = ROOT / "doc" / "template.md"
 NEIGHBOUR = "sg13g2_inv_1"
+SITE = "CoreSite"
 
-SITE_WIDTH = 480
-ROW_HEIGHT = 3780
 FAR = 10_000_000
+MOVE = 10  # nm, the smallest change every check must see
 BOUNDARY = "prBoundary.boundary"
 HEADER = ["item", "layer", "x from", "x to", "y from", "y to"]
+ITEMS = ["boundary", "VSS rail", "VDD rail", "substrate tap", "NWell tap", "NWell",
+         "pSD over the PMOS row", "pSD over the substrate tap"]
+COLUMNS = ["x from", "x to", "y from", "y to"]
+EDGES = ["left", "right", "bottom", "top"]
 
 # The well and the implant are the template's bands and nothing else, also between the bands.
 CONFINED = {"NWell.drawing", "pSD.drawing"}
@@ -30,8 +37,75 @@ SIDE_NAMES = ["left", "right", "left-flipped", "right-flipped"]
 CELLS, CELLS_ERROR = listed_cells()
 
 
+class TemplateError(Exception):
+    pass
+
+
 def um(value):
     return round(value * DBU, 3)
+
+
+def um_text(value):
+    return f"{value * DBU:.3f}".rstrip("0").rstrip(".")
+
+
+# KIT
+
+@functools.cache
+def layer_sources(path=LAYER_PROPERTIES):
+    try:
+        tree = ElementTree.parse(path)
+    except (OSError, ElementTree.ParseError) as error:
+        raise TemplateError(f"cannot read the layer properties {path}: {error!r}") from error
+
+    sources = {}
+    for properties in tree.getroot().iter("properties"):
+        name = (properties.findtext("name") or "").strip()
+        match = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", (properties.findtext("source") or "").strip())
+        if name and match:
+            sources[name] = (int(match[1]), int(match[2]))
+    return sources
+
+
+def read_site(path=KIT_LEF, name=SITE):
+    """Width and height of the LEF's site block, in dbu."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TemplateError(f"cannot read {path}: {error!r}") from error
+
+    body, inside, found = [], False, False
+    for line in lines:
+        words = line.split("#")[0].replace(";", " ; ").split()
+        if not inside:
+            if words == ["SITE", name]:
+                if found:
+                    raise TemplateError(f"{path}: SITE {name} appears twice")
+                found = inside = True
+            continue
+        if words == ["END", name]:
+            inside = False
+            continue
+        body += words
+    if not found:
+        raise TemplateError(f"{path} has no SITE {name}")
+    if inside:
+        raise TemplateError(f"{path}: SITE {name} has no END {name}")
+
+    sizes = [statement for statement in " ".join(body).split(";")
+             if statement.split()[:1] == ["SIZE"]]
+    if len(sizes) != 1:
+        raise TemplateError(f"{path}: SITE {name} has {len(sizes)} SIZE statements, not one")
+    words = sizes[0].split()
+    try:
+        if len(words) != 4 or words[2] != "BY":
+            raise ValueError(f"{sizes[0].strip()!r} is not SIZE width BY height")
+        width, height = to_dbu(words[1]), to_dbu(words[3])
+    except ValueError as error:
+        raise TemplateError(f"{path}: SITE {name}: {error}") from error
+    if width <= 0 or height <= 0:
+        raise TemplateError(f"{path}: SITE {name} has an empty SIZE")
+    return width, height
 
 
 # TEMPLATE
@@ -67,71 +141,70 @@ def x_length(text):
     return 0, to_dbu(text)
 
 
-@functools.cache
-def layer_sources():
-    try:
-        tree = ElementTree.parse(LAYER_PROPERTIES)
-    except (OSError, ElementTree.ParseError) as error:
-        pytest.fail(f"cannot read the layer properties {LAYER_PROPERTIES}: {error!r}")
-
-    sources = {}
-    for properties in tree.getroot().iter("properties"):
-        name = (properties.findtext("name") or "").strip()
-        match = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", (properties.findtext("source") or "").strip())
-        if name and match:
-            sources[name] = (int(match[1]), int(match[2]))
-    return sources
+def table_cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
-def read_template():
-    path = ROOT / "doc" / "template.md"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        pytest.fail(f"cannot read the template {path}: {error!r}")
-
-    def cells(line):
-        return [cell.strip() for cell in line.strip().strip("|").split("|")]
-
+def table_lines(lines, path):
+    """Line numbers of the template table's rows, after its header and separator."""
     start = next((number for number, line in enumerate(lines)
-                  if line.lstrip().startswith("|") and cells(line)[:len(HEADER)] == HEADER), None)
+                  if line.lstrip().startswith("|") and table_cells(line)[:len(HEADER)] == HEADER), None)
     if start is None:
-        pytest.fail(f"{path} has no table headed | {' | '.join(HEADER)} |")
-    columns = len(cells(lines[start]))
+        raise TemplateError(f"{path} has no table headed | {' | '.join(HEADER)} |")
     if start + 1 >= len(lines) or not all(re.fullmatch(r":?-+:?", cell)
-                                          for cell in cells(lines[start + 1])):
-        pytest.fail(f"{path}:{start + 2}: the template table has no separator line")
+                                          for cell in table_cells(lines[start + 1])):
+        raise TemplateError(f"{path}:{start + 2}: the template table has no separator line")
 
-    rows = []
+    numbers = []
     for number in range(start + 2, len(lines)):
-        line = lines[number]
-        if not line.lstrip().startswith("|"):
+        if not lines[number].lstrip().startswith("|"):
             break
-        fields = cells(line)
+        numbers.append(number)
+    if not numbers:
+        raise TemplateError(f"{path}:{start + 1}: the template table has no rows")
+    return start, numbers
+
+
+def read_template(path=TEMPLATE):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise TemplateError(f"cannot read the template {path}: {error!r}") from error
+
+    start, numbers = table_lines(lines, path)
+    columns = len(table_cells(lines[start]))
+    rows = []
+    for number in numbers:
+        fields = table_cells(lines[number])
         where = f"{path}:{number + 1}"
         if len(fields) != columns:
-            pytest.fail(f"{where}: {len(fields)} columns where the header has {columns}")
+            raise TemplateError(f"{where}: {len(fields)} columns where the header has {columns}")
         item, layer, x_from, x_to, y_from, y_to = fields[:len(HEADER)]
         if layer not in layer_sources():
-            pytest.fail(f"{where}: layer {layer!r} is not in {LAYER_PROPERTIES}")
+            raise TemplateError(f"{where}: layer {layer!r} is not in {LAYER_PROPERTIES}")
         try:
             row = Row(item, layer, layer_sources()[layer], x_length(x_from), x_length(x_to),
                       to_dbu(y_from), to_dbu(y_to))
         except ValueError as error:
-            pytest.fail(f"{where}: {error}")
-        if row.y_from >= row.y_to or row.box(SITE_WIDTH).width() <= 0:
-            pytest.fail(f"{where}: {item} is an empty rectangle")
+            raise TemplateError(f"{where}: {error}") from error
+        if row.y_from >= row.y_to or row.box(1).width() <= 0:
+            raise TemplateError(f"{where}: {item} is an empty rectangle")
         rows.append(row)
 
-    if not rows:
-        pytest.fail(f"{path}:{start + 1}: the template table has no rows")
-    if not any(row.layer == BOUNDARY for row in rows):
-        pytest.fail(f"{path}: the template table has no {BOUNDARY} row")
+    items = [row.item for row in rows]
+    if items != ITEMS:
+        raise TemplateError(f"{path}: the template table lists {items}, not {ITEMS}")
+    if rows[0].layer != BOUNDARY:
+        raise TemplateError(f"{path}: the boundary is not on {BOUNDARY}")
     return rows
 
 
 def bands(template):
     return [row for row in template if row.layer != BOUNDARY]
+
+
+def boundary_row(template):
+    return next(row for row in template if row.layer == BOUNDARY)
 
 
 # LAYOUTS
@@ -145,23 +218,122 @@ def layer_region(cell, source):
 
 
 def read_layout(path, name):
-    layout, cell = read_gds(path, name)
+    """The cell and its width, the width of its boundary."""
+    if not Path(path).is_file():
+        raise TemplateError(f"{path} is missing")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise TemplateError(f"klayout cannot read {path}: {error}") from error
+    cell = layout.cell(name)
+    if cell is None:
+        raise TemplateError(f"{path} has no cell {name}")
     if abs(layout.dbu - DBU) > 1e-12:
-        pytest.fail(f"{path} has a database unit of {layout.dbu} um, not {DBU}")
+        raise TemplateError(f"{path} has a database unit of {layout.dbu} um, not {DBU}")
     boundary = layer_region(cell, layer_sources()[BOUNDARY]).bbox()
     if boundary.empty():
-        pytest.fail(f"{name} in {path} has no {BOUNDARY}")
+        raise TemplateError(f"{name} in {path} has no {BOUNDARY}")
     return layout, cell, boundary.width()
+
+
+def nearest_edges(gaps, middle):
+    """Bottom and top of the covered range around middle, from the (bottom, top) of every gap."""
+    bottom, top = -FAR, FAR
+    for gap_bottom, gap_top in gaps:
+        if gap_top <= middle:
+            bottom = max(bottom, gap_top)
+        elif gap_bottom >= middle:
+            top = min(top, gap_bottom)
+        else:
+            return None
+    return bottom, top
+
+
+def band_edges(region, box, row):
+    """Bottom and top of the y range around the band's middle that the layer covers across box."""
+    column = kdb.Region(kdb.Box(box.left, -FAR, box.right, FAR))
+    gaps = [(gap.bbox().bottom, gap.bbox().top) for gap in (column - region).each()]
+    return nearest_edges(gaps, (row.y_from + row.y_to) // 2)
+
+
+def describe(region):
+    if region.is_empty():
+        return "nothing"
+    return f"{region.count()} piece(s) within {region.bbox().to_dtype(DBU)}"
+
+
+def template_faults(cell, width, template, site):
+    """Every way in which the cell's template shapes differ from the table, as text."""
+    site_width, _ = site
+    regions = {row.layer: layer_region(cell, row.source) for row in template}
+    drawn = {}
+    for row in bands(template):
+        drawn.setdefault(row.layer, kdb.Region()).insert(row.box(width))
+
+    wrong = []
+    if width % site_width:
+        wrong.append(f"{um(width)} um wide, not a whole number of {um(site_width)} um sites")
+
+    boundary = boundary_row(template)
+    expected = kdb.Region(boundary.box(width))
+    if not (regions[BOUNDARY] ^ expected).is_empty():
+        wrong.append(f"boundary: {BOUNDARY} is {describe(regions[BOUNDARY])}, "
+                     f"not {expected.bbox().to_dtype(DBU)}")
+
+    for row in bands(template):
+        missing = kdb.Region(row.box(width)) - regions[row.layer]
+        if not missing.is_empty():
+            wrong.append(f"{row.item}: {row.layer} misses {describe(missing)}")
+
+        edges = band_edges(regions[row.layer], row.box(width), row)
+        if edges != (row.y_from, row.y_to):
+            found = f"y {um(edges[0])} to {um(edges[1])}" if edges else "no band"
+            wrong.append(f"{row.item}: {row.layer} covers {found} across the cell, "
+                         f"not y {um(row.y_from)} to {um(row.y_to)}")
+
+        stray = (regions[row.layer] & kdb.Region(row.strip())) - drawn[row.layer]
+        if not stray.is_empty():
+            wrong.append(f"{row.item}: {row.layer} beside the band, {describe(stray)}")
+
+    for layer, band_region in drawn.items():
+        extent = band_region.bbox()
+        if layer in CONFINED:
+            stray = regions[layer] - band_region
+        else:
+            stray = regions[layer] - kdb.Region(kdb.Box(-FAR, extent.bottom, FAR, extent.top))
+        if not stray.is_empty():
+            wrong.append(f"{layer} outside the template's bands, {describe(stray)}")
+    return wrong
+
+
+# FIXTURES
+
+def must(function, *arguments):
+    try:
+        return function(*arguments)
+    except TemplateError as error:
+        pytest.fail(str(error))
+
+
+@functools.cache
+def template():
+    return must(read_template)
+
+
+@functools.cache
+def site():
+    return must(read_site)
 
 
 @functools.cache
 def read_cell(name):
-    return read_layout(ROOT / "build" / "gds" / f"{name}.gds", name)
+    return must(read_layout, ROOT / "build" / "gds" / f"{name}.gds", name)
 
 
 @functools.cache
 def read_neighbour():
-    return read_layout(KIT_GDS, NEIGHBOUR)
+    return must(read_layout, KIT_GDS, NEIGHBOUR)
 
 
 def join(name, side, flipped):
@@ -186,27 +358,6 @@ def join(name, side, flipped):
     return layout, parts
 
 
-def band_edges(region, box, row):
-    """Bottom and top of the y range around the band's middle that the layer covers across box."""
-    middle = (row.y_from + row.y_to) // 2
-    bottom, top = -FAR, FAR
-    for gap in (kdb.Region(kdb.Box(box.left, -FAR, box.right, FAR)) - region).each():
-        gap_box = gap.bbox()
-        if gap_box.top <= middle:
-            bottom = max(bottom, gap_box.top)
-        elif gap_box.bottom >= middle:
-            top = min(top, gap_box.bottom)
-        else:
-            return None
-    return um(bottom), um(top)
-
-
-def describe(region):
-    if region.is_empty():
-        return "nothing"
-    return f"{region.count()} piece(s) within {region.bbox().to_dtype(DBU)}"
-
-
 # CHECKS
 
 def test_cells_listed():
@@ -214,65 +365,31 @@ def test_cells_listed():
     assert CELLS, f"no cells listed under [library] in {ROOT / 'signoff' / 'ag.toml'}"
 
 
-def test_template_table():
-    template = read_template()
-    assert bands(template), "the template table has no bands beside the boundary"
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_boundary(name):
-    _, cell, width = read_cell(name)
-    boundary = layer_region(cell, layer_sources()[BOUNDARY])
-    expected = kdb.Box(0, 0, width, ROW_HEIGHT)
-
-    assert width % SITE_WIDTH == 0, (
-        f"{name} is {um(width)} um wide, not a whole number of {um(SITE_WIDTH)} um sites")
-    assert (boundary ^ kdb.Region(expected)).is_empty(), (
-        f"{name} {BOUNDARY} is {describe(boundary)}, not {expected.to_dtype(DBU)}")
+def test_boundary_is_core_site():
+    boundary = boundary_row(template())
+    site_width, site_height = site()
+    assert (boundary.x_from, boundary.x_to, boundary.y_from, boundary.y_to) == (
+        (0, 0), (1, 0), 0, site_height), (
+        f"{TEMPLATE}: the boundary row is not 0 to W by 0 to {um(site_height)}, "
+        f"the height of {SITE} in {KIT_LEF}")
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_template_shapes(name):
-    template = read_template()
     _, cell, width = read_cell(name)
-    regions = {row.layer: layer_region(cell, row.source) for row in template}
-    drawn = {}
-    for row in bands(template):
-        drawn.setdefault(row.layer, kdb.Region()).insert(row.box(width))
-
-    wrong = []
-    for row in template:
-        missing = kdb.Region(row.box(width)) - regions[row.layer]
-        if not missing.is_empty():
-            wrong.append(f"{row.item}: {row.layer} misses {describe(missing)}")
-
-    for row in bands(template):
-        stray = (regions[row.layer] & kdb.Region(row.strip())) - drawn[row.layer]
-        if not stray.is_empty():
-            wrong.append(f"{row.item}: {row.layer} beside the band, {describe(stray)}")
-
-    for layer, band_region in drawn.items():
-        extent = band_region.bbox()
-        if layer in CONFINED:
-            stray = regions[layer] - band_region
-        else:
-            stray = regions[layer] - kdb.Region(kdb.Box(-FAR, extent.bottom, FAR, extent.top))
-        if not stray.is_empty():
-            wrong.append(f"{layer} outside the template's bands, {describe(stray)}")
-
+    wrong = template_faults(cell, width, template(), site())
     assert not wrong, f"{name} against the template: " + "; ".join(wrong)
 
 
 @pytest.mark.parametrize(("side", "flipped"), SIDES, ids=SIDE_NAMES)
 @pytest.mark.parametrize("name", CELLS)
 def test_abutment(name, side, flipped):
-    template = read_template()
     layout, parts = join(name, side, flipped)
     left = min(part.left for part in parts)
     right = max(part.left + part.width for part in parts)
 
     wrong = []
-    for row in bands(template):
+    for row in bands(template()):
         band = layer_region(layout.cell("joined"), row.source) & kdb.Region(row.strip())
         expected = row.box(right - left, left)
         if not (band ^ kdb.Region(expected)).is_empty():
@@ -288,3 +405,186 @@ def test_abutment(name, side, flipped):
 
     where = f"{NEIGHBOUR} against the {side} of {'flipped ' if flipped else ''}{name}"
     assert not wrong, f"{where}: " + "; ".join(wrong)
+
+
+# MUST FAIL: THE TABLE
+
+def moved_number(text, delta):
+    widths, offset = x_length(text)
+    offset += delta
+    if not widths:
+        return um_text(offset)
+    return "W" if offset == 0 else f"W{'+' if offset > 0 else '-'}{um_text(abs(offset))}"
+
+
+def moved_table(path, item, column, delta):
+    """The real template document with one number of the table moved by delta nm."""
+    lines = TEMPLATE.read_text().splitlines()
+    _, numbers = table_lines(lines, TEMPLATE)
+    for number in numbers:
+        fields = table_cells(lines[number])
+        if fields[0] == item:
+            index = HEADER.index(column)
+            fields[index] = moved_number(fields[index], delta)
+            lines[number] = "| " + " | ".join(fields) + " |"
+            path.write_text("\n".join(lines) + "\n")
+            return path
+    raise TemplateError(f"{TEMPLATE} has no row {item!r}")
+
+
+def first_cell():
+    if not CELLS:
+        pytest.fail(CELLS_ERROR or "no cells listed")
+    return read_cell(CELLS[0])
+
+
+@pytest.mark.parametrize("delta", [MOVE, -MOVE], ids=["up", "down"])
+@pytest.mark.parametrize("column", COLUMNS)
+@pytest.mark.parametrize("item", ITEMS)
+def test_moved_table_number_fails(tmp_path, item, column, delta):
+    moved = must(moved_table, tmp_path / "template.md", item, column, delta)
+    rows = must(read_template, moved)
+    _, cell, width = first_cell()
+    wrong = template_faults(cell, width, rows, site())
+    assert wrong, f"{item} {column} moved by {delta} nm in the table passes against {CELLS[0]}"
+
+
+def test_unmoved_table_passes(tmp_path):
+    copy = tmp_path / "template.md"
+    copy.write_text(TEMPLATE.read_text())
+    _, cell, width = first_cell()
+    assert template_faults(cell, width, must(read_template, copy), site()) == []
+
+
+def broken_tables():
+    text = TEMPLATE.read_text()
+    vss = next(line for line in text.splitlines() if line.startswith("| VSS rail "))
+    nwell = next(line for line in text.splitlines() if line.startswith("| NWell |"))
+    header = "| " + " | ".join(HEADER) + " |"
+    return {
+        "no table": re.sub(r"(?m)^\|.*\n", "", text),
+        "no separator": text.replace(header + "\n|---", header + "\n|ooo"),
+        "no rows": re.sub(r"(?m)^\| (?!item \|).*\n", "", text),
+        "garbled number": text.replace(vss, vss.replace("-0.22", "-0.2x")),
+        "garbled width": text.replace(nwell, nwell.replace("W+0.24", "V+0.24")),
+        "short row": text.replace(vss, vss.rsplit("|", 2)[0] + "|"),
+        "unknown layer": text.replace(vss, vss.replace("Metal1.drawing", "Metal9.drawing")),
+        "missing row": text.replace(vss + "\n", ""),
+        "row twice": text.replace(vss, vss + "\n" + vss),
+        "empty band": text.replace(vss, vss.replace("| -0.22 | 0.22 |", "| 0.22 | 0.22 |")),
+    }
+
+
+@pytest.mark.parametrize("case", list(broken_tables()))
+def test_broken_table_fails(tmp_path, case):
+    path = tmp_path / "template.md"
+    path.write_text(broken_tables()[case])
+    with pytest.raises(TemplateError):
+        read_template(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(TemplateError):
+        read_template(tmp_path / "template.md")
+
+
+# MUST FAIL: THE CELL
+
+@pytest.mark.parametrize("delta", [MOVE, -MOVE], ids=["up", "down"])
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("item", ITEMS)
+def test_moved_cell_edge_fails(tmp_path, item, edge, delta):
+    generator = load_case("template_edge")
+    row = next(row for row in template() if row.item == item)
+    _, _, width = first_cell()
+    target = tmp_path / f"{CELLS[0]}.gds"
+    generator.move_edge(ROOT / "build" / "gds" / f"{CELLS[0]}.gds", CELLS[0], row.source,
+                        row.box(width), edge, delta, target)
+
+    _, cell, moved_width = must(read_layout, target, CELLS[0])
+    wrong = template_faults(cell, moved_width, template(), site())
+    assert wrong, f"{CELLS[0]} with the {edge} edge of its {item} moved by {delta} nm passes"
+
+
+def test_unmoved_cell_passes(tmp_path):
+    generator = load_case("template_edge")
+    row = bands(template())[0]
+    _, _, width = first_cell()
+    target = tmp_path / f"{CELLS[0]}.gds"
+    generator.move_edge(ROOT / "build" / "gds" / f"{CELLS[0]}.gds", CELLS[0], row.source,
+                        row.box(width), "top", 0, target)
+
+    _, cell, moved_width = must(read_layout, target, CELLS[0])
+    assert template_faults(cell, moved_width, template(), site()) == []
+
+
+# MUST FAIL: THE SITE
+
+GOOD_SITE = """SITE  CoreSite
+    CLASS       CORE ;
+    SYMMETRY    Y ;
+    SIZE        0.48 BY 3.78 ;
+END  CoreSite
+"""
+
+
+def test_site_read(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text(GOOD_SITE + "MACRO x\n  SITE CoreSite ;\nEND x\n")
+    assert read_site(path) == (480, 3780)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "MACRO x\n  SITE CoreSite ;\nEND x\n",
+    GOOD_SITE.replace("END  CoreSite\n", ""),
+    GOOD_SITE + GOOD_SITE,
+    GOOD_SITE.replace("    SIZE        0.48 BY 3.78 ;\n", ""),
+    GOOD_SITE.replace("0.48 BY 3.78", "0.48 3.78"),
+    GOOD_SITE.replace("0.48 BY 3.78", "0.4B BY 3.78"),
+    GOOD_SITE.replace("0.48 BY 3.78", "0.48 BY 3.78 ;\n    SIZE 0.48 BY 3.78"),
+    GOOD_SITE.replace("0.48 BY 3.78", "0 BY 3.78"),
+], ids=["empty", "only referred to", "no end", "twice", "no size", "no by", "garbled width",
+        "two sizes", "zero width"])
+def test_broken_site_fails(tmp_path, text):
+    path = tmp_path / "cells.lef"
+    path.write_text(text)
+    with pytest.raises(TemplateError):
+        read_site(path)
+
+
+def test_missing_site_file_fails(tmp_path):
+    with pytest.raises(TemplateError):
+        read_site(tmp_path / "cells.lef")
+
+
+# EDGE PICKING
+
+@pytest.mark.parametrize("gaps", [[(-FAR, -600), (-400, -220), (220, FAR)],
+                                  [(220, FAR), (-400, -220), (-FAR, -600)]],
+                         ids=["nearer last", "nearer first"])
+def test_nearest_bottom(gaps):
+    assert nearest_edges(gaps, 0) == (-220, 220)
+
+
+@pytest.mark.parametrize("gaps", [[(-FAR, -220), (220, 400), (600, FAR)],
+                                  [(600, FAR), (220, 400), (-FAR, -220)]],
+                         ids=["nearer first", "nearer last"])
+def test_nearest_top(gaps):
+    assert nearest_edges(gaps, 0) == (-220, 220)
+
+
+def test_gap_across_middle():
+    assert nearest_edges([(-FAR, -220), (-10, 10), (220, FAR)], 0) is None
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rail first", "rail last"])
+def test_band_edges_beside_other_bars(order):
+    shapes = [kdb.Box(0, -220, 1440, 220), kdb.Box(0, -600, 1440, -400),
+              kdb.Box(0, 400, 1440, 600), kdb.Box(300, 220, 500, 1200)]
+    region = kdb.Region()
+    for shape in shapes[::order]:
+        region.insert(shape)
+    row = Row("VSS rail", "Metal1.drawing", (8, 0), (0, 0), (1, 0), -220, 220)
+    assert band_edges(region.merged(), row.box(1440), row) == (-220, 220)
+
