@@ -588,3 +588,71 @@ def test_band_edges_beside_other_bars(order):
     row = Row("VSS rail", "Metal1.drawing", (8, 0), (0, 0), (1, 0), -220, 220)
     assert band_edges(region.merged(), row.box(1440), row) == (-220, 220)
 
+
+# SURVEY OF THE KIT
+
+SURVEY_SENTENCE = re.compile(r"counts (\d+) of the kit's (\d+) logic cells that match it in every band"
+                             r".*? and (\d+) that have every band at the table's y edges", re.S)
+
+LOGIC_LEF = """MACRO sg13g2_a
+  CLASS CORE ;
+  SIZE 0.96 BY 3.78 ;
+END sg13g2_a
+MACRO sg13g2_b
+  CLASS CORE SPACER ;
+  SIZE 0.48 BY 3.78 ;
+END sg13g2_b
+MACRO sg13g2_c
+  CLASS CORE ANTENNACELL ;
+  SIZE 0.48 BY 3.78 ;
+END sg13g2_c
+MACRO sg13g2_d
+  CLASS BLOCK ;
+  SIZE 4.8 BY 4.8 ;
+END sg13g2_d
+"""
+
+
+def test_survey_counts_in_document():
+    survey = load_case("template_survey")
+    results = must(survey.survey)
+    matching = sum(1 for wrong, _ in results.values() if not wrong)
+    edges = sum(1 for _, match in results.values() if match)
+
+    found = SURVEY_SENTENCE.search(" ".join(TEMPLATE.read_text().split()))
+    assert found, f"{TEMPLATE} states no survey count in the form {SURVEY_SENTENCE.pattern!r}"
+    stated = tuple(int(number) for number in found.groups())
+    assert stated == (matching, len(results), edges), (
+        f"{TEMPLATE} states {stated[0]} of {stated[1]} logic cells matching and {stated[2]} at the "
+        f"y edges; tests/cases/template_survey.py counts {matching} of {len(results)} and {edges}")
+
+
+def test_survey_logic_cells(tmp_path):
+    survey = load_case("template_survey")
+    path = tmp_path / "cells.lef"
+    path.write_text(LOGIC_LEF)
+    assert survey.logic_cells(survey.read_macros(path)) == ["sg13g2_a", "sg13g2_c"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    LOGIC_LEF.replace("END sg13g2_d\n", ""),
+    LOGIC_LEF.replace("  SIZE 0.96 BY 3.78 ;\n", ""),
+    LOGIC_LEF.replace("0.96 BY 3.78", "0.96 3.78"),
+    LOGIC_LEF.replace("0.96 BY 3.78", "0.9x BY 3.78"),
+    LOGIC_LEF.replace("  CLASS CORE ;\n", ""),
+], ids=["empty", "no end", "no size", "no by", "garbled size", "no class"])
+def test_survey_broken_lef_fails(tmp_path, text):
+    survey = load_case("template_survey")
+    path = tmp_path / "cells.lef"
+    path.write_text(text)
+    with pytest.raises(TemplateError):
+        survey.read_macros(path)
+
+
+def test_survey_cell_missing_from_gds_fails(tmp_path):
+    survey = load_case("template_survey")
+    lef = tmp_path / "cells.lef"
+    lef.write_text(KIT_LEF.read_text() + LOGIC_LEF)
+    with pytest.raises(TemplateError):
+        survey.survey(TEMPLATE, lef, KIT_GDS)

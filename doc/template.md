@@ -1,6 +1,6 @@
 # Row template
 
-Every AGLO cell sits in the kit's 3.78 um rows beside sg13g2_stdcell cells. The numbers below were measured from the kit's GDS (libs.ref/sg13g2_stdcell/gds) and hold for 63 of its 78 logic cells. We draw exactly these, and tests/checks/test_template.py reads this table when it places sg13g2_inv_1 against each side of each of our cells.
+Every AGLO cell sits in the kit's rows beside sg13g2_stdcell cells. The row height and the site are the kit's CoreSite, which aglo reads from libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef. The rails, taps, NWell and pSD bands below are our own choices, taken from the kit's GDS (libs.ref/sg13g2_stdcell/gds), and we draw exactly these.
 
 | item | layer | x from | x to | y from | y to |
 |---|---|---|---|---|---|
@@ -13,7 +13,15 @@ Every AGLO cell sits in the kit's 3.78 um rows beside sg13g2_stdcell cells. The 
 | pSD over the PMOS row | pSD.drawing | -0.07 | W+0.07 | 1.76 | 3.60 |
 | pSD over the substrate tap | pSD.drawing | -0.07 | W+0.07 | -0.18 | 0.18 |
 
-W is the cell width, a whole number of CoreSite sites of 0.48 um. All values are in um. Metal1.pin covers each rail, with the labels VSS and VDD on Metal1.text. The substrate tap lies inside pSD and the NWell tap has none, so each cell is tapped under its own rails and no tap cell is needed.
+W is the cell width, a whole number of CoreSite widths, and the boundary is as tall as the CoreSite. All values are in um. Metal1.pin covers each rail, with the labels VSS and VDD on Metal1.text. The substrate tap lies inside pSD and the NWell tap has none, so each cell is tapped under its own rails and no tap cell is needed.
+
+tests/checks/test_template.py reads this table and the CoreSite. For each of our built cells it compares every edge of every item with the table, and it places sg13g2_inv_1 against each side of the cell, also mirrored. A band's y edges are taken where its layer covers the band's whole x range, so Metal1 wiring that joins a rail cannot hide a moved rail edge. The NWell and pSD bands must be the only NWell and pSD in a cell. The must-fail cases move each number of this table, and each edge of each item in a built cell (written by tests/cases/template_edge.py), up and down, and the check must fail on every one.
+
+## Kit cells that share the template
+
+We count as logic cells the 78 macros of sg13g2_stdcell.lef that are not of class CORE SPACER, which leaves out sg13g2_fill_1, sg13g2_fill_2, sg13g2_fill_4, sg13g2_fill_8, sg13g2_decap_4 and sg13g2_decap_8. The antenna cell sg13g2_antennanp, the tie cells and sg13g2_sighold are counted. Run on this table, `build/venv/bin/python tests/cases/template_survey.py` counts 50 of the kit's 78 logic cells that match it in every band, with the x and y edges as listed and no other NWell or pSD, and 67 that have every band at the table's y edges from x = 0 to W. It prints each cell's differences.
+
+The 17 cells between the two counts differ in an overhang past the boundary (sg13g2_buf_1 and sg13g2_inv_16 have pSD 0.065 um past it, sg13g2_nor2b_1 and sg13g2_nor2b_2 have NWell 0.27 um past it) or carry NWell or pSD beside the bands (for example sg13g2_mux4_1 below the PMOS row). The other 11 are flip-flops, latches and clock gates whose NWell or PMOS pSD starts higher over part of the cell: sg13g2_dfrbp_1, sg13g2_dfrbp_2, sg13g2_dfrbpq_1, sg13g2_dfrbpq_2, sg13g2_dlhrq_1, sg13g2_dllr_1, sg13g2_lgcp_1, sg13g2_sdfrbp_1, sg13g2_sdfrbp_2, sg13g2_sdfrbpq_1 and sg13g2_sdfrbpq_2. Abutment is checked against sg13g2_inv_1 only, not against the cells of either group.
 
 ## Device rows
 
