@@ -14,6 +14,8 @@ Today the library holds the four central logic cells ag_nand3_4, ag_nor3_4, ag_a
 
 `aglo draw CELL` reads cells/CELL.json and, where the sizing loop has written one, cells/CELL.sizing.json. `aglo draw CELL --dump FILE` also writes the intended shapes as JSON for the readback check. The kit is read from `$PDK_ROOT/ihp-sg13g2` and nothing of it is typed into the code.
 
+The row template is given in doc/template.md. Its row height and site are the kit's CoreSite, read from sg13g2_stdcell.lef, and every layer, Metal1.text for the pin labels among them, is read by name from sg13g2.lyp. The rail, tap, NWell and pSD numbers are our own choices, taken from the kit's logic cells and held in `Template` in src/layout/layout.hpp. The cell generators still build a `Template` without the kit, so it keeps the CoreSite's size as a default and `aglo` refuses a kit whose CoreSite differs from it.
+
 ## Tools the project needs
 
 - `signoff`, the installed sign-off command. It judges the built views (DRC, abutment, LVS, extraction, LEF, originality, the models and the specification rows) and the planted faults. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything failing is on signoff/pending.
