@@ -58,7 +58,7 @@ void notched_row(layout::CellLayout& lay, const Columns& columns, const Fingers&
 std::unique_ptr<layout::CellLayout> draw_banded(const kit::Kit& kit, const Description& description,
                                                 const Sizing& sizing, const Banded& plan) {
     const layout::Rules rules = layout::Rules::from(kit.rules);
-    const layout::Template row;
+    const layout::Template row = layout::Template::from(kit.site);
     const geometry::Grid grid(rules.grid);
     const int gate_count = static_cast<int>(plan.order.size());
     const Fingers nfingers = fingers(description, sizing, grid, plan.nmos_width, "wn_um", gate_count);

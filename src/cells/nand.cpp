@@ -33,7 +33,7 @@ std::unique_ptr<layout::CellLayout> draw_nand(const kit::Kit& kit, const Descrip
                                ": topology: the nand generator draws three inputs in four pull-down branches");
 
     const layout::Rules rules = layout::Rules::from(kit.rules);
-    const layout::Template row;
+    const layout::Template row = layout::Template::from(kit.site);
     const geometry::Grid grid(rules.grid);
     const Coord wn = grid.from_um(parameter(description, sizing, "wn_um"));
     const Coord wp = grid.from_um(parameter(description, sizing, "wp_um"));

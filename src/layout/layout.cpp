@@ -50,6 +50,10 @@ Rules Rules::from(const kit::Rules& rules) {
 }
 
 Template Template::from(const kit::Site& site) {
+    if (site.height != measured_height)
+        throw kit::KitError(site.file, site.name,
+                            "CoreSite is " + std::to_string(site.height) + " nm high, but the row template's own "
+                            "numbers hold for rows of " + std::to_string(measured_height) + " nm");
     Template row;
     row.height = site.height;
     row.site = site.width;
@@ -65,12 +69,6 @@ CellLayout::CellLayout(const kit::Kit& kit, std::string name, int sites)
       row_(Template::from(kit.site)),
       rules_(Rules::from(kit.rules)),
       layers_(Layers::from(kit.layers)) {
-    const Template unread;
-    if (row_.height != unread.height || row_.site != unread.site)
-        throw kit::KitError(kit.site.file, kit.site.name,
-                            "CoreSite is " + std::to_string(row_.site) + " by " + std::to_string(row_.height) +
-                                " nm, but the cell generators still assume " + std::to_string(unread.site) +
-                                " by " + std::to_string(unread.height) + " nm");
     if (sites <= 0) throw std::invalid_argument(name_ + ": cell width must be at least one site");
     width_ = sites * row_.site;
 }

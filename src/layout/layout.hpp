@@ -30,10 +30,8 @@ struct Layers {
 // Row template (doc/template.md). The height and the site are the kit's CoreSite, the other
 // numbers are our own choices, measured from the kit's logic cells.
 struct Template {
-    // The generators in src/cells still build a Template without the kit, so these two keep
-    // the CoreSite's values, and CellLayout refuses a kit whose CoreSite differs from them.
-    Coord height = 3780;
-    Coord site = 480;
+    Coord height = 0;           // CoreSite
+    Coord site = 0;             // CoreSite
     Coord rail_half = 220;      // Metal1 rails centred on y = 0 and y = height
     Coord tap_half = 150;       // Activ taps under the rails
     Coord nwell_bottom = 1750;
@@ -43,6 +41,10 @@ struct Template {
     Coord psd_top = 3600;
     Coord psd_tap_half = 180;
     Coord psd_overhang = 70;
+
+    // The rail, tap, well and implant numbers were measured in rows of this height, so a
+    // CoreSite of another height is refused rather than drawn with them.
+    static constexpr Coord measured_height = 3780;
 
     static Template from(const kit::Site& site);
 };

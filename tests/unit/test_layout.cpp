@@ -48,21 +48,24 @@ BOOST_AUTO_TEST_CASE(template_from_core_site) {
 }
 
 BOOST_AUTO_TEST_CASE(template_keeps_own_numbers) {
-    const Template row = Template::from({"made-up.lef", "CoreSite", 500, 4000});
-    BOOST_TEST(row.height == 4000);
+    const Template row = Template::from({"made-up.lef", "CoreSite", 500, 3780});
+    BOOST_TEST(row.height == 3780);
     BOOST_TEST(row.site == 500);
     BOOST_TEST(row.rail_half == 220);
     BOOST_TEST(row.psd_top == 3600);
 }
 
-BOOST_AUTO_TEST_CASE(other_core_site_refused) {
-    for (const auto& [width, height] : {std::pair{490, 3780}, std::pair{470, 3780},
-                                        std::pair{480, 3790}, std::pair{480, 3770}}) {
+// Our own rail, tap, well and implant numbers hold only for the row height they were measured
+// in, 10 nm either way is refused. Cells are whole sites of any width.
+BOOST_AUTO_TEST_CASE(other_core_site_height_refused) {
+    for (const auto height : {3790, 3770}) {
         Kit kit = real_kit();
-        kit.site.width = width;
         kit.site.height = height;
         BOOST_CHECK_THROW(CellLayout(kit, "three", 3), aglo::kit::KitError);
     }
+    Kit kit = real_kit();
+    kit.site.width = 490;
+    BOOST_TEST(CellLayout(kit, "three", 3).width() == 1470);
 }
 
 // CELL
