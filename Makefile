@@ -13,7 +13,7 @@ CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ag.toml | tr -d '",
 export CCACHE_BASEDIR := $(ROOT)
 export CCACHE_DIR ?= $(ROOT)/build/ccache
 
-.PHONY: all aglo draw views unit checks signoff check venv clean
+.PHONY: all aglo draw views equal-drive unit checks signoff check venv clean
 
 all: draw
 
@@ -38,6 +38,13 @@ views: draw
 	  mkdir -p $$view && rm -f $$view/*.$$view && cp build/views/$$view/*.$$view $$view/; done
 	@mkdir -p verilog && cp build/views/verilog/ag_cells.v verilog/
 	@echo "copied build/views/{lef,cdl,verilog} into lef/, cdl/ and verilog/"
+
+# COMPARISONS WITH THE KIT
+# The split cells against their kit references at equal drive, on extracted netlists.
+equal-drive: draw
+	python3 benches/equal_drive.py --jobs $(JOBS)
+	@mkdir -p reports && cp build/reports/equal_drive.md reports/
+	@echo "copied build/reports/equal_drive.md into reports/"
 
 # TESTS
 venv: $(PYTHON)

@@ -23,22 +23,22 @@ MP18 p4_1 A2 VDD VDD sg13_lv_pmos w=0.9u l=0.13u
 MP19 Y B1 p4_1 VDD sg13_lv_pmos w=0.9u l=0.13u
 MN0 Y A1 n0_0 VSS sg13_lv_nmos w=0.64u l=0.13u
 MN1 n0_0 A2 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN2 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN3 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN2 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MN3 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 MN4 Y A1 n1_0 VSS sg13_lv_nmos w=0.64u l=0.13u
 MN5 n1_0 A2 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN6 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN7 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN6 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MN7 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 MN8 Y A1 n2_0 VSS sg13_lv_nmos w=0.64u l=0.13u
 MN9 n2_0 A2 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN10 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN11 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN10 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MN11 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 MN12 Y A1 n3_0 VSS sg13_lv_nmos w=0.64u l=0.13u
 MN13 n3_0 A2 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN14 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN15 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN14 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MN15 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 MN16 Y A1 n4_0 VSS sg13_lv_nmos w=0.64u l=0.13u
 MN17 n4_0 A2 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN18 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
-MN19 Y B1 VSS VSS sg13_lv_nmos w=0.64u l=0.13u
+MN18 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+MN19 Y B1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ENDS

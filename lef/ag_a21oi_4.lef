@@ -15,6 +15,22 @@ MACRO ag_a21oi_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
+        RECT 0.220 0.550 0.480 0.710 ;
+        RECT 1.885 0.550 2.145 0.710 ;
+        RECT 2.905 0.550 3.165 0.710 ;
+        RECT 4.435 0.550 4.695 0.710 ;
+        RECT 5.965 0.550 6.225 0.710 ;
+        RECT 6.985 0.550 7.245 0.710 ;
+        RECT 8.515 0.550 8.775 0.710 ;
+        RECT 10.045 0.550 10.305 0.710 ;
+        RECT 0.270 0.710 0.430 0.890 ;
+        RECT 1.935 0.710 2.095 0.890 ;
+        RECT 2.955 0.710 3.115 0.890 ;
+        RECT 4.485 0.710 4.645 0.890 ;
+        RECT 6.015 0.710 6.175 0.890 ;
+        RECT 7.035 0.710 7.195 0.890 ;
+        RECT 8.565 0.710 8.725 0.890 ;
+        RECT 10.095 0.710 10.255 0.890 ;
         RECT 0.220 0.890 10.305 1.050 ;
         RECT 0.270 1.050 0.430 2.460 ;
         RECT 0.220 2.460 10.815 2.670 ;

@@ -18,14 +18,14 @@ MACRO ag_o21ai_4
         RECT 0.220 0.890 10.815 1.050 ;
         RECT 0.270 1.050 0.430 2.460 ;
         RECT 0.220 2.460 10.815 2.670 ;
-        RECT 0.915 2.670 1.075 3.165 ;
-        RECT 2.445 2.670 2.605 3.165 ;
-        RECT 3.975 2.670 4.135 3.165 ;
-        RECT 4.995 2.670 5.155 3.165 ;
-        RECT 6.525 2.670 6.685 3.165 ;
-        RECT 8.055 2.670 8.215 3.165 ;
-        RECT 9.075 2.670 9.235 3.165 ;
-        RECT 10.605 2.670 10.765 3.165 ;
+        RECT 0.915 2.670 1.075 3.065 ;
+        RECT 2.445 2.670 2.605 3.065 ;
+        RECT 3.975 2.670 4.135 3.065 ;
+        RECT 4.995 2.670 5.155 3.065 ;
+        RECT 6.525 2.670 6.685 3.065 ;
+        RECT 8.055 2.670 8.215 3.065 ;
+        RECT 9.075 2.670 9.235 3.065 ;
+        RECT 10.605 2.670 10.765 3.065 ;
     END
   END Y
   PIN A1
@@ -58,14 +58,14 @@ MACRO ag_o21ai_4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.220 2.955 0.480 3.560 ;
-        RECT 1.885 2.955 2.145 3.560 ;
-        RECT 2.905 2.955 3.165 3.560 ;
-        RECT 4.435 2.955 4.695 3.560 ;
-        RECT 5.965 2.955 6.225 3.560 ;
-        RECT 6.985 2.955 7.245 3.560 ;
-        RECT 8.515 2.955 8.775 3.560 ;
-        RECT 10.045 2.955 10.305 3.560 ;
+        RECT 0.220 2.855 0.480 3.560 ;
+        RECT 1.885 2.855 2.145 3.560 ;
+        RECT 2.905 2.855 3.165 3.560 ;
+        RECT 4.435 2.855 4.695 3.560 ;
+        RECT 5.965 2.855 6.225 3.560 ;
+        RECT 6.985 2.855 7.245 3.560 ;
+        RECT 8.515 2.855 8.775 3.560 ;
+        RECT 10.045 2.855 10.305 3.560 ;
         RECT 0.000 3.560 11.040 4.000 ;
     END
   END VDD

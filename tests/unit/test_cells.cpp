@@ -654,7 +654,8 @@ BOOST_AUTO_TEST_CASE(cdl_shunt_widths) {
     const auto oai_widths = gate_widths(aglo::views::cdl(oai, start_sizing(oai), 130));
     BOOST_TEST(oai_widths.at("sg13_lv_pmos B1") == std::vector<std::string>(10, "w=0.37u"), boost::test_tools::per_element());
     BOOST_TEST(oai_widths.at("sg13_lv_nmos B1") == std::vector<std::string>(10, "w=0.64u"), boost::test_tools::per_element());
-    BOOST_TEST(oai_widths.at("sg13_lv_pmos A2") == std::vector<std::string>(5, "w=0.9u"), boost::test_tools::per_element());
+    BOOST_TEST(oai_widths.at("sg13_lv_pmos A2") == std::vector<std::string>(5, "w=0.7u"), boost::test_tools::per_element());
+    BOOST_TEST(oai_widths.at("sg13_lv_nmos A2") == std::vector<std::string>(5, "w=0.52u"), boost::test_tools::per_element());
 }
 
 BOOST_AUTO_TEST_CASE(cdl_shunt_width_missing) {
@@ -683,9 +684,13 @@ BOOST_AUTO_TEST_CASE(drawn_finger_widths) {
     }
 
     const Description oai = Description::load(oai_file);
-    auto pmos = drawn_gates(*aglo::cells::draw(real_kit(), oai, start_sizing(oai)), false);
+    const auto oai_cell = aglo::cells::draw(real_kit(), oai, start_sizing(oai));
+    auto pmos = drawn_gates(*oai_cell, false);
     BOOST_TEST(pmos[370] == 10);
-    BOOST_TEST(pmos[900] == 10);
+    BOOST_TEST(pmos[700] == 10);
+    auto oai_nmos = drawn_gates(*oai_cell, true);
+    BOOST_TEST(oai_nmos[520] == 10);
+    BOOST_TEST(oai_nmos[640] == 10);
 }
 
 // Contacts beside a narrow finger sit on the rail side of its notch, whether the finger is to
