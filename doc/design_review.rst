@@ -2,8 +2,8 @@ Design review findings
 ======================
 
 Findings DR1 to DR12 come from the design review of the plan that preceded any design work, as
-recorded with the plan. Cases R1 to R4 come from a second reading of the plan and the specification
-(issue 8), in which nothing was simulated. Each finding is listed with its failing case, the fix taken
+recorded with the plan. Cases R1 to R4 come from a second reading of the plan and the specification,
+in which nothing was simulated. Each finding is listed with its failing case, the fix taken
 into the plan, and the test or run that covers it. Where the covering test belongs to a part that is
 not built yet, the part is named and the item stands in signoff/pending.
 
@@ -90,7 +90,9 @@ not built yet, the part is named and the item stands in signoff/pending.
      - minor
      - A fresh virtual environment could not import klayout, so the readback check could not run.
      - The Makefile installs klayout 0.30.12, gdstk 1.0.2 and pytest 9.2.0 into build/venv.
-     - tests/checks/test_readback.py, which reads every GDS with both readers in CI.
+     - tests/checks/test_readback.py, which reads the GDS of every cell listed in signoff/ag.toml
+       with both readers in CI. A listed cell without its GDS or dump fails, as do the generated
+       cases of tests/cases/bad_gds.py (a missing contact, a database unit off by 1000).
    * - DR12
      - major
      - A pending row keyed ``ag:`` for a cell not in the configuration names no real item, and
@@ -134,10 +136,12 @@ Review of the drawn cells
 -------------------------
 
 Findings R5 to R10 come from a design review of the four drawn cells and of the changes they make to
-the plan's layout style (doc/cells.md), made by a fresh reviewer from the requirements and the changed
-plan. The reviewer ran OpenROAD's ``pin_access`` on the committed LEF, ngspice at tt and ff on
-capacitance-only Magic extractions of the built GDS against the kit's netlists, and ``aglo draw``
-sweeps of every sizing parameter; the electromigration and resistance figures were reasoned, not run.
+the plan's layout style (doc/cells.md), made from the requirements and the changed plan alone.
+OpenROAD's ``pin_access`` was run on the committed LEF, ngspice at tt and ff on capacitance-only Magic
+extractions of the built GDS against the kit's netlists, and ``aglo draw`` over every sizing
+parameter. The electromigration and resistance figures were reasoned, not run. The decks and logs of
+those ngspice runs were not kept, so the current figures of R6 and R8 cannot be rerun as written.
+Those of R6 were measured again with benches/equal_drive.py, which is committed (doc/cells.md).
 
 .. list-table::
    :header-rows: 1
@@ -159,33 +163,46 @@ sweeps of every sizing parameter; the electromigration and resistance figures we
        so that its C landing holds one.
      - tests/checks/test_pins.py (``test_signal_pins_take_a_via`` and its window cases) and
        tests/checks/test_pin_access.py, which runs ``pin_access`` on every listed cell in rows facing
-       north and flipped. Given the earlier ag_a21oi_4 LEF it fails with DRT-0073 on A1.
+       north and flipped. Given the earlier ag_a21oi_4 LEF (tests/cases/ag_a21oi_4_r5.lef) both fail:
+       ``test_r5_lef_fails`` sees DRT-0073 on A1 and ``test_r5_lef_has_no_landing`` finds no landing
+       on A1 and A2.
    * - R6
      - major
      - ag_o21ai_4's split pull-down doubles B1: 9.0 um of PMOS against 4.48 um for four
        sg13g2_o21ai_1 (which are drawn at L = 0.15 um). With B1 falling and A1 = A2 = 1 at tt the
        peak VDD current was 1.94 mA against 0.83 mA, and B1 takes 37.4 fC per edge against A1's
        18.0 fC. ag_a21oi_4's split now doubles B1 the same way.
-     - Not fixed yet. One way is to drop the PMOS half of every other B1 finger (or the NMOS half in
-       ag_a21oi_4), or to give B1 its own width parameter. The figures stand in signoff/pending.
-     - ``brief:review:b1_doubled``; the score bench against the kit reference, when built.
+     - B1's fingers where B1 alone joins Y to the rail carry drive 4 under a diffusion notch
+       (0.30 um NMOS in ag_a21oi_4, 0.37 um PMOS in ag_o21ai_4), and B1's widths are sizing
+       parameters of their own (``b1_shunt_um``, ``b1_series_um``). Those arcs now match the kit
+       reference within 2 %. The states with both A inputs on stay 1.42 and 1.47 times noisier
+       (doc/cells.md), and B1's input capacitance 1.6 to 2.0 times.
+     - ``make equal-drive`` (benches/equal_drive.py, reports/equal_drive.md); unit tests
+       ``cdl_shunt_widths``, ``drawn_finger_widths``, ``contacts_clear_of_notches`` and
+       ``narrow_shunt_refused``. The remaining figures stand as ``brief:review:b1_doubled`` and
+       ``brief:review:b1_input_cap``.
    * - R7
      - major
      - The sizing ranges in cells/*.json could not be drawn: ag_nand3_4 failed at wn_um 0.66 and
        wp_um 0.68 inside its declared ranges, and the five-finger cells could not move wn_um at all.
        A failed draw is neither a DRC marker nor a mismatch, so the plan's loop would stop or never
        move.
-     - Ranges are set to what the generators draw (ag_nand3_4 wn_um 0.70 to 0.74 and wp_um 0.72 to
-       1.08, the others wn_um 0.64 and wp_um 0.70 to 0.90). The loop's handling of a failed draw is
-       left to ``aglo size``.
-     - tests/unit/test_cells.cpp ``ranges_are_drawable``; the loop comes with ``aglo size``.
+     - Ranges are set to what the generators draw. The first fix tested only the ends of each
+       range, and ag_nand3_4 still failed at (wn_um, wp_um) = (0.70, 0.72), (0.70, 0.74) and
+       (0.72, 0.72), with an internal error instead of a sizing message. Its wp_um now starts at
+       0.76 um, and the generator names both parameters when the VDD contacts have no room. The
+       loop's handling of a failed draw is left to ``aglo size``.
+     - tests/unit/test_cells.cpp ``every_grid_point_draws`` (every point of every declared grid)
+       and the refusal tests one 5 nm step past each limit; the loop comes with ``aglo size``.
    * - R8
      - major
      - ag_a21oi_4 with a shared node needed a 1.03 um PMOS finger, 15 % over four times the kit's
        drive-1 cell, and gave 14 to 27 % more peak VDD current than two sg13g2_a21oi_2 for at most
        7 % less delay.
-     - The split pull-up of R5 brings the A1 and A2 PMOS to 4.5 um per input (1.0 times).
-     - doc/cells.md; the score bench when built.
+     - The split pull-up of R5 brings the A1 and A2 PMOS to 4.5 um per input (1.0 times), but it
+       doubles B1 in the pull-up, which is R6.
+     - Reopened under ``brief:review:b1_doubled``: the split cell's B1 falling with A1 = A2 = 0 is
+       1.47 times the reference's peak (``make equal-drive``).
    * - R9
      - minor
      - The drive definition has no tolerance: ag_nand3_4's PMOS is 3.6 % short of four times the
@@ -197,5 +214,66 @@ sweeps of every sizing parameter; the electromigration and resistance figures we
      - minor
      - ``kit_reference`` in the descriptions is read by nothing, so a wrong cell name or parallel
        count would pass the build.
-     - Not fixed yet; it is read when the score bench is built.
-     - ``brief:review:equal_drive``.
+     - ``aglo`` reads ``kit_reference`` with the kit cell's gate length and refuses a missing or
+       non-positive entry; the equal-drive bench builds its reference from it.
+     - tests/unit/test_cells.cpp ``kit_reference_read`` (each reference is a kit cell whose drive
+       times the count is the cell's) and ``kit_reference_refused``. The score bench for the
+       other cells stays ``brief:review:equal_drive``.
+
+Repairs after the first cells
+-----------------------------
+
+Findings R11 to R15 come from a reading of the landed checks and documents after the four cells
+were drawn. Each was confirmed by running the check on a bad input before it was repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R11
+     - major
+     - The readback, template and pin access checks had only seen good input, and readback read
+       whatever GDS lay in build/gds, so a listed cell whose GDS was missing passed.
+     - Each check is a function that returns its findings, and runs over the cells listed in
+       signoff/ag.toml. A missing GDS, dump or LEF is a finding.
+     - Generated bad cases in tests/cases (``bad_gds.py``: a missing contact, a unit off by 1000, a
+       cut file; ``template_edge.py``: each template edge moved by 10 nm), the R5 LEF, and the
+       tests that assert a failure on each in tests/checks.
+   * - R12
+     - minor
+     - Refusal tests sat far past the limits (ag_nand3_4's wp_um refused at 1.085 um but was
+       tested at 1.24 um), so a limit could drift without a test noticing.
+     - Each refusal test gives the last value that draws and the first that does not, one 5 nm
+       step apart.
+     - tests/unit/test_cells.cpp ``wide_pmos_refused``, ``wide_nmos_refused``,
+       ``narrow_pmos_refused``, ``nor_too_wide_refused``, ``narrow_shunt_refused`` and the range
+       tests of the descriptions.
+   * - R13
+     - minor
+     - Checks that take the greatest or least of several shapes (pin extents, band edges, the
+       narrowest finger beside a contact) were never given unequal values in both orders.
+     - Tests give each such reduction unequal values in both orders.
+     - tests/checks/test_pins.py (two-RECT pins in both orders), test_template.py
+       (``test_nearest_bottom``, ``test_nearest_top``), tests/unit/test_cells.cpp
+       (``contacts_clear_of_notches``, ``drawn_finger_widths``).
+   * - R14
+     - minor
+     - The rail and tap heights of doc/template.md could change without a test noticing, and the
+       row height and site were typed into the code.
+     - The template check compares every edge of every item with doc/template.md, and the row
+       height and site are read from the kit's CoreSite.
+     - tests/checks/test_template.py (``test_moved_table_number_fails``,
+       ``test_moved_cell_edge_fails``); tests/unit/test_kit.cpp and test_layout.cpp for the
+       CoreSite.
+   * - R15
+     - minor
+     - doc/template.md said its numbers hold for 63 of the kit's 78 logic cells, with no script or
+       run behind the figure. The committed survey counts 50 cells that match every band and 67
+       whose bands sit at the table's heights.
+     - doc/template.md states both counts and the command that made them.
+     - ``test_survey_counts_in_document`` in tests/checks/test_template.py.

@@ -35,4 +35,4 @@ Signal pins are Metal1 shapes on Metal1.pin with a label on Metal1.text. The LEF
 
 ## Cell sizes
 
-doc/cells.md gives each cell's width and area beside its nearest kit cell.
+doc/cells.md gives each cell's width and area beside its kit reference at equal drive.
