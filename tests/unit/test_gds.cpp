@@ -100,8 +100,16 @@ BOOST_AUTO_TEST_CASE(real8_round_trip) {
         BOOST_TEST(gds::unpack_real8(gds::pack_real8(value)) == value);
         BOOST_TEST(gds::unpack_real8(gds::pack_real8(-value)) == -value);
     }
-    BOOST_CHECK_THROW(gds::pack_real8(1e80), std::range_error);
-    BOOST_CHECK_THROW(gds::pack_real8(1e-80), std::range_error);
+
+    // Excess-64 base-16 exponents of 0 to 127 hold magnitudes from 16^-65 to just under 16^63.
+    const double top = std::pow(16.0, 63);
+    const double bottom = std::pow(16.0, -65);
+    for (double sign : {1.0, -1.0}) {
+        BOOST_CHECK_NO_THROW(gds::pack_real8(sign * std::nextafter(top, 0.0)));
+        BOOST_CHECK_THROW(gds::pack_real8(sign * top), std::range_error);
+        BOOST_CHECK_NO_THROW(gds::pack_real8(sign * bottom));
+        BOOST_CHECK_THROW(gds::pack_real8(sign * std::nextafter(bottom, 0.0)), std::range_error);
+    }
     BOOST_CHECK_THROW(gds::pack_real8(std::nan("")), std::range_error);
 }
 
