@@ -10,10 +10,13 @@ JOBS ?= $(shell nproc)
 # The cells drawn are the ones signed off, as listed in signoff/ag.toml.
 CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ag.toml | tr -d '",')
 
+# Routed blocks, each with block/NAME.tcl
+BLOCKS := library_block
+
 export CCACHE_BASEDIR := $(ROOT)
 export CCACHE_DIR ?= $(ROOT)/build/ccache
 
-.PHONY: all aglo draw views equal-drive unit checks signoff check venv clean
+.PHONY: all aglo draw views equal-drive blocks $(BLOCKS) unit checks signoff check venv clean
 
 all: draw
 
@@ -39,6 +42,18 @@ views: draw
 	@mkdir -p verilog && cp build/views/verilog/ag_cells.v verilog/
 	@echo "copied build/views/{lef,cdl,verilog} into lef/, cdl/ and verilog/"
 
+# BLOCKS
+# One OpenROAD flow for every block, then KLayout streams the GDS with the cells' layouts in.
+# The flow's own lines start with FLOW, the router's counts with [INFO DRT-0199].
+blocks: $(BLOCKS)
+
+$(BLOCKS): draw venv
+	@mkdir -p build/block/$@
+	@DESIGN=$@ openroad -no_init -exit block/flow.tcl > build/block/$@/flow.log 2>&1; status=$$?; \
+	  grep -E '^FLOW|DRT-0199' build/block/$@/flow.log; \
+	  if [ $$status -ne 0 ]; then tail -20 build/block/$@/flow.log; exit $$status; fi
+	$(PYTHON) block/stream.py $@ --cells $(CELLS)
+
 # COMPARISONS WITH THE KIT
 # The split cells against their kit references at equal drive, on extracted netlists.
 equal-drive: draw
@@ -57,7 +72,7 @@ unit: aglo
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
-checks: draw venv
+checks: draw venv blocks
 	$(PYTHON) -m pytest -q tests/checks
 
 signoff: draw
