@@ -72,7 +72,7 @@ unit: aglo
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 	cd $(CMAKE_DIR) && ctest --output-on-failure
 
-checks: draw venv blocks
+checks: draw venv
 	$(PYTHON) -m pytest -q tests/checks
 
 signoff: draw

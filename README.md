@@ -11,7 +11,7 @@ Today the library holds the four central logic cells ag_nand3_4, ag_nor3_4, ag_a
 | `make` | builds `aglo`, draws every cell listed in signoff/ag.toml (build/gds/CELL.gds, build/views/{cdl,lef,svg}/CELL.*) and writes build/views/verilog/ag_cells.v |
 | `make check` | the test command: builds, runs the unit tests (ctest), draws, routes the blocks, runs the pytest checks and `signoff run signoff/ag.toml`, then prints each step's time, `du -sh build`, the pending list and `git status --porcelain`, which must be empty |
 | `make views` | copies build/views/lef, cdl and verilog into the committed lef/, cdl/ and verilog/, before a commit |
-| `make library_block` | places and routes library_block, every row cell beside kit gates, with block/flow.tcl and streams its GDS (build/block/library_block/); `make blocks` builds every block |
+| `make library_block` | places and routes library_block, every row cell beside kit gates, with block/flow.tcl and streams its GDS (build/block/library_block/); `make blocks` builds every block, which `make checks` needs first |
 | `make equal-drive` | runs benches/equal_drive.py, which sets ag_a21oi_4 and ag_o21ai_4 beside their kit references at equal drive on extracted netlists, and copies its table to reports/equal_drive.md |
 
 `aglo draw CELL` reads cells/CELL.json and, where the sizing loop has written one, cells/CELL.sizing.json. `aglo draw CELL --dump FILE` also writes the intended shapes as JSON for the readback check. The kit is read from `$PDK_ROOT/ihp-sg13g2` and nothing of it is typed into the code.
