@@ -16,7 +16,7 @@ BLOCKS := library_block
 export CCACHE_BASEDIR := $(ROOT)
 export CCACHE_DIR ?= $(ROOT)/build/ccache
 
-.PHONY: all aglo draw views equal-drive blocks $(BLOCKS) unit checks signoff check venv clean
+.PHONY: all aglo draw views slice-schematic equal-drive blocks $(BLOCKS) unit checks signoff check venv clean
 
 all: draw
 
@@ -53,6 +53,12 @@ $(BLOCKS): draw venv
 	  grep -E '^FLOW|DRT-0199' build/block/$@/flow.log; \
 	  if [ $$status -ne 0 ]; then tail -20 build/block/$@/flow.log; exit $$status; fi
 	$(PYTHON) block/stream.py $@ --cells $(CELLS)
+
+# SLICE AT SCHEMATIC LEVEL
+# ag_pdslice_2 has no layout yet; its schematic and model serve signoff/slice_schematic.toml.
+slice-schematic: aglo
+	$(AGLO) schematic ag_pdslice_2 --root .
+	$(AGLO) verilog ag_pdslice_2 --root . --out build/views/verilog/ag_pdslice_2.v
 
 # COMPARISONS WITH THE KIT
 # The split cells against their kit references at equal drive, on extracted netlists.

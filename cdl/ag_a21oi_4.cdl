@@ -1,4 +1,4 @@
-* ag_a21oi_4, written by aglo draw from cells/ag_a21oi_4.json; do not edit
+* ag_a21oi_4, written by aglo from cells/ag_a21oi_4.json; do not edit
 .SUBCKT ag_a21oi_4 Y A1 A2 B1 VDD VSS
 *.PININFO Y:O A1:I A2:I B1:I VDD:B VSS:B
 MP0 p0_0 A1 VDD VDD sg13_lv_pmos w=0.9u l=0.13u

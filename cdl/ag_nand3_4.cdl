@@ -1,4 +1,4 @@
-* ag_nand3_4, written by aglo draw from cells/ag_nand3_4.json; do not edit
+* ag_nand3_4, written by aglo from cells/ag_nand3_4.json; do not edit
 .SUBCKT ag_nand3_4 Y A B C VDD VSS
 *.PININFO Y:O A:I B:I C:I VDD:B VSS:B
 MP0 Y A VDD VDD sg13_lv_pmos w=1.08u l=0.13u

@@ -1,4 +1,4 @@
-* ag_nor3_4, written by aglo draw from cells/ag_nor3_4.json; do not edit
+* ag_nor3_4, written by aglo from cells/ag_nor3_4.json; do not edit
 .SUBCKT ag_nor3_4 Y A B C VDD VSS
 *.PININFO Y:O A:I B:I C:I VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos w=0.64u l=0.13u

@@ -1,4 +1,4 @@
-* ag_o21ai_4, written by aglo draw from cells/ag_o21ai_4.json; do not edit
+* ag_o21ai_4, written by aglo from cells/ag_o21ai_4.json; do not edit
 .SUBCKT ag_o21ai_4 Y A1 A2 B1 VDD VSS
 *.PININFO Y:O A1:I A2:I B1:I VDD:B VSS:B
 MN0 p0_0 A1 VSS VSS sg13_lv_nmos w=0.52u l=0.13u

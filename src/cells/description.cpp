@@ -80,6 +80,76 @@ layout::Pin read_pin(const json::object& object, const std::filesystem::path& fi
     return pin;
 }
 
+
+void read_gate_topology(const json::object& topology, const std::filesystem::path& file, Description& d) {
+    d.topology.series_network = text_field(topology, "series_network", file);
+    d.topology.series = names(field(topology, "series", file), "topology.series", file);
+    d.topology.parallel = names(field(topology, "parallel", file), "topology.parallel", file);
+    if (topology.if_contains("shunt"))
+        d.topology.shunt = names(topology.at("shunt"), "topology.shunt", file);
+    if (const auto* split = topology.if_contains("split")) {
+        if (!split->is_bool()) throw DescriptionError(file.string() + ": topology.split: not true or false");
+        d.topology.split = split->as_bool();
+    }
+    const double branches = number_field(topology, "branches", file);
+    if (branches < 1 || branches != static_cast<int>(branches))
+        throw DescriptionError(file.string() + ": topology.branches: not a whole number of at least 1");
+    d.topology.branches = static_cast<int>(branches);
+}
+
+Network read_network(const json::value& value, const std::string& where, const std::filesystem::path& file) {
+    if (!value.is_object()) throw DescriptionError(file.string() + ": " + where + ": not an object");
+    const auto& object = value.as_object();
+    Network network;
+    const bool series = object.if_contains("series") != nullptr;
+    const bool parallel = object.if_contains("parallel") != nullptr;
+    if (series || parallel) {
+        network.kind = series ? Network::Kind::series : Network::Kind::parallel;
+        const auto& parts = object.at(series ? "series" : "parallel");
+        if (!parts.is_array() || parts.as_array().size() < 2)
+            throw DescriptionError(file.string() + ": " + where + ": a series or parallel needs two parts or more");
+        for (const auto& part : parts.as_array()) network.parts.push_back(read_network(part, where, file));
+        return network;
+    }
+    network.gate = text_field(object, "gate", file);
+    network.width = text_field(object, "w", file);
+    if (object.if_contains("l")) network.length = text_field(object, "l", file);
+    return network;
+}
+
+void read_stages(const json::object& topology, const std::filesystem::path& file, Description& d) {
+    const auto& stages = field(topology, "stages", file);
+    if (!stages.is_array() || stages.as_array().empty())
+        throw DescriptionError(file.string() + ": topology.stages: not a list of stages");
+    for (const auto& item : stages.as_array()) {
+        if (!item.is_object()) throw DescriptionError(file.string() + ": topology.stages: not an object");
+        const auto& object = item.as_object();
+        Stage stage;
+        stage.name = text_field(object, "name", file);
+        stage.output = text_field(object, "output", file);
+        const std::string where = "topology.stages." + stage.name;
+        stage.nmos = read_network(field(object, "nmos", file), where + ".nmos", file);
+        stage.pmos = read_network(field(object, "pmos", file), where + ".pmos", file);
+        d.stages.push_back(stage);
+    }
+    if (const auto* capacitors = topology.if_contains("capacitors")) {
+        if (!capacitors->is_array()) throw DescriptionError(file.string() + ": topology.capacitors: not a list");
+        for (const auto& item : capacitors->as_array()) {
+            if (!item.is_object()) throw DescriptionError(file.string() + ": topology.capacitors: not an object");
+            const auto& object = item.as_object();
+            Capacitor capacitor;
+            capacitor.name = text_field(object, "name", file);
+            capacitor.net = text_field(object, "net", file);
+            capacitor.model = text_field(object, "model", file);
+            if (capacitor.model != "nmos" && capacitor.model != "pmos")
+                throw DescriptionError(file.string() + ": topology.capacitors." + capacitor.name + ": model not nmos or pmos");
+            capacitor.width = text_field(object, "w", file);
+            capacitor.length = text_field(object, "l", file);
+            d.capacitors.push_back(capacitor);
+        }
+    }
+}
+
 }  // namespace
 
 // DESCRIPTION
@@ -99,15 +169,18 @@ Description Description::load(const std::filesystem::path& file) {
     d.drive = static_cast<int>(drive);
     d.nearest_kit_cell = text_field(object, "nearest_kit_cell", file);
 
-    const auto& reference = object_field(object, "kit_reference", file);
-    d.kit_reference.cell = text_field(reference, "cell", file);
-    const double parallel = number_field(reference, "parallel", file);
-    if (parallel < 1 || parallel != static_cast<int>(parallel))
-        throw DescriptionError(file.string() + ": kit_reference.parallel: not a whole number of at least 1");
-    d.kit_reference.parallel = static_cast<int>(parallel);
-    d.kit_reference.gate_length_um = number_field(reference, "gate_length_um", file);
-    if (d.kit_reference.gate_length_um <= 0)
-        throw DescriptionError(file.string() + ": kit_reference.gate_length_um: not above zero");
+    // A cell whose function the kit lacks has no kit reference.
+    if (object.if_contains("kit_reference")) {
+        const auto& reference = object_field(object, "kit_reference", file);
+        d.kit_reference.cell = text_field(reference, "cell", file);
+        const double parallel = number_field(reference, "parallel", file);
+        if (parallel < 1 || parallel != static_cast<int>(parallel))
+            throw DescriptionError(file.string() + ": kit_reference.parallel: not a whole number of at least 1");
+        d.kit_reference.parallel = static_cast<int>(parallel);
+        d.kit_reference.gate_length_um = number_field(reference, "gate_length_um", file);
+        if (d.kit_reference.gate_length_um <= 0)
+            throw DescriptionError(file.string() + ": kit_reference.gate_length_um: not above zero");
+    }
 
     const auto& pins = field(object, "pins", file);
     if (!pins.is_array()) throw DescriptionError(file.string() + ": pins: not a list");
@@ -117,19 +190,19 @@ Description Description::load(const std::filesystem::path& file) {
     }
 
     const auto& topology = object_field(object, "topology", file);
-    d.topology.series_network = text_field(topology, "series_network", file);
-    d.topology.series = names(field(topology, "series", file), "topology.series", file);
-    d.topology.parallel = names(field(topology, "parallel", file), "topology.parallel", file);
-    if (topology.if_contains("shunt"))
-        d.topology.shunt = names(topology.at("shunt"), "topology.shunt", file);
-    if (const auto* split = topology.if_contains("split")) {
-        if (!split->is_bool()) throw DescriptionError(file.string() + ": topology.split: not true or false");
-        d.topology.split = split->as_bool();
+    if (topology.if_contains("stages")) {
+        read_stages(topology, file, d);
+    } else {
+        read_gate_topology(topology, file, d);
     }
-    const double branches = number_field(topology, "branches", file);
-    if (branches < 1 || branches != static_cast<int>(branches))
-        throw DescriptionError(file.string() + ": topology.branches: not a whole number of at least 1");
-    d.topology.branches = static_cast<int>(branches);
+    if (const auto* loads = object.if_contains("max_load_ff")) {
+        if (!loads->is_object()) throw DescriptionError(file.string() + ": max_load_ff: not an object");
+        for (const auto& [pin, value] : loads->as_object()) {
+            if (!value.is_number() || value.to_number<double>() <= 0)
+                throw DescriptionError(file.string() + ": max_load_ff." + std::string(pin) + ": not above zero");
+            d.max_load_ff[std::string(pin)] = value.to_number<double>();
+        }
+    }
 
     for (const auto& [key, value] : object_field(object, "sizing", file)) {
         if (!value.is_object()) throw DescriptionError(file.string() + ": sizing: not an object");

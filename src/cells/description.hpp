@@ -44,6 +44,33 @@ struct KitReference {
     double gate_length_um = 0;
 };
 
+// A static CMOS stage: the NMOS network from the output to VSS and the PMOS network from the
+// output to VDD, each a device or a series (listed from the output) or parallel composition.
+struct Network {
+    enum class Kind { device, series, parallel };
+    Kind kind = Kind::device;
+    std::string gate;       // device
+    std::string width;      // device: sizing parameter
+    std::string length;     // device: sizing parameter, or empty for the kit's minimum
+    std::vector<Network> parts;
+};
+
+struct Stage {
+    std::string name;
+    std::string output;
+    Network nmos;
+    Network pmos;
+};
+
+// A MOS capacitor: gate on the net, source, drain and bulk on the device's own rail.
+struct Capacitor {
+    std::string name;
+    std::string net;
+    std::string model;      // "nmos" or "pmos"
+    std::string width;
+    std::string length;
+};
+
 struct Description {
     std::string name;
     std::string family;
@@ -52,6 +79,9 @@ struct Description {
     KitReference kit_reference;
     std::vector<layout::Pin> pins;
     Topology topology;
+    std::vector<Stage> stages;              // stage topology, in place of the gate topology
+    std::vector<Capacitor> capacitors;
+    std::map<std::string, double> max_load_ff;  // per output, where the cell states one
     std::map<std::string, Parameter> sizing;
     std::filesystem::path file;
 

@@ -25,4 +25,7 @@ std::unique_ptr<layout::CellLayout> draw_split21(const kit::Kit& kit, const Desc
 
 double parameter(const Description& description, const Sizing& sizing, const std::string& name);
 
+// The sizing with what the generator derives from it (the slice's replica devices).
+Sizing complete_sizing(const Description& description, const Sizing& sizing);
+
 }  // namespace aglo::cells

@@ -23,11 +23,85 @@ std::string size(double um) {
     return text.str();
 }
 
+std::string header(const cells::Description& description) {
+    std::ostringstream out;
+    out << "* " << description.name << ", written by aglo from cells/" << description.file.filename().string()
+        << "; do not edit\n";
+    out << ".SUBCKT " << description.name;
+    for (const auto& pin : description.pins) out << " " << pin.name;
+    out << "\n*.PININFO";
+    for (const auto& pin : description.pins) out << " " << pin.name << ":" << pin_code(pin);
+    out << "\n";
+    return out.str();
+}
+
+// Devices of one network between two nodes, series parts listed from the upper node.
+struct NetworkWriter {
+    const cells::Description& description;
+    const std::map<std::string, double>& sizing;
+    std::string model;
+    std::string bulk;
+    std::string prefix;
+    std::string minimum_length;
+    std::ostringstream& out;
+    int devices = 0;
+    int nodes = 0;
+
+    void write(const cells::Network& network, const std::string& upper, const std::string& lower,
+               const std::string& stage) {
+        using Kind = cells::Network::Kind;
+        if (network.kind == Kind::device) {
+            const std::string length = network.length.empty()
+                                           ? minimum_length
+                                           : size(cells::parameter(description, sizing, network.length));
+            out << prefix << devices++ << " " << upper << " " << network.gate << " " << lower << " " << bulk << " "
+                << model << " w=" << size(cells::parameter(description, sizing, network.width)) << " l=" << length
+                << "\n";
+        } else if (network.kind == Kind::parallel) {
+            for (const auto& part : network.parts) write(part, upper, lower, stage);
+        } else {
+            std::string top = upper;
+            for (std::size_t i = 0; i < network.parts.size(); ++i) {
+                const bool last = i + 1 == network.parts.size();
+                const std::string bottom = last ? lower : stage + "_" + prefix.substr(1) + std::to_string(nodes++);
+                write(network.parts[i], top, bottom, stage);
+                top = bottom;
+            }
+        }
+    }
+};
+
+std::string stage_cdl(const cells::Description& description, const std::map<std::string, double>& sizing,
+                      geometry::Coord gate_length) {
+    std::ostringstream out;
+    out << header(description);
+    const std::string length = size(gate_length / 1000.0);
+    NetworkWriter nmos{description, sizing, "sg13_lv_nmos", "VSS", "MN", length, out};
+    NetworkWriter pmos{description, sizing, "sg13_lv_pmos", "VDD", "MP", length, out};
+    for (const auto& stage : description.stages) {
+        out << "* " << stage.name << "\n";
+        nmos.write(stage.nmos, stage.output, "VSS", stage.name);
+        pmos.write(stage.pmos, stage.output, "VDD", stage.name);
+    }
+    for (const auto& capacitor : description.capacitors) {
+        const bool n = capacitor.model == "nmos";
+        const std::string rail = n ? "VSS" : "VDD";
+        out << "* " << capacitor.name << "\n";
+        out << (n ? "MNC" : "MPC") << capacitor.name << " " << rail << " " << capacitor.net << " " << rail << " "
+            << rail << " " << (n ? "sg13_lv_nmos" : "sg13_lv_pmos")
+            << " w=" << size(cells::parameter(description, sizing, capacitor.width))
+            << " l=" << size(cells::parameter(description, sizing, capacitor.length)) << "\n";
+    }
+    out << ".ENDS\n";
+    return out.str();
+}
+
 }  // namespace
 
 // Written from the description's topology and the sizing, never from the layout.
 std::string cdl(const cells::Description& description, const std::map<std::string, double>& sizing,
                 geometry::Coord gate_length) {
+    if (!description.stages.empty()) return stage_cdl(description, sizing, gate_length);
     const auto& topology = description.topology;
     const bool series_down = topology.series_network == "pulldown";
     const std::string series_model = series_down ? "sg13_lv_nmos" : "sg13_lv_pmos";
@@ -40,13 +114,7 @@ std::string cdl(const cells::Description& description, const std::map<std::strin
     const std::string output = "Y";
 
     std::ostringstream out;
-    out << "* " << description.name << ", written by aglo draw from cells/" << description.file.filename().string()
-        << "; do not edit\n";
-    out << ".SUBCKT " << description.name;
-    for (const auto& pin : description.pins) out << " " << pin.name;
-    out << "\n*.PININFO";
-    for (const auto& pin : description.pins) out << " " << pin.name << ":" << pin_code(pin);
-    out << "\n";
+    out << header(description);
 
     const std::string parallel_prefix = series_down ? "MP" : "MN";
     const std::string series_prefix = series_down ? "MN" : "MP";

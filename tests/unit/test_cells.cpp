@@ -731,3 +731,137 @@ BOOST_AUTO_TEST_CASE(narrow_shunt_refused) {
                               names(file.string(), "b1_shunt_um"));
     }
 }
+
+// PRE-DRIVER SLICE
+
+namespace {
+
+const fs::path slice_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_pdslice_2.json";
+
+// Three-valued switch-level value of one network: 1 conducts, 0 does not, -1 unknown.
+int conducts(const aglo::cells::Network& network, const std::map<std::string, int>& nets, bool nmos) {
+    using Kind = aglo::cells::Network::Kind;
+    if (network.kind == Kind::device) {
+        const int gate = nets.count(network.gate) ? nets.at(network.gate) : -1;
+        if (gate < 0) return -1;
+        return nmos ? gate : 1 - gate;
+    }
+    const bool series = network.kind == Kind::series;
+    bool unknown = false;
+    for (const auto& part : network.parts) {
+        const int value = conducts(part, nets, nmos);
+        if (value < 0) unknown = true;
+        else if (series && value == 0) return 0;
+        else if (!series && value == 1) return 1;
+    }
+    return unknown ? -1 : (series ? 1 : 0);
+}
+
+// Settles every stage from unknown values; a stage whose networks both or neither conduct once
+// settled is a fault.
+std::map<std::string, int> settle(const Description& d, std::map<std::string, int> nets) {
+    for (const auto& stage : d.stages) nets[stage.output] = -1;
+    for (std::size_t pass = 0; pass < 4 * d.stages.size(); ++pass) {
+        for (const auto& stage : d.stages) {
+            const int down = conducts(stage.nmos, nets, true);
+            const int up = conducts(stage.pmos, nets, false);
+            if (down == 1 && up == 0) nets[stage.output] = 0;
+            else if (up == 1 && down == 0) nets[stage.output] = 1;
+            else if (down == 1 && up == 1) nets[stage.output] = 2;
+        }
+    }
+    return nets;
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(load_slice) {
+    const Description d = Description::load(slice_file);
+    BOOST_TEST(d.family == "pdslice");
+    BOOST_TEST(d.stages.size() == 15u);
+    BOOST_TEST(d.capacitors.size() == 2u);
+    BOOST_TEST(d.max_load_ff.at("GATE_P") == 60);
+    BOOST_TEST(d.max_load_ff.at("GATE_N") == 24);
+    BOOST_TEST(d.kit_reference.cell.empty());
+}
+
+// Every input vector settles to the Liberty functions of the description: the interlock and the
+// replicas change nothing in steady state.
+BOOST_AUTO_TEST_CASE(slice_settles_to_its_functions) {
+    const Description d = Description::load(slice_file);
+    const std::vector<std::string> inputs = {"DATA_IN", "GLOBAL_EN", "ODT_EN", "BIT_CAL_P", "BIT_CAL_N"};
+    for (int vector = 0; vector < 32; ++vector) {
+        std::map<std::string, int> nets;
+        for (std::size_t i = 0; i < inputs.size(); ++i) nets[inputs[i]] = (vector >> i) & 1;
+        const int data = nets["DATA_IN"], enable = nets["GLOBAL_EN"], odt = nets["ODT_EN"];
+        const int bit_p = nets["BIT_CAL_P"], bit_n = nets["BIT_CAL_N"];
+        const auto settled = settle(d, nets);
+        const int gate_p = !(bit_p && (odt || (enable && data)));
+        const int gate_n = bit_n && (odt || (enable && !data));
+        BOOST_TEST(settled.at("GATE_P") == gate_p, "vector " << vector);
+        BOOST_TEST(settled.at("GATE_N") == gate_n, "vector " << vector);
+        for (const auto& stage : d.stages)
+            BOOST_TEST((settled.at(stage.output) == 0 || settled.at(stage.output) == 1),
+                       "vector " << vector << ": " << stage.output << " does not settle");
+    }
+}
+
+// The switch-level check sees a termination override tied off.
+BOOST_AUTO_TEST_CASE(slice_settle_catches_tied_off_override) {
+    Description d = Description::load(slice_file);
+    for (auto& stage : d.stages)
+        if (stage.output == "p_force_b") {
+            stage.nmos.parts[1].gate = "VSS";
+            stage.pmos.parts[1].gate = "VSS";
+        }
+    std::map<std::string, int> nets = {{"DATA_IN", 0}, {"GLOBAL_EN", 0}, {"ODT_EN", 1}, {"BIT_CAL_P", 1},
+                                       {"BIT_CAL_N", 1}, {"VSS", 0}};
+    BOOST_TEST(settle(d, nets).at("GATE_P") == 1);
+}
+
+BOOST_AUTO_TEST_CASE(slice_replicas_follow_the_drivers) {
+    const Description d = Description::load(slice_file);
+    Sizing sizing = start_sizing(d);
+    for (const double pull_up : {2.0, 4.0}) {
+        sizing["gp_wp"] = pull_up;
+        const Sizing full = aglo::cells::complete_sizing(d, sizing);
+        BOOST_TEST(full.at("p_replica_wp") == pull_up / 4);
+        BOOST_TEST(std::abs(full.at("p_load_w") - std::round(pull_up * 2 / 3 * 200) / 200) < 1e-9);
+    }
+    const Description nand = Description::load(nand_file);
+    BOOST_TEST(aglo::cells::complete_sizing(nand, start_sizing(nand)).size() == 2u);
+}
+
+BOOST_AUTO_TEST_CASE(slice_cdl) {
+    const Description d = Description::load(slice_file);
+    const std::string netlist = aglo::views::cdl(d, aglo::cells::complete_sizing(d, start_sizing(d)), 130);
+    const auto lines = lines_of(netlist);
+    BOOST_TEST(lines[1] == ".SUBCKT ag_pdslice_2 GATE_P GATE_N DATA_IN GLOBAL_EN ODT_EN BIT_CAL_P BIT_CAL_N VDD VSS");
+    BOOST_TEST(devices(netlist, "sg13_lv_nmos").size() == 31u);
+    BOOST_TEST(devices(netlist, "sg13_lv_pmos").size() == 31u);
+    BOOST_TEST(contains(netlist, "MPCp_load VDD p_replica VDD VDD sg13_lv_pmos w=2u l=1u"));
+    BOOST_TEST(contains(netlist, "MN14 GATE_P n_ok gate_p_N5 VSS sg13_lv_nmos w=2u l=0.13u"));
+    // The uncompleted sizing has no replica widths.
+    BOOST_CHECK_EXCEPTION(aglo::views::cdl(d, start_sizing(d), 130), DescriptionError,
+                          names(slice_file.string(), "replica_small"));
+}
+
+BOOST_AUTO_TEST_CASE(slice_networks_refused) {
+    const Folder folder;
+    const std::string text = read_text(slice_file);
+    const std::vector<std::pair<std::string, std::string>> broken = {
+        {R"({"series": [{"gate": "BIT_CAL_N", "w": "static_wn"}, {"gate": "ODT_EN", "w": "static_wn"}]})",
+         R"({"series": [{"gate": "BIT_CAL_N", "w": "static_wn"}]})"},
+        {R"({"gate": "run_b", "w": "static_wn"})", R"({"gate": "run_b"})"},
+        {R"("model": "nmos")", R"("model": "xmos")"},
+        {R"("GATE_P": 60)", R"("GATE_P": 0)"},
+    };
+    for (const auto& [from, to] : broken) {
+        const auto at = text.find(from);
+        BOOST_TEST_REQUIRE(at != std::string::npos, from);
+        std::string changed = text;
+        changed.replace(at, from.size(), to);
+        const fs::path file = folder.write("ag_pdslice_2.json", changed);
+        BOOST_CHECK_THROW(Description::load(file), DescriptionError);
+    }
+}
