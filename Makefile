@@ -38,7 +38,8 @@ draw: aglo
 
 views: draw
 	@for view in lef cdl; do \
-	  mkdir -p $$view && rm -f $$view/*.$$view && cp build/views/$$view/*.$$view $$view/; done
+	  mkdir -p $$view && rm -f $$view/*.$$view && \
+	  for cell in $(CELLS); do cp build/views/$$view/$$cell.$$view $$view/ || exit 1; done; done
 	@mkdir -p verilog && cp build/views/verilog/ag_cells.v verilog/
 	@echo "copied build/views/{lef,cdl,verilog} into lef/, cdl/ and verilog/"
 
