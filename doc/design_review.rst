@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-Findings DR1 to DR12 come from the design review of the plan that preceded any design work, as
-recorded with the plan. Cases R1 to R4 come from a second reading of the plan and the specification,
-in which nothing was simulated. Each finding is listed with its failing case, the fix taken
-into the plan, and the test or run that covers it. Where the covering test belongs to a part that is
-not built yet, the part is named and the item stands in signoff/pending.
+Findings DR1 to DR12 come from the design review of the plan that preceded any design work, and
+DR13 to DR17 from its review after the first cells, as recorded with the plan. Cases R1 to R4 come
+from a second reading of the plan and the specification, in which nothing was simulated. Each
+finding is listed with its failing case, the fix taken into the plan, and the test or run that
+covers it. Where the covering test belongs to a part that is not built yet, the part is named and
+the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -99,15 +100,53 @@ not built yet, the part is named and the item stands in signoff/pending.
        signoff refuses the list.
      - Configurations list only built cells; rows for unbuilt parts use the prefix ``brief:``.
      - Every CI run, which passes only when signoff accepts signoff/pending.
+   * - DR13
+     - critical
+     - A replica sized for the nominal 40 fF let slice 3's GATE_N rise 87 ps (tt) before slice 0's
+       GATE_P, carrying 17 fF more wire, reached 80 %, at codes 0001/1000.
+     - The slice states a maximum load of 60 fF on GATE_P and 24 fF on GATE_N, and its replicas
+       cover that maximum. Slice 0 of the cross-leg bench carries it.
+     - The cross-leg rows at codes 24 and 129 (benches/pdslice_crossleg.sp), met on the schematic
+       (doc/pdslice.md); on the extracted slice once it is drawn (``ag:spec:cross_leg_*``).
+   * - DR14
+     - major
+     - On the 2.5 ns edge 1 mV of threshold offset between slices costs 3.5 ps, and identical
+       extracted slices on one ideal source show no offset at all.
+     - The replica wait carries a margin for the offset, and two locked rows repeat the worst
+       pairs over 30 mismatch samples at tt.
+     - cross_leg_dead_time_pullup_mismatch and cross_leg_dead_time_pulldown_mismatch, run on the
+       schematic by ``signoff sim signoff/slice_schematic.toml crossleg --schematic``.
+   * - DR15
+     - major
+     - Weakening GATE_P's turn-off by 25 % delays it about 68 ps at tt, which a trial judged on the
+       single-slice bench alone would accept.
+     - Replica devices follow their drivers by fixed ratios in src/cells/pdslice.cpp, and a slice
+       trial runs the cross-leg bench too.
+     - The ratios: ``slice_replicas_follow_the_drivers`` in tests/unit/test_cells.cpp. The loop
+       test comes with ``aglo size`` (``brief:review:sizing_cross_leg``).
+   * - DR16
+     - major
+     - sg13g2_o21ai_1 is drawn at L = 0.15 um, so four of them are about 22 % weaker in the pull-up
+       than ag_o21ai_4 at equal width.
+     - Equal drive means equal on-current; the descriptions record the kit cell's gate length.
+     - ``kit_reference_read`` and ``make equal-drive`` (doc/cells.md), where ag_o21ai_4 is sized
+       for equal on-current.
+   * - DR17
+     - minor
+     - Replicas driven by DATA_IN alone switch two stages in every slice in receive mode.
+     - The replicas are gated by run (GLOBAL_EN & !ODT_EN), and their gated state reads "other
+       side on".
+     - benches/pdslice_receive.sp at tt (doc/pdslice.md); the block study's receive-mode row later.
    * - R1
      - critical
      - Slices 0 to 2 with BIT_CAL_P = 1 and slice 3 with BIT_CAL_P = 0, all BIT_CAL_N = 1: on a
        falling DATA_IN, slice 3's GATE_N rises at once while slices 0 to 2 are still raising GATE_P,
        and the shared pad joins PMOS 0 to 2 with NMOS 3. The interlock acts only within a slice.
        Found by reading the plan; nothing was simulated, because no slice exists yet.
-     - Not chosen yet. One way is to gate every turn-on with the off signals of all four slices,
-       combined in the block, and to measure leg-to-leg dead time with unequal codes.
-     - Not built yet: the slice and the block study (``brief:review:cross_leg_overlap``).
+     - Each turn-on also waits for a gated replica of the other side's turn-off in the slowest
+       slice (DR13, DR14), because the slice's ports cannot carry another slice's state.
+     - Closed by the cross-leg rows of signoff/ag.limits.toml (benches/pdslice_crossleg.sp),
+       met on the schematic; they stand pending until the slice is drawn and extracted.
    * - R2
      - major
      - GATE_N's delay on a falling DATA_IN includes charging GATE_P's 40 fF through the interlock,
