@@ -791,7 +791,7 @@ BOOST_AUTO_TEST_CASE(slice_settles_to_its_functions) {
     const Description d = Description::load(slice_file);
     const std::vector<std::string> inputs = {"DATA_IN", "GLOBAL_EN", "ODT_EN", "BIT_CAL_P", "BIT_CAL_N"};
     for (int vector = 0; vector < 32; ++vector) {
-        std::map<std::string, int> nets;
+        std::map<std::string, int> nets = {{"VSS", 0}, {"VDD", 1}};
         for (std::size_t i = 0; i < inputs.size(); ++i) nets[inputs[i]] = (vector >> i) & 1;
         const int data = nets["DATA_IN"], enable = nets["GLOBAL_EN"], odt = nets["ODT_EN"];
         const int bit_p = nets["BIT_CAL_P"], bit_n = nets["BIT_CAL_N"];
