@@ -84,4 +84,4 @@ Over 30 mismatch samples at tt on the 2.5 ns edge, the least cross-leg dead time
 
 The replicas cost 12 % of the slice's device width and 33 % of its gate area, most of it in the two capacitors. On a copy of the schematic with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 22 ps (2.5 ns edge) and 56 ps (18.6 ps edge), against 312 and 216 ps with them, and GATE_N turned on 150 ps earlier (18.6 ps edge) and 252 ps earlier (2.5 ns edge); GATE_P turned on 52 and 121 ps earlier. That copy is not kept; it was made by deleting the replica stages from build/views/cdl/ag_pdslice_2.cdl and tying p_replica to VDD and n_replica to VSS.
 
-In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 131 uA and a mean of 0.033 uA. The replicas' outputs stay put, but DATA_IN still reaches the gates of both drivers and both replicas, whose internal nodes and gate overlaps take charge from VDD on each edge. The peak is therefore not at leakage; keeping DATA_IN out of the slice in receive mode would take a gate in front of every DATA_IN input, on the data path.
+In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 131 uA and a mean of 0.033 uA. The same bench on the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas add 23 uA to the peak, and most of it comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage. Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
