@@ -819,15 +819,22 @@ BOOST_AUTO_TEST_CASE(slice_settle_catches_tied_off_override) {
     BOOST_TEST(settle(d, nets).at("GATE_P") == 1);
 }
 
+// The replicas scale with their drivers and their capacitors do not, so a narrower driver gives
+// a slower replica, as it gives a slower output into the same leg load.
 BOOST_AUTO_TEST_CASE(slice_replicas_follow_the_drivers) {
     const Description d = Description::load(slice_file);
     Sizing sizing = start_sizing(d);
+    std::vector<double> loads;
     for (const double pull_up : {2.0, 4.0}) {
         sizing["gp_wp"] = pull_up;
         const Sizing full = aglo::cells::complete_sizing(d, sizing);
         BOOST_TEST(full.at("p_replica_wp") == pull_up / 4);
-        BOOST_TEST(std::abs(full.at("p_load_w") - std::round(pull_up * 2 / 3 * 200) / 200) < 1e-9);
+        BOOST_TEST(full.at("p_replica_wn") == sizing.at("gp_wn") / 4);
+        BOOST_TEST(full.at("n_replica_wn") == sizing.at("gn_wn") / 4);
+        BOOST_TEST(full.at("n_replica_wp") == sizing.at("gn_wp") / 4);
+        loads.push_back(full.at("p_load_w"));
     }
+    BOOST_TEST(loads[0] == loads[1]);
     const Description nand = Description::load(nand_file);
     BOOST_TEST(aglo::cells::complete_sizing(nand, start_sizing(nand)).size() == 2u);
 }
@@ -837,13 +844,13 @@ BOOST_AUTO_TEST_CASE(slice_cdl) {
     const std::string netlist = aglo::views::cdl(d, aglo::cells::complete_sizing(d, start_sizing(d)), 130);
     const auto lines = lines_of(netlist);
     BOOST_TEST(lines[1] == ".SUBCKT ag_pdslice_2 GATE_P GATE_N DATA_IN GLOBAL_EN ODT_EN BIT_CAL_P BIT_CAL_N VDD VSS");
-    BOOST_TEST(devices(netlist, "sg13_lv_nmos").size() == 31u);
-    BOOST_TEST(devices(netlist, "sg13_lv_pmos").size() == 31u);
-    BOOST_TEST(contains(netlist, "MPCp_load VDD p_replica VDD VDD sg13_lv_pmos w=2u l=1u"));
+    BOOST_TEST(devices(netlist, "sg13_lv_nmos").size() == 33u);
+    BOOST_TEST(devices(netlist, "sg13_lv_pmos").size() == 33u);
+    BOOST_TEST(contains(netlist, "MPCp_load VDD p_replica VDD VDD sg13_lv_pmos w=1.6u l=1u"));
     BOOST_TEST(contains(netlist, "MN14 GATE_P n_ok gate_p_N5 VSS sg13_lv_nmos w=2u l=0.13u"));
     // The uncompleted sizing has no replica widths.
     BOOST_CHECK_EXCEPTION(aglo::views::cdl(d, start_sizing(d), 130), DescriptionError,
-                          names(slice_file.string(), "replica_small"));
+                          names(slice_file.string(), "p_replica_wn"));
 }
 
 BOOST_AUTO_TEST_CASE(slice_networks_refused) {
