@@ -316,3 +316,110 @@ were drawn. Each was confirmed by running the check on a bad input before it was
        whose bands sit at the table's heights.
      - doc/template.md states both counts and the command that made them.
      - ``test_survey_counts_in_document`` in tests/checks/test_template.py.
+
+Review of the slice at schematic level
+--------------------------------------
+
+Findings S1 to S12 come from a design review of ag_pdslice_2's schematic and of a proposed layout
+style, made from the requirements, the plan and the project's files alone. ngspice was run on the
+schematic with the project's slice benches, with mismatch seeds set by ``.option seed``, and the
+kit's DRC deck on test columns of the proposed layout; OpenROAD was run with a copy of
+block/flow.tcl on a stand-in slice LEF. Those decks and scripts were not kept. The figures of S1
+after its fix, and of S2, come from the commands named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S1
+     - critical
+     - The replicas were a quarter of the driver into a capacitor that also scaled with the
+       driver, so their delay did not follow the driver's. At gp_wp 2.0, gn_wn 0.8, gp_wn 2.8 and
+       gn_wp 3.2 um, inside the declared ranges, the cross-leg pull-down at code 129 on the 2.5 ns
+       edge was -72.7 ps at ff and -35.0 ps at tt.
+     - Each replica is a quarter copy of its driver's turn-off, the opposing stack included, into
+       a fixed capacitor of a quarter of the stated maximum load. At the same sizing the least
+       cross-leg dead times became 75.6 ps (pull-up) and 95.5 ps (pull-down) at ff
+       (``signoff sim signoff/slice_schematic.toml crossleg --schematic --samples 0`` on a copy
+       with that sizing file, codes 24 and 129, both slews, three corners).
+     - ``slice_replicas_follow_the_drivers`` in tests/unit/test_cells.cpp; the sizing loop's
+       cross-leg trials (``brief:review:sizing_cross_leg``).
+   * - S2
+     - critical
+     - The locked mismatch rows run at tt only. At ff over 30 samples on the 2.5 ns edge, the
+       earlier replica gave a least pull-down of -6.0 ps (code 129, seed 15).
+     - Not fixed in the locked rows, which only the lock's owner can change. The ff mismatch
+       figure of the present schematic is in doc/pdslice.md.
+     - ``brief:review:ff_mismatch``.
+   * - S3
+     - major
+     - Outside the three corners, ff at 1.32 V and 125 C gave the least pull-up of 49.4 ps
+       (code 24, 2.5 ns edge), about 1.3 standard deviations of the ff mismatch spread.
+     - Not fixed yet: margin for hot ff, or a hot-ff row.
+     - ``brief:review:hot_ff``.
+   * - S4
+     - minor
+     - Leaving termination with DATA_IN low dips GATE_N to 7 % of VDD for 210 to 278 ps at tt,
+       because the force terms release before the gated replicas let the drive terms through.
+     - Not fixed yet: hold each force term until its interlock has released.
+     - ``brief:review:mode_change_glitch``.
+   * - S5
+     - minor
+     - In receive mode a DATA_IN edge still draws a peak supply current through the gate overlap
+       of the drivers' DATA_IN devices (131 uA at tt with 100 ps edges, benches/pdslice_receive.sp).
+     - Not fixed yet: gate DATA_IN with run ahead of the drivers, on the data path.
+     - ``brief:review:receive_current``.
+   * - S6
+     - minor
+     - Mode changes pass through the 0.42 and 0.60 um static devices: GATE_P reaches 80 % 684 ps
+       after GLOBAL_EN falls at tt, against 196 ps after a data edge.
+     - Not fixed yet; the static stages can be widened once the layout's width is known.
+     - ``brief:review:mode_change_speed``.
+   * - S7
+     - minor
+     - The crowbar measure counts the off device's leakage: 1.4 fC at tt, 1.32 V and 125 C with
+       dead times of at least 49 ps. At the locked corners it stays at or below 0.16 fC.
+     - Not fixed yet: subtract the leakage floor measured before the edge.
+     - ``brief:review:crowbar_leakage``.
+   * - S8
+     - critical
+     - The proposed layout (all nets on Metal1 channel tracks between the device rows, poly output
+       straps) needs 6 to 7 tracks at the best stage order found, and two more for the strap ends.
+       The row holds r tracks only for NMOS plus PMOS finger heights up to 2.72 - 0.34 r um.
+     - Not drawn. Stage outputs cross the channel on vertical Metal2 jumpers declared as OBS,
+       which leave every track to horizontal nets (S11); the template and pin checks must then
+       allow Metal2 OBS in the slice.
+     - ``brief:cell:ag_pdslice_2``.
+   * - S9
+     - major
+     - At full finger height the start-point sizing needs 44 gate columns, at least 22.4 um at
+       the 0.51 um pitch, against the plan's 13 to 15 um, and so the block's 16 to 18 um.
+     - The slice's width and the block's follow from the layout once drawn.
+     - ``brief:cell:ag_pdslice_2``, ``brief:block:driver_logic_segmented``.
+   * - S10
+     - major
+     - A poly output strap at the 0.51 um gate pitch breaks Gat.b (18 markers), still 8 at 0.395 um
+       from each gate centre; it is clean at 0.48 um, so each output column costs 0.45 um. A
+       through track on a strap's end row merges with the drain's Metal1, a short only LVS sees.
+     - Replaced by the Metal2 jumpers of S8.
+     - ``brief:cell:ag_pdslice_2``.
+   * - S11
+     - minor
+     - Two full-width horizontal Metal2 lines across a stand-in slice in four rows still routed with
+       no violation, but a Metal2 line 0.39 um from a pin row stopped the router with DRT-0073.
+       Fourteen vertical Metal2 jumpers as OBS routed cleanly.
+     - Vertical jumpers only, at least 0.41 um from any pin's Via1 landing.
+     - ``brief:cell:ag_pdslice_2``.
+   * - S12
+     - informational
+     - A poly strap of 103 to 140 ohm would add 1 to 2 ps to GATE_P's rise.
+     - None needed.
+     - None.
+
+The review also reported ag_a21oi_4's GDS as 11.52 um wide. That is the extent of its NWell, which
+stands 0.24 um past each side of the 11.04 um cell boundary (doc/template.md), not a wrong width.
