@@ -371,7 +371,7 @@ after its fix, and of S2, come from the commands named.
    * - S5
      - minor
      - In receive mode a DATA_IN edge still draws a peak supply current through the gate overlap
-       of the drivers' DATA_IN devices (131 uA at tt with 100 ps edges, benches/pdslice_receive.sp).
+       of the drivers' DATA_IN devices (134 uA at tt with 100 ps edges, benches/pdslice_receive.sp).
      - Not fixed yet: gate DATA_IN with run ahead of the drivers, on the data path.
      - ``brief:review:receive_current``.
    * - S6
