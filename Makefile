@@ -57,9 +57,10 @@ $(BLOCKS): draw venv
 
 # SLICE AT SCHEMATIC LEVEL
 # ag_pdslice_2 has no layout yet; its schematic and model serve signoff/slice_schematic.toml.
+# They go to build/slice, apart from the views that signoff/ag.toml compares with lef/ and cdl/.
 slice-schematic: aglo
-	$(AGLO) schematic ag_pdslice_2 --root .
-	$(AGLO) verilog ag_pdslice_2 --root . --out build/views/verilog/ag_pdslice_2.v
+	$(AGLO) schematic ag_pdslice_2 --root . --out build/slice/ag_pdslice_2.cdl
+	$(AGLO) verilog ag_pdslice_2 --root . --out build/slice/ag_pdslice_2.v
 
 # COMPARISONS WITH THE KIT
 # The split cells against their kit references at equal drive, on extracted netlists.

@@ -18,14 +18,15 @@ namespace {
 const char* usage =
     "usage: aglo draw CELL... [--root DIR] [--kit NAME] [--dump FILE]\n"
     "       aglo verilog CELL... [--root DIR] [--out FILE]\n"
-    "       aglo schematic CELL... [--root DIR] [--kit NAME]\n"
+    "       aglo schematic CELL... [--root DIR] [--kit NAME] [--out FILE]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
     "  schematic writes build/views/cdl/CELL.cdl alone, for a cell that is not drawn yet\n"
     "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
     "  --dump writes the intended shapes of the one CELL as JSON\n"
-    "  --out  the Verilog file under the project root (default: build/views/verilog/ag_cells.v)\n";
+    "  --out  the file written under the project root (verilog: default build/views/verilog/ag_cells.v;\n"
+    "         schematic, one CELL: default build/views/cdl/CELL.cdl)\n";
 
 void write_text(const fs::path& file, const std::string& text) {
     fs::create_directories(file.parent_path());
@@ -65,8 +66,10 @@ int draw(const std::vector<std::string>& names, const fs::path& root, const std:
     return 0;
 }
 
-int schematic(const std::vector<std::string>& names, const fs::path& root, const std::string& kit_name) {
+int schematic(const std::vector<std::string>& names, const fs::path& root, const std::string& kit_name,
+              const fs::path& out) {
     if (names.empty()) throw std::runtime_error("schematic: no cell named");
+    if (!out.empty() && names.size() != 1) throw std::runtime_error("schematic: --out takes one cell");
     const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), kit_name);
     const geometry::Coord gate_length = layout::Rules::from(kit.rules).gate_length;
     for (const auto& name : names) {
@@ -76,7 +79,8 @@ int schematic(const std::vector<std::string>& names, const fs::path& root, const
         if (description.name != name) throw std::runtime_error(source.string() + ": name: not " + name);
         const auto sizing = cells::complete_sizing(
             description, cells::sizing_of(description, root / "cells" / (name + ".sizing.json")));
-        write_text(root / "build" / "views" / "cdl" / (name + ".cdl"), views::cdl(description, sizing, gate_length));
+        const fs::path file = out.empty() ? fs::path("build") / "views" / "cdl" / (name + ".cdl") : out;
+        write_text(root / file, views::cdl(description, sizing, gate_length));
     }
     return 0;
 }
@@ -107,7 +111,7 @@ int main(int argc, char** argv) {
         fs::path root = fs::current_path();
         std::string kit_name = "ihp-sg13g2";
         std::string dump_file;
-        fs::path verilog_file = fs::path("build") / "views" / "verilog" / "ag_cells.v";
+        fs::path out_file;
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() {
@@ -117,13 +121,15 @@ int main(int argc, char** argv) {
             if (arg == "--root") root = value();
             else if (arg == "--kit") kit_name = value();
             else if (arg == "--dump") dump_file = value();
-            else if (arg == "--out") verilog_file = value();
+            else if (arg == "--out") out_file = value();
             else if (arg.rfind("--", 0) == 0) throw std::runtime_error(arg + ": unknown option");
             else names.push_back(arg);
         }
         if (command == "draw") return draw(names, root, kit_name, dump_file);
-        if (command == "verilog") return verilog(names, root, verilog_file);
-        if (command == "schematic") return schematic(names, root, kit_name);
+        if (command == "verilog")
+            return verilog(names, root,
+                           out_file.empty() ? fs::path("build") / "views" / "verilog" / "ag_cells.v" : out_file);
+        if (command == "schematic") return schematic(names, root, kit_name, out_file);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {

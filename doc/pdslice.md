@@ -1,6 +1,6 @@
 # Pre-driver slice ag_pdslice_2
 
-ag_pdslice_2 drives the gates of one leg of the segmented pad driver. It takes the pad's data, the output enable, the termination enable and the leg's two calibration bits, and it sets the gates of the leg's pull-up PMOS and pull-down NMOS. GATE_P drives the PMOS, so the pull-up conducts while GATE_P is low. GATE_N drives the NMOS, so the pull-down conducts while GATE_N is high. Section 3 of the High-Speed Impedance-Compensated Pad Cell Architecture & Specification places four of these slices, LEG_0_PREDRV to LEG_3_PREDRV, in its driver_logic_segmented netlist, and our ports are the ones those instances connect. The description cells/ag_pdslice_2.json holds the pins, their functions, the stages of the circuit below and their sizing. The slice exists as a schematic (`make slice-schematic` writes build/views/cdl/ag_pdslice_2.cdl); its layout is not drawn yet.
+ag_pdslice_2 drives the gates of one leg of the segmented pad driver. It takes the pad's data, the output enable, the termination enable and the leg's two calibration bits, and it sets the gates of the leg's pull-up PMOS and pull-down NMOS. GATE_P drives the PMOS, so the pull-up conducts while GATE_P is low. GATE_N drives the NMOS, so the pull-down conducts while GATE_N is high. Section 3 of the High-Speed Impedance-Compensated Pad Cell Architecture & Specification places four of these slices, LEG_0_PREDRV to LEG_3_PREDRV, in its driver_logic_segmented netlist, and our ports are the ones those instances connect. The description cells/ag_pdslice_2.json holds the pins, their functions, the stages of the circuit below and their sizing. The slice exists as a schematic (`make slice-schematic` writes build/slice/ag_pdslice_2.cdl); its layout is not drawn yet.
 
 ## Ports
 
@@ -82,6 +82,6 @@ The slice is not drawn yet, so these figures come from its schematic (`make slic
 
 Over 30 mismatch samples at tt on the 2.5 ns edge, the least cross-leg dead time was 86 ps for the pull-up (codes 255 and 24) and 134 ps for the pull-down (codes 255 and 129). At ff, which no locked row covers, 30 samples each of codes 255, 129 and 24 gave 36.5 ps and 53.6 ps (`signoff sim signoff/slice_schematic.toml crossleg --schematic --corner fast_1p32V_m40C --samples 30 --at codes=255,129,24 --at data_slew=2.5074n`). The largest crowbar charge was 0.032 fC in one slice's leg and 0.13 fC across the pad (ss, code 129, 2.5 ns), against the 1 fC stretch rows. The deadtime bench ran in 19 s on this machine. The cross-leg bench's 126 runs took 13 min on eight cores and 103 min of processor time, so the spec rows would take about 50 min on two cores; that is an estimate from the processor time, not a run under taskset, which waits for the extracted slice.
 
-The replicas cost 16 % of the slice's device width and 33 % of its gate area, most of it in the two capacitors. On a copy of the schematic with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 56 ps (18.6 ps edge) and 22 ps (2.5 ns edge), against 182 and 265 ps with them. With the replicas, GATE_N turns on 121 ps (18.6 ps edge) and 209 ps (2.5 ns edge) later, and GATE_P 94 and 209 ps later. That copy is not kept; it was made by deleting the replica stages from build/views/cdl/ag_pdslice_2.cdl and tying p_replica to VDD and n_replica to VSS.
+The replicas cost 16 % of the slice's device width and 33 % of its gate area, most of it in the two capacitors. On a copy of the schematic with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 56 ps (18.6 ps edge) and 22 ps (2.5 ns edge), against 182 and 265 ps with them. With the replicas, GATE_N turns on 121 ps (18.6 ps edge) and 209 ps (2.5 ns edge) later, and GATE_P 94 and 209 ps later. That copy is not kept; it was made by deleting the replica stages from the schematic and tying p_replica to VDD and n_replica to VSS.
 
 In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 134 uA and a mean of 0.0066 uA. The same bench on the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas add 26 uA to the peak, and most of it comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage (review finding S5). Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
