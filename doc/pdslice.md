@@ -85,3 +85,14 @@ Over 30 mismatch samples at tt on the 2.5 ns edge, the least cross-leg dead time
 The replicas cost 16 % of the slice's device width and 33 % of its gate area, most of it in the two capacitors. On a copy of the schematic with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 56 ps (18.6 ps edge) and 22 ps (2.5 ns edge), against 182 and 265 ps with them. With the replicas, GATE_N turns on 121 ps (18.6 ps edge) and 209 ps (2.5 ns edge) later, and GATE_P 94 and 209 ps later. That copy is not kept; it was made by deleting the replica stages from the schematic and tying p_replica to VDD and n_replica to VSS.
 
 In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 134 uA and a mean of 0.0066 uA. The same bench on the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas add 26 uA to the peak, and most of it comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage (review finding S5). Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
+
+## Layout plan, not drawn yet
+
+The review of the schematic (findings S8 to S11 in doc/design_review.rst) showed that a Metal1 channel between the device rows cannot carry this circuit's nets in a 3.78 um row: the best stage order found needs six to seven tracks, and the row holds r tracks only while the NMOS and PMOS finger heights add up to at most 2.72 - 0.34 r um. The plan for the slice therefore departs from the other cells, and it needs its own design review before it is built.
+
+- Stages are placed left to right as diffusion strips with shared vertical gates, fingers at most 0.60 um (NMOS) and 0.80 um (PMOS), leaving a channel of four Metal1 tracks.
+- Nets are connected by a small two-layer grid router in the generator: Metal1 horizontal on the 0.42 um grid, Metal2 vertical on the 0.48 um grid, Via1 where they meet. Gate inputs are reached through poly contacts on the channel tracks, outputs through Metal1 pads on the drains.
+- Metal2 inside the slice is declared as OBS in its LEF. The pins are Metal1 with a Via1 landing at the slice's two ends, at least 0.41 um from any internal Metal2 (S11), so the block router reaches them from outside.
+- The template and pin checks gain an exception for Metal2 OBS in ag_pdslice_2 alone, stated in doc/template.md.
+
+The width follows from the finger count: at the start-point sizing about 70 gate columns, some 36 um before diffusion breaks and the two capacitors (S9), against the plan's 13 to 15 um. The block of four slices widens to match.
