@@ -90,9 +90,9 @@ In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN t
 
 The review of the schematic (findings S8 to S11 in doc/design_review.rst) showed that a Metal1 channel between the device rows cannot carry this circuit's nets in a 3.78 um row: the best stage order found needs six to seven tracks, and the row holds r tracks only while the NMOS and PMOS finger heights add up to at most 2.72 - 0.34 r um. The plan for the slice therefore departs from the other cells, and it needs its own design review before it is built.
 
-- Stages are placed left to right as diffusion strips with shared vertical gates, fingers at most 0.60 um (NMOS) and 0.80 um (PMOS), leaving a channel of four Metal1 tracks.
+- Stages are placed left to right as diffusion strips with shared vertical gates, fingers at most 0.56 um (NMOS) and 0.80 um (PMOS), which leaves a channel of four Metal1 tracks.
 - Nets are connected by a small two-layer grid router in the generator: Metal1 horizontal on the 0.42 um grid, Metal2 vertical on the 0.48 um grid, Via1 where they meet. Gate inputs are reached through poly contacts on the channel tracks, outputs through Metal1 pads on the drains.
 - Metal2 inside the slice is declared as OBS in its LEF. The pins are Metal1 with a Via1 landing at the slice's two ends, at least 0.41 um from any internal Metal2 (S11), so the block router reaches them from outside.
 - The template and pin checks gain an exception for Metal2 OBS in ag_pdslice_2 alone, stated in doc/template.md.
 
-The width follows from the finger count: at the start-point sizing about 70 gate columns, some 36 um before diffusion breaks and the two capacitors (S9), against the plan's 13 to 15 um. The block of four slices widens to match.
+The width follows from the finger count. At the start-point sizing, counting each stage's fingers at those heights (the larger of its NMOS and PMOS counts, a capacitor by its length in gate pitches) gives 66 gate columns, 33.7 um at the 0.51 um pitch and about 42 um with a diffusion break per stage, against the plan's 13 to 15 um. The block of four slices widens to match.
