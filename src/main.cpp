@@ -35,6 +35,18 @@ void write_text(const fs::path& file, const std::string& text) {
     if (!out) throw std::runtime_error(file.string() + ": cannot be written");
 }
 
+// The description, checked against the kit's cells, and its sizing with what the generator derives.
+std::pair<cells::Description, cells::Sizing> load_cell(const fs::path& root, const std::string& name,
+                                                      const kit::Kit& kit) {
+    cells::check_drive(name, kit.cells);
+    const fs::path source = root / "cells" / (name + ".json");
+    auto description = cells::Description::load(source);
+    if (description.name != name) throw std::runtime_error(source.string() + ": name: not " + name);
+    auto sizing = cells::complete_sizing(description,
+                                         cells::sizing_of(description, root / "cells" / (name + ".sizing.json")));
+    return {std::move(description), std::move(sizing)};
+}
+
 int draw(const std::vector<std::string>& names, const fs::path& root, const std::string& kit_name,
          const std::string& dump_file) {
     if (names.empty()) throw std::runtime_error("draw: no cell named");
@@ -42,12 +54,7 @@ int draw(const std::vector<std::string>& names, const fs::path& root, const std:
 
     const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), kit_name);
     for (const auto& name : names) {
-        cells::check_drive(name, kit.cells);
-        const fs::path source = root / "cells" / (name + ".json");
-        const auto description = cells::Description::load(source);
-        if (description.name != name) throw std::runtime_error(source.string() + ": name: not " + name);
-        const auto sizing = cells::complete_sizing(
-            description, cells::sizing_of(description, root / "cells" / (name + ".sizing.json")));
+        const auto [description, sizing] = load_cell(root, name, kit);
         const auto cell = cells::draw(kit, description, sizing);
         const auto library = views::gds_library(*cell);
 
@@ -73,12 +80,7 @@ int schematic(const std::vector<std::string>& names, const fs::path& root, const
     const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), kit_name);
     const geometry::Coord gate_length = layout::Rules::from(kit.rules).gate_length;
     for (const auto& name : names) {
-        cells::check_drive(name, kit.cells);
-        const fs::path source = root / "cells" / (name + ".json");
-        const auto description = cells::Description::load(source);
-        if (description.name != name) throw std::runtime_error(source.string() + ": name: not " + name);
-        const auto sizing = cells::complete_sizing(
-            description, cells::sizing_of(description, root / "cells" / (name + ".sizing.json")));
+        const auto [description, sizing] = load_cell(root, name, kit);
         const fs::path file = out.empty() ? fs::path("build") / "views" / "cdl" / (name + ".cdl") : out;
         write_text(root / file, views::cdl(description, sizing, gate_length));
     }
