@@ -423,3 +423,69 @@ after its fix, and of S2, come from the commands named.
 
 The review also reported ag_a21oi_4's GDS as 11.52 um wide. That is the extent of its NWell, which
 stands 0.24 um past each side of the 11.04 um cell boundary (doc/template.md), not a wrong width.
+
+Review of the slice's layout plan
+---------------------------------
+
+Findings L1 to L7 come from a design review of the layout plan in doc/pdslice.md, made from the
+requirements and the project's files alone. The kit's DRC deck (run_drc.py without density) was run
+on generated test strips and via cases, every order of the slice's stages was searched for track
+density, and OpenROAD was run with a copy of block/flow.tcl on a stand-in slice LEF in four rows.
+Those scripts were not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - critical
+     - Four channel tracks on the 0.42 um Metal1 grid do not fit 0.56 um NMOS and 0.80 um PMOS
+       fingers (Cnt.j, Gat.c and Gat.f markers); the finger budget is 2.80 - 0.42 r um, so four
+       tracks leave 1.12 um. Three tracks with 0.56 and 0.80 um, or four with 0.56 and 0.56 um,
+       were clean.
+     - The plan is withdrawn; the next plan states its budget with this formula.
+     - ``brief:review:slice_layout_style``.
+   * - L2
+     - critical
+     - Four tracks cannot carry the nets: the best stage order needs 4 between stages with pins
+       left free, 5 with pins at the ends, and 6 counting the nets inside gate_p and gate_n.
+     - Another style (L6), or at least six tracks.
+     - ``brief:review:slice_layout_style``.
+   * - L3
+     - major
+     - Via1 and Metal2 limit an in-cell router: a Via1 landing beside a track at 0.34 um pitch breaks
+       M1.b, vias of two nets in one column on neighbouring tracks break M2.b, a Metal2 jumper
+       between neighbouring tracks breaks M2.d, and 0.16 by 0.26 um pads break M1.d.
+     - The router keeps the 0.42 um pitch, Metal2 segments of at least 0.72 um, and Metal1 pads of
+       at least 0.09 um2.
+     - ``brief:review:slice_layout_style``.
+   * - L4
+     - major
+     - Drains at the 0.51 um gate pitch drift against 0.48 um Metal2 columns; 9 of 16 offsets
+       are too far off a column for a via on a 0.26 um pad.
+     - Internal Metal2 on the gate grid, the 0.48 um grid for pins only.
+     - ``brief:review:slice_layout_style``.
+   * - L5
+     - major
+     - A 42.24 um stand-in slice routed in the four-row block with no violation, but the die was
+       48.48 um wide against the plan's 16 to 18 um, and OUT became a daisy chain of 7.5 to 20.1 um
+       to the four rows.
+     - Pre-route the OUT corridor and fix the slices; state the block's real width.
+     - ``brief:block:driver_logic_segmented``.
+   * - L6
+     - major
+     - A static section and a driver section in one row need 5 and 9 tracks.
+     - Not measured: static gates and drivers as separate template cells wired by the block router,
+       as the kit-gate copy will be.
+     - ``brief:review:slice_layout_style``.
+   * - L7
+     - minor
+     - The plan's 66 columns do not follow from its rule: shared gates make gate_p 16 columns and
+       gate_n 12, about 68 in all, some 34.7 um before diffusion breaks.
+     - The next plan states its counting rule.
+     - ``brief:review:slice_layout_style``.

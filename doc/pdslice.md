@@ -86,13 +86,8 @@ The replicas cost 16 % of the slice's device width and 33 % of its gate area, mo
 
 In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 134 uA and a mean of 0.0066 uA. The same bench on the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas add 26 uA to the peak, and most of it comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage (review finding S5). Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
 
-## Layout plan, not drawn yet
+## Layout, not drawn yet
 
-The review of the schematic (findings S8 to S11 in doc/design_review.rst) showed that a Metal1 channel between the device rows cannot carry this circuit's nets in a 3.78 um row: the best stage order found needs six to seven tracks, and the row holds r tracks only while the NMOS and PMOS finger heights add up to at most 2.72 - 0.34 r um. The plan for the slice therefore departs from the other cells, and it needs its own design review before it is built.
+The review of the schematic (findings S8 to S11 in doc/design_review.rst) showed that a Metal1 channel between the device rows cannot carry this circuit's nets in one 3.78 um row. A second plan, with a two-layer grid router inside the cell and Metal2 declared as OBS, was reviewed in turn (findings L1 to L7). On the 0.42 um Metal1 grid, r channel tracks leave 2.80 - 0.42 r um for the NMOS and PMOS finger heights together, while the circuit needs four to six tracks even at its best stage order. Both plans are withdrawn.
 
-- Stages are placed left to right as diffusion strips with shared vertical gates, fingers at most 0.56 um (NMOS) and 0.80 um (PMOS), which leaves a channel of four Metal1 tracks.
-- Nets are connected by a small two-layer grid router in the generator: Metal1 horizontal on the 0.42 um grid, Metal2 vertical on the 0.48 um grid, Via1 where they meet. Gate inputs are reached through poly contacts on the channel tracks, outputs through Metal1 pads on the drains.
-- Metal2 inside the slice is declared as OBS in its LEF. The pins are Metal1 with a Via1 landing at the slice's two ends, at least 0.41 um from any internal Metal2 (S11), so the block router reaches them from outside.
-- The template and pin checks gain an exception for Metal2 OBS in ag_pdslice_2 alone, stated in doc/template.md.
-
-The width follows from the finger count. At the start-point sizing, counting each stage's fingers at those heights (the larger of its NMOS and PMOS counts, a capacitor by its length in gate pitches) gives 66 gate columns, 33.7 um at the 0.51 um pitch and about 42 um with a diffusion break per stage, against the plan's 13 to 15 um. The block of four slices widens to match.
+The next plan starts from the review's suggestion L6: the static enables and the drivers as separate template cells, wired by the block router on Metal2 and Metal3, which needs no exception to the template. Either way the slice is wider than the plan's 13 to 15 um (about 35 um of gate columns at the start-point sizing) and the block widens with it, so doc/block.md and the OUT corridor follow from the chosen style.
