@@ -391,10 +391,9 @@ after its fix, and of S2, come from the commands named.
      - The proposed layout (all nets on Metal1 channel tracks between the device rows, poly output
        straps) needs 6 to 7 tracks at the best stage order found, and two more for the strap ends.
        The row holds r tracks only for NMOS plus PMOS finger heights up to 2.72 - 0.34 r um.
-     - Not drawn. Stage outputs cross the channel on vertical Metal2 jumpers declared as OBS,
-       which leave every track to horizontal nets (S11); the template and pin checks must then
-       allow Metal2 OBS in the slice.
-     - ``brief:cell:ag_pdslice_2``.
+     - Not drawn. The plan that followed, with Metal2 inside the slice, was withdrawn after its
+       own review (L1 to L7).
+     - ``brief:review:slice_layout_style``.
    * - S9
      - major
      - At full finger height the start-point sizing needs 44 gate columns, at least 22.4 um at
@@ -406,15 +405,15 @@ after its fix, and of S2, come from the commands named.
      - A poly output strap at the 0.51 um gate pitch breaks Gat.b (18 markers), still 8 at 0.395 um
        from each gate centre; it is clean at 0.48 um, so each output column costs 0.45 um. A
        through track on a strap's end row merges with the drain's Metal1, a short only LVS sees.
-     - Replaced by the Metal2 jumpers of S8.
-     - ``brief:cell:ag_pdslice_2``.
+     - No poly straps in the next plan.
+     - ``brief:review:slice_layout_style``.
    * - S11
      - minor
      - Two full-width horizontal Metal2 lines across a stand-in slice in four rows still routed with
        no violation, but a Metal2 line 0.39 um from a pin row stopped the router with DRT-0073.
        Fourteen vertical Metal2 jumpers as OBS routed cleanly.
-     - Vertical jumpers only, at least 0.41 um from any pin's Via1 landing.
-     - ``brief:cell:ag_pdslice_2``.
+     - Any Metal2 in a cell keeps at least 0.41 um from a pin's Via1 landing.
+     - ``brief:review:slice_layout_style``.
    * - S12
      - informational
      - A poly strap of 103 to 140 ohm would add 1 to 2 ps to GATE_P's rise.
