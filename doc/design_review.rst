@@ -360,7 +360,10 @@ after its fix, and of S2, come from the commands named.
      - major
      - Outside the three corners, ff at 1.32 V and 125 C gave the least pull-up of 49.4 ps
        (code 24, 2.5 ns edge), about 1.3 standard deviations of the ff mismatch spread.
-     - Not fixed yet: margin for hot ff, or a hot-ff row.
+     - Not fixed yet: margin for hot ff, or a hot-ff row. With the present replicas the least
+       cross-leg pull-up at ff, 1.32 V and 125 C is 38.4 ps without mismatch (code 126, 2.5 ns
+       edge; corner fast_1p32V_125C of signoff/slice_schematic.toml, ``--samples 0``), and the
+       pad crowbar reads 5 to 8 fC there, mostly leakage (S7).
      - ``brief:review:hot_ff``.
    * - S4
      - minor
