@@ -363,7 +363,8 @@ after its fix, and of S2, come from the commands named.
      - Not fixed yet: margin for hot ff, or a hot-ff row. With the present replicas the least
        cross-leg pull-up at ff, 1.32 V and 125 C is 38.4 ps without mismatch (code 126, 2.5 ns
        edge; corner fast_1p32V_125C of signoff/slice_schematic.toml, ``--samples 0``), and the
-       pad crowbar reads 5 to 8 fC there, mostly leakage (S7).
+       pad crowbar reads 5 to 8 fC there, mostly leakage (S7). Over 30 mismatch samples each of
+       codes 126 and 129 there, the least pull-up was -24.8 ps, and 4 of 60 fell below 5 ps.
      - ``brief:review:hot_ff``.
    * - S4
      - minor
