@@ -9,10 +9,11 @@ namespace {
 // Each replica is a quarter-scale copy of its driver's turn-off, the opposing stack included,
 // into a fixed capacitor of a quarter of the output's stated maximum load (60 fF on GATE_P,
 // 24 fF on GATE_N, as gate capacitance at tt). Its delay then grows with the driver's, so no
-// sizing step can slow a driver without slowing its replica too.
+// sizing step can slow a driver without slowing its replica too. GATE_P's capacitor carries
+// about 35 % more, which mismatch at ff and 125 C needs.
 constexpr double replica_share = 0.25;
 constexpr double replica_small_um = 0.30;   // pulls a gated replica to "other side on"
-constexpr double p_load_width_um = 1.6;    // PMOS, about 15 fF
+constexpr double p_load_width_um = 2.2;    // PMOS, about 21 fF
 constexpr double p_load_length_um = 1.0;
 constexpr double n_load_width_um = 1.0;    // NMOS, about 6 fF
 constexpr double n_load_length_um = 0.6;

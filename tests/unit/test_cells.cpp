@@ -846,7 +846,7 @@ BOOST_AUTO_TEST_CASE(slice_cdl) {
     BOOST_TEST(lines[1] == ".SUBCKT ag_pdslice_2 GATE_P GATE_N DATA_IN GLOBAL_EN ODT_EN BIT_CAL_P BIT_CAL_N VDD VSS");
     BOOST_TEST(devices(netlist, "sg13_lv_nmos").size() == 33u);
     BOOST_TEST(devices(netlist, "sg13_lv_pmos").size() == 33u);
-    BOOST_TEST(contains(netlist, "MPCp_load VDD p_replica VDD VDD sg13_lv_pmos w=1.6u l=1u"));
+    BOOST_TEST(contains(netlist, "MPCp_load VDD p_replica VDD VDD sg13_lv_pmos w=2.2u l=1u"));
     BOOST_TEST(contains(netlist, "MN14 GATE_P n_ok gate_p_N5 VSS sg13_lv_nmos w=2u l=0.13u"));
     // The uncompleted sizing has no replica widths.
     BOOST_CHECK_EXCEPTION(aglo::views::cdl(d, start_sizing(d), 130), DescriptionError,
