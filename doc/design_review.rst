@@ -359,13 +359,15 @@ after its fix, and of S2, come from the commands named.
    * - S3
      - major
      - Outside the three corners, ff at 1.32 V and 125 C gave the least pull-up of 49.4 ps
-       (code 24, 2.5 ns edge), about 1.3 standard deviations of the ff mismatch spread.
-     - Not fixed yet: margin for hot ff, or a hot-ff row. With the present replicas the least
-       cross-leg pull-up at ff, 1.32 V and 125 C is 38.4 ps without mismatch (code 126, 2.5 ns
-       edge; corner fast_1p32V_125C of signoff/slice_schematic.toml, ``--samples 0``), and the
-       pad crowbar reads 5 to 8 fC there, mostly leakage (S7). Over 30 mismatch samples each of
-       codes 126 and 129 there, the least pull-up was -24.8 ps, and 4 of 60 fell below 5 ps.
-     - ``brief:review:hot_ff``.
+       (code 24, 2.5 ns edge) with the first replica. With the quarter-copy replica of S1 and a
+       15 fF capacitor, 30 mismatch samples each of codes 126 and 129 there gave -24.8 ps, and 4 of
+       60 fell below 5 ps.
+     - GATE_P's replica capacitor is 2.2 um (about 21 fF), some 35 % over a quarter of 60 fF. The
+       same samples then gave at least 55.4 ps pull-up and 66.7 ps pull-down; the pad crowbar
+       still reads about 8 fC there, mostly leakage (S7).
+     - ``signoff sim signoff/slice_schematic.toml crossleg --schematic --corner fast_1p32V_125C
+       --samples 30 --at codes=126,129 --at data_slew=2.5074n`` (a corner of that configuration
+       only); no locked row covers it.
    * - S4
      - minor
      - Leaving termination with DATA_IN low dips GATE_N to 7 % of VDD for 210 to 278 ps at tt,

@@ -63,7 +63,7 @@ Each driver turns its leg off directly from DATA_IN, through two devices in seri
 
 The sensing gates are skewed towards the safe side. p_sense has a strong pull-up and a two-high pull-down, so p_ok_b falls only when GATE_P is close to VDD, and n_sense has a strong pull-down and a two-high pull-up, so n_ok rises only when GATE_N is close to VSS.
 
-A slice cannot see the other slices' gates, because its ports are fixed by the specification's netlist. Each sense gate therefore also waits for a replica of the other side's turn-off in the slowest slice. p_replica is a quarter-scale copy of GATE_P's turn-off: the same two-high PMOS pull-up against a copy of the three-high NMOS stack, with the static inputs tied on, into a PMOS capacitor of about 15 fF, a quarter of the 60 fF that GATE_P may carry. n_replica is the same for GATE_N and its 24 fF maximum. Their devices follow the drivers by the fixed ratios in src/cells/pdslice.cpp and their capacitors do not, so a narrower driver gives a slower replica, as it gives a slower output into the same load, and no sizing step can outrun the interlock (review finding S1 in doc/design_review.rst). The replicas switch on DATA_IN whatever the calibration bits are, so a slice with one side disabled still waits for the other slices. They are gated by run, which every slice shares. In termination or high impedance their outputs stay at "other side on", so they do not switch, and the first turn-on after a mode change still waits for them.
+A slice cannot see the other slices' gates, because its ports are fixed by the specification's netlist. Each sense gate therefore also waits for a replica of the other side's turn-off in the slowest slice. p_replica is a quarter-scale copy of GATE_P's turn-off: the same two-high PMOS pull-up against a copy of the three-high NMOS stack, with the static inputs tied on, into a PMOS capacitor of about 21 fF, a quarter of the 60 fF that GATE_P may carry and some 35 % more, which mismatch at ff and 125 C needs (finding S3 in doc/design_review.rst). n_replica is the same for GATE_N and a quarter of its 24 fF maximum. Their devices follow the drivers by the fixed ratios in src/cells/pdslice.cpp and their capacitors do not, so a narrower driver gives a slower replica, as it gives a slower output into the same load, and no sizing step can outrun the interlock (review finding S1 in doc/design_review.rst). The replicas switch on DATA_IN whatever the calibration bits are, so a slice with one side disabled still waits for the other slices. They are gated by run, which every slice shares. In termination or high impedance their outputs stay at "other side on", so they do not switch, and the first turn-on after a mode change still waits for them.
 
 In termination (ODT_EN high) p_force and n_force_b drive both outputs directly and the interlock does not apply. The feedback terms change nothing in steady state: tests/unit/test_cells.cpp (`slice_settles_to_its_functions`) settles every stage at switch level for all 32 input vectors and compares the outputs with the functions above.
 
@@ -73,16 +73,16 @@ The slice is not drawn yet, so these figures come from its schematic (`make slic
 
 | corner | DATA_IN slew (ps) | dead time pull-up / pull-down, one slice (ps) | least cross-leg dead time pull-up / pull-down over six codes (ps) | DATA_IN falling to GATE_P off / GATE_N on (ps) | DATA_IN rising to GATE_N off / GATE_P on (ps) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 18.6 | 182 / 231 | 100 / 197 | 148 / 489 | 93 / 439 |
-| typ_1p20V_25C | 2507 | 265 / 383 | 149 / 296 | 525 / 1089 | 476 / 1111 |
-| slow_1p08V_125C | 18.6 | 278 / 375 | 149 / 321 | 229 / 751 | 146 / 706 |
-| slow_1p08V_125C | 2507 | 367 / 566 | 200 / 451 | 757 / 1506 | 673 / 1556 |
-| fast_1p32V_m40C | 18.6 | 118 / 152 | 66 / 128 | 97 / 318 | 66 / 301 |
-| fast_1p32V_m40C | 2507 | 174 / 249 | 93 / 183 | 340 / 748 | 334 / 802 |
+| typ_1p20V_25C | 18.6 | 255 / 231 | 174 / 197 | 148 / 561 | 93 / 440 |
+| typ_1p20V_25C | 2507 | 385 / 383 | 270 / 296 | 525 / 1201 | 476 / 1113 |
+| slow_1p08V_125C | 18.6 | 387 / 375 | 260 / 320 | 229 / 859 | 146 / 707 |
+| slow_1p08V_125C | 2507 | 521 / 567 | 356 / 452 | 757 / 1652 | 673 / 1558 |
+| fast_1p32V_m40C | 18.6 | 165 / 151 | 113 / 127 | 97 / 364 | 66 / 301 |
+| fast_1p32V_m40C | 2507 | 261 / 247 | 181 / 181 | 340 / 829 | 334 / 803 |
 
-Over 30 mismatch samples at tt on the 2.5 ns edge, the least cross-leg dead time was 86 ps for the pull-up (codes 255 and 24) and 134 ps for the pull-down (codes 255 and 129). At ff, which no locked row covers, 30 samples each of codes 255, 129 and 24 gave 36.5 ps and 53.6 ps (`signoff sim signoff/slice_schematic.toml crossleg --schematic --corner fast_1p32V_m40C --samples 30 --at codes=255,129,24 --at data_slew=2.5074n`). The largest crowbar charge was 0.032 fC in one slice's leg and 0.13 fC across the pad (ss, code 129, 2.5 ns), against the 1 fC stretch rows. The deadtime bench ran in 19 s on this machine. The cross-leg bench's 126 runs took 13 min on eight cores and 103 min of processor time, so the spec rows would take about 50 min on two cores; that is an estimate from the processor time, not a run under taskset, which waits for the extracted slice.
+The mismatch rows ran with 30 samples at each of the three corners (`signoff sim signoff/slice_schematic.toml crossleg --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C`), so at ff too, which the locked rows leave out. The least cross-leg dead time over those 180 runs was 119 ps for the pull-up (codes 255 and 24) and 52 ps for the pull-down (codes 255 and 129), both at ff on the 2.5 ns edge. The largest crowbar charge was 0.037 fC in one slice's leg and 0.19 fC across the pad (ss, code 129, 2.5 ns), against the 1 fC stretch rows. The deadtime bench ran in 19 s on this machine. The cross-leg run, 36 nominal runs and 270 mismatch samples, took 32 min on eight cores and 254 min of processor time; the locked rows alone (36 runs and 90 samples at tt) took 13 min and 103 min of processor time in a run with the earlier, smaller replica capacitor, so about 50 min on two cores. That is an estimate from the processor time, not a run under taskset, which waits for the extracted slice.
 
-The replicas cost 16 % of the slice's device width and 33 % of its gate area, most of it in the two capacitors. On a copy of the schematic with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 56 ps (18.6 ps edge) and 22 ps (2.5 ns edge), against 182 and 265 ps with them. With the replicas, GATE_N turns on 121 ps (18.6 ps edge) and 209 ps (2.5 ns edge) later, and GATE_P 94 and 209 ps later. That copy is not kept; it was made by deleting the replica stages from the schematic and tying p_replica to VDD and n_replica to VSS.
+The replicas cost 17 % of the slice's device width and 37 % of its gate area, most of it in the two capacitors. On a copy of the schematic with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 56 ps (18.6 ps edge) and 22 ps (2.5 ns edge), against 255 and 385 ps with them. With the replicas, GATE_N turns on 194 ps (18.6 ps edge) and 321 ps (2.5 ns edge) later, and GATE_P 94 and 210 ps later. That copy is not kept; it was made by deleting the replica stages from the schematic and tying p_replica to VDD and n_replica to VSS.
 
 In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 134 uA and a mean of 0.0066 uA. The same bench on the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas add 26 uA to the peak, and most of it comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage (review finding S5). Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
 
