@@ -343,7 +343,7 @@ after its fix, and of S2, come from the commands named.
        gn_wp 3.2 um, inside the declared ranges, the cross-leg pull-down at code 129 on the 2.5 ns
        edge was -72.7 ps at ff and -35.0 ps at tt.
      - Each replica is a quarter copy of its driver's turn-off, the opposing stack included, into
-       a fixed capacitor of a quarter of the stated maximum load. At the same sizing the least
+       a fixed capacitor of a quarter of the stated maximum load. With a 15 fF capacitor (before S3) and the same sizing, the least
        cross-leg dead times became 75.6 ps (pull-up) and 95.5 ps (pull-down) at ff
        (``signoff sim signoff/slice_schematic.toml crossleg --schematic --samples 0`` on a copy
        with that sizing file, codes 24 and 129, both slews, three corners).
