@@ -2,6 +2,7 @@
 
 #include <boost/json.hpp>
 
+#include <algorithm>
 #include <cctype>
 #include <fstream>
 #include <sstream>
@@ -113,7 +114,12 @@ Network read_network(const json::value& value, const std::string& where, const s
     }
     network.gate = text_field(object, "gate", file);
     network.width = text_field(object, "w", file);
-    if (object.if_contains("l")) network.length = text_field(object, "l", file);
+    copy_width(network.width, file.string() + ": " + where + ": w");
+    if (object.if_contains("l")) {
+        network.length = text_field(object, "l", file);
+        if (copy_width(network.length, file.string() + ": " + where + ": l").copies != 1)
+            throw DescriptionError(file.string() + ": " + where + ": l " + network.length + ": a length has no copies");
+    }
     return network;
 }
 
@@ -145,6 +151,10 @@ void read_stages(const json::object& topology, const std::filesystem::path& file
                 throw DescriptionError(file.string() + ": topology.capacitors." + capacitor.name + ": model not nmos or pmos");
             capacitor.width = text_field(object, "w", file);
             capacitor.length = text_field(object, "l", file);
+            const std::string where = file.string() + ": topology.capacitors." + capacitor.name;
+            copy_width(capacitor.width, where + ": w");
+            if (copy_width(capacitor.length, where + ": l").copies != 1)
+                throw DescriptionError(where + ": l " + capacitor.length + ": a length has no copies");
             d.capacitors.push_back(capacitor);
         }
     }
@@ -218,6 +228,23 @@ Description Description::load(const std::filesystem::path& file) {
         d.sizing[std::string(key)] = p;
     }
     return d;
+}
+
+// COPIES
+
+CopyWidth copy_width(const std::string& text, const std::string& where) {
+    const auto slash = text.find('/');
+    if (slash == std::string::npos) return {text, 1};
+    CopyWidth width{text.substr(0, slash), 0};
+    const std::string count = text.substr(slash + 1);
+    const bool digits = !count.empty() && count.size() <= 4 &&
+                        std::all_of(count.begin(), count.end(),
+                                    [](char c) { return std::isdigit(static_cast<unsigned char>(c)); });
+    if (digits) width.copies = std::stoi(count);
+    if (width.key.empty()) throw DescriptionError(where + " " + text + ": no sizing parameter before the /");
+    if (width.copies < 1)
+        throw DescriptionError(where + " " + text + ": copies after the / not a whole number of at least 1");
+    return width;
 }
 
 std::string shunt_width_key(const std::string& input, const std::string& position) {

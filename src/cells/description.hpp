@@ -89,6 +89,16 @@ struct Description {
     const layout::Pin& pin(const std::string& name) const;
 };
 
+// A device width written "KEY/N" is one of N equal copies, each of KEY's width over N; a bare
+// KEY is one copy.
+struct CopyWidth {
+    std::string key;
+    int copies = 1;
+};
+
+// Refuses an empty key and a count that is not a whole number of at least 1, naming `where`.
+CopyWidth copy_width(const std::string& text, const std::string& where);
+
 // Width parameter of a shunt input's fingers: "shunt" where it bridges the output to the series
 // network's rail, "series" where a split topology chains it with each parallel device.
 std::string shunt_width_key(const std::string& input, const std::string& position);

@@ -10,11 +10,13 @@ std::unique_ptr<layout::CellLayout> draw(const kit::Kit& kit, const Description&
     throw DescriptionError(description.file.string() + ": family: no generator for " + description.family);
 }
 
+// A name "KEY/N" is one of N equal copies of KEY.
 double parameter(const Description& description, const Sizing& sizing, const std::string& name) {
-    const auto found = sizing.find(name);
+    const CopyWidth width = copy_width(name, description.file.string() + ": sizing:");
+    const auto found = sizing.find(width.key);
     if (found == sizing.end())
-        throw DescriptionError(description.file.string() + ": sizing: " + name + ": missing");
-    return found->second;
+        throw DescriptionError(description.file.string() + ": sizing: " + width.key + ": missing");
+    return found->second / width.copies;
 }
 
 }  // namespace aglo::cells

@@ -732,6 +732,56 @@ BOOST_AUTO_TEST_CASE(narrow_shunt_refused) {
     }
 }
 
+// WIDTH COPIES
+
+namespace {
+
+// One inverter stage whose NMOS is three copies of "wn/3"; `nmos_width` replaces the copies' width.
+std::string copies_description(const std::string& nmos_width) {
+    const std::string copy = R"({"gate": "A", "w": ")" + nmos_width + R"("})";
+    return R"({"name": "ag_copies_1", "family": "stages", "drive": 1, "nearest_kit_cell": "none",
+  "pins": [{"name": "Y", "direction": "output", "function": "!A"}, {"name": "A", "direction": "input"},
+           {"name": "VDD", "direction": "power"}, {"name": "VSS", "direction": "ground"}],
+  "topology": {"stages": [{"name": "inverter", "output": "Y",
+    "nmos": {"parallel": [)" + copy + ", " + copy + ", " + copy + R"(]},
+    "pmos": {"gate": "A", "w": "wp"}}]},
+  "sizing": {"wn": {"start": 1.2, "min": 0.6, "max": 1.8, "step": 0.3},
+             "wp": {"start": 1.5, "min": 1.0, "max": 2.0, "step": 0.5}}})";
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(cdl_width_copies) {
+    const Folder folder;
+    const fs::path file = folder.write("ag_copies_1.json", copies_description("wn/3"));
+    const Description d = Description::load(file);
+    const auto widths = gate_widths(aglo::views::cdl(d, start_sizing(d), 130));
+    BOOST_TEST(widths.at("sg13_lv_nmos A") == std::vector<std::string>(3, "w=0.4u"), boost::test_tools::per_element());
+    BOOST_TEST(widths.at("sg13_lv_pmos A") == std::vector<std::string>(1, "w=1.5u"), boost::test_tools::per_element());
+    BOOST_TEST(aglo::cells::parameter(d, start_sizing(d), "wp/2") == 0.75);
+}
+
+BOOST_AUTO_TEST_CASE(garbled_width_copies_refused) {
+    const Folder folder;
+    for (const std::string width : {"wn/", "wn/0", "wn/x", "wn/-3", "wn/3/1", "/3"}) {
+        const fs::path file = folder.write("ag_copies_1.json", copies_description(width));
+        BOOST_CHECK_EXCEPTION(Description::load(file), DescriptionError, names(file.string(), width));
+    }
+    // The resolver refuses them too, where a width reaches it unread.
+    const Description d = Description::load(folder.write("ag_copies_1.json", copies_description("wn/3")));
+    for (const std::string width : {"wn/", "wn/0", "wn/x"})
+        BOOST_CHECK_EXCEPTION(aglo::cells::parameter(d, start_sizing(d), width), DescriptionError,
+                              names(d.file.string(), width));
+}
+
+BOOST_AUTO_TEST_CASE(width_copies_of_unknown_key) {
+    const Folder folder;
+    const fs::path file = folder.write("ag_copies_1.json", copies_description("wq/3"));
+    const Description d = Description::load(file);
+    BOOST_CHECK_EXCEPTION(aglo::views::cdl(d, start_sizing(d), 130), DescriptionError,
+                          names(file.string(), "sizing: wq: missing"));
+}
+
 // PRE-DRIVER SLICE
 
 namespace {
