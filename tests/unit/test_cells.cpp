@@ -875,7 +875,7 @@ BOOST_AUTO_TEST_CASE(slice_replicas_follow_the_drivers) {
     const Description d = Description::load(slice_file);
     Sizing sizing = start_sizing(d);
     std::vector<double> loads;
-    for (const double pull_up : {2.0, 4.0}) {
+    for (const double pull_up : {2.0, 3.6}) {
         sizing["gp_wp"] = pull_up;
         const Sizing full = aglo::cells::complete_sizing(d, sizing);
         BOOST_TEST(full.at("p_replica_wp") == pull_up / 4);
@@ -894,13 +894,49 @@ BOOST_AUTO_TEST_CASE(slice_cdl) {
     const std::string netlist = aglo::views::cdl(d, aglo::cells::complete_sizing(d, start_sizing(d)), 130);
     const auto lines = lines_of(netlist);
     BOOST_TEST(lines[1] == ".SUBCKT ag_pdslice_2 GATE_P GATE_N DATA_IN GLOBAL_EN ODT_EN BIT_CAL_P BIT_CAL_N VDD VSS");
-    BOOST_TEST(devices(netlist, "sg13_lv_nmos").size() == 33u);
-    BOOST_TEST(devices(netlist, "sg13_lv_pmos").size() == 33u);
+    const auto nmos = devices(netlist, "sg13_lv_nmos");
+    const auto pmos = devices(netlist, "sg13_lv_pmos");
+    BOOST_TEST(nmos.size() == 43u);
+    BOOST_TEST(pmos.size() == 45u);
     BOOST_TEST(contains(netlist, "MPCp_load VDD p_replica VDD VDD sg13_lv_pmos w=2.2u l=1u"));
-    BOOST_TEST(contains(netlist, "MN14 GATE_P n_ok gate_p_N5 VSS sg13_lv_nmos w=2u l=0.13u"));
+    BOOST_TEST(contains(netlist, "MN14 GATE_P n_ok gate_p_N5 VSS sg13_lv_nmos w=0.666667u l=0.13u"));
+
+    // Each chain of a driver has its own force device at the output.
+    int p_force_chains = 0, n_force_chains = 0;
+    for (const auto& device : pmos)
+        if (device.drain == "GATE_P" && device.gate == "p_force") ++p_force_chains;
+    for (const auto& device : nmos)
+        if (device.drain == "GATE_N" && device.gate == "n_force_b") ++n_force_chains;
+    BOOST_TEST(p_force_chains == 5);
+    BOOST_TEST(n_force_chains == 4);
+
+    // No gate is tied to a rail.
+    for (const auto& device : nmos) BOOST_TEST((device.gate != "VDD" && device.gate != "VSS"), device.name);
+    for (const auto& device : pmos) BOOST_TEST((device.gate != "VDD" && device.gate != "VSS"), device.name);
     // The uncompleted sizing has no replica widths.
     BOOST_CHECK_EXCEPTION(aglo::views::cdl(d, start_sizing(d), 130), DescriptionError,
                           names(slice_file.string(), "p_replica_wn"));
+}
+
+// A device drawn as one of several copies stays within one finger (0.96 um NMOS, 1.24 um PMOS)
+// over the whole range of its parameter.
+BOOST_AUTO_TEST_CASE(slice_copies_within_one_finger) {
+    const Description d = Description::load(slice_file);
+    int copied = 0;
+    std::function<void(const aglo::cells::Network&, double)> check = [&](const aglo::cells::Network& network,
+                                                                          double finger) {
+        for (const auto& part : network.parts) check(part, finger);
+        if (network.kind != aglo::cells::Network::Kind::device) return;
+        const auto width = aglo::cells::copy_width(network.width, network.gate);
+        if (width.copies == 1) return;
+        ++copied;
+        BOOST_TEST(d.sizing.at(width.key).maximum / width.copies <= finger, network.width);
+    };
+    for (const auto& stage : d.stages) {
+        check(stage.nmos, 0.96);
+        check(stage.pmos, 1.24);
+    }
+    BOOST_TEST(copied == 9 + 6 + 4 + 9);
 }
 
 BOOST_AUTO_TEST_CASE(slice_networks_refused) {
