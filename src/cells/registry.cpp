@@ -1,4 +1,5 @@
 #include "cells/generator.hpp"
+#include "cells/stick.hpp"
 
 namespace aglo::cells {
 
@@ -7,6 +8,7 @@ std::unique_ptr<layout::CellLayout> draw(const kit::Kit& kit, const Description&
     if (description.family == "nand") return draw_nand(kit, description, sizing);
     if (description.family == "nor") return draw_nor(kit, description, sizing);
     if (description.family == "aoi21" || description.family == "oai21") return draw_split21(kit, description, sizing);
+    if (description.family == "pdslice") return draw_leaves(kit, description, complete_sizing(description, sizing));
     throw DescriptionError(description.file.string() + ": family: no generator for " + description.family);
 }
 

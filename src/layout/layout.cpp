@@ -1,5 +1,6 @@
 #include "layout/layout.hpp"
 
+#include <cmath>
 #include <stdexcept>
 
 namespace aglo::layout {
@@ -16,6 +17,10 @@ Layers Layers::from(const kit::LayerTable& table) {
     layers.metal1 = table.get("Metal1.drawing");
     layers.metal1_pin = table.get("Metal1.pin");
     layers.metal1_text = table.get("Metal1.text");
+    layers.via1 = table.get("Via1.drawing");
+    layers.metal2 = table.get("Metal2.drawing");
+    layers.via2 = table.get("Via2.drawing");
+    layers.metal3 = table.get("Metal3.drawing");
     layers.nwell = table.get("NWell.drawing");
     layers.psd = table.get("pSD.drawing");
     layers.boundary = table.get("prBoundary.boundary");
@@ -44,8 +49,18 @@ Rules Rules::from(const kit::Rules& rules) {
     out.psd_over_pgate = rules.dbu("pSD_i");
     out.psd_to_ngate = rules.dbu("pSD_j");
     out.nwell_to_nactiv = rules.dbu("NW_d");
+    out.nwell_over_pactiv = rules.dbu("NW_c");
     out.via1_size = rules.dbu("V1_a");
     out.metal1_over_via1 = rules.dbu("V1_c");
+    out.metal1_via1_endcap = rules.dbu("V1_c1");
+    out.via_size = rules.dbu("Vn_a");
+    out.via_space = rules.dbu("Vn_b");
+    out.metal_width = rules.dbu("Mn_a");
+    out.metal_space = rules.dbu("Mn_b");
+    out.metal_over_via = rules.dbu("Mn_c");
+    out.metal_via_endcap = rules.dbu("Vn_c1");
+    out.metal1_area = static_cast<Coord>(std::llround(rules.um("M1_d") * 1e6));
+    out.metal_area = static_cast<Coord>(std::llround(rules.um("Mn_d") * 1e6));
     return out;
 }
 
@@ -109,6 +124,18 @@ void CellLayout::poly(const Rect& rect) { shapes_.add(layers_.gatpoly, rect); }
 void CellLayout::metal1(const std::string& net, const Rect& rect) {
     shapes_.add(layers_.metal1, rect);
     nets_[net] += geometry::to_set(rect);
+}
+
+void CellLayout::metal(int level, const std::string& net, const Rect& rect) {
+    if (level != 2 && level != 3) throw std::logic_error(name_ + ": no Metal" + std::to_string(level) + " here");
+    shapes_.add(level == 2 ? layers_.metal2 : layers_.metal3, rect);
+    upper_[level][net] += geometry::to_set(rect);
+}
+
+void CellLayout::via(int level, Coord x, Coord y) {
+    if (level != 1 && level != 2) throw std::logic_error(name_ + ": no Via" + std::to_string(level) + " here");
+    const Coord half = (level == 1 ? rules_.via1_size : rules_.via_size) / 2;
+    shapes_.add(level == 1 ? layers_.via1 : layers_.via2, Rect{x - half, y - half, x + half, y + half});
 }
 
 void CellLayout::contact(const std::string& net, Coord x, Coord y) {

@@ -20,6 +20,10 @@ struct Layers {
     LayerKey metal1;
     LayerKey metal1_pin;
     LayerKey metal1_text;
+    LayerKey via1;
+    LayerKey metal2;
+    LayerKey via2;
+    LayerKey metal3;
     LayerKey nwell;
     LayerKey psd;
     LayerKey boundary;
@@ -67,12 +71,22 @@ struct Rules {
     Coord metal1_space;         // M1_b
     Coord metal1_endcap;        // M1_c1
     Coord metal1_wide_space;    // M1_e, beside a wide line such as a rail
+    Coord metal1_area;          // M1_d, in nm2
     Coord psd_over_pactiv;      // pSD_c
     Coord psd_over_pgate;       // pSD_i
     Coord psd_to_ngate;         // pSD_j
     Coord nwell_to_nactiv;      // NW_d
+    Coord nwell_over_pactiv;    // NW_c
     Coord via1_size;            // V1_a
     Coord metal1_over_via1;     // V1_c
+    Coord metal1_via1_endcap;   // V1_c1
+    Coord via_size;             // Vn_a, Via2 and up (Via1 is V1_a)
+    Coord via_space;            // Vn_b
+    Coord metal_width;          // Mn_a, Metal2 and up
+    Coord metal_space;          // Mn_b
+    Coord metal_over_via;       // Mn_c
+    Coord metal_via_endcap;     // Vn_c1
+    Coord metal_area;           // Mn_d, in nm2
 
     static Rules from(const kit::Rules& rules);
 };
@@ -100,6 +114,8 @@ public:
     const geometry::ShapeSet& shapes() const { return shapes_; }
     const std::vector<Pin>& pins() const { return pins_; }
     const std::map<std::string, geometry::PolygonSet>& metal1_nets() const { return nets_; }
+    // Metal2 and Metal3 per net, by level
+    const std::map<int, std::map<std::string, geometry::PolygonSet>>& upper_nets() const { return upper_; }
 
     // VOCABULARY
     void rails_and_wells();
@@ -112,6 +128,8 @@ public:
     // Poly contact: pad around a cut whose lower-left corner is (x, y), Metal1 over the cut.
     void poly_contact(const std::string& net, Coord x, Coord y);
     void pin(const Pin& pin, const Rect& access);
+    void metal(int level, const std::string& net, const Rect& rect);  // level 2 or 3
+    void via(int level, Coord x, Coord y);                            // centred on (x, y); Via1 or Via2
 
 private:
     const kit::Kit& kit_;
@@ -122,6 +140,7 @@ private:
     Layers layers_;
     geometry::ShapeSet shapes_;
     std::map<std::string, geometry::PolygonSet> nets_;
+    std::map<int, std::map<std::string, geometry::PolygonSet>> upper_;
     std::vector<Pin> pins_;
 };
 

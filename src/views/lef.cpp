@@ -1,6 +1,7 @@
 #include "views/views.hpp"
 
 #include <cstdlib>
+#include <map>
 #include <stdexcept>
 #include <sstream>
 
@@ -44,7 +45,7 @@ void rects(std::ostringstream& out, const geometry::PolygonSet& shapes) {
 
 }  // namespace
 
-// Every Metal1 shape of a pin's net is part of the pin; other Metal1 is an obstruction.
+// Every shape of a pin's net is part of the pin; other metal is an obstruction.
 std::string lef(const layout::CellLayout& cell, const std::string& source) {
     std::ostringstream out;
     out << "# " << cell.name() << ", written by aglo draw from " << source << "; do not edit\n";
@@ -55,25 +56,39 @@ std::string lef(const layout::CellLayout& cell, const std::string& source) {
     out << "  SIZE " << micrometres(cell.width()) << " BY " << micrometres(cell.row().height) << " ;\n";
     out << "  SYMMETRY X Y ;\n  SITE CoreSite ;\n";
 
-    geometry::PolygonSet obstruction;
-    for (const auto& [net, shapes] : cell.metal1_nets()) obstruction += shapes;
+    // Metal1, Metal2 and Metal3 per net
+    std::map<int, std::map<std::string, geometry::PolygonSet>> levels = cell.upper_nets();
+    levels[1] = cell.metal1_nets();
+    std::map<int, geometry::PolygonSet> obstruction;
+    for (const auto& [level, nets] : levels)
+        for (const auto& [net, shapes] : nets) obstruction[level] += shapes;
 
     for (const auto& pin : cell.pins()) {
-        const auto found = cell.metal1_nets().find(pin.name);
-        if (found == cell.metal1_nets().end())
+        if (cell.metal1_nets().find(pin.name) == cell.metal1_nets().end())
             throw std::logic_error(cell.name() + ": pin " + pin.name + " has no Metal1");
-        obstruction -= found->second;
         out << "  PIN " << pin.name << "\n";
         out << "    DIRECTION " << direction(pin) << " ;\n";
         out << "    USE " << use(pin) << " ;\n";
         if (pin.use != layout::Use::signal) out << "    SHAPE ABUTMENT ;\n";
-        out << "    PORT\n      LAYER Metal1 ;\n";
-        rects(out, found->second);
+        out << "    PORT\n";
+        for (const auto& [level, nets] : levels) {
+            const auto found = nets.find(pin.name);
+            if (found == nets.end()) continue;
+            obstruction[level] -= found->second;
+            out << "      LAYER Metal" << level << " ;\n";
+            rects(out, found->second);
+        }
         out << "    END\n  END " << pin.name << "\n";
     }
-    if (!obstruction.empty()) {
-        out << "  OBS\n      LAYER Metal1 ;\n";
-        rects(out, obstruction);
+    bool any = false;
+    for (const auto& [level, shapes] : obstruction) any = any || !shapes.empty();
+    if (any) {
+        out << "  OBS\n";
+        for (const auto& [level, shapes] : obstruction) {
+            if (shapes.empty()) continue;
+            out << "      LAYER Metal" << level << " ;\n";
+            rects(out, shapes);
+        }
         out << "  END\n";
     }
     out << "END " << cell.name() << "\n\nEND LIBRARY\n";
