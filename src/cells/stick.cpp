@@ -215,7 +215,9 @@ std::vector<Bar> draw_leaf(layout::CellLayout& lay, const Shape& s, Coord x0, in
     const Coord line_half = cut / 2;
     const Coord pin_bar = rules.via1_size + 2 * rules.metal1_over_via1;
     const Coord h = lay.row().height;
-    const Coord right = x0 + s.width - rules.metal1_space / 2;
+    // Gate rows and buses may grow to here, clear of the next leaf and of the cell's side on
+    // every layer a stub uses
+    const Coord right = x0 + s.width - std::max(rules.metal1_space, rules.metal_space) / 2;
     const int count = static_cast<int>(leaf.columns.size());
     const std::string output = leaf.output;
     auto x = [&](int d) { return x0 + s.diffusion_x[d]; };
@@ -327,7 +329,7 @@ struct Wiring {
 // Each net takes a track by the left-edge rule over the whole range its stubs may take, so that
 // any later choice of stubs keeps its segment clear of the others on that track.
 Failure assign_tracks(const layout::Rules& rules, const std::vector<Bar>& bars, const std::set<std::string>& ports,
-                      Coord cell_width, int tracks, Wiring& wiring) {
+                      int tracks, Wiring& wiring) {
     const Coord landing_half = rules.via1_size / 2 + rules.metal1_via1_endcap;
     const Coord via_reach = rules.via_size / 2 + rules.metal_via_endcap;
     const Coord shortest = geometry::Grid(rules.grid).snap_up((rules.metal_area + rules.metal_width - 1) / rules.metal_width);
@@ -365,14 +367,13 @@ Failure assign_tracks(const layout::Rules& rules, const std::vector<Bar>& bars, 
         end[chosen] = std::max(range.second, range.first + shortest);
         wiring.track[net] = chosen;
     }
-    (void)cell_width;
     return {};
 }
 
 // Stubs take their places from the tightest right end on, each as far left as its pin allows
 // while it keeps a Metal2 space from every stub beside it whose extent in y comes near its own.
-Failure place_stubs(const layout::Rules& rules, const layout::Template& row, const std::vector<Bar>& bars,
-                    Coord track_pitch_x, Coord track_pitch_y, Wiring& wiring) {
+Failure place_stubs(const layout::Rules& rules, const layout::Template& row, Coord cell_width,
+                    const std::vector<Bar>& bars, Coord track_pitch_x, Coord track_pitch_y, Wiring& wiring) {
     const geometry::Grid grid(rules.grid);
     const Coord via_reach = rules.via_size / 2 + rules.metal_via_endcap;
     const Coord shortest = grid.snap_up((rules.metal_area + rules.metal_width - 1) / rules.metal_width);
@@ -429,8 +430,12 @@ Failure place_stubs(const layout::Rules& rules, const layout::Template& row, con
         if (found == wiring.segment.end()) wiring.segment[net] = {stub.x - via_reach, stub.x + via_reach};
         else found->second = {std::min(found->second.first, stub.x - via_reach), std::max(found->second.second, stub.x + via_reach)};
     }
-    for (auto& [net, range] : wiring.segment)
-        if (range.second - range.first < shortest) range.second = range.first + shortest;
+    for (auto& [net, range] : wiring.segment) {
+        if (range.second - range.first < shortest) {
+            if (range.first + shortest <= cell_width - rules.metal_space / 2) range.second = range.first + shortest;
+            else range.first = range.second - shortest;
+        }
+    }
     return {};
 }
 
@@ -513,8 +518,10 @@ std::unique_ptr<layout::CellLayout> draw_leaves(const kit::Kit& kit, const Descr
                 throw DescriptionError(where(description) + "no leaf has the pin " + port);
 
         Wiring wiring;
-        Failure failure = assign_tracks(rules, bars, ports, lay.width(), tracks, wiring);
-        if (failure.leaf < 0) failure = place_stubs(rules, row, bars, track_pitch_x, track_pitch_y, wiring);
+        // More width does not free a track, so only a stub's failure widens a leaf.
+        Failure failure = assign_tracks(rules, bars, ports, tracks, wiring);
+        if (failure.leaf >= 0) throw DescriptionError(where(description) + leaves[failure.leaf].name + ": " + failure.message);
+        failure = place_stubs(rules, row, lay.width(), bars, track_pitch_x, track_pitch_y, wiring);
         if (failure.leaf >= 0) {
             if (attempt == tries) throw DescriptionError(where(description) + leaves[failure.leaf].name + ": " + failure.message);
             ++extra[failure.leaf];
