@@ -307,11 +307,30 @@ std::vector<Bar> draw_leaf(layout::CellLayout& lay, const Shape& s, Coord x0, in
 
 // WIRING BETWEEN LEAVES
 
+// The block's power grid may drop a via stack on a rail anywhere, with a Metal2 pad a Via1's half
+// and endcap into the row, so Metal2 keeps a space more than that from both row edges.
+Coord edge_clearance(const layout::Rules& rules) {
+    return rules.via1_size / 2 + rules.metal_via_endcap + rules.metal_space;
+}
+
+// Metal3 tracks at the least pitch between the two clearances. The outermost are reached on a pad
+// whose endcaps lie to the sides, since an endcap towards the edge would break the clearance.
+std::vector<Coord> metal3_tracks(const layout::Rules& rules, const layout::Template& row) {
+    const Coord half = rules.metal_width / 2;
+    const Coord clear = edge_clearance(rules);
+    std::vector<Coord> out;
+    for (Coord y = clear + half; y + half <= row.height - clear; y += rules.metal_width + rules.metal_space)
+        out.push_back(y);
+    return out;
+}
+
 struct Stub {
     std::size_t bar = 0;
     Coord lo = 0, hi = 0;   // range of the centre
     Coord x = 0;
     Coord y0 = 0, y1 = 0;   // Metal2 extent
+    Coord half = 0;         // half its Metal2 width, more where it ends on a pad
+    bool pad = false;       // meets its track on a pad with the endcaps to the sides
     bool landing = false;   // kept free from edge to edge for the block's router, on a Metal2 track
 };
 
@@ -322,7 +341,7 @@ struct Failure {
 
 struct Wiring {
     std::vector<Stub> stubs;
-    std::map<std::string, int> track;     // net to track, 1 to 8
+    std::map<std::string, int> track;     // net to track, from 0 at the bottom
     std::map<std::string, std::pair<Coord, Coord>> segment;
 };
 
@@ -344,26 +363,26 @@ Failure assign_tracks(const layout::Rules& rules, const std::vector<Bar>& bars, 
         const Coord lo = bar.rect.x0 + landing_half;
         const Coord hi = bar.reach - landing_half;
         if (pins[bar.net] > 1) {
-            wiring.stubs.push_back({b, lo, hi, 0, 0, 0, false});
+            wiring.stubs.push_back({b, lo, hi, 0, 0, 0, 0, false, false});
             leaf_of.emplace(bar.net, bar.leaf);
             auto found = span.find(bar.net);
             if (found == span.end()) span[bar.net] = {lo - via_reach, hi + via_reach};
             else found->second = {std::min(found->second.first, lo - via_reach), std::max(found->second.second, hi + via_reach)};
         }
         if (ports.count(bar.net) && !landed.count(bar.net)) {
-            wiring.stubs.push_back({b, lo, hi, 0, 0, 0, true});
+            wiring.stubs.push_back({b, lo, hi, 0, 0, 0, 0, false, true});
             landed.insert(bar.net);
         }
     }
     std::vector<std::pair<std::string, std::pair<Coord, Coord>>> nets(span.begin(), span.end());
     std::stable_sort(nets.begin(), nets.end(), [](const auto& a, const auto& b) { return a.second.first < b.second.first; });
-    std::vector<Coord> end(tracks + 1, std::numeric_limits<Coord>::min() / 2);
+    std::vector<Coord> end(tracks, std::numeric_limits<Coord>::min() / 2);
     wiring.track.clear();
     for (const auto& [net, range] : nets) {
-        int chosen = 0;
-        for (int k = 1; k <= tracks && chosen == 0; ++k)
+        int chosen = -1;
+        for (int k = 0; k < tracks && chosen < 0; ++k)
             if (range.first >= end[k] + rules.metal_space) chosen = k;
-        if (chosen == 0) return {leaf_of[net], "no free Metal3 track for " + net};
+        if (chosen < 0) return {leaf_of[net], "no free Metal3 track for " + net};
         end[chosen] = std::max(range.second, range.first + shortest);
         wiring.track[net] = chosen;
     }
@@ -373,27 +392,36 @@ Failure assign_tracks(const layout::Rules& rules, const std::vector<Bar>& bars, 
 // Stubs take their places from the tightest right end on, each as far left as its pin allows
 // while it keeps a Metal2 space from every stub beside it whose extent in y comes near its own.
 Failure place_stubs(const layout::Rules& rules, const layout::Template& row, Coord cell_width,
-                    const std::vector<Bar>& bars, Coord track_pitch_x, Coord track_pitch_y, Wiring& wiring) {
+                    const std::vector<Bar>& bars, Coord track_pitch_x, const std::vector<Coord>& track_y,
+                    Wiring& wiring) {
     const geometry::Grid grid(rules.grid);
     const Coord via_reach = rules.via_size / 2 + rules.metal_via_endcap;
+    const Coord pad_half = rules.via1_size / 2 + rules.metal_via_endcap;
+    const Coord clear = edge_clearance(rules);
     const Coord shortest = grid.snap_up((rules.metal_area + rules.metal_width - 1) / rules.metal_width);
-    const Coord separation = rules.metal_width + rules.metal_space;
     for (auto& stub : wiring.stubs) {
         const Bar& bar = bars[stub.bar];
+        stub.half = rules.metal_width / 2;
         if (stub.landing) {
             stub.y0 = 0;
             stub.y1 = row.height;
             continue;
         }
         const Coord y_pin = (bar.rect.y0 + bar.rect.y1) / 2;
-        const Coord y_track = wiring.track.at(bar.net) * track_pitch_y;
-        stub.y0 = std::min(y_pin, y_track) - via_reach;
-        stub.y1 = std::max(y_pin, y_track) + via_reach;
+        const Coord y_track = track_y.at(wiring.track.at(bar.net));
+        stub.pad = y_track - via_reach < clear || y_track + via_reach > row.height - clear;
+        if (stub.pad) stub.half = pad_half;
+        const Coord track_reach = stub.pad ? rules.metal_width / 2 : via_reach;
+        stub.y0 = std::min(y_pin - via_reach, y_track - track_reach);
+        stub.y1 = std::max(y_pin + via_reach, y_track + track_reach);
         if (stub.y1 - stub.y0 < shortest) {
-            const Coord grow = grid.snap_up((shortest - (stub.y1 - stub.y0) + 1) / 2);
-            stub.y0 -= grow;
-            stub.y1 += grow;
+            const Coord grow = shortest - (stub.y1 - stub.y0);
+            const Coord down = std::min(grid.snap_up((grow + 1) / 2), stub.y0 - clear);
+            stub.y0 -= down;
+            stub.y1 += grow - down;
         }
+        if (stub.y0 < clear || stub.y1 > row.height - clear)
+            return {bar.leaf, "a Metal2 stub of " + bar.net + " comes too near a row edge"};
     }
     std::vector<std::size_t> order(wiring.stubs.size());
     for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
@@ -410,6 +438,7 @@ Failure place_stubs(const layout::Rules& rules, const layout::Template& row, Coo
             for (const std::size_t j : placed) {
                 const Stub& other = wiring.stubs[j];
                 const bool near_in_y = stub.y0 < other.y1 + rules.metal_space && other.y0 < stub.y1 + rules.metal_space;
+                const Coord separation = stub.half + other.half + rules.metal_space;
                 if (near_in_y && x > other.x - separation && x < other.x + separation) {
                     x = other.x + separation;
                     moved = true;
@@ -486,10 +515,10 @@ std::unique_ptr<layout::CellLayout> draw_leaves(const kit::Kit& kit, const Descr
     for (const auto& pin : description.pins)
         if (pin.use == layout::Use::signal) ports.insert(pin.name);
 
-    // Metal3 tracks on the kit's 0.42 um pitch from the row's edge, and Metal2 tracks on 0.48 um
-    const Coord track_pitch_y = 420;
+    // Port landings on the kit's Metal2 tracks, 0.48 um apart from the cell's origin
     const Coord track_pitch_x = 480;
-    const int tracks = static_cast<int>((row.height - track_pitch_y / 2) / track_pitch_y);
+    const std::vector<Coord> track_y = metal3_tracks(rules, row);
+    const int tracks = static_cast<int>(track_y.size());
 
     // A leaf whose stubs or segments find no room grows by one Metal2 pitch, and the whole is tried again.
     std::vector<int> extra(leaves.size(), 0);
@@ -521,7 +550,7 @@ std::unique_ptr<layout::CellLayout> draw_leaves(const kit::Kit& kit, const Descr
         // More width does not free a track, so only a stub's failure widens a leaf.
         Failure failure = assign_tracks(rules, bars, ports, tracks, wiring);
         if (failure.leaf >= 0) throw DescriptionError(where(description) + leaves[failure.leaf].name + ": " + failure.message);
-        failure = place_stubs(rules, row, lay.width(), bars, track_pitch_x, track_pitch_y, wiring);
+        failure = place_stubs(rules, row, lay.width(), bars, track_pitch_x, track_y, wiring);
         if (failure.leaf >= 0) {
             if (attempt == tries) throw DescriptionError(where(description) + leaves[failure.leaf].name + ": " + failure.message);
             ++extra[failure.leaf];
@@ -541,12 +570,14 @@ std::unique_ptr<layout::CellLayout> draw_leaves(const kit::Kit& kit, const Descr
                 pin_bar[bar.net] = grown;
                 continue;
             }
+            const Coord y_track = track_y.at(wiring.track.at(bar.net));
             lay.via(1, stub.x, (bar.rect.y0 + bar.rect.y1) / 2);
             lay.metal(2, bar.net, {stub.x - metal_half, stub.y0, stub.x + metal_half, stub.y1});
-            lay.via(2, stub.x, wiring.track.at(bar.net) * track_pitch_y);
+            if (stub.pad) lay.metal(2, bar.net, {stub.x - stub.half, y_track - metal_half, stub.x + stub.half, y_track + metal_half});
+            lay.via(2, stub.x, y_track);
         }
         for (const auto& [net, range] : wiring.segment) {
-            const Coord y = wiring.track.at(net) * track_pitch_y;
+            const Coord y = track_y.at(wiring.track.at(net));
             lay.metal(3, net, {range.first, y - metal_half, range.second, y + metal_half});
         }
 
