@@ -9,11 +9,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 SEED = 20261219
 COPIES = 3  # of each of our row cells
-KIT_GATES = [  # cell, inputs, output, copies
-    ("sg13g2_inv_1", ["A"], "Y", 6),
-    ("sg13g2_nand2_1", ["A", "B"], "Y", 6),
-    ("sg13g2_nor2_1", ["A", "B"], "Y", 6),
-    ("sg13g2_buf_1", ["A"], "X", 4),
+# Both slices are pre-placed; a third would add a 58 um row cell for the placer alone.
+FEWER_COPIES = {"ag_pdslice_2": 2}
+KIT_GATES = [  # cell, inputs, outputs, copies
+    ("sg13g2_inv_1", ["A"], ["Y"], 6),
+    ("sg13g2_nand2_1", ["A", "B"], ["Y"], 6),
+    ("sg13g2_nor2_1", ["A", "B"], ["Y"], 6),
+    ("sg13g2_buf_1", ["A"], ["X"], 4),
 ]
 FLIP_FLOPS = 4  # sg13g2_dfrbpq_1 on one clock
 INPUTS = 8
@@ -27,26 +29,27 @@ def row_cells(config=ROOT / "signoff" / "ag.toml", cells=ROOT / "cells"):
         description = json.loads((cells / f"{name}.json").read_text())
         inputs = [pin["name"] for pin in description["pins"] if pin["direction"] == "input"]
         outputs = [pin["name"] for pin in description["pins"] if pin["direction"] == "output"]
-        if len(outputs) != 1:
-            raise SystemExit(f"{name}: library_block takes cells with one output")
-        out.append((name, inputs, outputs[0], COPIES))
+        if not outputs:
+            raise SystemExit(f"{name}: library_block takes cells with an output")
+        out.append((name, inputs, outputs, FEWER_COPIES.get(name, COPIES)))
     return out
 
 
 def netlist(seed=SEED):
     rng = random.Random(seed)
     gates = []
-    for cell, inputs, output, copies in row_cells() + KIT_GATES:
-        gates += [(cell, inputs, output)] * copies
+    for cell, inputs, outputs, copies in row_cells() + KIT_GATES:
+        gates += [(cell, inputs, outputs)] * copies
     rng.shuffle(gates)
 
     # Gates take signals defined before them, so the logic has no loop. Each input takes a signal
     # that nothing reads yet half the time, and whatever is left unread at the end feeds the
-    # flip-flops and the outputs.
+    # flip-flops and the outputs. Each output drives a net of its own.
     unused = [f"in_{i}" for i in range(INPUTS)] + [f"q_{i}" for i in range(FLIP_FLOPS)]
     read = []
     lines = []
-    for index, (cell, inputs, output) in enumerate(gates):
+    nets = []
+    for index, (cell, inputs, outputs) in enumerate(gates):
         taken = []
         for pin in inputs:
             fresh = [signal for signal in unused if signal not in taken]
@@ -58,10 +61,11 @@ def netlist(seed=SEED):
             else:
                 signal = rng.choice(others)
             taken.append(signal)
-        net = f"n_{index}"
-        connections = [f".{pin}({signal})" for pin, signal in zip(inputs, taken)] + [f".{output}({net})"]
+        driven = [f"n_{len(nets) + number}" for number in range(len(outputs))]
+        nets += driven
+        connections = [f".{pin}({signal})" for pin, signal in zip(inputs + outputs, taken + driven)]
         lines.append(f"  {cell} g_{index} ({', '.join(connections)});")
-        unused.append(net)
+        unused += driven
 
     for i in range(FLIP_FLOPS):
         d = unused.pop(rng.randrange(len(unused)))
@@ -72,7 +76,7 @@ def netlist(seed=SEED):
     # The signals left unread become the output ports, so no assign is needed.
     ports = {signal: f"out_{i}" for i, signal in enumerate(sorted(unused, key=order))}
     lines = [rename(line, ports) for line in lines]
-    wires = [f"n_{i}" for i in range(len(gates))] + [f"q_{i}" for i in range(FLIP_FLOPS)]
+    wires = nets + [f"q_{i}" for i in range(FLIP_FLOPS)]
     wires = [wire for wire in wires if wire not in ports]
     inputs = ["clk", "rst_n"] + [f"in_{i}" for i in range(INPUTS)]
     outputs = list(ports.values())

@@ -42,7 +42,15 @@ def read_netlist(text):
     return instances, ports
 
 
-OUTPUT_PINS = {"Y", "X", "Q"}
+def output_pins():
+    """The kit gates' outputs and every output of our row cells, some of which have two."""
+    pins = {"Y", "X", "Q"}
+    for _, _, outputs, _ in generator().row_cells():
+        pins.update(outputs)
+    return pins
+
+
+OUTPUT_PINS = output_pins()
 
 
 def netlist_findings(text):
@@ -120,12 +128,24 @@ endmodule
 """
 
 
+# A slice drives two nets; the second is left unread.
+TWO_OUTPUTS = """module t (a, y);
+  input a;
+  output y;
+  ag_pdslice_2 g_0 (.DATA_IN(a), .GLOBAL_EN(a), .ODT_EN(a), .BIT_CAL_P(a), .BIT_CAL_N(a), .GATE_P(n_0), .GATE_N(n_1));
+  sg13g2_nand2_1 g_1 (.A(a), .B(n_0), .Y(y));
+endmodule
+"""
+
+
 @pytest.mark.parametrize("text, expected", [
     (LOOP, "combinational loop"),
     (LOOP.replace(".A(n_0), .Y(n_1)", ".A(a), .Y(n_1)").replace(".B(n_1)", ".B(a)"), "nothing reads"),
     (LOOP.replace("g_2 (.A(n_1)", "g_2 (.A(n_0)").replace(".B(n_1)", ".B(a)"), "nothing reads"),
     ("module t;\nendmodule\n", "cannot read"),
     (LOOP.replace("input a;", "input a, b;"), "input b is not read"),
+    (TWO_OUTPUTS, "g_0 (ag_pdslice_2) drives n_1, which nothing reads"),
+    (TWO_OUTPUTS.replace(".B(n_0)", ".B(n_1)").replace(".ODT_EN(a)", ".ODT_EN(y)"), "combinational loop"),
 ])
 def test_netlist_findings_on_bad_netlists(text, expected):
     findings = netlist_findings(text)

@@ -21,18 +21,21 @@ Placement and routing use two threads and fixed settings, and the router's seed 
 
 ## library_block
 
-library_block is `signoff`'s routed block for signoff/ag.toml. Its netlist, tests/cases/library_block.v, is written by tests/cases/library_block.py with a fixed seed. It holds three of each of our row cells beside six sg13g2_inv_1, six sg13g2_nand2_1, six sg13g2_nor2_1, four sg13g2_buf_1 and four sg13g2_dfrbpq_1 on one clock. Each gate reads signals defined before it, so the logic has no loop, and the signals left unread feed the flip-flops and the eight outputs. tests/checks/test_library_block.py regenerates the netlist and compares, and checks that it has no combinational loop and no unread output.
+library_block is `signoff`'s routed block for signoff/ag.toml. Its netlist, tests/cases/library_block.v, is written by tests/cases/library_block.py with a fixed seed. It holds three of each of our row cells, two of ag_pdslice_2, six sg13g2_inv_1, six sg13g2_nand2_1, six sg13g2_nor2_1, four sg13g2_buf_1 and four sg13g2_dfrbpq_1 on one clock. Each output of a gate drives a net of its own, so a slice drives two. Each gate reads signals defined before it, so the logic has no loop, and the signals left unread feed the flip-flops and the eight outputs. tests/checks/test_library_block.py regenerates the netlist and compares, and checks that it has no combinational loop and no unread output.
 
-Two copies of each of our cells are placed by block/library_block.tcl, one in a row facing north and one in the flipped row above it, beside another of our cells and beside kit gates at both ends. The third copy is placed by the placer. The same pytest module reads the routed DEF and fails unless every listed cell sits in both orientations and abuts a kit gate and one of our cells.
+Two copies of each of our cells are placed by block/library_block.tcl, one in a row facing north and one in the flipped row above it, beside another of our cells and beside kit gates at both ends. The third copy is placed by the placer. The two slices fill most of the bottom two rows: the one facing north sits between sg13g2_inv_1 and sg13g2_nand2_1, the flipped one between sg13g2_inv_1 and the third ag_nand3_4, so that a slice abuts one of our cells. The core is seven rows high at utilisation 0.65, so that a row is wide enough for a slice and three cells beside it. The same pytest module reads the routed DEF and fails unless every listed cell sits in both orientations and abuts a kit gate and one of our cells.
 
 | figure | value |
 |---|---|
-| die | 40.32 um by 41.58 um |
-| core | 35.52 um by 34.02 um, 9 rows |
-| instances | 38 before fill, 165 with fill cells |
-| cell area | 780.19 um2, utilisation 0.646 |
-| router violations | 1 after the first iteration, 0 after the second |
+| die | 76.80 um by 34.02 um |
+| core | 72.00 um by 26.46 um, 7 rows |
+| instances | 40 before fill, 227 with fill cells |
+| cell area | 1230.16 um2, utilisation 0.646 |
+| router violations | 26 after the first iteration, 10 after the second, 0 after the third |
+| wall time | 34 s for `make library_block` |
 
-The figures are the FLOW and DRT-0199 lines that `make library_block` prints, and the instance count is `signoff run signoff/ag.toml --only routed`. The DEF and LVS figures of the routed check are in its report under build/signoff/ag.
+The figures are the FLOW and DRT-0199 lines that `make library_block` prints, the instance count is `signoff run signoff/ag.toml --only routed`, and the wall time is `time make library_block` with the cells already drawn. The DEF and LVS figures of the routed check are in its report under build/signoff/ag.
+
+The power grid's via stack from the Metal1 rail to a Metal4 strap has a Metal2 pad that reaches 0.145 um into the row, and a strap crosses each row every 5.04 um. The slice therefore keeps its Metal2 0.355 um from its top and bottom edges (doc/pdslice.md), since a slice drawn with stubs 0.275 um from its edges failed the routed check with four M2.b errors under the straps.
 
 tests/checks/test_signal_layers.py runs block/signal_layers.py on the routed database and fails on any signal wire or via above Metal3, because the cells kind of `signoff` does not judge routing layers.
