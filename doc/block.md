@@ -29,7 +29,7 @@ Two copies of each of our cells are placed by block/library_block.tcl, one in a 
 |---|---|
 | die | 76.80 um by 34.02 um |
 | core | 72.00 um by 26.46 um, 7 rows |
-| instances | 40 before fill, 227 with fill cells |
+| instances | 40 before fill, 231 with fill cells |
 | cell area | 1230.16 um2, utilisation 0.646 |
 | router violations | 26 after the first iteration, 10 after the second, 0 after the third |
 | wall time | 34 s for `make library_block` |
