@@ -81,8 +81,12 @@ Bgate_p_least gate_p_least 0 V=min(min(bit_p0 ? v(gate_p0) : 2*vdd, bit_p1 ? v(g
 + min(bit_p2 ? v(gate_p2) : 2*vdd, bit_p3 ? v(gate_p3) : 2*vdd))
 Bgate_n_most gate_n_most 0 V=max(max(bit_n0 ? v(gate_n0) : -vdd, bit_n1 ? v(gate_n1) : -vdd),
 + max(bit_n2 ? v(gate_n2) : -vdd, bit_n3 ? v(gate_n3) : -vdd))
-* A 1 ps step ceiling keeps the interpolated crossings well inside 1 ps.
-.tran 0.5p {stop} 0 1p
+* A step ceiling of 1 ps on the fast edge, which keeps the interpolated crossings well inside
+* 1 ps, and 10 ps on the 2.5 ns edge. Against 1 ps there, on four extracted slices at tt (codes
+* 24), the dead times moved by less than 0.1 ps and the crowbar charge by 6 %, in a tenth of the
+* time.
+.param ceiling='min(10p, max(1p, data_slew/100))'
+.tran 0.5p {stop} 0 {ceiling}
 .include pdslice_measure.inc
 
 .end

@@ -46,8 +46,12 @@ Cpad pad vss 1p
 * One slice, so its own gates are the least and the greatest enabled ones.
 Bgate_p_least gate_p_least 0 V=v(gate_p)
 Bgate_n_most gate_n_most 0 V=v(gate_n)
-* A 1 ps step ceiling keeps the interpolated crossings well inside 1 ps.
-.tran 0.5p {stop} 0 1p
+* A step ceiling of 1 ps on the fast edge, which keeps the interpolated crossings well inside
+* 1 ps, and 10 ps on the 2.5 ns edge. Against 1 ps there, on four extracted slices at tt (codes
+* 24), the dead times moved by less than 0.1 ps and the crowbar charge by 6 %, in a tenth of the
+* time.
+.param ceiling='min(10p, max(1p, data_slew/100))'
+.tran 0.5p {stop} 0 {ceiling}
 .include pdslice_measure.inc
 
 * DELAYS
