@@ -494,3 +494,92 @@ Those scripts were not kept.
        gate_n 12, about 68 in all, some 34.7 um before diffusion breaks.
      - The next plan states its counting rule.
      - ``brief:review:slice_layout_style``.
+
+Review of the slice's leaf layout
+---------------------------------
+
+Findings P1 to P8 come from a design review of the third layout plan (leaves joined on Metal2 and
+Metal3), made from the requirements, the plan and the project's files while the generator was being
+written. The kit's DRC deck (run_drc.py without density) was run on generated leaf strips and via
+cases, and leaf orders were searched for Metal3 track density on a model of the plan's leaves. The
+review did not run OpenROAD, LVS, PEX or ngspice, and did not build the generator. Its scripts were
+not kept. P9 was found by the routed check in library_block and P10 by the sizing test that came
+with the generator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - major
+     - In the best modelled order only 27 of 101 Metal2 tracks crossed the row free of stubs, and
+       GLOBAL_EN and BIT_CAL_N had no Metal1 landing with a free Metal2 path to a row edge.
+     - Every port keeps one landing on the block's Metal2 grid with no Metal2 of the slice within
+       0.41 um over the whole row height.
+     - test_pins.py (a landing on a Metal2 track on every signal pin), test_pin_access.py
+       (OpenROAD's pin access on the slice's LEF), and the routed check of library_block.
+   * - P2
+     - major
+     - The plan's 44 um did not follow from its own rules, which give about 49 um; the first gate of
+       each leaf stands 0.39 um from the output column.
+     - The size is stated as drawn (57.12 um at the start point) with its counting in doc/pdslice.md.
+       Mirroring leaves to share rail diffusions is not done.
+     - ``brief:review:slice_width``.
+   * - P3
+     - major
+     - sp_wn up to 1.0 um was one NMOS finger over 0.96 um, and the p_replica leaf needed 1.60 um of
+       fingers at gp_wn 2.8 and gp_wp 3.6 against 1.55 um for three gate rows.
+     - sp_wn's greatest value is 0.8 um; p_replica is two leaves.
+     - test_slice_layout.cpp, slice_draws_at_sizing_extremes.
+   * - P4
+     - minor
+     - A one-column gate row (0.26 by 0.21 um) breaks M1.d and, with a via, V1.c1; an NMOS-only leaf
+       has no bus a Via1 fits on.
+     - Gate rows grow to 0.43 um and around each landing; every leaf with an output draws a PMOS bus.
+     - drc on the drawn slice (`signoff run`).
+   * - P5
+     - minor
+     - The stub rule "extents in y overlap" misses two stubs in one column less than 0.21 um apart
+       in y, and a Metal3 segment of 0.70 um breaks M3.d.
+     - Stubs keep 0.41 um in x where their extents come within Mn.b in y; segments are at least
+       0.72 um long.
+     - drc on the drawn slice.
+   * - P6
+     - minor
+     - A hand-written leaf order needs 10 Metal3 tracks; searched orders need 7 to 8.
+     - The leaf order in the description was found by a search; a net that finds no track stops
+       the generator.
+     - test_slice_layout.cpp, nine_nets_across_need_a_ninth_track and eight_nets_across_fit.
+   * - P7
+     - minor
+     - The circuit changes add 1.0 and 1.2 um of gate to run and run_b and 1.2 um to p_force, and
+       the split PMOS chains hold GATE_P high through two 0.6 um devices in series when BIT_CAL_P is
+       low, about 40 % weaker by estimate. Not simulated in the review.
+     - The schematic benches are rerun on the changed schematic (doc/pdslice.md). No bench swings the
+       pad in receive mode yet.
+     - ``brief:review:hold_strength``.
+   * - P8
+     - informational
+     - The budget formula, one-row fingers, the via stack and chain copies off the 5 nm grid held;
+       doc/template.md still said that no Metal2 is used inside cells.
+     - doc/template.md names the slice's Metal2 and Metal3.
+     - None.
+   * - P9
+     - major
+     - library_block's routed check failed with four M2.b errors: the power grid's via stack on a
+       rail has a Metal2 pad 0.145 um into the row, and slice stubs ended 0.275 um (one 0.21 um)
+       from the row's edges.
+     - All Metal2 of the slice keeps 0.355 um from the row's edges; the Metal3 tracks move off the
+       0.42 um grid to fit eight between those clearances, the outermost reached on side-capped pads.
+     - The routed check of library_block in `signoff run signoff/ag.toml`.
+   * - P10
+     - major
+     - At gn_wn 0.8 um the quarter-scale n_replica NMOS finger is 0.2 um, too narrow for a contact
+       beside it; at sp_wp 1.4 um p_sense's PMOS did not fit two gate rows with its NMOS.
+     - gn_wn's least value is 1.2 um; p_sense's parallel PMOS devices are two fingers each.
+     - test_slice_layout.cpp, slice_draws_at_sizing_extremes.

@@ -24,3 +24,11 @@ module ag_o21ai_4 (Y, A1, A2, B1);
   input A1, A2, B1;
   assign Y = ~((A1 | A2) & B1);
 endmodule
+
+module ag_pdslice_2 (GATE_P, GATE_N, DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_CAL_N);
+  output GATE_P;
+  output GATE_N;
+  input DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_CAL_N;
+  assign GATE_P = ~(BIT_CAL_P & (ODT_EN | (GLOBAL_EN & DATA_IN)));
+  assign GATE_N = BIT_CAL_N & (ODT_EN | (GLOBAL_EN & ~DATA_IN));
+endmodule

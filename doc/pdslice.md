@@ -1,6 +1,6 @@
 # Pre-driver slice ag_pdslice_2
 
-ag_pdslice_2 drives the gates of one leg of the segmented pad driver. It takes the pad's data, the output enable, the termination enable and the leg's two calibration bits, and it sets the gates of the leg's pull-up PMOS and pull-down NMOS. GATE_P drives the PMOS, so the pull-up conducts while GATE_P is low. GATE_N drives the NMOS, so the pull-down conducts while GATE_N is high. Section 3 of the High-Speed Impedance-Compensated Pad Cell Architecture & Specification places four of these slices, LEG_0_PREDRV to LEG_3_PREDRV, in its driver_logic_segmented netlist, and our ports are the ones those instances connect. The description cells/ag_pdslice_2.json holds the pins, their functions, the stages of the circuit below and their sizing. The slice exists as a schematic (`make slice-schematic` writes build/slice/ag_pdslice_2.cdl); its layout is not drawn yet.
+ag_pdslice_2 drives the gates of one leg of the segmented pad driver. It takes the pad's data, the output enable, the termination enable and the leg's two calibration bits, and it sets the gates of the leg's pull-up PMOS and pull-down NMOS. GATE_P drives the PMOS, so the pull-up conducts while GATE_P is low. GATE_N drives the NMOS, so the pull-down conducts while GATE_N is high. Section 3 of the High-Speed Impedance-Compensated Pad Cell Architecture & Specification places four of these slices, LEG_0_PREDRV to LEG_3_PREDRV, in its driver_logic_segmented netlist, and our ports are the ones those instances connect. The description cells/ag_pdslice_2.json holds the pins, their functions, the stages of the circuit below and their sizing. `aglo draw` draws its layout and `aglo schematic` writes its schematic, each from the description.
 
 ## Ports
 
@@ -86,8 +86,49 @@ The replicas cost 17 % of the slice's device width and 37 % of its gate area, mo
 
 In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 134 uA and a mean of 0.0066 uA. The same bench on the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas add 26 uA to the peak, and most of it comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage (review finding S5). Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
 
-## Layout, not drawn yet
+## Layout
 
-The review of the schematic (findings S8 to S11 in doc/design_review.rst) showed that a Metal1 channel between the device rows cannot carry this circuit's nets in one 3.78 um row. A second plan, with a two-layer grid router inside the cell and Metal2 declared as OBS, was reviewed in turn (findings L1 to L7). On the 0.42 um Metal1 grid, r channel tracks leave 2.80 - 0.42 r um for the NMOS and PMOS finger heights together, while the circuit needs four to six tracks even at its best stage order. Both plans are withdrawn.
+`aglo draw ag_pdslice_2` draws the slice as one flat cell in the row template, 57.12 um wide (119 sites) at the start-point sizing. It passes `signoff`'s drc, lvs, pex, lef, original, abutment and logic checks, and the routed check in library_block (doc/block.md).
 
-The next plan starts from the review's suggestion L6: the static enables and the drivers as separate template cells, wired by the block router on Metal2 and Metal3, which needs no exception to the template. Either way the slice is wider than the plan's 13 to 15 um (about 35 um of gate columns at the start-point sizing) and the block widens with it, so doc/block.md and the OUT corridor follow from the chosen style.
+Two earlier plans were withdrawn after review (findings S8 to S11 and L1 to L7 in doc/design_review.rst), because a Metal1 channel between the device rows cannot carry this circuit's nets in one 3.78 um row. This one follows L6's direction inside one cell. The stages are drawn as small gates in the style of our other cells, and the nets between them run over the devices on Metal2 and Metal3. Its own review is findings P1 to P8.
+
+### Leaves
+
+The slice is a row of 21 leaves that abut. A leaf is a group of gate columns at the contacted pitch (0.51 um) in the style of ag_a21oi_4: an NMOS row, one gate row per input in the gap (0.21 um tall, so that a Via1 lands on it), a PMOS row, and the template's rails, taps, NWell and pSD. Each leaf holds one stage or part of one, so each device row of a leaf has one wired net besides its rail. That is the stage's output, with its contacts on the gap side, joined by an NMOS bus, a PMOS bus and a column at the leaf's left edge. Rail contacts sit on the far side. A column may have a finger in one row only. The diffusion then breaks under it, and the diffusions on both sides of the break carry contacts (0.51 um between contact centres leaves exactly Act.b's 0.21 um of field). Leaves abut at any point of the 5 nm grid, and only the slice is rounded to whole sites.
+
+The leaves are stick plans in the "leaves" list of cells/ag_pdslice_2.json. Each column names its input, its NMOS and PMOS width parameters and, for the capacitors, its length. Each diffusion is `o` (output), `r` (rail), `-` (chain, no contact) or `.` (none). LVS against the schematic, which `aglo schematic` writes from the topology alone, checks that the two agree.
+
+| leaves | stage | columns |
+|---|---|---|
+| odt, run_b, run, p_enable_b, p_enable, p_force_b, p_force, n_enable_b, n_force_b | static enables | 1 or 2 each |
+| gate_p_pulldown | GATE_P's three (n_ok, DATA_IN, p_enable) NMOS chains, no PMOS | 9 |
+| gate_p_pullup | GATE_P's three (p_force, DATA_IN) PMOS chains, the p_force NMOS | 6 |
+| gate_p_static | GATE_P's (p_force, p_enable) and (p_force, n_ok) PMOS chains, no NMOS | 4 |
+| gate_n_pulldown | GATE_N's two (n_force_b, DATA_IN) NMOS chains, the n_force_b PMOS | 4 |
+| gate_n_static | GATE_N's (n_force_b, n_enable_b) and (n_force_b, p_ok_b) NMOS chains, no PMOS | 4 |
+| gate_n_pullup | GATE_N's three (p_ok_b, DATA_IN, n_enable_b) PMOS chains, no NMOS | 9 |
+| p_sense, n_sense | sensing gates, the wide parallel devices as two fingers | 4 each |
+| p_replica_pulldown, p_replica_pullup, n_replica | replicas | 4, 2 and 5 |
+| replica_loads | the PMOS capacitor as two 1.1 by 1.0 um fingers, the NMOS one as two 0.5 by 0.6 um | 4 |
+
+With r gate rows a leaf has 2.72 - 0.39 r um for its NMOS and PMOS finger heights together, at most 0.96 um of NMOS and 1.24 um of PMOS. A row with both an output and a rail contact band needs at least 0.64 um (NMOS) or 0.69 um (PMOS), so a leaf holds three inputs at most. tests/unit/test_slice_layout.cpp draws the slice with each sizing parameter at its least and greatest value, one at a time and all together. Two ranges were narrowed where a finger did not fit: sp_wn's greatest value is 0.8 um and gn_wn's least is 1.2 um, where a quarter-scale replica finger of 0.2 um left no room for a contact.
+
+### Circuit changes for the leaves
+
+- A shared node between fingers needs a third contact band. gate_p's PMOS network, p_force over (DATA_IN | p_enable | n_ok), is therefore three chains from the output to VDD, each with its own p_force device: p_force over DATA_IN at gp_wp, and p_force over p_enable and p_force over n_ok at static_wp. gate_n's NMOS network is split the same way.
+- A chain wider than one finger is drawn as copies, and the topology lists the copies, because LVS merges parallel devices but not parallel chains. A width written "gp_wn/3" is one of three equal copies. gp_wp's greatest value is 3.6 um, so that a third stays within one PMOS finger.
+- The replicas' stacks had gates tied to VDD and VSS, which a leaf cannot reach without crossing its own device row. They take run and run_b instead, which are high and low whenever the replica switches. When run is low the stacks are off, and the gated pull-ups hold the replicas at "other side on" as before.
+
+### Wiring between leaves
+
+Each net that joins leaves runs on one horizontal Metal3 segment, from its leftmost to its rightmost pin. The eight Metal3 tracks lie at the least pitch (0.41 um) from y = 0.455 um to 3.325 um, and the nets take them by the left-edge rule over the whole range their stubs may take. Each pin (an input's gate row or an output's PMOS bus) is reached by a vertical Metal2 stub from a Via1 on the pin to a Via2 on the segment. Two stubs whose extents in y come within Mn.b of each other stand at least 0.41 um apart in x, and every stub and segment is at least 0.72 um long (Mn.d). A gate row or bus grows to the right where its stub lands, and a leaf where a stub finds no room grows by one Metal2 pitch and the slice is wired again. The generator stops with a message when a net finds no track.
+
+The block's power grid drops via stacks on the rails wherever a strap crosses, with a Metal2 pad reaching 0.145 um into the row. All Metal2 of the slice therefore keeps 0.355 um from the row's edges, and the outermost tracks are reached on a Metal2 pad with its endcaps to the sides. The tracks are off the block's 0.42 um Metal3 grid, so each segment closes two of the block's tracks over its length.
+
+### Pins and LEF
+
+Each port is the Metal1 of its net, as in the kit's cells. DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P and BIT_CAL_N are on gate rows and GATE_P and GATE_N on PMOS buses. Every port keeps one Via1 landing on the block's Metal2 track grid (0.48 um from the cell's origin) with no Metal2 of the slice within 0.41 um over the whole row height, so the block's router can leave the row on Metal2 there. The LEF pin holds all of the net's metal, Metal2 and Metal3 included, and the other nets' metal is OBS shape by shape.
+
+### Size
+
+At the start-point sizing the leaves take 73 gate columns and the slice is 57.12 um wide, against 35 um of gate columns in the withdrawn plans. Of that, the gate columns take about 37 um, the capacitors' long gates 2.7 um more, the ends of 21 leaves about 13.5 um, and the widening where stubs found no room about 3 um. The leaf order in the description came from a random local search over orders that kept the one with the least drawn width (57.12 um, against 59.52 um for the order the track-density search gave); the search script was not kept. The block widens with it (doc/block.md).

@@ -31,7 +31,7 @@ Gate contacts sit in rows between the NMOS and PMOS rows, each 0.14 um (`Cnt_e`)
 
 ## Pins
 
-Signal pins are Metal1 shapes on Metal1.pin with a label on Metal1.text. The LEF pin of a net holds all of that net's Metal1, as in the kit's LEF. Each signal pin covers at least two Metal2 track positions (0.48 um apart in x) and one Metal1 track (0.42 um apart in y), with the tracks at the cell origin. Metal2 is not used inside cells.
+Signal pins are Metal1 shapes on Metal1.pin with a label on Metal1.text. The LEF pin of a net holds all of that net's Metal1, as in the kit's LEF. Each signal pin covers at least two Metal2 track positions (0.48 um apart in x) and one Metal1 track (0.42 um apart in y), with the tracks at the cell origin. Metal2 is not used inside the gates. ag_pdslice_2 joins its leaves on Metal2 and Metal3 (doc/pdslice.md), keeps one landing per port clear of its own Metal2, and lists its Metal2 and Metal3 in its LEF.
 
 ## Cell sizes
 
