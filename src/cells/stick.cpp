@@ -571,10 +571,10 @@ std::unique_ptr<layout::CellLayout> draw_leaves(const kit::Kit& kit, const Descr
                 continue;
             }
             const Coord y_track = track_y.at(wiring.track.at(bar.net));
-            lay.via(1, stub.x, (bar.rect.y0 + bar.rect.y1) / 2);
+            lay.via(1, bar.net, stub.x, (bar.rect.y0 + bar.rect.y1) / 2);
             lay.metal(2, bar.net, {stub.x - metal_half, stub.y0, stub.x + metal_half, stub.y1});
             if (stub.pad) lay.metal(2, bar.net, {stub.x - stub.half, y_track - metal_half, stub.x + stub.half, y_track + metal_half});
-            lay.via(2, stub.x, y_track);
+            lay.via(2, bar.net, stub.x, y_track);
         }
         for (const auto& [net, range] : wiring.segment) {
             const Coord y = track_y.at(wiring.track.at(net));

@@ -132,10 +132,12 @@ void CellLayout::metal(int level, const std::string& net, const Rect& rect) {
     upper_[level][net] += geometry::to_set(rect);
 }
 
-void CellLayout::via(int level, Coord x, Coord y) {
+void CellLayout::via(int level, const std::string& net, Coord x, Coord y) {
     if (level != 1 && level != 2) throw std::logic_error(name_ + ": no Via" + std::to_string(level) + " here");
     const Coord half = (level == 1 ? rules_.via1_size : rules_.via_size) / 2;
-    shapes_.add(level == 1 ? layers_.via1 : layers_.via2, Rect{x - half, y - half, x + half, y + half});
+    const Rect cut{x - half, y - half, x + half, y + half};
+    shapes_.add(level == 1 ? layers_.via1 : layers_.via2, cut);
+    cuts_[level][net] += geometry::to_set(cut);
 }
 
 void CellLayout::contact(const std::string& net, Coord x, Coord y) {

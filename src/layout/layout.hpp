@@ -116,6 +116,8 @@ public:
     const std::map<std::string, geometry::PolygonSet>& metal1_nets() const { return nets_; }
     // Metal2 and Metal3 per net, by level
     const std::map<int, std::map<std::string, geometry::PolygonSet>>& upper_nets() const { return upper_; }
+    // Via1 and Via2 cuts per net, by level
+    const std::map<int, std::map<std::string, geometry::PolygonSet>>& cuts() const { return cuts_; }
 
     // VOCABULARY
     void rails_and_wells();
@@ -129,7 +131,7 @@ public:
     void poly_contact(const std::string& net, Coord x, Coord y);
     void pin(const Pin& pin, const Rect& access);
     void metal(int level, const std::string& net, const Rect& rect);  // level 2 or 3
-    void via(int level, Coord x, Coord y);                            // centred on (x, y); Via1 or Via2
+    void via(int level, const std::string& net, Coord x, Coord y);    // centred on (x, y); Via1 or Via2
 
 private:
     const kit::Kit& kit_;
@@ -141,6 +143,7 @@ private:
     geometry::ShapeSet shapes_;
     std::map<std::string, geometry::PolygonSet> nets_;
     std::map<int, std::map<std::string, geometry::PolygonSet>> upper_;
+    std::map<int, std::map<std::string, geometry::PolygonSet>> cuts_;
     std::vector<Pin> pins_;
 };
 

@@ -2,6 +2,7 @@
 
 #include <cstdlib>
 #include <map>
+#include <vector>
 #include <stdexcept>
 #include <sstream>
 
@@ -56,12 +57,17 @@ std::string lef(const layout::CellLayout& cell, const std::string& source) {
     out << "  SIZE " << micrometres(cell.width()) << " BY " << micrometres(cell.row().height) << " ;\n";
     out << "  SYMMETRY X Y ;\n  SITE CoreSite ;\n";
 
-    // Metal1, Metal2 and Metal3 per net
-    std::map<int, std::map<std::string, geometry::PolygonSet>> levels = cell.upper_nets();
-    levels[1] = cell.metal1_nets();
-    std::map<int, geometry::PolygonSet> obstruction;
-    for (const auto& [level, nets] : levels)
-        for (const auto& [net, shapes] : nets) obstruction[level] += shapes;
+    // Metal1 to Metal3 and the cuts between them per net, in the LEF's order of layers
+    std::map<std::string, std::map<std::string, geometry::PolygonSet>> by_layer;
+    by_layer["Metal1"] = cell.metal1_nets();
+    for (const auto& [level, nets] : cell.upper_nets()) by_layer["Metal" + std::to_string(level)] = nets;
+    for (const auto& [level, nets] : cell.cuts()) by_layer["Via" + std::to_string(level)] = nets;
+    std::vector<std::pair<std::string, std::map<std::string, geometry::PolygonSet>>> levels;
+    for (const auto* name : {"Metal1", "Via1", "Metal2", "Via2", "Metal3"})
+        if (by_layer.count(name)) levels.emplace_back(name, by_layer[name]);
+    std::map<std::string, geometry::PolygonSet> obstruction;
+    for (const auto& [layer, nets] : levels)
+        for (const auto& [net, shapes] : nets) obstruction[layer] += shapes;
 
     for (const auto& pin : cell.pins()) {
         if (cell.metal1_nets().find(pin.name) == cell.metal1_nets().end())
@@ -71,22 +77,23 @@ std::string lef(const layout::CellLayout& cell, const std::string& source) {
         out << "    USE " << use(pin) << " ;\n";
         if (pin.use != layout::Use::signal) out << "    SHAPE ABUTMENT ;\n";
         out << "    PORT\n";
-        for (const auto& [level, nets] : levels) {
+        for (const auto& [layer, nets] : levels) {
             const auto found = nets.find(pin.name);
             if (found == nets.end()) continue;
-            obstruction[level] -= found->second;
-            out << "      LAYER Metal" << level << " ;\n";
+            obstruction[layer] -= found->second;
+            out << "      LAYER " << layer << " ;\n";
             rects(out, found->second);
         }
         out << "    END\n  END " << pin.name << "\n";
     }
     bool any = false;
-    for (const auto& [level, shapes] : obstruction) any = any || !shapes.empty();
+    for (const auto& [layer, shapes] : obstruction) any = any || !shapes.empty();
     if (any) {
         out << "  OBS\n";
-        for (const auto& [level, shapes] : obstruction) {
+        for (const auto& [layer, nets] : levels) {
+            const auto& shapes = obstruction[layer];
             if (shapes.empty()) continue;
-            out << "      LAYER Metal" << level << " ;\n";
+            out << "      LAYER " << layer << " ;\n";
             rects(out, shapes);
         }
         out << "  END\n";

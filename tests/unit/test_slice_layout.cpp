@@ -4,6 +4,7 @@
 #include "cells/description.hpp"
 #include "cells/generator.hpp"
 #include "cells/stick.hpp"
+#include "views/views.hpp"
 
 #include <boost/json.hpp>
 
@@ -102,6 +103,22 @@ BOOST_AUTO_TEST_CASE(slice_draws_with_every_port) {
     BOOST_TEST(cell->width() % cell->row().site == 0);
     BOOST_TEST(cell->upper_nets().at(2).count("DATA_IN") == 1u);
     BOOST_TEST(cell->upper_nets().at(3).count("GATE_P") == 1u);
+}
+
+// The router of a block must see the slice's cuts, or it lands a Via1 half over one of them.
+BOOST_AUTO_TEST_CASE(slice_lef_lists_its_cuts) {
+    const Description d = Description::load(slice_file);
+    const auto cell = aglo::cells::draw(real_kit(), d, start_sizing(d));
+    const std::string lef = aglo::views::lef(*cell, "cells/ag_pdslice_2.json");
+    const auto pin = lef.find("  PIN DATA_IN");
+    const auto pin_end = lef.find("  END DATA_IN");
+    const auto obstruction = lef.find("  OBS");
+    BOOST_REQUIRE(pin != std::string::npos && pin_end != std::string::npos && obstruction != std::string::npos);
+    for (const std::string layer : {"LAYER Via1 ;", "LAYER Via2 ;", "LAYER Metal2 ;", "LAYER Metal3 ;"}) {
+        const auto in_pin = lef.find(layer, pin);
+        BOOST_TEST((in_pin != std::string::npos && in_pin < pin_end), "DATA_IN's pin lacks " << layer);
+        BOOST_TEST(lef.find(layer, obstruction) != std::string::npos, "OBS lacks " << layer);
+    }
 }
 
 // Every sizing parameter at its least and greatest value, one at a time and all together
