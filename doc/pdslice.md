@@ -69,22 +69,26 @@ In termination (ODT_EN high) p_force and n_force_b drive both outputs directly a
 
 ## Results on the schematic
 
-The slice is not drawn yet, so these figures come from its schematic (`make slice-schematic`, then `signoff sim signoff/slice_schematic.toml BENCH --schematic`), not from an extraction. Every locked row holds on it. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
+These figures come from the slice's schematic, not from an extraction. It is the schematic with the circuit changes for the leaves, which the layout section lists. Each driver chain has its own force device, the wide chains are equal copies (gp_wn/3, gp_wp/3, gn_wn/2 and gn_wp/3), and the replicas' stacks are gated by run and run_b where their gates were tied to VDD and VSS. The sizing is the start point, and the benches are the ones with a 10 ps step ceiling on the 2.5 ns edge. The schematic was written by `make slice-schematic`, and the benches ran as `signoff sim signoff/slice_schematic.toml BENCH --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C -j 4`, with `--samples 0` for crossleg so that its mismatch rows were left out. Every locked row holds on it. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
 
 | corner | DATA_IN slew (ps) | dead time pull-up / pull-down, one slice (ps) | least cross-leg dead time pull-up / pull-down over six codes (ps) | DATA_IN falling to GATE_P off / GATE_N on (ps) | DATA_IN rising to GATE_N off / GATE_P on (ps) |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 18.6 | 255 / 231 | 174 / 197 | 148 / 561 | 93 / 440 |
-| typ_1p20V_25C | 2507 | 385 / 383 | 270 / 296 | 525 / 1201 | 476 / 1113 |
-| slow_1p08V_125C | 18.6 | 387 / 375 | 260 / 320 | 229 / 859 | 146 / 707 |
-| slow_1p08V_125C | 2507 | 521 / 567 | 356 / 452 | 757 / 1652 | 673 / 1558 |
-| fast_1p32V_m40C | 18.6 | 165 / 151 | 113 / 127 | 97 / 364 | 66 / 301 |
-| fast_1p32V_m40C | 2507 | 261 / 247 | 181 / 181 | 340 / 829 | 334 / 803 |
+| typ_1p20V_25C | 18.6 | 255 / 226 | 178 / 188 | 148 / 573 | 102 / 469 |
+| typ_1p20V_25C | 2507 | 380 / 340 | 271 / 251 | 522 / 1213 | 522 / 1156 |
+| slow_1p08V_125C | 18.6 | 388 / 368 | 268 / 304 | 228 / 879 | 162 / 760 |
+| slow_1p08V_125C | 2507 | 509 / 502 | 358 / 384 | 758 / 1668 | 742 / 1617 |
+| fast_1p32V_m40C | 18.6 | 165 / 147 | 116 / 120 | 96 / 372 | 71 / 319 |
+| fast_1p32V_m40C | 2507 | 265 / 217 | 186 / 151 | 330 / 837 | 368 / 835 |
 
-The mismatch rows ran with 30 samples at each of the three corners (`signoff sim signoff/slice_schematic.toml crossleg --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C`), so at ff too, which the locked rows leave out. The least cross-leg dead time over those 180 runs was 119 ps for the pull-up (codes 255 and 24) and 52 ps for the pull-down (codes 255 and 129), both at ff on the 2.5 ns edge. The largest crowbar charge was 0.037 fC in one slice's leg and 0.19 fC across the pad (ss, code 129, 2.5 ns), against the 1 fC stretch rows. The deadtime bench ran in 19 s on this machine. The cross-leg run, 36 nominal runs and 270 mismatch samples, took 32 min on eight cores and 254 min of processor time; the locked rows alone (36 runs and 90 samples at tt) took 13 min and 103 min of processor time in a run with the earlier, smaller replica capacitor, so about 50 min on two cores. That is an estimate from the processor time, not a run under taskset, which waits for the extracted slice.
+The same runs with the earlier 1 ps step ceiling on both edges gave these dead times and delays within 0.1 ps. Against the schematic before the change, run with that ceiling, the pull-up dead times moved by 12 ps or less. The pull-down dead times on the 2.5 ns edge are shorter, in one slice by 43 ps at typ (383 to 340 ps), 65 ps at ss and 30 ps at ff, and across legs by 45, 68 and 30 ps. GATE_N turns off later, by up to 69 ps (ss, 2.5 ns edge), while its replica's devices are as before. The copies cause it, not the split chains. With gate_n's two NMOS copies merged back into one chain at gn_wn, and everything else as above, the pull-down dead time in one slice on the 2.5 ns edge was 385 ps at typ and 569 ps at ss (383 and 567 ps before the change). That copy is not kept.
 
-The replicas cost 17 % of the slice's device width and 37 % of its gate area, most of it in the two capacitors. On a copy of the schematic with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 56 ps (18.6 ps edge) and 22 ps (2.5 ns edge), against 255 and 385 ps with them. With the replicas, GATE_N turns on 194 ps (18.6 ps edge) and 321 ps (2.5 ns edge) later, and GATE_P 94 and 210 ps later. That copy is not kept; it was made by deleting the replica stages from the schematic and tying p_replica to VDD and n_replica to VSS.
+The mismatch rows ran at typ only, with the 30 samples of the locked rows (`signoff sim signoff/slice_schematic.toml crossleg --schematic --corner typ_1p20V_25C -j 4`). The least cross-leg dead time over those 90 samples was 213 ps for the pull-up (code 255) and 116 ps for the pull-down (code 129), both on the 2.5 ns edge. The mismatch runs at ss and ff, and at the hot ff corner of finding S3 (fast_1p32V_125C), were not repeated on this schematic. On the schematic before the change, the least over the three corners was 119 ps for the pull-up and 52 ps for the pull-down, both at ff on the 2.5 ns edge. In the nominal runs the largest crowbar charge was 0.033 fC in one slice's leg and 0.17 fC across the pad (both at ss on the 2.5 ns edge, the pad's at code 129), and it was 0.14 fC across the pad in the mismatch samples at typ, against the 1 fC stretch rows.
 
-In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt gave a peak supply current of 134 uA and a mean of 0.0066 uA. The same bench on the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas add 26 uA to the peak, and most of it comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage (review finding S5). Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
+On this machine, shared with other jobs, the deadtime bench ran in 23 s and the cross-leg bench's 36 nominal runs in 4 min 32 s on four cores (17 min of processor time). The cross-leg run at typ with mismatch, 12 nominal runs and 90 samples, took 6 min 29 s on four cores (25 min of processor time).
+
+The replicas cost 16 % of the slice's device width and 36 % of its gate area, most of it in the two capacitors (17 % and 37 % before the change, which gave each static chain of the drivers a force device of its own). The following comparison was made on the schematic before the change and not repeated. On a copy with the replicas removed and the sense gates seeing their own slice only, the single-slice bench at tt gave pull-up dead times of 56 ps (18.6 ps edge) and 22 ps (2.5 ns edge), against 255 and 385 ps with them. With the replicas, GATE_N turned on 194 ps (18.6 ps edge) and 321 ps (2.5 ns edge) later, and GATE_P 94 and 210 ps later. That copy is not kept. It was made by deleting the replica stages from the schematic and tying p_replica to VDD and n_replica to VSS.
+
+In receive mode (ODT_EN and GLOBAL_EN high, both calibration bits set, DATA_IN toggling with 100 ps edges), benches/pdslice_receive.sp at tt (`signoff sim signoff/slice_schematic.toml receive --schematic --corner typ_1p20V_25C -j 4`, 14 s) gave a peak supply current of 131 uA and a mean of 0.0078 uA, against 134 uA and 0.0066 uA before the change. On the schematic before the change, the copy without replicas gave 108 uA and 0.0011 uA, so the gated replicas added 26 uA to the peak, and most of the peak comes from DATA_IN's edges reaching the two drivers, whose outputs are held. The peak is therefore not at leakage (review finding S5). Keeping DATA_IN out of the drivers in receive mode would take a gate in front of them, on the data path.
 
 ## Layout
 
