@@ -29,11 +29,21 @@ MACRO ag_pdslice_2
         RECT 22.135 2.340 22.295 2.730 ;
         RECT 30.640 2.340 30.800 2.885 ;
         RECT 32.815 2.340 32.975 2.885 ;
+      LAYER Via1 ;
+        RECT 15.980 1.430 16.170 1.620 ;
+        RECT 21.780 2.140 21.970 2.330 ;
+        RECT 31.950 2.140 32.140 2.330 ;
+        RECT 22.655 2.495 22.845 2.685 ;
       LAYER Metal2 ;
         RECT 15.975 1.380 16.175 2.240 ;
         RECT 21.775 1.805 21.975 2.525 ;
         RECT 31.945 1.805 32.145 2.525 ;
         RECT 22.650 1.950 22.850 2.735 ;
+      LAYER Via2 ;
+        RECT 15.980 2.000 16.170 2.190 ;
+        RECT 21.780 2.000 21.970 2.190 ;
+        RECT 22.655 2.000 22.845 2.190 ;
+        RECT 31.950 2.000 32.140 2.190 ;
       LAYER Metal3 ;
         RECT 15.930 1.995 32.190 2.195 ;
     END
@@ -62,11 +72,21 @@ MACRO ag_pdslice_2
         RECT 50.535 2.340 50.695 2.730 ;
         RECT 45.290 2.340 45.450 2.785 ;
         RECT 48.485 2.340 48.645 2.785 ;
+      LAYER Via1 ;
+        RECT 2.145 1.270 2.335 1.460 ;
+        RECT 45.290 2.140 45.480 2.330 ;
+        RECT 51.845 2.140 52.035 2.330 ;
+        RECT 44.460 2.470 44.650 2.660 ;
       LAYER Metal2 ;
         RECT 2.140 1.165 2.340 1.885 ;
         RECT 45.285 1.540 45.485 2.380 ;
         RECT 51.840 1.540 52.040 2.380 ;
         RECT 44.455 1.540 44.655 2.710 ;
+      LAYER Via2 ;
+        RECT 2.145 1.590 2.335 1.780 ;
+        RECT 44.460 1.590 44.650 1.780 ;
+        RECT 45.290 1.590 45.480 1.780 ;
+        RECT 51.845 1.590 52.035 1.780 ;
       LAYER Metal3 ;
         RECT 2.095 1.585 52.085 1.785 ;
     END
@@ -83,6 +103,14 @@ MACRO ag_pdslice_2
         RECT 51.385 1.650 52.155 1.860 ;
         RECT 23.505 1.675 26.825 1.885 ;
         RECT 14.255 2.040 14.685 2.250 ;
+      LAYER Via1 ;
+        RECT 19.185 1.020 19.375 1.210 ;
+        RECT 46.190 1.020 46.380 1.210 ;
+        RECT 5.350 1.660 5.540 1.850 ;
+        RECT 31.540 1.660 31.730 1.850 ;
+        RECT 51.435 1.660 51.625 1.850 ;
+        RECT 23.555 1.685 23.745 1.875 ;
+        RECT 14.305 2.050 14.495 2.240 ;
       LAYER Metal2 ;
         RECT 5.345 1.610 5.545 2.650 ;
         RECT 19.180 0.970 19.380 2.650 ;
@@ -91,6 +119,14 @@ MACRO ag_pdslice_2
         RECT 46.185 0.970 46.385 2.650 ;
         RECT 51.430 1.610 51.630 2.650 ;
         RECT 14.300 1.965 14.500 2.685 ;
+      LAYER Via2 ;
+        RECT 5.350 2.410 5.540 2.600 ;
+        RECT 14.305 2.410 14.495 2.600 ;
+        RECT 19.185 2.410 19.375 2.600 ;
+        RECT 23.555 2.410 23.745 2.600 ;
+        RECT 31.540 2.410 31.730 2.600 ;
+        RECT 46.190 2.410 46.380 2.600 ;
+        RECT 51.435 2.410 51.625 2.600 ;
       LAYER Metal3 ;
         RECT 5.300 2.405 51.675 2.605 ;
     END
@@ -103,10 +139,18 @@ MACRO ag_pdslice_2
         RECT 34.695 1.260 35.665 1.470 ;
         RECT 37.700 1.650 38.475 1.860 ;
         RECT 54.080 1.650 54.795 1.860 ;
+      LAYER Via1 ;
+        RECT 34.745 1.270 34.935 1.460 ;
+        RECT 38.235 1.660 38.425 1.850 ;
+        RECT 54.555 1.660 54.745 1.850 ;
       LAYER Metal2 ;
         RECT 34.740 1.220 34.940 2.240 ;
         RECT 38.230 1.565 38.430 2.285 ;
         RECT 54.550 1.565 54.750 2.285 ;
+      LAYER Via2 ;
+        RECT 34.745 2.000 34.935 2.190 ;
+        RECT 38.235 2.000 38.425 2.190 ;
+        RECT 54.555 2.000 54.745 2.190 ;
       LAYER Metal3 ;
         RECT 34.695 1.995 54.795 2.195 ;
     END
@@ -119,10 +163,18 @@ MACRO ag_pdslice_2
         RECT 41.770 1.260 42.200 1.470 ;
         RECT 40.195 1.650 40.945 1.860 ;
         RECT 56.165 1.650 56.595 1.860 ;
+      LAYER Via1 ;
+        RECT 41.820 1.270 42.010 1.460 ;
+        RECT 40.245 1.660 40.435 1.850 ;
+        RECT 56.215 1.660 56.405 1.850 ;
       LAYER Metal2 ;
         RECT 41.815 0.960 42.015 1.680 ;
         RECT 40.240 1.130 40.440 1.900 ;
         RECT 56.210 1.130 56.410 1.900 ;
+      LAYER Via2 ;
+        RECT 40.245 1.180 40.435 1.370 ;
+        RECT 41.820 1.180 42.010 1.370 ;
+        RECT 56.215 1.180 56.405 1.370 ;
       LAYER Metal3 ;
         RECT 40.195 1.175 56.455 1.375 ;
     END
@@ -134,9 +186,15 @@ MACRO ag_pdslice_2
       LAYER Metal1 ;
         RECT 37.190 1.260 38.065 1.470 ;
         RECT 39.685 1.260 40.115 1.470 ;
+      LAYER Via1 ;
+        RECT 37.240 1.270 37.430 1.460 ;
+        RECT 39.735 1.270 39.925 1.460 ;
       LAYER Metal2 ;
         RECT 37.235 0.720 37.435 1.510 ;
         RECT 39.730 0.720 39.930 1.510 ;
+      LAYER Via2 ;
+        RECT 37.240 0.770 37.430 0.960 ;
+        RECT 39.735 0.770 39.925 0.960 ;
       LAYER Metal3 ;
         RECT 37.190 0.765 39.975 0.965 ;
     END
@@ -148,11 +206,17 @@ MACRO ag_pdslice_2
       LAYER Metal1 ;
         RECT 53.570 1.260 54.385 1.470 ;
         RECT 55.655 1.260 56.085 1.470 ;
+      LAYER Via1 ;
+        RECT 53.620 1.270 53.810 1.460 ;
+        RECT 55.705 1.270 55.895 1.460 ;
       LAYER Metal2 ;
         RECT 53.570 0.355 53.860 0.555 ;
         RECT 55.655 0.355 55.945 0.555 ;
         RECT 53.615 0.555 53.815 1.510 ;
         RECT 55.700 0.555 55.900 1.510 ;
+      LAYER Via2 ;
+        RECT 53.620 0.360 53.810 0.550 ;
+        RECT 55.705 0.360 55.895 0.550 ;
       LAYER Metal3 ;
         RECT 53.570 0.355 55.945 0.555 ;
     END
@@ -361,6 +425,46 @@ MACRO ag_pdslice_2
         RECT 17.765 2.440 17.925 2.830 ;
         RECT 4.450 2.670 4.610 3.060 ;
         RECT 7.135 2.670 7.295 3.060 ;
+      LAYER Via1 ;
+        RECT 18.675 0.630 18.865 0.820 ;
+        RECT 20.350 0.630 20.540 0.820 ;
+        RECT 45.680 0.630 45.870 0.820 ;
+        RECT 20.860 1.020 21.050 1.210 ;
+        RECT 8.345 1.130 8.535 1.320 ;
+        RECT 0.570 1.270 0.760 1.460 ;
+        RECT 4.840 1.270 5.030 1.460 ;
+        RECT 13.285 1.270 13.475 1.460 ;
+        RECT 28.290 1.270 28.480 1.460 ;
+        RECT 29.455 1.270 29.645 1.460 ;
+        RECT 31.030 1.270 31.220 1.460 ;
+        RECT 42.985 1.270 43.175 1.460 ;
+        RECT 50.925 1.270 51.115 1.460 ;
+        RECT 23.045 1.295 23.235 1.485 ;
+        RECT 21.370 1.410 21.560 1.600 ;
+        RECT 46.700 1.410 46.890 1.600 ;
+        RECT 10.905 1.520 11.095 1.710 ;
+        RECT 3.195 1.660 3.385 1.850 ;
+        RECT 13.795 1.660 13.985 1.850 ;
+        RECT 35.835 1.660 36.025 1.850 ;
+        RECT 43.495 1.660 43.685 1.850 ;
+        RECT 17.115 1.820 17.305 2.010 ;
+        RECT 6.555 2.050 6.745 2.240 ;
+        RECT 44.005 2.050 44.195 2.240 ;
+        RECT 24.065 2.075 24.255 2.265 ;
+        RECT 1.025 2.140 1.215 2.330 ;
+        RECT 3.605 2.140 3.795 2.330 ;
+        RECT 18.285 2.140 18.475 2.330 ;
+        RECT 27.900 2.140 28.090 2.330 ;
+        RECT 29.910 2.140 30.100 2.330 ;
+        RECT 36.245 2.140 36.435 2.330 ;
+        RECT 38.645 2.140 38.835 2.330 ;
+        RECT 39.345 2.140 39.535 2.330 ;
+        RECT 41.430 2.140 41.620 2.330 ;
+        RECT 53.230 2.140 53.420 2.330 ;
+        RECT 56.625 2.140 56.815 2.330 ;
+        RECT 17.570 2.240 17.760 2.430 ;
+        RECT 4.450 2.470 4.640 2.660 ;
+        RECT 12.895 2.470 13.085 2.660 ;
       LAYER Metal2 ;
         RECT 0.975 0.355 1.265 0.555 ;
         RECT 4.790 0.355 5.080 0.555 ;
@@ -412,6 +516,46 @@ MACRO ag_pdslice_2
         RECT 27.850 3.225 28.140 3.425 ;
         RECT 29.405 3.225 29.695 3.425 ;
         RECT 39.295 3.225 39.585 3.425 ;
+      LAYER Via2 ;
+        RECT 1.025 0.360 1.215 0.550 ;
+        RECT 4.840 0.360 5.030 0.550 ;
+        RECT 13.795 0.360 13.985 0.550 ;
+        RECT 17.570 0.360 17.760 0.550 ;
+        RECT 44.005 0.360 44.195 0.550 ;
+        RECT 45.680 0.360 45.870 0.550 ;
+        RECT 0.570 0.770 0.760 0.960 ;
+        RECT 6.555 0.770 6.745 0.960 ;
+        RECT 13.285 0.770 13.475 0.960 ;
+        RECT 18.675 0.770 18.865 0.960 ;
+        RECT 36.245 0.770 36.435 0.960 ;
+        RECT 42.985 0.770 43.175 0.960 ;
+        RECT 50.925 0.770 51.115 0.960 ;
+        RECT 56.625 0.770 56.815 0.960 ;
+        RECT 3.605 1.180 3.795 1.370 ;
+        RECT 21.370 1.180 21.560 1.370 ;
+        RECT 23.045 1.180 23.235 1.370 ;
+        RECT 28.290 1.180 28.480 1.370 ;
+        RECT 38.645 1.180 38.835 1.370 ;
+        RECT 3.195 2.000 3.385 2.190 ;
+        RECT 4.450 2.000 4.640 2.190 ;
+        RECT 10.905 2.000 11.095 2.190 ;
+        RECT 8.345 2.820 8.535 3.010 ;
+        RECT 12.895 2.820 13.085 3.010 ;
+        RECT 17.115 2.820 17.305 3.010 ;
+        RECT 18.285 2.820 18.475 3.010 ;
+        RECT 20.350 2.820 20.540 3.010 ;
+        RECT 29.910 2.820 30.100 3.010 ;
+        RECT 31.030 2.820 31.220 3.010 ;
+        RECT 35.835 2.820 36.025 3.010 ;
+        RECT 41.430 2.820 41.620 3.010 ;
+        RECT 43.495 2.820 43.685 3.010 ;
+        RECT 46.700 2.820 46.890 3.010 ;
+        RECT 53.230 2.820 53.420 3.010 ;
+        RECT 20.860 3.230 21.050 3.420 ;
+        RECT 24.065 3.230 24.255 3.420 ;
+        RECT 27.900 3.230 28.090 3.420 ;
+        RECT 29.455 3.230 29.645 3.420 ;
+        RECT 39.345 3.230 39.535 3.420 ;
       LAYER Metal3 ;
         RECT 0.975 0.355 14.035 0.555 ;
         RECT 17.520 0.355 45.920 0.555 ;

@@ -31,7 +31,7 @@ Two copies of each of our cells are placed by block/library_block.tcl, one in a 
 | core | 70.56 um by 26.46 um, 7 rows |
 | instances | 40 before fill, 231 with fill cells |
 | cell area | 1212.02 um2, utilisation 0.649 |
-| router violations | 25, 11, 8, 2, 2 and 0 after the six iterations |
+| router violations | 26, 13, 8, 2, 2 and 0 after the six iterations |
 | wall time | 35 s for `make library_block` |
 
 The figures are the FLOW and DRT-0199 lines that `make library_block` prints, the instance count is `signoff run signoff/ag.toml --only routed`, and the wall time is `time make library_block` with the cells already drawn. The DEF and LVS figures of the routed check are in its report under build/signoff/ag.
