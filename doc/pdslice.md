@@ -67,9 +67,34 @@ A slice cannot see the other slices' gates, because its ports are fixed by the s
 
 In termination (ODT_EN high) p_force and n_force_b drive both outputs directly and the interlock does not apply. The feedback terms change nothing in steady state: tests/unit/test_cells.cpp (`slice_settles_to_its_functions`) settles every stage at switch level for all 32 input vectors and compares the outputs with the functions above.
 
+## Results on the extracted slice
+
+Every locked row holds on the extracted slice at the start-point sizing. `signoff run signoff/ag.toml` extracts the drawn slice with Magic (capacitance only) and runs both benches at the three corners, with the mismatch rows at typ. The figures below come from `signoff sim signoff/ag.toml deadtime crossleg --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --samples 0 -j 8` on the same extraction, whose dead times equal those of that run. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
+
+| corner | DATA_IN slew (ps) | dead time pull-up / pull-down, one slice (ps) | least cross-leg dead time pull-up / pull-down over six codes (ps) | DATA_IN falling to GATE_P off / GATE_N on (ps) | DATA_IN rising to GATE_N off / GATE_P on (ps) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 18.6 | 420 / 377 | 341 / 340 | 167 / 821 | 154 / 736 |
+| typ_1p20V_25C | 2507 | 543 / 400 | 405 / 330 | 564 / 1482 | 680 / 1423 |
+| slow_1p08V_125C | 18.6 | 662 / 621 | 541 / 562 | 258 / 1285 | 252 / 1206 |
+| slow_1p08V_125C | 2507 | 760 / 648 | 578 / 556 | 816 / 2062 | 954 / 2052 |
+| fast_1p32V_m40C | 18.6 | 268 / 233 | 218 / 208 | 106 / 525 | 107 / 483 |
+| fast_1p32V_m40C | 2507 | 377 / 242 | 278 / 187 | 359 / 1028 | 484 / 1009 |
+
+The dead times are 25 to 275 ps longer than on the schematic below, and the turn-on delays grow with them: each turn-on comes 0.5 to 2.1 ns after DATA_IN's midpoint, against 0.3 to 1.7 ns on the schematic. The turn-off delays grew by 10 to 212 ps, most in GATE_N's turn-off at ss on the 2.5 ns edge.
+
+The mismatch rows at typ (`signoff sim signoff/ag.toml crossleg --corner typ_1p20V_25C -j 8`, 30 samples at each code of the locked rows) gave a least cross-leg dead time of 339 ps for the pull-up and 204 ps for the pull-down, both at code 255 on the 2.5 ns edge. The same rows at ff, which the lock leaves out, ran with `signoff sim signoff/slice_schematic.toml crossleg --corner fast_1p32V_m40C,fast_1p32V_125C -j 6`. At 1.32 V and -40 C the least was 210 ps for the pull-up (code 255) and 82 ps for the pull-down (code 129). At 1.32 V and 125 C (finding S3) it was 156 ps for the pull-up (code 255) and 53 ps for the pull-down (code 129), with a standard deviation of 54 ps over the 30 samples of that code.
+
+The largest crowbar charge was 0.13 fC in one slice's leg and 0.50 fC across the pad (ff, code 255, 18.6 ps edge), against the 1 fC stretch rows. At 1.32 V and 125 C the pad's figure reached 8.1 fC at code 127 on the 2.5 ns edge with dead times of at least 53 ps, which is the leakage that finding S7 says the measure counts.
+
+In receive mode at tt, benches/pdslice_receive.sp on the extracted slice (`signoff sim signoff/slice_schematic.toml receive --corner typ_1p20V_25C -j 1`, 14 s) gave a peak supply current of 194 uA and a mean of 0.0026 uA, against 131 uA on the schematic.
+
+The replica leaves (p_replica_pulldown, p_replica_pullup, n_replica and replica_loads) take 12.8 um of the slice's 57.12 um, 22 % of its width.
+
+The spec check of a whole `signoff run signoff/ag.toml` took 1570 s of the run's 27.5 min under `taskset -c 0,1`, on a machine where other jobs ran at the same time. The CI budget allows 5 min for the cross-leg rows, so the overrun stands in signoff/pending. The nominal runs above took 4 min on eight cores (23 min of processor time) and the mismatch run at typ 4.7 min (31 min of processor time).
+
 ## Results on the schematic
 
-These figures come from the slice's schematic, not from an extraction. It is the schematic with the circuit changes for the leaves, which the layout section lists. Each driver chain has its own force device, the wide chains are equal copies (gp_wn/3, gp_wp/3, gn_wn/2 and gn_wp/3), and the replicas' stacks are gated by run and run_b where their gates were tied to VDD and VSS. The sizing is the start point, and the benches are the ones with a 10 ps step ceiling on the 2.5 ns edge. The schematic was written by `make slice-schematic`, and the benches ran as `signoff sim signoff/slice_schematic.toml BENCH --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C -j 4`, with `--samples 0` for crossleg so that its mismatch rows were left out. Every locked row holds on it. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
+These figures come from the slice's schematic, for comparison with the extracted ones above. It is the schematic with the circuit changes for the leaves, which the layout section lists. Each driver chain has its own force device, the wide chains are equal copies (gp_wn/3, gp_wp/3, gn_wn/2 and gn_wp/3), and the replicas' stacks are gated by run and run_b where their gates were tied to VDD and VSS. The sizing is the start point, and the benches are the ones with a 10 ps step ceiling on the 2.5 ns edge. The schematic was written by `make slice-schematic`, and the benches ran as `signoff sim signoff/slice_schematic.toml BENCH --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C -j 4`, with `--samples 0` for crossleg so that its mismatch rows were left out. Every locked row holds on it. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
 
 | corner | DATA_IN slew (ps) | dead time pull-up / pull-down, one slice (ps) | least cross-leg dead time pull-up / pull-down over six codes (ps) | DATA_IN falling to GATE_P off / GATE_N on (ps) | DATA_IN rising to GATE_N off / GATE_P on (ps) |
 |---|---|---|---|---|---|
