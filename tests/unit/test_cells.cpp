@@ -4,6 +4,7 @@
 #include "cells/description.hpp"
 #include "cells/generator.hpp"
 #include "views/views.hpp"
+#include "support.hpp"
 
 #include <boost/json.hpp>
 
@@ -24,24 +25,15 @@ using aglo::cells::DescriptionError;
 using aglo::cells::Sizing;
 using aglo::kit::Kit;
 
+using aglo::test::read_text;
+using aglo::test::real_kit;
+
 namespace {
 
 const fs::path nand_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nand3_4.json";
 const fs::path nor_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_nor3_4.json";
 const fs::path aoi_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_a21oi_4.json";
 const fs::path oai_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_o21ai_4.json";
-
-const Kit& real_kit() {
-    static const Kit kit = Kit::open(aglo::kit::pdk_root_from_environment(), "ihp-sg13g2");
-    return kit;
-}
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 std::vector<std::string> lines_of(const std::string& text) {
     std::vector<std::string> lines;

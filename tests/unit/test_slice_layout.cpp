@@ -5,6 +5,7 @@
 #include "cells/generator.hpp"
 #include "cells/stick.hpp"
 #include "views/views.hpp"
+#include "support.hpp"
 
 #include <boost/json.hpp>
 
@@ -23,21 +24,12 @@ using aglo::cells::DescriptionError;
 using aglo::cells::Sizing;
 using aglo::kit::Kit;
 
+using aglo::test::read_text;
+using aglo::test::real_kit;
+
 namespace {
 
 const fs::path slice_file = fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_pdslice_2.json";
-
-const Kit& real_kit() {
-    static const Kit kit = Kit::open(aglo::kit::pdk_root_from_environment(), "ihp-sg13g2");
-    return kit;
-}
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
-}
 
 Sizing start_sizing(const Description& description) {
     return aglo::cells::sizing_of(description, slice_file.parent_path() / "no.sizing.json");

@@ -1,0 +1,25 @@
+#pragma once
+
+#include "kit/kit.hpp"
+
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string>
+
+namespace aglo::test {
+
+// The kit under PDK_ROOT, opened once
+inline const kit::Kit& real_kit() {
+    static const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), "ihp-sg13g2");
+    return kit;
+}
+
+inline std::string read_text(const std::filesystem::path& file) {
+    std::ifstream in(file);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+}  // namespace aglo::test
