@@ -55,6 +55,12 @@ $(BLOCKS): draw venv
 	  if [ $$status -ne 0 ]; then tail -20 build/block/$@/flow.log; exit $$status; fi
 	$(PYTHON) block/stream.py $@ --cells $(CELLS)
 
+# BLOCK NETLIST
+# driver_logic_segmented's Verilog and pnr_params.tcl, from the specification's JSON in tests/fixtures
+.PHONY: dls-netlist
+dls-netlist: aglo
+	$(AGLO) netlist driver_logic_segmented --root .
+
 # SLICE AT SCHEMATIC LEVEL
 # ag_pdslice_2 has no layout yet; its schematic and model serve signoff/slice_schematic.toml.
 # They go to build/slice, apart from the views that signoff/ag.toml compares with lef/ and cdl/.

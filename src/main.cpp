@@ -1,3 +1,4 @@
+#include "block/netlist.hpp"
 #include "cells/description.hpp"
 #include "cells/generator.hpp"
 #include "gds/writer.hpp"
@@ -19,14 +20,18 @@ const char* usage =
     "usage: aglo draw CELL... [--root DIR] [--kit NAME] [--dump FILE]\n"
     "       aglo verilog CELL... [--root DIR] [--out FILE]\n"
     "       aglo schematic CELL... [--root DIR] [--kit NAME] [--out FILE]\n"
+    "       aglo netlist BLOCK [--root DIR] [--fixture FILE] [--out FILE] [--params FILE]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
     "  schematic writes build/views/cdl/CELL.cdl alone, for a cell that is not drawn yet\n"
+    "  netlist writes build/block/BLOCK/BLOCK.v and build/block/BLOCK/pnr_params.tcl from the\n"
+    "          JSON netlist tests/fixtures/BLOCK.json (--fixture), mapped onto cells\n"
     "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
     "  --dump writes the intended shapes of the one CELL as JSON\n"
     "  --out  the file written under the project root (verilog: default build/views/verilog/ag_cells.v;\n"
-    "         schematic, one CELL: default build/views/cdl/CELL.cdl)\n";
+    "         schematic, one CELL: default build/views/cdl/CELL.cdl)\n"
+    "  --params the placement and routing settings written by netlist\n";
 
 void write_text(const fs::path& file, const std::string& text) {
     fs::create_directories(file.parent_path());
@@ -99,6 +104,20 @@ int verilog(const std::vector<std::string>& names, const fs::path& root, const f
     return 0;
 }
 
+int netlist(const std::vector<std::string>& names, const fs::path& root, fs::path fixture, fs::path out,
+            fs::path params) {
+    if (names.size() != 1) throw std::runtime_error("netlist: takes one block");
+    const std::string& name = names.front();
+    const fs::path folder = fs::path("build") / "block" / name;
+    if (fixture.empty()) fixture = fs::path("tests") / "fixtures" / (name + ".json");
+    if (out.empty()) out = folder / (name + ".v");
+    if (params.empty()) params = folder / "pnr_params.tcl";
+    const auto block = block::read_netlist(root / fixture, name);
+    write_text(root / out, block::verilog(block, fixture.generic_string()));
+    write_text(root / params, block::pnr_params_tcl(block, fixture.generic_string()));
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -114,6 +133,8 @@ int main(int argc, char** argv) {
         std::string kit_name = "ihp-sg13g2";
         std::string dump_file;
         fs::path out_file;
+        fs::path fixture_file;
+        fs::path params_file;
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() {
@@ -124,6 +145,8 @@ int main(int argc, char** argv) {
             else if (arg == "--kit") kit_name = value();
             else if (arg == "--dump") dump_file = value();
             else if (arg == "--out") out_file = value();
+            else if (arg == "--fixture") fixture_file = value();
+            else if (arg == "--params") params_file = value();
             else if (arg.rfind("--", 0) == 0) throw std::runtime_error(arg + ": unknown option");
             else names.push_back(arg);
         }
@@ -132,6 +155,7 @@ int main(int argc, char** argv) {
             return verilog(names, root,
                            out_file.empty() ? fs::path("build") / "views" / "verilog" / "ag_cells.v" : out_file);
         if (command == "schematic") return schematic(names, root, kit_name, out_file);
+        if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {
