@@ -39,3 +39,34 @@ The figures are the FLOW and DRT-0199 lines that `make library_block` prints, th
 The power grid's via stack from the Metal1 rail to a Metal4 strap has a Metal2 pad that reaches 0.145 um into the row, and a strap crosses each row every 5.04 um. The slice therefore keeps its Metal2 0.355 um from its top and bottom edges (doc/pdslice.md), since a slice drawn with stubs 0.275 um from its edges failed the routed check with four M2.b errors under the straps.
 
 tests/checks/test_signal_layers.py runs block/signal_layers.py on the routed database and fails on any signal wire or via above Metal3, because the cells kind of `signoff` does not judge routing layers.
+
+## Kit-gate slice
+
+block/kit_slice.v holds kit_pdslice, the slice of driver_logic_segmented_kit. It has the ports of ag_pdslice_2 without the supplies, as the kit's Verilog has none, and it is built from sg13g2_stdcell gates stage by stage. Every stage whose function the kit has is one kit gate. The two drivers have no kit gate, so each becomes an AND-OR-invert or OR-AND-invert with DATA_IN on an input of its own and the rest of the turn-on condition merged ahead of it. Each leg therefore still turns off from DATA_IN through two devices in series, and only the turn-on waits for the extra gate.
+
+| stage (cells/ag_pdslice_2.json) | kit gate | instance |
+|---|---|---|
+| odt, run_b, run | sg13g2_inv_1, sg13g2_nand2_1, sg13g2_inv_1 | odt_inv, run_b_nand, run_inv |
+| p_enable_b, p_enable | sg13g2_nand2_1, sg13g2_inv_1 | p_enable_b_nand, p_enable_inv |
+| p_force_b, p_force | sg13g2_nand2_1, sg13g2_inv_1 | p_force_b_nand, p_force_inv |
+| n_enable_b, n_force_b | sg13g2_nand2_1 each | n_enable_b_nand, n_force_b_nand |
+| gate_p | sg13g2_and2_1 (p_allow = p_enable & n_ok) into sg13g2_a21oi_2 (A1 = DATA_IN, A2 = p_allow, B1 = p_force) | p_allow_and, gate_p_aoi |
+| gate_n | sg13g2_or2_1 (n_allow_b = n_enable_b \| p_ok_b) into sg13g2_o21ai_1 (A1 = DATA_IN, A2 = n_allow_b, B1 = n_force_b) | n_allow_b_or, gate_n_oai |
+| p_sense, n_sense | sg13g2_nand2_1, sg13g2_nor2_1 | p_sense_nand, n_sense_nor |
+| p_replica, n_replica | sg13g2_nor2_1, sg13g2_nand2_1 | p_replica_nor, n_replica_nand |
+| p_load, n_load | sg13g2_inv_16 each, output left open | p_load_inv, n_load_inv |
+
+The a21oi_2 has 2.24 um in each PMOS of GATE_P's turn-off stack, against 3.0 um in ours. The kit has o21ai only at drive 1, whose 0.74 um NMOS stack turns GATE_N off within 20 ps of ours at typ. Both replicas keep DATA_IN at the rail end of their stack, as in the driver they copy. nor2_1 and nand2_1 are the kit's smallest gates of these functions, so the replicas are half of GATE_P's pull-up and all of GATE_N's pull-down rather than a quarter, and each load is one sg13g2_inv_16 input (43.5 fF in the typ Liberty). With 60 fF on GATE_P and 24 fF on GATE_N (typ, 18.6 ps edge), p_replica crossed half the supply 294 ps after DATA_IN against 220 ps for GATE_P, and n_replica 201 ps against 155 ps for GATE_N. An inv_8 and an inv_4 (33.7 fF) on n_replica left it only 7 ps behind GATE_N, so that pair was not kept.
+
+The netlist has 19 kit cells with 197.77 um2 of cell area from the SIZE lines of the kit's LEF, of which the two inv_16 take 68.95 um2. Merging p_enable_b and p_enable, and p_force_b and p_force, into sg13g2_and2_1 would save two cells and 7.26 um2 with the same transistors, but the stages are kept one to one so that the copy can be read against the description.
+
+tests/checks/test_kit_slice.py compiles the netlist with the kit's Verilog models (sg13g2_stdcell.v and sg13g2_udp.v) in iverilog. The models have no delays. Warnings on the kit's own files (unsupported ifnone paths in the specify blocks and one implicit wire) are ignored, and any warning or error on the netlist fails the check. The bench applies each of the 32 input vectors after 10 ns at all inputs low and compares both outputs with the slice's Liberty functions, so an X or Z output fails. It then checks the interlock in drive mode for the four pairs of calibration bits. For each DATA_IN edge it holds the other side's gate, or that side's replica, at "on" with a force, and requires that the turning-on gate stays off until the force is released and then turns on where its bit is set. The check also requires that every instance is a cell of the kit's LEF and that the module has no assign, always or initial. Copies with ODT_EN tied low in the two force gates, with n_ok tied high, and with B1 of the GATE_P driver on an undriven wire must fail it, as must a missing netlist, one cut in half and one with a syntax error. All six tests passed.
+
+The dead times were simulated at typ only. benches/pdslice_deadtime.sp ran with vdd = 1.2, the kit's sg13g2_stdcell.spice and a subcircuit ag_pdslice_2 that wires the kit cells as in block/kit_slice.v, in ngspice-45 with the kit's .spiceinit and one thread (`OMP_NUM_THREADS=1 ngspice -b run.sp`, 13 s for each slew). That wrapper was written for this run and is not in the repository. Loads are 40 fF and 16 fF, and delays run from DATA_IN at 50 % to the gate at 50 %.
+
+| DATA_IN slew (ps) | dead time pull-up / pull-down (ps) | DATA_IN falling to GATE_P off / GATE_N on (ps) | DATA_IN rising to GATE_N off / GATE_P on (ps) | crowbar (fC) |
+|---|---|---|---|---|
+| 18.6 | 441 / 362 | 163 / 811 | 122 / 617 | 0.016 |
+| 2507 | 585 / 591 | 568 / 1498 | 519 / 1395 | 0.019 |
+
+Against our schematic at typ (doc/pdslice.md), the turn-off delays are within 20 ps on the fast edge and within 46 ps on the slow one. The turn-ons come 148 to 285 ps later and the dead times are 136 to 251 ps longer. Each turn-on passes through the extra AND or OR, and how the delay splits between that gate and the larger replica loads was not measured. The ss and ff corners, the mismatch rows, the cross-leg bench and the routed driver_logic_segmented_kit were not run.
