@@ -10,8 +10,11 @@ JOBS ?= $(shell nproc)
 # The cells drawn are the ones signed off, as listed in signoff/ag.toml.
 CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]/\1/p' signoff/ag.toml | tr -d '",')
 
-# Routed blocks, each with block/NAME.tcl
-BLOCKS := library_block
+# Routed blocks, each with block/NAME.tcl, and the cells of ours each one streams in
+BLOCKS := library_block driver_logic_segmented driver_logic_segmented_kit
+STREAMED_library_block = $(CELLS)
+STREAMED_driver_logic_segmented = ag_pdslice_2
+STREAMED_driver_logic_segmented_kit =
 
 export CCACHE_BASEDIR := $(ROOT)
 export CCACHE_DIR ?= $(ROOT)/build/ccache
@@ -53,16 +56,22 @@ $(BLOCKS): draw venv
 	@DESIGN=$@ openroad -no_init -exit block/flow.tcl > build/block/$@/flow.log 2>&1; status=$$?; \
 	  grep -E '^FLOW|DRT-0199' build/block/$@/flow.log; \
 	  if [ $$status -ne 0 ]; then tail -20 build/block/$@/flow.log; exit $$status; fi
-	$(PYTHON) block/stream.py $@ --cells $(CELLS)
+	$(PYTHON) block/stream.py $@ --cells $(STREAMED_$@)
 
-# BLOCK NETLIST
-# driver_logic_segmented's Verilog and pnr_params.tcl, from the specification's JSON in tests/fixtures
+driver_logic_segmented driver_logic_segmented_kit: dls-netlist
+
+# BLOCK NETLISTS
+# driver_logic_segmented's Verilog and pnr_params.tcl from the specification's JSON in
+# tests/fixtures, and the same with kit_pdslice (block/kit_slice.v) for the kit-gate copy
 .PHONY: dls-netlist
 dls-netlist: aglo
-	$(AGLO) netlist driver_logic_segmented --root .
+	$(AGLO) netlist driver_logic_segmented --root . --out build/netlist/driver_logic_segmented.v \
+	  --params build/netlist/driver_logic_segmented.params.tcl
+	$(AGLO) netlist driver_logic_segmented --root . --slice kit_pdslice --module driver_logic_segmented_kit \
+	  --out build/netlist/driver_logic_segmented_kit.v --params build/netlist/driver_logic_segmented_kit.params.tcl
 
 # SLICE AT SCHEMATIC LEVEL
-# ag_pdslice_2 has no layout yet; its schematic and model serve signoff/slice_schematic.toml.
+# ag_pdslice_2's schematic and model for signoff/slice_schematic.toml, beside the extracted runs.
 # They go to build/slice, apart from the views that signoff/ag.toml compares with lef/ and cdl/.
 slice-schematic: aglo
 	$(AGLO) schematic ag_pdslice_2 --root . --out build/slice/ag_pdslice_2.cdl

@@ -26,8 +26,13 @@ set rows 4
 set utilisation 0.65
 set margin_tracks_x 5        ;# core to die, in Metal2 tracks of 0.48 um
 set margin_rows 1            ;# core to die, in rows
+set margin_tracks_y {}       ;# core to die in Metal3 tracks of 0.42 um, with the core margin_rows from the origin
+set core_sites {}            ;# core width in sites, in place of the utilisation's
 set strap_width 1.2
 set strap_pitch 10.08
+set strap_offset {}          ;# from the core's left edge; a quarter pitch unless set
+set pin_sides {}             ;# {pin side ...}: each pin on the side named
+set pins_clear_of_straps 0   ;# no pin on the top or bottom edge over a strap
 set signal_layers {Metal2 Metal3}
 set threads 2
 set seed 1
@@ -40,7 +45,7 @@ source [need_file block/$design.tcl]
 read_lef [need_file $cells/lef/sg13g2_tech.lef]
 read_lef [need_file $cells/lef/sg13g2_stdcell.lef]
 foreach cell $row_cells { read_lef [need_file build/views/lef/$cell.lef] }
-read_verilog [need_file $netlist]
+foreach file $netlist { read_verilog [need_file $file] }
 link_design $design
 set_thread_count $threads
 
@@ -59,12 +64,16 @@ foreach instance [$block getInsts] {
 }
 set core_height [expr {$rows * $row_height}]
 set core_width [expr {ceil($cell_area / $utilisation / $core_height / $site_width) * $site_width}]
+if {$core_sites ne ""} { set core_width [expr {$core_sites * $site_width}] }
 set core_x [expr {$margin_tracks_x * 0.48}]
 set core_y [expr {$margin_rows * $row_height}]
+set die_y [expr {$margin_tracks_y eq "" ? 0 : $core_y - $margin_tracks_y * 0.42}]
 set die_width [expr {$core_width + 2 * $core_x}]
-set die_height [expr {$core_height + 2 * $core_y}]
+set die_height [expr {$core_height + 2 * ($core_y - $die_y)}]
+# A margin in tracks moves the die's lower edge up instead of the core, which stays a whole
+# number of rows from the origin; the tracks start at the die's corner and so still meet the rows.
 initialize_floorplan -site CoreSite \
-    -die_area [list 0 0 $die_width $die_height] \
+    -die_area [list 0 $die_y $die_width [expr {$die_y + $die_height}]] \
     -core_area [list $core_x $core_y [expr {$core_x + $core_width}] [expr {$core_y + $core_height}]]
 set row_count [llength [$block getRows]]
 if {$row_count != $rows} { fail "the floorplan holds $row_count rows, not $rows" }
@@ -120,6 +129,7 @@ foreach entry $preplaced {
 }
 
 # POWER GRID
+if {[info procs before_power] ne ""} { before_power }
 # Metal1 followpins on the cells' rails, straps on Metal4 and Metal5, and the supplies as block
 # pins on Metal5 so that LVS sees them as ports.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -128,22 +138,59 @@ global_connect
 set_voltage_domain -power VDD -ground VSS
 define_pdn_grid -name core -pins {Metal5}
 add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
-add_pdn_stripe -grid core -layer Metal4 -width $strap_width -pitch $strap_pitch -offset [expr {$strap_pitch / 4}]
-add_pdn_stripe -grid core -layer Metal5 -width $strap_width -pitch $strap_pitch -offset [expr {$strap_pitch / 4}]
+if {$strap_offset eq ""} { set strap_offset [expr {$strap_pitch / 4}] }
+add_pdn_stripe -grid core -layer Metal4 -width $strap_width -pitch $strap_pitch -offset $strap_offset
+add_pdn_stripe -grid core -layer Metal5 -width $strap_width -pitch $strap_pitch -offset $strap_offset
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 add_pdn_connect -grid core -layers {Metal4 Metal5}
 pdngen
+if {[info procs after_power] ne ""} { after_power }
 
 # PLACEMENT AND PINS
-# The pins are placed against a first placement that ignores them, then the cells again.
-global_placement -density $utilisation -skip_io
-place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks
-global_placement -density $utilisation
-detailed_placement
-optimize_mirroring
+# The pins are placed against a first placement that ignores them, then the cells again. A
+# block whose instances are all pre-placed has nothing for the global placer, which diverges
+# on an empty problem.
+if {[info procs before_placement] ne ""} { before_placement }
+set movable 0
+foreach instance [$block getInsts] { if {![$instance isFixed]} { incr movable } }
+if {$movable > 0} { global_placement -density $utilisation -skip_io }
+dict for {pin side} $pin_sides {
+    if {[$block findBTerm $pin] eq "NULL"} { fail "pin_sides names $pin, which the netlist does not have" }
+    set_io_pin_constraint -pin_names [list $pin] -region $side:*
+}
+if {[info procs before_pins] ne ""} { before_pins }
+
+# Pins on the top and bottom edges keep clear of the straps, whose via stacks fill the outer
+# rails under them, where a margin of a few tracks leaves no way round.
+set excluded {}
+if {$pins_clear_of_straps} {
+    set clearance [expr {round(0.5 * $dbu)}]
+    foreach net_name {VDD VSS} {
+        foreach swire [[$block findNet $net_name] getSWires] {
+            foreach box [$swire getWires] {
+                if {[$box isVia] || [[$box getTechLayer] getName] ne "Metal4"} continue
+                set low [expr {([$box xMin] - $clearance) / double($dbu)}]
+                set high [expr {([$box xMax] + $clearance) / double($dbu)}]
+                foreach side {top bottom} { lappend excluded -exclude $side:$low-$high }
+            }
+        }
+    }
+}
+place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance 2 -min_distance_in_tracks {*}$excluded
+if {$movable > 0} {
+    global_placement -density $utilisation
+    detailed_placement
+    optimize_mirroring
+}
+check_placement -verbose
+
+# FILL
+# Gaps of one or two sites break NW.b and pSD.b, between kit cells too.
+filler_placement {sg13g2_fill_2 sg13g2_fill_1}
 check_placement -verbose
 
 # ROUTING
+if {[info procs before_routing] ne ""} { before_routing }
 set bottom [lindex $signal_layers 0]
 set top [lindex $signal_layers end]
 set_routing_layers -signal $bottom-$top
@@ -153,11 +200,6 @@ detailed_route -or_seed $seed \
 set violations [detailed_route_num_drvs]
 puts "FLOW router violations: $violations"
 if {$violations != 0} { fail "the router left $violations violations (see $out/$design.drc.rpt)" }
-
-# FILL
-# Gaps of one or two sites break NW.b and pSD.b, between kit cells too.
-filler_placement {sg13g2_fill_2 sg13g2_fill_1}
-check_placement
 
 # OUTPUT
 write_def $out/$design.def

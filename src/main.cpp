@@ -21,6 +21,7 @@ const char* usage =
     "       aglo verilog CELL... [--root DIR] [--out FILE]\n"
     "       aglo schematic CELL... [--root DIR] [--kit NAME] [--out FILE]\n"
     "       aglo netlist BLOCK [--root DIR] [--fixture FILE] [--out FILE] [--params FILE]\n"
+    "                   [--slice CELL] [--module NAME]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
     "  schematic writes build/views/cdl/CELL.cdl alone, for a cell that is not drawn yet\n"
@@ -31,7 +32,9 @@ const char* usage =
     "  --dump writes the intended shapes of the one CELL as JSON\n"
     "  --out  the file written under the project root (verilog: default build/views/verilog/ag_cells.v;\n"
     "         schematic, one CELL: default build/views/cdl/CELL.cdl)\n"
-    "  --params the placement and routing settings written by netlist\n";
+    "  --params the placement and routing settings written by netlist\n"
+    "  --slice  the cell each predriver_slice becomes, in place of ag_pdslice_2\n"
+    "  --module the module's name, in place of BLOCK\n";
 
 void write_text(const fs::path& file, const std::string& text) {
     fs::create_directories(file.parent_path());
@@ -105,14 +108,20 @@ int verilog(const std::vector<std::string>& names, const fs::path& root, const f
 }
 
 int netlist(const std::vector<std::string>& names, const fs::path& root, fs::path fixture, fs::path out,
-            fs::path params) {
+            fs::path params, const std::string& slice, const std::string& module) {
     if (names.size() != 1) throw std::runtime_error("netlist: takes one block");
     const std::string& name = names.front();
     const fs::path folder = fs::path("build") / "block" / name;
     if (fixture.empty()) fixture = fs::path("tests") / "fixtures" / (name + ".json");
     if (out.empty()) out = folder / (name + ".v");
     if (params.empty()) params = folder / "pnr_params.tcl";
-    const auto block = block::read_netlist(root / fixture, name);
+    auto block = block::read_netlist(root / fixture, name);
+
+    // Another slice cell and module name, for the kit-gate copy of the block
+    if (!module.empty()) block.name = module;
+    if (!slice.empty())
+        for (auto& instance : block.instances)
+            if (instance.cell == "ag_pdslice_2") instance.cell = slice;
     write_text(root / out, block::verilog(block, fixture.generic_string()));
     write_text(root / params, block::pnr_params_tcl(block, fixture.generic_string()));
     return 0;
@@ -135,6 +144,8 @@ int main(int argc, char** argv) {
         fs::path out_file;
         fs::path fixture_file;
         fs::path params_file;
+        std::string slice_cell;
+        std::string module_name;
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() {
@@ -147,6 +158,8 @@ int main(int argc, char** argv) {
             else if (arg == "--out") out_file = value();
             else if (arg == "--fixture") fixture_file = value();
             else if (arg == "--params") params_file = value();
+            else if (arg == "--slice") slice_cell = value();
+            else if (arg == "--module") module_name = value();
             else if (arg.rfind("--", 0) == 0) throw std::runtime_error(arg + ": unknown option");
             else names.push_back(arg);
         }
@@ -155,7 +168,7 @@ int main(int argc, char** argv) {
             return verilog(names, root,
                            out_file.empty() ? fs::path("build") / "views" / "verilog" / "ag_cells.v" : out_file);
         if (command == "schematic") return schematic(names, root, kit_name, out_file);
-        if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file);
+        if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file, slice_cell, module_name);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {

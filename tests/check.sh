@@ -18,6 +18,8 @@ step draw make --no-print-directory draw
 step blocks make --no-print-directory blocks
 step checks make --no-print-directory checks
 step signoff-ag signoff run signoff/ag.toml
+step signoff-dls signoff run signoff/dls.toml
+step signoff-dls-kit signoff run signoff/dls_kit.toml --only routed
 
 # SUMMARY
 echo "=== disk"
