@@ -6,13 +6,13 @@ Every routed block is built by one OpenROAD flow, block/flow.tcl, with the desig
 
 | step | what is done |
 |---|---|
-| floorplan | The core is the cells' area over the design's utilisation, in the design's number of rows. Its corner is five Metal2 tracks and one row from the die's origin, so every cell origin lands on the kit's tracks. |
+| floorplan | The core is the cells' area over the design's utilisation, or a width in sites, in the design's number of rows. Its corner is five Metal2 tracks (or the design's count) and one row from the die's origin, so every cell origin lands on the kit's tracks; a margin in Metal3 tracks moves the die's lower edge up to meet it. |
 | tracks | Metal1 to Metal5 at the pitches and offsets of the kit's tracks.info (0.48 um in x, 0.42 um in y), from the die's origin. |
 | pre-placement | Listed instances are set side by side in named rows and fixed. |
 | power grid | Metal1 followpins on the cells' rails, straps on Metal4 and Metal5, 1.2 um wide at a 10.08 um pitch, VDD and VSS as block pins on Metal5. |
-| placement and pins | Global placement without the pins, pin placement on Metal2 (top and bottom) and Metal3 (sides), global placement again, detailed placement and mirroring. |
+| placement and pins | Global placement without the pins, pin placement on Metal2 (top and bottom) and Metal3 (sides), global placement again, detailed placement and mirroring. A block whose instances are all pre-placed skips the placer. |
 | routing | Signals on Metal2 and Metal3 only. The flow prints the router's violation count after each iteration and fails unless it ends at zero. |
-| fill | sg13g2_fill_2 and sg13g2_fill_1 after routing, because gaps of one or two sites break NW.b and pSD.b. |
+| fill | sg13g2_fill_2 and sg13g2_fill_1 after placement and before routing, because gaps of one or two sites break NW.b and pSD.b. |
 | output | DEF, ODB and Verilog. A missing or empty output fails the step, as does a cell that KLayout cannot find in a GDS. |
 
 The core height is a whole number of 3.78 um rows and the core's corner a whole number of rows from the origin. OpenROAD snaps a core edge that is off the row grid, and a row can be lost; the flow fails when the floorplan does not hold the rows asked for. The kit platform's power grid script wants a core of 100 um or more, so the flow has its own.
@@ -29,7 +29,7 @@ Two copies of each of our cells are placed by block/library_block.tcl, one in a 
 |---|---|
 | die | 75.36 um by 34.02 um |
 | core | 70.56 um by 26.46 um, 7 rows |
-| instances | 40 before fill, 231 with fill cells |
+| instances | 40 before fill, 224 with fill cells |
 | cell area | 1212.02 um2, utilisation 0.649 |
 | router violations | 26, 13, 8, 2, 2 and 0 after the six iterations |
 | wall time | 35 s for `make library_block` |
@@ -39,6 +39,48 @@ The figures are the FLOW and DRT-0199 lines that `make library_block` prints, th
 The power grid's via stack from the Metal1 rail to a Metal4 strap has a Metal2 pad that reaches 0.145 um into the row, and a strap crosses each row every 5.04 um. The slice therefore keeps its Metal2 0.355 um from its top and bottom edges (doc/pdslice.md), since a slice drawn with stubs 0.275 um from its edges failed the routed check with four M2.b errors under the straps.
 
 tests/checks/test_signal_layers.py runs block/signal_layers.py on the routed database and fails on any signal wire or via above Metal3, because the cells kind of `signoff` does not judge routing layers.
+
+## driver_logic_segmented
+
+driver_logic_segmented is the specification's block. `make dls-netlist` runs `aglo netlist`, which reads the specification's JSON netlist (tests/fixtures/driver_logic_segmented.json, unchanged) and writes build/netlist/driver_logic_segmented.v and its pnr_params as Tcl. Each predriver_slice becomes an ag_pdslice_2, and M_RX_P with M_RX_N become one sg13g2_inv_1 from FET_IN to IN. block/driver_logic_segmented.tcl reads the parameters as follows.
+
+| parameter | value | read as |
+|---|---|---|
+| num_rows | 4 | four rows, LEG_k in row k, rows 1 and 3 flipped by the floorplan, so rails are shared |
+| y_corridor_tracks | 4 | the first four sites (Metal2 tracks) of every row carry no logic, and OUT rises in them |
+| io_buffer_tracks | 2 | the die's edges stand two Metal2 tracks (0.96 um) left and right of the core and two Metal3 tracks (0.84 um) above and below it, with the pins on those edges |
+| rail_h | 1.2 | the width in um of the Metal4 and Metal5 supply straps |
+| max_signal_metal | 3 | signals on Metal2 and Metal3 only |
+| pin_sides | per pin | each pin constrained to its side; pins on the top and bottom edges also keep 0.5 um clear of every strap, because the straps' via stacks fill the outer rails under them and two tracks leave no way round |
+
+All five instances are pre-placed, the slices after the corridor and the inverter after the slice of row 2, so the placer has nothing to move. OUT is drawn by the flow as a special wire before the power grid, which keeps its via stacks off it. It rises on the middle track of the corridor from its pin on the bottom edge to the VSS rail between rows 1 and 2, crosses on Metal3 along that rail to the column where every slice lands DATA_IN (each slice keeps that landing clear of its own Metal2 over the whole row, doc/pdslice.md), and runs down and up that column on Metal2 with a Via1 at each landing. Row 0 and row 3, and row 1 and row 2, therefore see equal wire from the feed. The rest of the corridor is closed to other nets on Metal2. The wire is taken out for the placement check, which counts a slice under a special wire of its own metals as blocked, and drawn again before routing.
+
+| figure | value |
+|---|---|
+| die | 63.84 um by 16.80 um |
+| core | 61.92 um by 15.12 um, 4 rows of 129 sites |
+| cell area | 869.10 um2, utilisation 0.928 |
+| OUT corridor | trunk at x = 1.92 um, fed at y = 11.34 um, DATA_IN column at x = 9.12 um |
+| router violations | 33, 31, 21, 21, 3, 2, 2 and 0 after the eight iterations |
+| instances | 24 with fill cells |
+
+The figures are the FLOW and DRT-0199 lines of one `make blocks` run, which built all three blocks in 70 s of wall time. `signoff run signoff/dls.toml` runs every check on ag_pdslice_2 and the routed check on this block. Its DRC and LVS passed. liberty and arcs stay open until the characteriser writes the slice-only dls_CORNER.lib.
+
+The block is 63.84 um wide where the plan expected 16 to 18 um, because the slice is 57.12 um wide (doc/pdslice.md).
+
+## driver_logic_segmented_kit
+
+The kit-gate copy is the same netlist with each slice a kit_pdslice (below), written by `aglo netlist` with `--slice kit_pdslice --module driver_logic_segmented_kit`. It takes the same pnr_params except the corridor. Its slices are 76 kit gates that the placer places, so no one column holds the gates that read DATA_IN, and OUT is routed like any other net. The core is sized at utilisation 0.7.
+
+| figure | value |
+|---|---|
+| die | 77.28 um by 16.80 um |
+| core | 75.36 um by 15.12 um, 4 rows |
+| cell area | 796.52 um2, utilisation 0.699 |
+| router violations | 3 and 0 after the two iterations |
+| instances | 180 with fill cells |
+
+signoff/dls_kit.toml runs `signoff`'s routed check on it, whose DRC and LVS items passed. The check's third item wants the block to use a row cell of ours, which the copy holds none of by design, so that item stands in signoff/pending with a reason starting with "tool:".
 
 ## Kit-gate slice
 
@@ -69,4 +111,4 @@ The dead times were simulated at typ only. benches/pdslice_deadtime.sp ran with 
 | 18.6 | 441 / 362 | 163 / 811 | 122 / 617 | 0.016 |
 | 2507 | 585 / 591 | 568 / 1498 | 519 / 1395 | 0.019 |
 
-Against our schematic at typ (doc/pdslice.md), the turn-off delays are within 20 ps on the fast edge and within 46 ps on the slow one. The turn-ons come 148 to 285 ps later and the dead times are 136 to 251 ps longer. Each turn-on passes through the extra AND or OR, and how the delay splits between that gate and the larger replica loads was not measured. The ss and ff corners, the mismatch rows, the cross-leg bench and the routed driver_logic_segmented_kit were not run.
+Against our schematic at typ (doc/pdslice.md), the turn-off delays are within 20 ps on the fast edge and within 46 ps on the slow one. The turn-ons come 148 to 285 ps later and the dead times are 136 to 251 ps longer. Each turn-on passes through the extra AND or OR, and how the delay splits between that gate and the larger replica loads was not measured. The ss and ff corners, the mismatch rows and the cross-leg bench were not run on it.
