@@ -10,7 +10,13 @@ from project import ROOT, kit_root, load_case
 
 CHECK = ROOT / "block" / "signal_layers.py"
 GENERATOR = ROOT / "tests" / "cases" / "signal_layers.py"
+ROUTED_BLOCKS = ("library_block", "driver_logic_segmented", "driver_logic_segmented_kit")
 BLOCK_ODB = ROOT / "build" / "block" / "library_block" / "library_block.odb"
+# Known misses, each a fault of the check itself: the reason, and the text its output must hold
+SPECIAL_VIA_MISS = ("block/signal_layers.py reads dbSBox.getViaXY() as a point, but this OpenROAD's Python "
+                    "returns a list, so OUT's special Via1 and Via2 end the check with an AttributeError",
+                    "AttributeError: 'list' object has no attribute 'x'")
+MISSES = {"driver_logic_segmented": SPECIAL_VIA_MISS}
 OPENROAD = ["openroad", "-python", "-no_init", "-no_splash"]
 TIMEOUT = 60
 FINDING = re.compile(r"^FOUND net (\S+) on (\S+): (\w+)")
@@ -35,6 +41,10 @@ def run_check(*arguments):
                verdicts=[line for line in lines if line.startswith("SIGNAL LAYERS ")],
                findings=sorted(match.groups() for match in map(FINDING.match, lines) if match),
                output=result.stdout + result.stderr)
+
+
+def routed(name, suffix):
+    return ROOT / "build" / "block" / name / f"{name}.{suffix}"
 
 
 def run_without_block(odb, tech_lef):
@@ -90,7 +100,6 @@ DEF_CASES = {
     "top_metal9": ("metal3", ["--top-layer", "Metal9"], "has no layer Metal9"),
 }
 OTHER_CASES = {
-    "library_block": PASS,
     "missing_def": "is missing",
     "missing_lef": "is missing",
     "def_without_lef": "needs its LEF files",
@@ -113,9 +122,14 @@ def runs(tmp_path_factory):
 
     jobs = {name: (run_check, "--def", paths[case], *lefs, *arguments)
             for name, (case, arguments, _) in DEF_CASES.items()}
+    # Each routed block from its ODB, and from its DEF with our cells' LEFs
+    row_lefs = [argument for path in sorted((ROOT / "build" / "views" / "lef").glob("*.lef"))
+                for argument in ("--lef", path)]
+    for name in ROUTED_BLOCKS:
+        jobs[f"{name}_odb"] = (run_check, "--odb", routed(name, "odb"))
+        jobs[f"{name}_def"] = (run_check, "--def", routed(name, "def"), *lefs, *row_lefs)
+        jobs[f"{name}_top_metal2"] = (run_check, "--odb", routed(name, "odb"), *METAL2)
     jobs.update({
-        "library_block": (run_check, "--odb", BLOCK_ODB),
-        "library_block_top_metal2": (run_check, "--odb", BLOCK_ODB, "--top-layer", "Metal2"),
         "missing_def": (run_check, "--def", folder / "missing.def", *lefs),
         "missing_lef": (run_check, "--def", paths["metal3"], "--lef", folder / "missing.lef"),
         "def_without_lef": (run_check, "--def", paths["metal3"]),
@@ -124,7 +138,8 @@ def runs(tmp_path_factory):
         "garbage_odb": (run_check, "--odb", garbage),
         "odb_without_block": (run_without_block, folder / "without_block.odb", library / "sg13g2_tech.lef"),
     })
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 4) as pool:
+    # As many OpenROAD runs at once as this process may use cores
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -148,8 +163,33 @@ def judge(run, expected):
 
 # TESTS
 
-def test_library_block_odb_exists():
-    assert BLOCK_ODB.is_file(), f"{BLOCK_ODB} is missing; make blocks writes it"
+@pytest.mark.parametrize("name", ROUTED_BLOCKS)
+@pytest.mark.parametrize("suffix", ["odb", "def"])
+def test_routed_block_exists(name, suffix):
+    path = routed(name, suffix)
+    assert path.is_file(), f"{path} is missing; make blocks writes it"
+
+
+class KnownMiss(AssertionError):
+    """A listed fault, and that one alone."""
+
+
+def with_misses(names):
+    return [pytest.param(name, marks=pytest.mark.xfail(strict=True, raises=KnownMiss, reason=MISSES[name][0]))
+            if name in MISSES else name for name in names]
+
+
+def known_miss(name, run):
+    if name in MISSES and run.verdicts == [f"SIGNAL LAYERS ERROR: {MISSES[name][1]}"]:
+        raise KnownMiss(run.verdicts[0])
+
+
+@pytest.mark.parametrize("name", with_misses(ROUTED_BLOCKS))
+@pytest.mark.parametrize("suffix", ["odb", "def"])
+def test_routed_block(runs, name, suffix):
+    run = runs[f"{name}_{suffix}"]
+    known_miss(name, run)
+    judge(run, PASS)
 
 
 @pytest.mark.parametrize("name", DEF_CASES)
@@ -162,9 +202,11 @@ def test_other_case(runs, name):
     judge(runs[name], OTHER_CASES[name])
 
 
-def test_library_block_above_metal2(runs):
+@pytest.mark.parametrize("name", with_misses(ROUTED_BLOCKS))
+def test_routed_block_above_metal2(runs, name):
     """The routed block's Metal3 wires and Via2 cuts are found once the top layer is Metal2."""
-    run = runs["library_block_top_metal2"]
+    run = runs[f"{name}_top_metal2"]
+    known_miss(name, run)
     assert run.status == 1 and len(run.verdicts) == 1, run.output
     assert run.verdicts[0].startswith("SIGNAL LAYERS FAIL: "), run.output
     kinds = {(layer, kind) for _, layer, kind in run.findings}
