@@ -82,9 +82,10 @@ proc corridor_x {} {
 proc before_pins {} {
     set block [ord::get_db_block]
     set x [corridor_x]
+    # place_pin centres the pin on its location, so the location stands half a pin above the edge
     set bottom [[$block getDieArea] yMin]
-    place_pin -pin_name OUT -layer Metal2 \
-        -location [list [expr {$x / double([$block getDbUnitsPerMicron])}] [expr {$bottom / double([$block getDbUnitsPerMicron])}]] \
+    set dbu [$block getDbUnitsPerMicron]
+    place_pin -pin_name OUT -layer Metal2 -location [list [expr {$x / double($dbu)}] [expr {$bottom / double($dbu) + 0.2}]] \
         -pin_size {0.2 0.4}
 }
 

@@ -179,8 +179,9 @@ def special_shapes(block, net):
     for special in net.getSWires():
         for box in special.getWires():
             if box.isVia():
-                centre = box.getViaXY()
-                yield via_shape(block, box.getTechVia() or box.getBlockVia(), centre.x(), centre.y())
+                # OpenROAD's Python gives the via's centre as a list [x, y]
+                x, y = box.getViaXY()
+                yield via_shape(block, box.getTechVia() or box.getBlockVia(), x, y)
             else:
                 yield box.getTechLayer().getName(), box.getTechLayer(), box_text(block, "special wire", box)
 

@@ -950,17 +950,8 @@ def test_pins_on_their_sides_within_io_buffer_tracks(block, params, kit):
     assert pin_findings(block, params, kit) == []
 
 
-OUT_PIN_MISS = f"pin {OUT} on Metal2 reaches 200 nm past the die"
-
-
-@pytest.mark.xfail(strict=True, raises=KnownMiss,
-                   reason="the flow's place_pin centres OUT's 0.2 x 0.4 um pin on the die's bottom edge, "
-                          "so it reaches 0.2 um below the die")
 def test_pins_lie_inside_the_die(block):
-    findings = pins_inside_findings(block)
-    if findings == [OUT_PIN_MISS]:
-        raise KnownMiss(OUT_PIN_MISS)
-    assert findings == []
+    assert pins_inside_findings(block) == []
 
 
 def test_out_feed_equidistant_from_paired_rows(block, params, kit):
@@ -1225,11 +1216,11 @@ def test_other_params_fail(block, params, kit, change, expected):
     assert any(expected in finding for finding in findings), findings
 
 
-@pytest.mark.parametrize("shift, expected", [(200, []), (199, [f"pin {OUT} on Metal2 reaches 1 nm past the die"])])
-def test_pin_past_the_die(tmp_path, text, shift, expected):
+# OUT's pin ends on the die's bottom edge, so one nanometre lower is past it.
+def test_pin_past_the_die(tmp_path, text):
     path = tmp_path / "shifted.def"
-    path.write_text(shift_placement(text, "PINS", OUT, 0, shift))
-    assert pins_inside_findings(read_block(path)) == expected
+    path.write_text(shift_placement(text, "PINS", OUT, 0, -1))
+    assert pins_inside_findings(read_block(path)) == [f"pin {OUT} on Metal2 reaches 1 nm past the die"]
 
 
 # UNREADABLE INPUTS

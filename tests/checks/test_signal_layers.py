@@ -12,11 +12,9 @@ CHECK = ROOT / "block" / "signal_layers.py"
 GENERATOR = ROOT / "tests" / "cases" / "signal_layers.py"
 ROUTED_BLOCKS = ("library_block", "driver_logic_segmented", "driver_logic_segmented_kit")
 BLOCK_ODB = ROOT / "build" / "block" / "library_block" / "library_block.odb"
-# Known misses, each a fault of the check itself: the reason, and the text its output must hold
-SPECIAL_VIA_MISS = ("block/signal_layers.py reads dbSBox.getViaXY() as a point, but this OpenROAD's Python "
-                    "returns a list, so OUT's special Via1 and Via2 end the check with an AttributeError",
-                    "AttributeError: 'list' object has no attribute 'x'")
-MISSES = {"driver_logic_segmented": SPECIAL_VIA_MISS}
+# Known misses, each a fault of the check itself: the reason, and the text its output must hold.
+# None is listed now; block/signal_layers.py read OUT's special vias wrongly until it was mended.
+MISSES = {}
 OPENROAD = ["openroad", "-python", "-no_init", "-no_splash"]
 TIMEOUT = 60
 FINDING = re.compile(r"^FOUND net (\S+) on (\S+): (\w+)")
