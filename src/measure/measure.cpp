@@ -1,0 +1,231 @@
+#include "measure/measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <sstream>
+
+namespace aglo::measure {
+
+namespace {
+
+const double rail_fraction = 0.01;
+
+std::string nanoseconds(double time) {
+    std::ostringstream text;
+    text << time * 1e9 << " ns";
+    return text.str();
+}
+
+const char* name_of(Direction direction) { return direction == Direction::rise ? "rising" : "falling"; }
+
+void check_lengths(const std::vector<double>& time, const std::vector<double>& values) {
+    if (time.size() != values.size() || time.size() < 2)
+        throw MeasureError("a waveform needs at least two samples and one value per time point");
+}
+
+// The window's bounds with every sample strictly inside, as (time, value)
+std::vector<std::pair<double, double>> window_points(const std::vector<double>& time,
+                                                     const std::vector<double>& values, Window window) {
+    check_lengths(time, values);
+    if (window.start < time.front() || window.end > time.back() || window.start > window.end)
+        throw MeasureError("window " + nanoseconds(window.start) + " to " + nanoseconds(window.end) +
+                           " lies outside the waveform");
+    std::vector<std::pair<double, double>> points = {{window.start, value_at(time, values, window.start)}};
+    for (std::size_t i = 0; i < time.size(); ++i)
+        if (time[i] > window.start && time[i] < window.end) points.emplace_back(time[i], values[i]);
+    points.emplace_back(window.end, value_at(time, values, window.end));
+    return points;
+}
+
+double first(const std::vector<double>& times, const std::string& what) {
+    if (times.empty()) throw MeasureError(what);
+    return times.front();
+}
+
+double last(const std::vector<double>& times, const std::string& what) {
+    if (times.empty()) throw MeasureError(what);
+    return times.back();
+}
+
+}  // namespace
+
+// REDUCTIONS
+
+double greatest(const std::vector<double>& values) {
+    if (values.empty()) throw MeasureError("no value to take the greatest of");
+    return *std::max_element(values.begin(), values.end());
+}
+
+double least(const std::vector<double>& values) {
+    if (values.empty()) throw MeasureError("no value to take the least of");
+    return *std::min_element(values.begin(), values.end());
+}
+
+// ONE SIGNAL
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& values, double level,
+                              Direction direction, Window window) {
+    check_lengths(time, values);
+    std::vector<double> found;
+    for (std::size_t i = 0; i + 1 < time.size(); ++i) {
+        const double before = values[i];
+        const double after = values[i + 1];
+        // Above means at or above the level, so rising and falling crossings alternate.
+        const bool crossed = direction == Direction::rise ? before < level && after >= level
+                                                          : before >= level && after < level;
+        if (!crossed) continue;
+        const double at = time[i] + (level - before) / (after - before) * (time[i + 1] - time[i]);
+        if (at >= window.start && at <= window.end) found.push_back(at);
+    }
+    return found;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& values, double at) {
+    check_lengths(time, values);
+    if (at < time.front() || at > time.back())
+        throw MeasureError(nanoseconds(at) + " lies outside the waveform");
+    const auto above = std::upper_bound(time.begin(), time.end(), at);
+    if (above == time.end()) return values.back();
+    const std::size_t i = above - time.begin() - 1;
+    return values[i] + (values[i + 1] - values[i]) * (at - time[i]) / (time[i + 1] - time[i]);
+}
+
+double peak(const std::vector<double>& time, const std::vector<double>& values, Window window) {
+    std::vector<double> inside;
+    for (const auto& point : window_points(time, values, window)) inside.push_back(point.second);
+    return greatest(inside);
+}
+
+double integral(const std::vector<double>& time, const std::vector<double>& values, Window window) {
+    const auto points = window_points(time, values, window);
+    double sum = 0;
+    for (std::size_t i = 0; i + 1 < points.size(); ++i)
+        sum += 0.5 * (points[i].second + points[i + 1].second) * (points[i + 1].first - points[i].first);
+    return sum;
+}
+
+double crowbar_charge(const std::vector<double>& time, const std::vector<double>& up,
+                      const std::vector<double>& down, Window window) {
+    check_lengths(time, up);
+    check_lengths(time, down);
+    std::vector<double> both(time.size());
+    for (std::size_t i = 0; i < time.size(); ++i) both[i] = std::max(0.0, std::min(up[i], down[i]));
+    return integral(time, both, window);
+}
+
+// INPUT EDGES
+
+std::vector<InputEdge> input_edges(const std::vector<double>& time, const std::vector<double>& input, double vdd) {
+    if (!(vdd > 0)) throw MeasureError("VDD must be positive");
+    const Window whole = {time.front(), time.back()};
+    std::vector<InputEdge> edges;
+    for (const auto direction : {Direction::rise, Direction::fall})
+        for (const double middle : crossings(time, input, 0.5 * vdd, direction, whole))
+            edges.push_back({direction, middle, {}});
+    std::sort(edges.begin(), edges.end(), [](const auto& a, const auto& b) { return a.middle < b.middle; });
+    if (edges.empty()) throw MeasureError("never crosses 50 % of VDD");
+
+    // Window starts
+    double searched_from = time.front();
+    for (auto& edge : edges) {
+        const bool rise = edge.direction == Direction::rise;
+        const double level = rise ? rail_fraction * vdd : (1 - rail_fraction) * vdd;
+        edge.window.start = last(crossings(time, input, level, edge.direction, {searched_from, edge.middle}),
+                                 "is not within 1 % of VDD of its rail before its " +
+                                     std::string(name_of(edge.direction)) + " edge at " + nanoseconds(edge.middle));
+        searched_from = edge.middle;
+    }
+    for (std::size_t i = 0; i < edges.size(); ++i)
+        edges[i].window.end = i + 1 < edges.size() ? edges[i + 1].window.start : time.back();
+    return edges;
+}
+
+// OUTPUTS
+
+Arrival arrival(const std::vector<double>& time, const std::vector<double>& output, double vdd, const InputEdge& edge) {
+    const Window window = edge.window;
+    const std::string where = " in the window of the " + std::string(name_of(edge.direction)) + " input edge at " +
+                              nanoseconds(edge.middle);
+    const auto rising = crossings(time, output, 0.5 * vdd, Direction::rise, window);
+    const auto falling = crossings(time, output, 0.5 * vdd, Direction::fall, window);
+    if (rising.size() + falling.size() == 0) throw MeasureError("does not cross 50 % of VDD" + where);
+    if ((rising.size() + falling.size()) % 2 == 0) throw MeasureError("crosses 50 % of VDD and back" + where);
+
+    Arrival found;
+    const bool rise = falling.empty() || (!rising.empty() && rising.back() > falling.back());
+    found.direction = rise ? Direction::rise : Direction::fall;
+    found.middle = rise ? rising.back() : falling.back();
+    const double low = 0.2 * vdd;
+    const double high = 0.8 * vdd;
+    const Window before = {window.start, found.middle};
+    const Window after = {found.middle, window.end};
+    const double start = last(crossings(time, output, rise ? low : high, found.direction, before),
+                              std::string("does not start ") + (rise ? "below 20 %" : "above 80 %") + where);
+    const double end = first(crossings(time, output, rise ? high : low, found.direction, after),
+                             std::string("does not reach ") + (rise ? "80 %" : "20 %") + where);
+    found.transition = end - start;
+    return found;
+}
+
+double skew(const std::vector<double>& arrivals) { return greatest(arrivals) - least(arrivals); }
+
+// WHOLE WAVEFORM
+
+double energy_per_transition(const std::vector<double>& time, const std::vector<double>& drawn, double vdd,
+                             const std::vector<InputEdge>& edges) {
+    const std::size_t counted = edges.size() / 2 * 2;
+    if (counted == 0) throw MeasureError("energy needs a whole cycle of the input, a rising and a falling edge");
+    double charge = 0;
+    double leakage = 0;
+    for (std::size_t i = 0; i < counted; ++i) {
+        const Window window = edges[i].window;
+        charge += integral(time, drawn, window);
+        leakage += value_at(time, drawn, window.end) * (window.end - window.start);
+    }
+    return vdd * (charge - leakage) / counted;
+}
+
+Figures measure(const simulation::Waveforms& waveforms, const Request& request) {
+    if (request.outputs.empty()) throw MeasureError("no output named");
+    const auto& time = waveforms.time();
+    const std::string file = waveforms.file().string() + ": ";
+    auto named = [&](const std::string& label, auto step) {
+        try {
+            return step();
+        } catch (const MeasureError& error) {
+            throw MeasureError(file + label + error.what());
+        }
+    };
+    const auto edges = named(request.input + " ", [&] {
+        return input_edges(time, waveforms.voltage(request.input), request.vdd);
+    });
+
+    Figures figures;
+    for (const auto& edge : edges) {
+        EdgeFigures result;
+        result.direction = edge.direction;
+        result.window = edge.window;
+        std::vector<double> middles, transitions;
+        for (const auto& output : request.outputs) {
+            const auto found = named(output + " ", [&] {
+                return arrival(time, waveforms.voltage(output), request.vdd, edge);
+            });
+            middles.push_back(found.middle);
+            transitions.push_back(found.transition);
+        }
+        result.delay = greatest(middles) - edge.middle;
+        result.transition = greatest(transitions);
+        result.skew = skew(middles);
+        result.peak_vdd = peak(time, waveforms.drawn(), edge.window);
+        result.peak_vss = peak(time, waveforms.returned(), edge.window);
+        result.charge = integral(time, waveforms.drawn(), edge.window);
+        if (request.crowbar)
+            result.crowbar = crowbar_charge(time, waveforms.current(request.crowbar->first),
+                                            waveforms.current(request.crowbar->second), edge.window);
+        figures.edges.push_back(result);
+    }
+    figures.energy = named("", [&] { return energy_per_transition(time, waveforms.drawn(), request.vdd, edges); });
+    return figures;
+}
+
+}  // namespace aglo::measure
