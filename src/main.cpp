@@ -3,11 +3,14 @@
 #include "cells/generator.hpp"
 #include "gds/writer.hpp"
 #include "kit/kit.hpp"
+#include "measure/measure.hpp"
+#include "simulation/simulation.hpp"
 #include "views/views.hpp"
 
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -22,11 +25,18 @@ const char* usage =
     "       aglo schematic CELL... [--root DIR] [--kit NAME] [--out FILE]\n"
     "       aglo netlist BLOCK [--root DIR] [--fixture FILE] [--out FILE] [--params FILE]\n"
     "                   [--slice CELL] [--module NAME]\n"
+    "       aglo measure FILE --vdd V --input NODE --outputs NODE[,NODE...] --vdd-source SOURCE\n"
+    "                    --vss-source SOURCE [--deck DECK] [--crowbar UP,DOWN] [--keep]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
     "  schematic writes build/views/cdl/CELL.cdl alone, for a cell that is not drawn yet\n"
     "  netlist writes build/block/BLOCK/BLOCK.v and build/block/BLOCK/pnr_params.tcl from the\n"
     "          JSON netlist tests/fixtures/BLOCK.json (--fixture), mapped onto cells\n"
+    "  measure reads FILE, written by wrdata after `set wr_vecnames`, and prints one line per input\n"
+    "          edge (edge=rise|fall delay_ps transition_ps peak_vdd_ua peak_vss_ua charge_fc skew_ps)\n"
+    "          and energy_fj last. A NODE is the vector v(NODE), a SOURCE i(SOURCE) or SOURCE#branch.\n"
+    "          Each supply source is written with its rail node first (Vvdd vdd 0 1.2, Vvss vss 0 0).\n"
+    "          FILE is deleted once measured.\n"
     "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
     "  --dump writes the intended shapes of the one CELL as JSON\n"
@@ -34,7 +44,13 @@ const char* usage =
     "         schematic, one CELL: default build/views/cdl/CELL.cdl)\n"
     "  --params the placement and routing settings written by netlist\n"
     "  --slice  the cell each predriver_slice becomes, in place of ag_pdslice_2\n"
-    "  --module the module's name, in place of BLOCK\n";
+    "  --module the module's name, in place of BLOCK\n"
+    "  --vdd    supply voltage in volts; thresholds are 1, 20, 50 and 80 % of it\n"
+    "  --outputs outputs whose latest arrival gives the delay, and whose spread gives the skew\n"
+    "  --deck   runs DECK with ngspice first, in FILE's folder, prepared with the kit's .spiceinit\n"
+    "  --crowbar adds crowbar_fc from two branch currents, each positive when its device conducts\n"
+    "           from VDD towards VSS\n"
+    "  --keep   keeps FILE after measuring it\n";
 
 void write_text(const fs::path& file, const std::string& text) {
     fs::create_directories(file.parent_path());
@@ -107,6 +123,68 @@ int verilog(const std::vector<std::string>& names, const fs::path& root, const f
     return 0;
 }
 
+struct MeasureOptions {
+    measure::Request request;
+    simulation::Supplies supplies;
+    fs::path deck;
+    bool keep = false;
+};
+
+std::vector<std::string> split_list(const std::string& text) {
+    std::vector<std::string> items;
+    std::istringstream in(text);
+    for (std::string item; std::getline(in, item, ',');)
+        if (!item.empty()) items.push_back(item);
+    return items;
+}
+
+double volts(const std::string& text) {
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size()) throw std::runtime_error("--vdd: " + text + " is not a number");
+    return value;
+}
+
+std::string figure(double value, double scale) {
+    std::ostringstream text;
+    text << value * scale;
+    return text.str();
+}
+
+int measure_file(const std::vector<std::string>& names, const MeasureOptions& options) {
+    if (names.size() != 1) throw std::runtime_error("measure: takes one waveform file");
+    const fs::path file = names.front();
+    const auto& request = options.request;
+    if (!(request.vdd > 0)) throw std::runtime_error("measure: --vdd needs a positive voltage");
+    if (request.input.empty() || request.outputs.empty() || options.supplies.vdd_source.empty() ||
+        options.supplies.vss_source.empty())
+        throw std::runtime_error("measure: --input, --outputs, --vdd-source and --vss-source are needed");
+
+    if (!options.deck.empty()) {
+        const fs::path folder = file.parent_path().empty() ? fs::path(".") : file.parent_path();
+        simulation::prepare_folder(folder, kit::pdk_root_from_environment());
+        simulation::run({folder, options.deck, {file.filename()}});
+    }
+    const auto waveforms = simulation::Waveforms::read(file, options.supplies);
+    const auto figures = measure::measure(waveforms, request);
+    for (const auto& edge : figures.edges) {
+        std::cout << "edge=" << (edge.direction == measure::Direction::rise ? "rise" : "fall")
+                  << " delay_ps=" << figure(edge.delay, 1e12) << " transition_ps=" << figure(edge.transition, 1e12)
+                  << " peak_vdd_ua=" << figure(edge.peak_vdd, 1e6) << " peak_vss_ua=" << figure(edge.peak_vss, 1e6)
+                  << " charge_fc=" << figure(edge.charge, 1e15) << " skew_ps=" << figure(edge.skew, 1e12);
+        if (edge.crowbar) std::cout << " crowbar_fc=" << figure(*edge.crowbar, 1e15);
+        std::cout << "\n";
+    }
+    std::cout << "energy_fj=" << figure(figures.energy, 1e15) << "\n";
+    if (!options.keep) fs::remove(file);
+    return 0;
+}
+
 int netlist(const std::vector<std::string>& names, const fs::path& root, fs::path fixture, fs::path out,
             fs::path params, const std::string& slice, const std::string& module) {
     if (names.size() != 1) throw std::runtime_error("netlist: takes one block");
@@ -146,6 +224,7 @@ int main(int argc, char** argv) {
         fs::path params_file;
         std::string slice_cell;
         std::string module_name;
+        MeasureOptions measuring;
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() {
@@ -160,6 +239,18 @@ int main(int argc, char** argv) {
             else if (arg == "--params") params_file = value();
             else if (arg == "--slice") slice_cell = value();
             else if (arg == "--module") module_name = value();
+            else if (arg == "--vdd") measuring.request.vdd = volts(value());
+            else if (arg == "--input") measuring.request.input = value();
+            else if (arg == "--outputs") measuring.request.outputs = split_list(value());
+            else if (arg == "--vdd-source") measuring.supplies.vdd_source = value();
+            else if (arg == "--vss-source") measuring.supplies.vss_source = value();
+            else if (arg == "--deck") measuring.deck = value();
+            else if (arg == "--keep") measuring.keep = true;
+            else if (arg == "--crowbar") {
+                const auto branches = split_list(value());
+                if (branches.size() != 2) throw std::runtime_error("--crowbar: needs UP,DOWN");
+                measuring.request.crowbar = std::make_pair(branches[0], branches[1]);
+            }
             else if (arg.rfind("--", 0) == 0) throw std::runtime_error(arg + ": unknown option");
             else names.push_back(arg);
         }
@@ -168,6 +259,7 @@ int main(int argc, char** argv) {
             return verilog(names, root,
                            out_file.empty() ? fs::path("build") / "views" / "verilog" / "ag_cells.v" : out_file);
         if (command == "schematic") return schematic(names, root, kit_name, out_file);
+        if (command == "measure") return measure_file(names, measuring);
         if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file, slice_cell, module_name);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;
