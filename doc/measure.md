@@ -68,7 +68,7 @@ benches/hand_calc.sp charges a 100 fF capacitor from VDD and discharges it into 
 | delay | 10 ps | 10.2 ps |
 | transition | 0.6·T = 60 ps | 60 ps |
 
-The delay is 0.2 ps long because the B-sources' `ddt` lags the drive ramp by a fraction of the 1 ps step. tests/checks/test_hand_calc.py runs the same command and requires every figure within 1 % (the delay within 0.5 ps), and the waveform file gone afterwards. The ngspice run and the measurement took 0.06 s here, and the pytest module 0.7 s.
+The delay is 0.2 ps long because the B-sources' `ddt` lags the drive ramp by a fraction of the 1 ps step. tests/checks/test_hand_calc.py runs the same command and requires every figure within 1 % (the delay within 0.5 ps), and the waveform file gone afterwards. The ngspice run and the measurement took 0.06 s here, and the pytest module 0.3 to 2.9 s over three runs on a shared machine.
 
 ## Tests
 
