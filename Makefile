@@ -84,6 +84,13 @@ equal-drive: draw
 	@mkdir -p reports && cp build/reports/equal_drive.md reports/
 	@echo "copied build/reports/equal_drive.md into reports/"
 
+# The central cells beside their references at equal drive, on fresh extractions at tt
+.PHONY: score
+score: aglo
+	$(AGLO) score ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 ag_pdslice_2 --root .
+	@mkdir -p reports && cp build/reports/score.md reports/
+	@echo "copied build/reports/score.md into reports/"
+
 # TESTS
 venv: $(PYTHON)
 

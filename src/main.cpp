@@ -4,14 +4,18 @@
 #include "gds/writer.hpp"
 #include "kit/kit.hpp"
 #include "measure/measure.hpp"
+#include "score/score.hpp"
 #include "simulation/simulation.hpp"
 #include "views/views.hpp"
 
+#include <algorithm>
+#include <chrono>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <thread>
 #include <vector>
 
 namespace fs = std::filesystem;
@@ -27,6 +31,7 @@ const char* usage =
     "                   [--slice CELL] [--module NAME]\n"
     "       aglo measure FILE --vdd V --input NODE --outputs NODE[,NODE...] --vdd-source SOURCE\n"
     "                    --vss-source SOURCE [--deck DECK] [--crowbar UP,DOWN] [--keep]\n"
+    "       aglo score CELL... [--root DIR] [--jobs N] [--extracted DIR] [--out FILE] [--keep]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
     "  schematic writes build/views/cdl/CELL.cdl alone, for a cell that is not drawn yet\n"
@@ -37,11 +42,14 @@ const char* usage =
     "          and energy_fj last. A NODE is the vector v(NODE), a SOURCE i(SOURCE) or SOURCE#branch.\n"
     "          Each supply source is written with its rail node first (Vvdd vdd 0 1.2, Vvss vss 0 0).\n"
     "          FILE is deleted once measured.\n"
+    "  score   draws each CELL, extracts it and its kit reference with signoff, simulates them at equal\n"
+    "          drive at tt on benches/score.sp (the slice on benches/score_slice.sp) and writes the\n"
+    "          comparison to build/reports/score.md; runs go under build/score/CELL\n"
     "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
     "  --dump writes the intended shapes of the one CELL as JSON\n"
     "  --out  the file written under the project root (verilog: default build/views/verilog/ag_cells.v;\n"
-    "         schematic, one CELL: default build/views/cdl/CELL.cdl)\n"
+    "         schematic, one CELL: default build/views/cdl/CELL.cdl; score: build/reports/score.md)\n"
     "  --params the placement and routing settings written by netlist\n"
     "  --slice  the cell each predriver_slice becomes, in place of ag_pdslice_2\n"
     "  --module the module's name, in place of BLOCK\n"
@@ -50,7 +58,9 @@ const char* usage =
     "  --deck   runs DECK with ngspice first, in FILE's folder, prepared with the kit's .spiceinit\n"
     "  --crowbar adds crowbar_fc from two branch currents, each positive when its device conducts\n"
     "           from VDD towards VSS\n"
-    "  --keep   keeps FILE after measuring it\n";
+    "  --keep   keeps FILE after measuring it (score: every waveform file)\n"
+    "  --jobs   ngspice runs at once (default: half the cores, at most 4)\n"
+    "  --extracted a folder of CELL.spice to simulate, in place of drawing and extracting\n";
 
 void write_text(const fs::path& file, const std::string& text) {
     fs::create_directories(file.parent_path());
@@ -205,6 +215,61 @@ int netlist(const std::vector<std::string>& names, const fs::path& root, fs::pat
     return 0;
 }
 
+struct ScoreOptions {
+    int jobs = 0;
+    fs::path extracted;
+    bool keep = false;
+};
+
+int score_cells(const std::vector<std::string>& names, const fs::path& root, const std::string& kit_name,
+                fs::path out, const ScoreOptions& options, const std::string& command) {
+    if (names.empty()) throw std::runtime_error("score: no cell named");
+    const auto started = std::chrono::steady_clock::now();
+    const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), kit_name);
+    std::vector<score::Pair> pairs;
+    std::vector<std::string> netlists;
+    for (const auto& name : names) {
+        const auto description = load_cell(root, name, kit).first;
+        pairs.push_back(score::pair_of(description, root));
+        for (const auto& cell : pairs.back().kit_cells)
+            if (std::find(netlists.begin(), netlists.end(), cell) == netlists.end()) netlists.push_back(cell);
+    }
+    netlists.insert(netlists.begin(), names.begin(), names.end());
+
+    // Fresh layouts and netlists, unless given
+    score::Setup setup;
+    setup.pdk_root = kit::pdk_root_from_environment();
+    setup.extracted = options.extracted;
+    if (setup.extracted.empty()) {
+        draw(names, root, kit_name, "");
+        setup.extracted = root / "build" / "score" / "extracted";
+        score::extract(root, netlists, setup.extracted);
+    }
+    setup.folder = root / "build" / "score";
+    setup.keep = options.keep;
+    const int cores = static_cast<int>(std::thread::hardware_concurrency());
+    setup.jobs = options.jobs > 0 ? options.jobs : std::clamp(cores / 2, 1, 4);
+
+    auto results = score::score(pairs, setup);
+    score::add_areas(results, root / "build" / "views" / "lef",
+                     kit.root / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef");
+    score::Provenance provenance;
+    provenance.command = command;
+    provenance.build = score::build_of(root);
+    provenance.jobs = setup.jobs;
+    provenance.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    if (out.empty()) out = fs::path("build") / "reports" / "score.md";
+    write_text(root / out, score::report(results, provenance));
+
+    for (const auto& result : results) {
+        const auto lines = score::worse(result);
+        std::cout << result.pair.cell << ": " << result.runs.size() + 1 << " runs, worse than "
+                  << result.pair.reference << " on " << lines.size() << " figures\n";
+    }
+    std::cout << "wrote " << (root / out).string() << " in " << static_cast<int>(provenance.seconds) << " s\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -225,6 +290,7 @@ int main(int argc, char** argv) {
         std::string slice_cell;
         std::string module_name;
         MeasureOptions measuring;
+        ScoreOptions scoring;
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() {
@@ -245,7 +311,14 @@ int main(int argc, char** argv) {
             else if (arg == "--vdd-source") measuring.supplies.vdd_source = value();
             else if (arg == "--vss-source") measuring.supplies.vss_source = value();
             else if (arg == "--deck") measuring.deck = value();
-            else if (arg == "--keep") measuring.keep = true;
+            else if (arg == "--keep") measuring.keep = scoring.keep = true;
+            else if (arg == "--extracted") scoring.extracted = value();
+            else if (arg == "--jobs") {
+                const std::string text = value();
+                if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || std::stoi(text) < 1)
+                    throw std::runtime_error("--jobs: " + text + " is not a whole number of at least 1");
+                scoring.jobs = std::stoi(text);
+            }
             else if (arg == "--crowbar") {
                 const auto branches = split_list(value());
                 if (branches.size() != 2) throw std::runtime_error("--crowbar: needs UP,DOWN");
@@ -260,6 +333,11 @@ int main(int argc, char** argv) {
                            out_file.empty() ? fs::path("build") / "views" / "verilog" / "ag_cells.v" : out_file);
         if (command == "schematic") return schematic(names, root, kit_name, out_file);
         if (command == "measure") return measure_file(names, measuring);
+        if (command == "score") {
+            std::string line = "aglo";
+            for (const auto& arg : args) line += " " + arg;
+            return score_cells(names, root, kit_name, out_file, scoring, line);
+        }
         if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file, slice_cell, module_name);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;
