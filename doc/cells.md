@@ -54,3 +54,7 @@ The split repeats B1 in every chain of the split network, ten fingers where the 
 Before the shunt fingers were narrowed, the same command gave 2.42 mA against 1.16 mA on ag_a21oi_4's B1 rising and 1.89 mA against 0.81 mA on ag_o21ai_4's B1 falling. Those arcs now match the reference within 2 %. On A1 and A2 the driving-rail peaks are 0.77 to 1.06 times the reference's and the delays 1.01 to 1.13 times.
 
 Two arcs remain 42 % and 47 % noisier, and both stand in signoff/pending. They are the states in which both A inputs turn on all ten B1 chains, which is twice the drive of the kit's shared node with both A devices on. The one-A states have half as many chains, so narrowing the chains cannot match both: with `b1_series_um` at 0.50 um, ag_a21oi_4's B1 falling with A1 = A2 = 0 drew 1.08 times the reference's peak, but its one-A arcs became 1.44 times slower (the same bench on a trial description that was not committed). B1's input capacitance is 1.6 to 2.0 times the reference's for the same reason. The plan's remedy is to draw both cells with the shared node on a wider row pitch.
+
+## Score
+
+`make score` runs `aglo score` on the five central cells. It draws each cell, extracts it and its reference with `signoff extract`, and simulates both in one deck at tt (benches/score.sp, and benches/score_slice.sp for the slice against kit_pdslice). reports/score.md holds every figure of both sides with the ratio ours over the reference, the on-current in each held state, and the figures where ours is worse. The run took 61 s with four ngspice runs at once and 109 s with two on two cores, so it is not part of `make check`. There, test_score checks the bench against the hand calculation of a cell built from ideal switches and capacitors.
