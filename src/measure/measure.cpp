@@ -171,16 +171,23 @@ double skew(const std::vector<double>& arrivals) { return greatest(arrivals) - l
 
 // WHOLE WAVEFORM
 
-double energy_per_transition(const std::vector<double>& time, const std::vector<double>& drawn, double vdd,
-                             const std::vector<InputEdge>& edges) {
+double energy_per_transition(const std::vector<double>& time, const std::vector<double>& input,
+                             const std::vector<double>& drawn, double vdd, const std::vector<InputEdge>& edges) {
     const std::size_t counted = edges.size() / 2 * 2;
     if (counted == 0) throw MeasureError("energy needs a whole cycle of the input, a rising and a falling edge");
     double charge = 0;
     double leakage = 0;
     for (std::size_t i = 0; i < counted; ++i) {
         const Window window = edges[i].window;
+        const double rail = edges[i].direction == Direction::rise ? vdd : 0;
+        std::size_t sample = std::upper_bound(time.begin(), time.end(), window.end) - time.begin();
+        while (sample > 0 && time[sample - 1] > window.start && std::fabs(input[sample - 1] - rail) > 1e-4 * vdd)
+            --sample;
+        if (sample == 0 || time[sample - 1] <= window.start)
+            throw MeasureError("the input never settles on its rail after its edge at " +
+                               std::to_string(edges[i].middle * 1e9) + " ns");
         charge += integral(time, drawn, window);
-        leakage += value_at(time, drawn, window.end) * (window.end - window.start);
+        leakage += drawn[sample - 1] * (window.end - window.start);
     }
     return vdd * (charge - leakage) / counted;
 }
@@ -224,7 +231,9 @@ Figures measure(const simulation::Waveforms& waveforms, const Request& request) 
                                             waveforms.current(request.crowbar->second), edge.window);
         figures.edges.push_back(result);
     }
-    figures.energy = named("", [&] { return energy_per_transition(time, waveforms.drawn(), request.vdd, edges); });
+    figures.energy = named("", [&] {
+        return energy_per_transition(time, waveforms.voltage(request.input), waveforms.drawn(), request.vdd, edges);
+    });
     return figures;
 }
 

@@ -97,10 +97,11 @@ struct Figures {
 };
 
 // Energy per transition over the first whole cycles: VDD times the charge drawn, less the
-// leakage charge, divided by the number of edges. Each window's leakage is the drawn current at
-// its end, where the next edge has not yet begun.
-double energy_per_transition(const std::vector<double>& time, const std::vector<double>& drawn, double vdd,
-                             const std::vector<InputEdge>& edges);
+// leakage charge, divided by the number of edges. Each window's leakage is the drawn current on
+// the last sample where the input still lies on its rail, because the window closes once the
+// next edge has begun and a fast edge already draws coupling current there.
+double energy_per_transition(const std::vector<double>& time, const std::vector<double>& input,
+                             const std::vector<double>& drawn, double vdd, const std::vector<InputEdge>& edges);
 
 Figures measure(const simulation::Waveforms& waveforms, const Request& request);
 

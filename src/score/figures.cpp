@@ -49,27 +49,7 @@ double crest_factor(double peak, double charge, double transition) {
 
 double energy(const std::vector<double>& time, const std::vector<double>& input, const std::vector<double>& drawn,
               double vdd) {
-    const auto edges = measure::input_edges(time, input, vdd);
-    const std::size_t counted = edges.size() / 2 * 2;
-    if (counted == 0) throw MeasureError("energy needs a whole cycle of the input, a rising and a falling edge");
-
-    // The window closes once the next input edge has begun, and with a fast edge the input's
-    // coupling already draws tens of uA there, so leakage is read on the last sample before it.
-    double charge = 0;
-    double leakage = 0;
-    for (std::size_t i = 0; i < counted; ++i) {
-        const auto window = edges[i].window;
-        const double rail = edges[i].direction == Direction::rise ? vdd : 0;
-        std::size_t sample = std::upper_bound(time.begin(), time.end(), window.end) - time.begin();
-        while (sample > 0 && time[sample - 1] > window.start && std::fabs(input[sample - 1] - rail) > 1e-4 * vdd)
-            --sample;
-        if (sample == 0 || time[sample - 1] <= window.start)
-            throw MeasureError("the input never settles on its rail after its edge at " +
-                               std::to_string(edges[i].middle * 1e9) + " ns");
-        charge += measure::integral(time, drawn, window);
-        leakage += drawn[sample - 1] * (window.end - window.start);
-    }
-    return vdd * (charge - leakage) / counted;
+    return measure::energy_per_transition(time, input, drawn, vdd, measure::input_edges(time, input, vdd));
 }
 
 RunFigures measure_run(const fs::path& file, const Run& run, Side side, double vdd) {

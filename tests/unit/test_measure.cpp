@@ -413,6 +413,16 @@ BOOST_AUTO_TEST_CASE(energy_is_half_the_cycle_less_leakage) {
     check_unmeasurable(one_edge, {"energy needs a whole cycle"});
 }
 
+// The falling input draws coupling current from 3000 ps, where the rising edge's window closes
+// one picosecond later; that current is charge of the next edge, not leakage.
+BOOST_AUTO_TEST_CASE(energy_reads_leakage_before_the_next_edge) {
+    const double leakage = 1e-6;
+    const Pulse charging = {1110, 100, 2 * ma};
+    const Pulse coupling = {3000, 10, 0.5 * ma};
+    const auto figures = measured(bench(pulses({charging, coupling}, leakage), pulses({}, leakage)));
+    BOOST_TEST(near(figures.energy, vdd * (charging.area() + coupling.area()) / 2, 1e-6));
+}
+
 BOOST_AUTO_TEST_CASE(crowbar_counts_only_the_overlap_in_both_orders) {
     // Overlapping triangles: the lesser of the two is a 20 ps triangle of 0.5 mA at 1040 ps.
     const Pwl first = pulses({{1010, 40, 1 * ma}});
