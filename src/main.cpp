@@ -1,5 +1,6 @@
 #include "block/netlist.hpp"
 #include "cells/description.hpp"
+#include "characterise/characterise.hpp"
 #include "cells/generator.hpp"
 #include "gds/writer.hpp"
 #include "kit/kit.hpp"
@@ -10,6 +11,7 @@
 
 #include <algorithm>
 #include <chrono>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -32,6 +34,7 @@ const char* usage =
     "       aglo measure FILE --vdd V --input NODE --outputs NODE[,NODE...] --vdd-source SOURCE\n"
     "                    --vss-source SOURCE [--deck DECK] [--crowbar UP,DOWN] [--keep]\n"
     "       aglo score CELL... [--root DIR] [--jobs N] [--extracted DIR] [--out FILE] [--keep]\n"
+    "       aglo characterise CELL... [--root DIR] [--corner NAME,...] [--jobs N] [--extracted DIR] [--keep]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
     "  schematic writes build/views/cdl/CELL.cdl alone, for a cell that is not drawn yet\n"
@@ -45,7 +48,11 @@ const char* usage =
     "  score   draws each CELL, extracts it and its kit reference with signoff, simulates them at equal\n"
     "          drive at tt on benches/score.sp (the slice on benches/score_slice.sp) and writes the\n"
     "          comparison to build/reports/score.md; runs go under build/score/CELL\n"
-    "  --root project root (default: current folder)\n"
+    "  characterise extracts each CELL with signoff (unless --extracted names a folder of CELL.spice),\n"
+    "          simulates its arcs, capacitance, leakage and energy at each corner of signoff/ag.toml\n"
+    "          and writes build/views/lib/ag_CORNER.lib; runs go under build/characterise/CORNER/CELL\n"
+    "  --corner corners by name (default: every [[corner]] of signoff/ag.toml)\n"
+  "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
     "  --dump writes the intended shapes of the one CELL as JSON\n"
     "  --out  the file written under the project root (verilog: default build/views/verilog/ag_cells.v;\n"
@@ -270,6 +277,80 @@ int score_cells(const std::vector<std::string>& names, const fs::path& root, con
     return 0;
 }
 
+int characterise_cells(const std::vector<std::string>& names, const fs::path& root, const std::string& kit_name,
+                       const std::vector<std::string>& corner_names, const ScoreOptions& options) {
+    if (names.empty()) throw std::runtime_error("characterise: no cell named");
+    const auto started = std::chrono::steady_clock::now();
+    const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), kit_name);
+
+    // CORNERS
+    std::vector<characterise::Corner> corners;
+    const auto all = characterise::corners_of(root, fs::path("signoff") / "ag.toml");
+    if (all.empty()) throw std::runtime_error("signoff/ag.toml: no [[corner]]");
+    if (corner_names.empty()) corners = all;
+    for (const auto& name : corner_names) {
+        const auto found = std::find_if(all.begin(), all.end(), [&](const auto& corner) { return corner.name == name; });
+        if (found == all.end()) throw std::runtime_error("--corner: no corner " + name + " in signoff/ag.toml");
+        corners.push_back(*found);
+    }
+
+    // NETLISTS
+    fs::path extracted = options.extracted;
+    if (extracted.empty()) {
+        extracted = root / "build" / "extracted";
+        std::string command = "cd '" + root.string() + "' && signoff extract signoff/ag.toml";
+        for (const auto& name : names) command += " " + name;
+        fs::create_directories(root / "build" / "characterise");
+        command += " > build/characterise/extract.log 2>&1";
+        if (std::system(command.c_str()) != 0)
+            throw std::runtime_error("signoff extract failed (log build/characterise/extract.log)");
+    }
+
+    // CELLS
+    std::vector<characterise::Cell> cells;
+    for (const auto& name : names) {
+        const auto description = load_cell(root, name, kit).first;
+        characterise::Cell cell;
+        cell.name = name;
+        cell.drive = description.drive;
+        for (const auto& pin : description.pins) {
+            if (pin.use != layout::Use::signal) continue;
+            if (pin.direction == layout::Direction::input) cell.inputs.push_back(pin.name);
+            else if (pin.direction == layout::Direction::output) cell.outputs.emplace_back(pin.name, pin.function);
+        }
+        cell.area_um2 = score::lef_area(root / "build" / "views" / "lef" / (name + ".lef"), name);
+        cell.netlist = extracted / (name + ".spice");
+        cells.push_back(cell);
+    }
+
+    characterise::Setup setup;
+    setup.pdk_root = kit::pdk_root_from_environment();
+    setup.folder = root / "build" / "characterise";
+    setup.keep = options.keep;
+    const int cores = static_cast<int>(std::thread::hardware_concurrency());
+    setup.jobs = options.jobs > 0 ? options.jobs : std::clamp(cores / 2, 1, 4);
+
+    characterise::Count total;
+    for (const auto& corner : corners) {
+        const auto corner_started = std::chrono::steady_clock::now();
+        characterise::Count count;
+        const auto tables = characterise::characterise(cells, corner, setup, count);
+        const fs::path out = fs::path("build") / "views" / "lib" / ("ag_" + corner.name + ".lib");
+        write_text(root / out, characterise::liberty(tables, corner));
+        const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - corner_started).count();
+        std::cout << "wrote " << out.string() << ": " << count.total() << " simulations (" << count.screening
+                  << " screening, " << count.grid << " grid, " << count.leakage << " leakage) in "
+                  << static_cast<int>(seconds + 0.5) << " s\n";
+        total.screening += count.screening;
+        total.grid += count.grid;
+        total.leakage += count.leakage;
+    }
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::cout << "characterised " << cells.size() << " cells at " << corners.size() << " corners: " << total.total()
+              << " simulations in " << static_cast<int>(seconds + 0.5) << " s on " << setup.jobs << " jobs\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -291,6 +372,7 @@ int main(int argc, char** argv) {
         std::string module_name;
         MeasureOptions measuring;
         ScoreOptions scoring;
+        std::vector<std::string> corner_names;
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() {
@@ -313,6 +395,7 @@ int main(int argc, char** argv) {
             else if (arg == "--deck") measuring.deck = value();
             else if (arg == "--keep") measuring.keep = scoring.keep = true;
             else if (arg == "--extracted") scoring.extracted = value();
+            else if (arg == "--corner") corner_names = split_list(value());
             else if (arg == "--jobs") {
                 const std::string text = value();
                 if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || std::stoi(text) < 1)
@@ -338,6 +421,7 @@ int main(int argc, char** argv) {
             for (const auto& arg : args) line += " " + arg;
             return score_cells(names, root, kit_name, out_file, scoring, line);
         }
+        if (command == "characterise") return characterise_cells(names, root, kit_name, corner_names, scoring);
         if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file, slice_cell, module_name);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;

@@ -1,0 +1,513 @@
+#include "characterise/characterise.hpp"
+
+#include "measure/measure.hpp"
+#include "score/score.hpp"
+#include "simulation/simulation.hpp"
+
+#include <algorithm>
+#include <atomic>
+#include <cctype>
+#include <fstream>
+#include <functional>
+#include <set>
+#include <sstream>
+#include <thread>
+
+namespace fs = std::filesystem;
+
+namespace aglo::characterise {
+
+const std::array<double, grid> kit_slews = {18.6e-12, 96.6e-12, 174e-12, 329.4e-12, 640.8e-12, 1263e-12, 2507.4e-12};
+const std::array<double, grid> kit_loads = {1e-15, 23.4e-15, 39e-15, 64.8e-15, 108e-15, 180e-15, 300e-15};
+
+std::array<double, grid> loads_of(int drive) {
+    auto loads = kit_loads;
+    for (double& load : loads) load *= drive;
+    return loads;
+}
+
+namespace {
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::string trim(const std::string& text) {
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos) return "";
+    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
+}
+
+std::string number(double value) {
+    std::ostringstream text;
+    text.precision(6);
+    text << value;
+    return text.str();
+}
+
+std::string levels_text(const State& state) {
+    std::string text;
+    for (const auto& [pin, level] : state) text += (text.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    return text;
+}
+
+bool output_level(const std::string& function, const State& state, const std::string& where) {
+    return score::evaluate(function, {state.begin(), state.end()}, where);
+}
+
+}  // namespace
+
+// CORNERS
+
+std::vector<Corner> corners_of(const fs::path& root, const fs::path& relative) {
+    const fs::path configuration = root / relative;
+    std::ifstream in(configuration, std::ios::binary);
+    if (!in) throw CharacteriseError(configuration.string() + ": cannot be read");
+    std::vector<Corner> corners;
+    bool inside = false;
+    int number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++number;
+        line = trim(line.substr(0, line.find('#')));
+        if (line.empty()) continue;
+        if (line.rfind("include", 0) == 0 && line.find('"') != std::string::npos) {
+            const auto open = line.find('"');
+            for (const auto& corner : corners_of(root, line.substr(open + 1, line.rfind('"') - open - 1)))
+                corners.push_back(corner);
+            continue;
+        }
+        if (line[0] == '[') {
+            inside = line == "[[corner]]";
+            if (inside) corners.emplace_back();
+            continue;
+        }
+        if (!inside) continue;
+        const auto equals = line.find('=');
+        if (equals == std::string::npos) continue;
+        const std::string key = trim(line.substr(0, equals));
+        std::string value = trim(line.substr(equals + 1));
+        if (value.size() >= 2 && value.front() == '"' && value.back() == '"') value = value.substr(1, value.size() - 2);
+        const std::string where = configuration.string() + ":" + std::to_string(number);
+        try {
+            if (key == "name") corners.back().name = value;
+            else if (key == "process") corners.back().process = value;
+            else if (key == "vdd") corners.back().vdd = std::stod(value);
+            else if (key == "temp") corners.back().temperature = std::stod(value);
+        } catch (const std::exception&) {
+            throw CharacteriseError(where + ": cannot read " + key + " = " + value);
+        }
+    }
+    for (const auto& corner : corners)
+        if (corner.name.empty() || corner.process.empty() || !(corner.vdd > 0))
+            throw CharacteriseError(configuration.string() + ": a [[corner]] lacks its name, process or vdd");
+    return corners;
+}
+
+// ARCS
+
+std::string Arc::label() const { return output + " from " + pin; }
+
+std::vector<Arc> arcs(const Cell& cell) {
+    std::vector<Arc> found;
+    for (const auto& [output, function] : cell.outputs)
+        for (const auto& pin : cell.inputs) {
+            std::vector<std::string> others;
+            for (const auto& other : cell.inputs)
+                if (other != pin) others.push_back(other);
+            Arc arc{output, pin, false, {}};
+            std::set<bool> senses;
+            // States in counting order, the first other input as the most significant bit
+            for (unsigned code = 0; code < (1u << others.size()); ++code) {
+                State state;
+                for (std::size_t i = 0; i < others.size(); ++i)
+                    state.emplace_back(others[i], (code >> (others.size() - 1 - i)) & 1u);
+                State low = state, high = state;
+                low.emplace_back(pin, false);
+                high.emplace_back(pin, true);
+                const std::string where = cell.name + " " + output;
+                const bool at_low = output_level(function, low, where);
+                const bool at_high = output_level(function, high, where);
+                if (at_low == at_high) continue;
+                senses.insert(at_high);
+                arc.states.push_back(state);
+            }
+            if (arc.states.empty()) continue;
+            if (senses.size() > 1)
+                throw CharacteriseError(cell.name + ": " + output + " follows " + pin +
+                                        " both ways; non-unate arcs are not characterised");
+            arc.positive = *senses.begin();
+            found.push_back(arc);
+        }
+    if (found.empty()) throw CharacteriseError(cell.name + ": no output follows any input");
+    return found;
+}
+
+std::vector<std::string> netlist_ports(const Cell& cell) {
+    // A missing file and a garbled subcircuit are refused with the file's name.
+    std::vector<std::string> ports;
+    try {
+        ports = score::subcircuit_ports(cell.netlist, cell.name);
+    } catch (const score::ScoreError& error) {
+        throw CharacteriseError(error.what());
+    }
+    std::vector<std::string> wanted = cell.inputs;
+    for (const auto& output : cell.outputs) wanted.push_back(output.first);
+    wanted.push_back("VDD");
+    wanted.push_back("VSS");
+    if (std::set<std::string>(ports.begin(), ports.end()) != std::set<std::string>(wanted.begin(), wanted.end()) ||
+        ports.size() != wanted.size()) {
+        std::string list;
+        for (const auto& port : ports) list += " " + port;
+        throw CharacteriseError(cell.netlist.string() + ": subcircuit " + cell.name + " has ports" + list +
+                                ", not the cell's pins");
+    }
+    return ports;
+}
+
+// DECKS
+
+namespace {
+
+std::string conditions(const Corner& corner) {
+    return ".lib cornerMOSlv.lib mos_" + corner.process + "\n.temp " + number(corner.temperature) +
+           "\n.option method=gear\n";
+}
+
+}  // namespace
+
+std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, const std::string& data) {
+    const Cell& cell = *run.cell;
+    const Arc& arc = *run.arc;
+    const double ramp = run.slew / 0.6;  // 0 to 100 % of a ramp whose 20 to 80 % is the slew
+    const double greatest = *std::max_element(run.loads.begin(), run.loads.end());
+    // Each output edge settles within its window: 1 ns plus 6 ns at the kit's greatest load per drive.
+    const double hold = ramp + 1e-9 + 6e-9 * greatest / (cell.drive * kit_loads.back());
+    const double lead = 100e-12;
+    const double stop = lead + 2 * ramp + 2 * hold;
+    // A 5 ps step ceiling moves the fastest delays by 0.3 ps from a 0.5 ps one, at a tenth of the time.
+    const double ceiling = std::max(5e-12, run.slew / 50);
+
+    std::ostringstream deck;
+    deck << "Characterisation: " << cell.name << " " << arc.label() << " (" << levels_text(run.state) << "), slew "
+         << number(run.slew) << "\n\n* CONDITIONS\n"
+         << conditions(corner) << ".param vdd=" << number(corner.vdd) << "\n.include " << fs::absolute(cell.netlist).string()
+         << "\n\n* SOURCES\n"
+         << "Vhigh high 0 {vdd}\n"
+         << "Vin in 0 PWL(0 0 " << number(lead) << " 0 " << number(lead + ramp) << " {vdd} " << number(lead + ramp + hold)
+         << " {vdd} " << number(lead + 2 * ramp + hold) << " 0)\n";
+    const std::map<std::string, bool> side(run.state.begin(), run.state.end());
+    std::string vectors = "v(in)";
+    for (std::size_t k = 1; k <= run.loads.size(); ++k) {
+        const std::string n = std::to_string(k);
+        deck << "\n* COPY " << n << "\n"
+             << "Vvdd_" << n << " vdd_" << n << " 0 {vdd}\n"
+             << "Vvss_" << n << " vss_" << n << " 0 0\n"
+             << "Vsense_" << n << " in in_" << n << " 0\n"
+             << "X" << n;
+        for (const auto& port : cell.ports) {
+            if (port == "VDD") deck << " vdd_" << n;
+            else if (port == "VSS") deck << " vss_" << n;
+            else if (port == arc.pin) deck << " in_" << n;
+            else if (side.count(port)) deck << (side.at(port) ? " high" : " 0");
+            else deck << " " << lower(port) << "_" << n;
+        }
+        deck << " " << cell.name << "\n";
+        deck << "Cload_" << n << " " << lower(arc.output) << "_" << n << " 0 " << number(run.loads[k - 1]) << "\n";
+        vectors += " v(" + lower(arc.output) + "_" + n + ") i(vvdd_" + n + ") i(vvss_" + n + ") i(vsense_" + n + ")";
+    }
+    deck << "\n* ANALYSIS\n.tran 1p " << number(stop) << " 0 " << number(ceiling) << "\n"
+         << ".control\nset wr_vecnames\noption numdgt=10\nrun\nwrdata " << data << " " << vectors << "\n.endc\n.end\n";
+    return deck.str();
+}
+
+std::vector<Point> measure_arc(const fs::path& file, const ArcRun& run, double vdd) {
+    const auto waves = simulation::Waveforms::read(file, {"vvdd_1", "vvss_1"});
+    const auto& time = waves.time();
+    const auto edges = measure::input_edges(time, waves.voltage("in"), vdd);
+    if (edges.size() != 2 || edges[0].direction != measure::Direction::rise)
+        throw measure::MeasureError(file.string() + ": the input does not rise and fall once");
+    std::vector<Point> points;
+    for (std::size_t k = 1; k <= run.loads.size(); ++k) {
+        const std::string n = std::to_string(k);
+        const auto& output = waves.voltage(lower(run.arc->output) + "_" + n);
+        auto drawn = waves.current("vvdd_" + n);
+        for (double& value : drawn) value = -value;
+        const auto& sensed = waves.current("vsense_" + n);
+        Point point;
+        std::set<measure::Direction> seen;
+        for (const auto& edge : edges) {
+            const auto arrival = measure::arrival(time, output, vdd, edge);
+            seen.insert(arrival.direction);
+            const double leakage = measure::value_at(time, drawn, edge.window.start);
+            const double energy =
+                vdd * (measure::integral(time, drawn, edge.window) - leakage * (edge.window.end - edge.window.start));
+            const double delay = arrival.middle - edge.middle;
+            if (arrival.direction == measure::Direction::rise) {
+                point.rise_delay = delay;
+                point.rise_transition = arrival.transition;
+                point.rise_energy = energy;
+            } else {
+                point.fall_delay = delay;
+                point.fall_transition = arrival.transition;
+                point.fall_energy = energy;
+            }
+            const double charge = measure::integral(time, sensed, edge.window);
+            if (edge.direction == measure::Direction::rise) point.charge_rising_input = charge;
+            else point.charge_falling_input = -charge;
+        }
+        if (seen.size() != 2)
+            throw measure::MeasureError(file.string() + ": " + run.arc->output + "_" + n +
+                                        " moves the same way on both input edges");
+        points.push_back(point);
+    }
+    return points;
+}
+
+std::vector<State> input_states(const Cell& cell) {
+    std::vector<State> states;
+    const std::size_t count = cell.inputs.size();
+    for (unsigned code = 0; code < (1u << count); ++code) {
+        State state;
+        for (std::size_t i = 0; i < count; ++i) state.emplace_back(cell.inputs[i], (code >> (count - 1 - i)) & 1u);
+        states.push_back(state);
+    }
+    return states;
+}
+
+std::string leakage_deck(const Cell& cell, const Corner& corner, const std::string& data) {
+    std::ostringstream deck;
+    deck << "Leakage: " << cell.name << " in every input state\n\n* CONDITIONS\n"
+         << conditions(corner) << ".param vdd=" << number(corner.vdd) << "\n.include " << fs::absolute(cell.netlist).string()
+         << "\n\n* SOURCES\nVhigh high 0 {vdd}\n";
+    std::string vectors;
+    const auto states = input_states(cell);
+    for (std::size_t s = 0; s < states.size(); ++s) {
+        const std::string n = std::to_string(s + 1);
+        const std::map<std::string, bool> levels(states[s].begin(), states[s].end());
+        deck << "\n* " << levels_text(states[s]) << "\nVvdd_" << n << " vdd_" << n << " 0 {vdd}\nVvss_" << n << " vss_"
+             << n << " 0 0\nX" << n;
+        for (const auto& port : cell.ports) {
+            if (port == "VDD") deck << " vdd_" << n;
+            else if (port == "VSS") deck << " vss_" << n;
+            else if (levels.count(port)) deck << (levels.at(port) ? " high" : " 0");
+            else deck << " " << lower(port) << "_" << n;
+        }
+        deck << " " << cell.name << "\n";
+        vectors += " i(vvdd_" + n + ")";
+    }
+    deck << "\n* ANALYSIS\n* The last sample of a 2 ns run with the inputs held\n.tran 10p 2n\n"
+         << ".control\nset wr_vecnames\noption numdgt=10\nrun\nwrdata " << data << vectors << "\n.endc\n.end\n";
+    return deck.str();
+}
+
+std::vector<double> measure_leakage(const fs::path& file, const Cell& cell, double vdd) {
+    const auto waves = simulation::Waveforms::read(file, {"vvdd_1", "vvss_1"});
+    std::vector<double> power;
+    for (std::size_t s = 1; s <= input_states(cell).size(); ++s) {
+        const double drawn = -waves.current("vvdd_" + std::to_string(s)).back();
+        if (!(drawn > 0)) throw measure::MeasureError(file.string() + ": state " + std::to_string(s) + " draws no current");
+        power.push_back(vdd * drawn);
+    }
+    return power;
+}
+
+// CHARACTERISATION
+
+namespace {
+
+struct Task {
+    std::string name;
+    std::function<void()> work;
+};
+
+void run_tasks(std::vector<Task>& tasks, int jobs) {
+    // Workers take tasks in order; after a failure no new task starts.
+    std::atomic<std::size_t> next{0};
+    std::atomic<bool> failed{false};
+    std::vector<std::string> errors(tasks.size());
+    auto worker = [&] {
+        while (!failed) {
+            const std::size_t index = next++;
+            if (index >= tasks.size()) return;
+            try {
+                tasks[index].work();
+            } catch (const std::exception& error) {
+                errors[index] = tasks[index].name + ": " + error.what();
+                failed = true;
+            }
+        }
+    };
+    std::vector<std::thread> workers;
+    for (int j = 0; j < std::max(1, std::min<int>(jobs, static_cast<int>(tasks.size()))); ++j)
+        workers.emplace_back(worker);
+    for (auto& thread : workers) thread.join();
+    for (const auto& error : errors)
+        if (!error.empty()) throw CharacteriseError(error);
+}
+
+void write_text(const fs::path& file, const std::string& text) {
+    std::ofstream out(file, std::ios::binary);
+    out << text;
+    if (!out) throw CharacteriseError(file.string() + ": cannot be written");
+}
+
+std::vector<Point> simulate(const ArcRun& run, const Corner& corner, const Setup& setup, const fs::path& folder) {
+    simulation::prepare_folder(folder, setup.pdk_root);
+    write_text(folder / "arc.sp", arc_deck(run, corner, setup.pdk_root, "arc.data"));
+    simulation::run({folder, folder / "arc.sp", {"arc.data"}});
+    auto points = measure_arc(folder / "arc.data", run, corner.vdd);
+    if (!setup.keep) fs::remove(folder / "arc.data");
+    return points;
+}
+
+std::string state_name(const State& state) {
+    std::string text;
+    for (const auto& [pin, level] : state) text += "_" + pin + (level ? "1" : "0");
+    return text;
+}
+
+}  // namespace
+
+std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corner& corner, const Setup& setup,
+                                     Count& count) {
+    std::vector<CellTables> results(cells.size());
+    for (std::size_t c = 0; c < cells.size(); ++c) {
+        results[c].cell = cells[c];
+        results[c].cell.ports = netlist_ports(cells[c]);
+        for (const auto& arc : arcs(results[c].cell)) results[c].arcs.push_back({arc});
+    }
+    const fs::path corner_folder = setup.folder / corner.name;
+
+    // SCREENING
+    // Each side state of an arc with more than one, at the least slew and load and at the greatest.
+    struct Screen {
+        std::size_t cell, arc, state;
+        std::vector<Point> least, greatest;
+    };
+    std::vector<Screen> screens;
+    for (std::size_t c = 0; c < results.size(); ++c)
+        for (std::size_t a = 0; a < results[c].arcs.size(); ++a)
+            if (results[c].arcs[a].arc.states.size() > 1)
+                for (std::size_t s = 0; s < results[c].arcs[a].arc.states.size(); ++s) screens.push_back({c, a, s, {}, {}});
+    std::vector<Task> tasks;
+    for (auto& screen : screens) {
+        const Cell& cell = results[screen.cell].cell;
+        const Arc& arc = results[screen.cell].arcs[screen.arc].arc;
+        const auto loads = loads_of(cell.drive);
+        for (const bool least : {true, false}) {
+            ArcRun run{&cell, &arc, arc.states[screen.state], least ? kit_slews.front() : kit_slews.back(),
+                       {least ? loads.front() : loads.back()}};
+            const fs::path folder = corner_folder / cell.name /
+                                    ("screen_" + arc.pin + state_name(run.state) + (least ? "_least" : "_greatest"));
+            tasks.push_back({corner.name + " " + cell.name + " " + arc.label() + " (" + levels_text(run.state) + ")",
+                             [&, run, folder, least] {
+                                 (least ? screen.least : screen.greatest) = simulate(run, corner, setup, folder);
+                             }});
+            ++count.screening;
+        }
+    }
+    for (const auto& cell : cells) fs::remove_all(corner_folder / cell.name);
+    run_tasks(tasks, setup.jobs);
+
+    // Slowest state per output direction: the greater sum of the two delays, each over its arc's greatest
+    for (std::size_t c = 0; c < results.size(); ++c)
+        for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
+            std::vector<const Screen*> mine;
+            for (const auto& screen : screens)
+                if (screen.cell == c && screen.arc == a) mine.push_back(&screen);
+            if (mine.empty()) continue;
+            auto slowest = [&](bool rise) {
+                auto delay = [&](const std::vector<Point>& points) {
+                    return rise ? points.front().rise_delay : points.front().fall_delay;
+                };
+                double least_top = 0, greatest_top = 0;
+                for (const auto* screen : mine) {
+                    least_top = std::max(least_top, delay(screen->least));
+                    greatest_top = std::max(greatest_top, delay(screen->greatest));
+                }
+                std::size_t best = 0;
+                double best_score = -1e9;
+                for (const auto* screen : mine) {
+                    const double score = delay(screen->least) / least_top + delay(screen->greatest) / greatest_top;
+                    if (score > best_score) best_score = score, best = screen->state;
+                }
+                return best;
+            };
+            results[c].arcs[a].rise_state = slowest(true);
+            results[c].arcs[a].fall_state = slowest(false);
+        }
+
+    // GRID
+    // Each slowest state at every slew, the seven loads on seven copies
+    struct GridRun {
+        std::size_t cell, arc, state, slew;
+        std::vector<Point> points;
+    };
+    std::vector<GridRun> grid_runs;
+    for (std::size_t c = 0; c < results.size(); ++c)
+        for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
+            std::set<std::size_t> states = {results[c].arcs[a].rise_state, results[c].arcs[a].fall_state};
+            for (const auto state : states)
+                for (std::size_t s = 0; s < grid; ++s) grid_runs.push_back({c, a, state, s, {}});
+        }
+    tasks.clear();
+    for (auto& grid_run : grid_runs) {
+        const Cell& cell = results[grid_run.cell].cell;
+        const Arc& arc = results[grid_run.cell].arcs[grid_run.arc].arc;
+        const auto loads = loads_of(cell.drive);
+        ArcRun run{&cell, &arc, arc.states[grid_run.state], kit_slews[grid_run.slew], {loads.begin(), loads.end()}};
+        const fs::path folder = corner_folder / cell.name /
+                                ("grid_" + arc.pin + state_name(run.state) + "_slew" + std::to_string(grid_run.slew + 1));
+        tasks.push_back({corner.name + " " + cell.name + " " + arc.label() + " (" + levels_text(run.state) + ") slew " +
+                             number(run.slew * 1e9) + " ns",
+                         [&, run, folder] { grid_run.points = simulate(run, corner, setup, folder); }});
+        ++count.grid;
+    }
+
+    // LEAKAGE
+    for (auto& result : results) {
+        const fs::path folder = corner_folder / result.cell.name / "leakage";
+        tasks.push_back({corner.name + " " + result.cell.name + " leakage", [&, folder] {
+                             simulation::prepare_folder(folder, setup.pdk_root);
+                             write_text(folder / "leakage.sp", leakage_deck(result.cell, corner, "leakage.data"));
+                             simulation::run({folder, folder / "leakage.sp", {"leakage.data"}});
+                             const auto power = measure_leakage(folder / "leakage.data", result.cell, corner.vdd);
+                             if (!setup.keep) fs::remove(folder / "leakage.data");
+                             const auto states = input_states(result.cell);
+                             for (std::size_t s = 0; s < states.size(); ++s) result.leakage.emplace_back(states[s], power[s]);
+                         }});
+        ++count.leakage;
+    }
+    run_tasks(tasks, setup.jobs);
+
+    // TABLES
+    // Capacitance is the charge over the swing at the middle slew and load, in each pin's rise-state run.
+    for (const auto& grid_run : grid_runs) {
+        auto& tables = results[grid_run.cell].arcs[grid_run.arc];
+        const auto loads = loads_of(results[grid_run.cell].cell.drive);
+        const std::size_t s = grid_run.slew;
+        for (std::size_t l = 0; l < grid; ++l) {
+            const Point& point = grid_run.points[l];
+            if (grid_run.state == tables.rise_state) {
+                tables.cell_rise[s][l] = point.rise_delay;
+                tables.rise_transition[s][l] = point.rise_transition;
+                tables.rise_power[s][l] = point.rise_energy - loads[l] * corner.vdd * corner.vdd;
+            }
+            if (grid_run.state == tables.fall_state) {
+                tables.cell_fall[s][l] = point.fall_delay;
+                tables.fall_transition[s][l] = point.fall_transition;
+                tables.fall_power[s][l] = point.fall_energy;
+            }
+        }
+        if (grid_run.state == tables.rise_state && s == grid / 2) {
+            const Point& point = grid_run.points[grid / 2];
+            auto& capacitance = results[grid_run.cell].capacitance[tables.arc.pin];
+            capacitance.rise = std::max(capacitance.rise, point.charge_rising_input / corner.vdd);
+            capacitance.fall = std::max(capacitance.fall, point.charge_falling_input / corner.vdd);
+        }
+    }
+    return results;
+}
+
+}  // namespace aglo::characterise
