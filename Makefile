@@ -91,6 +91,12 @@ score: aglo
 	@mkdir -p reports && cp build/reports/score.md reports/
 	@echo "copied build/reports/score.md into reports/"
 
+# LIBERTY
+# The logic cells at every corner of signoff/ag.toml, on fresh extractions, into build/views/lib
+.PHONY: characterise
+characterise: draw
+	$(AGLO) characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2
+
 # TESTS
 venv: $(PYTHON)
 

@@ -294,7 +294,7 @@ std::string leakage_deck(const Cell& cell, const Corner& corner, const std::stri
             else deck << " " << lower(port) << "_" << n;
         }
         deck << " " << cell.name << "\n";
-        vectors += " i(vvdd_" + n + ")";
+        vectors += " i(vvdd_" + n + ") i(vvss_" + n + ")";
     }
     deck << "\n* ANALYSIS\n* The last sample of a 2 ns run with the inputs held\n.tran 10p 2n\n"
          << ".control\nset wr_vecnames\noption numdgt=10\nrun\nwrdata " << data << vectors << "\n.endc\n.end\n";
@@ -408,6 +408,22 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
         }
     }
     for (const auto& cell : cells) fs::remove_all(corner_folder / cell.name);
+
+    // LEAKAGE
+    // With the screening, so that a failure shows before the grid
+    for (auto& result : results) {
+        const fs::path folder = corner_folder / result.cell.name / "leakage";
+        tasks.push_back({corner.name + " " + result.cell.name + " leakage", [&, folder] {
+                             simulation::prepare_folder(folder, setup.pdk_root);
+                             write_text(folder / "leakage.sp", leakage_deck(result.cell, corner, "leakage.data"));
+                             simulation::run({folder, folder / "leakage.sp", {"leakage.data"}});
+                             const auto power = measure_leakage(folder / "leakage.data", result.cell, corner.vdd);
+                             if (!setup.keep) fs::remove(folder / "leakage.data");
+                             const auto states = input_states(result.cell);
+                             for (std::size_t s = 0; s < states.size(); ++s) result.leakage.emplace_back(states[s], power[s]);
+                         }});
+        ++count.leakage;
+    }
     run_tasks(tasks, setup.jobs);
 
     // Slowest state per output direction: the greater sum of the two delays, each over its arc's greatest
@@ -465,20 +481,6 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
         ++count.grid;
     }
 
-    // LEAKAGE
-    for (auto& result : results) {
-        const fs::path folder = corner_folder / result.cell.name / "leakage";
-        tasks.push_back({corner.name + " " + result.cell.name + " leakage", [&, folder] {
-                             simulation::prepare_folder(folder, setup.pdk_root);
-                             write_text(folder / "leakage.sp", leakage_deck(result.cell, corner, "leakage.data"));
-                             simulation::run({folder, folder / "leakage.sp", {"leakage.data"}});
-                             const auto power = measure_leakage(folder / "leakage.data", result.cell, corner.vdd);
-                             if (!setup.keep) fs::remove(folder / "leakage.data");
-                             const auto states = input_states(result.cell);
-                             for (std::size_t s = 0; s < states.size(); ++s) result.leakage.emplace_back(states[s], power[s]);
-                         }});
-        ++count.leakage;
-    }
     run_tasks(tasks, setup.jobs);
 
     // TABLES

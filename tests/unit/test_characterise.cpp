@@ -108,7 +108,7 @@ BOOST_AUTO_TEST_CASE(ngspice_error_stops) {
     Setup setup{pdk_root(), scratch.folder / "runs", 1, false};
     Count count;
     BOOST_CHECK_EXCEPTION(characterise::characterise({cell}, typical, setup, count), CharacteriseError,
-                          [](const auto& error) { return says(error, "t_inv Y from A") && says(error, "ngspice"); });
+                          [](const auto& error) { return says(error, "typ_1p20V_25C t_inv") && says(error, "ngspice"); });
 }
 
 BOOST_AUTO_TEST_CASE(unmeasurable_run_stops) {
