@@ -7,6 +7,7 @@
 #include <algorithm>
 #include <atomic>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <functional>
 #include <set>
@@ -221,10 +222,27 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
     return deck.str();
 }
 
+namespace {
+
+// The drawn current on the last sample before `start` where the input still lies on its rail: at
+// the window's start a fast edge already draws coupling current through the gates into VDD.
+double rail_current(const std::vector<double>& time, const std::vector<double>& input,
+                    const std::vector<double>& drawn, double start, double vdd) {
+    std::size_t at = std::upper_bound(time.begin(), time.end(), start) - time.begin();
+    while (at > 0) {
+        --at;
+        if (std::min(std::abs(input[at]), std::abs(input[at] - vdd)) <= 1e-6 * vdd) return drawn[at];
+    }
+    throw measure::MeasureError("the input never lies on its rail before " + number(start) + " s");
+}
+
+}  // namespace
+
 std::vector<Point> measure_arc(const fs::path& file, const ArcRun& run, double vdd) {
     const auto waves = simulation::Waveforms::read(file, {"vvdd_1", "vvss_1"});
     const auto& time = waves.time();
-    const auto edges = measure::input_edges(time, waves.voltage("in"), vdd);
+    const auto& input = waves.voltage("in");
+    const auto edges = measure::input_edges(time, input, vdd);
     if (edges.size() != 2 || edges[0].direction != measure::Direction::rise)
         throw measure::MeasureError(file.string() + ": the input does not rise and fall once");
     std::vector<Point> points;
@@ -239,7 +257,7 @@ std::vector<Point> measure_arc(const fs::path& file, const ArcRun& run, double v
         for (const auto& edge : edges) {
             const auto arrival = measure::arrival(time, output, vdd, edge);
             seen.insert(arrival.direction);
-            const double leakage = measure::value_at(time, drawn, edge.window.start);
+            const double leakage = rail_current(time, input, drawn, edge.window.start, vdd);
             const double energy =
                 vdd * (measure::integral(time, drawn, edge.window) - leakage * (edge.window.end - edge.window.start));
             const double delay = arrival.middle - edge.middle;

@@ -172,6 +172,8 @@ BOOST_AUTO_TEST_CASE(delay_agrees_with_the_score_bench) {
     const double rise = figures.edges[1].delay;
     BOOST_TEST_MESSAGE("fall " << point.fall_delay * 1e12 << " ps against " << fall * 1e12 << " ps; rise "
                                << point.rise_delay * 1e12 << " ps against " << rise * 1e12 << " ps");
+    BOOST_TEST_MESSAGE("rise plus fall energy beyond the load's CV2: "
+                       << (point.rise_energy + point.fall_energy - load * 1.44) * 1e15 << " fJ");
     BOOST_TEST(std::abs(point.fall_delay - fall) <= 0.02 * fall);
     BOOST_TEST(std::abs(point.rise_delay - rise) <= 0.02 * rise);
 }
