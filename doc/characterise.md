@@ -1,0 +1,26 @@
+# Characterisation
+
+`aglo characterise CELL... --root . [--corner NAME,...] [--jobs N]` writes build/views/lib/ag_CORNER.lib for each corner of signoff/ag.toml (and the files it includes). `make characterise` runs it for the four logic cells on two jobs. The slice ag_pdslice_2 and the Verilog specify blocks are not covered yet.
+
+## Method
+
+- Netlists are those of `signoff extract signoff/ag.toml CELL` (build/extracted/CELL.spice), with the kit's `cornerMOSlv.lib` section of the corner's process, its temperature and VDD.
+- The header follows the kit's Liberty: units, 50 % delay thresholds, 20 to 80 % slews, and the corner's nominal voltage, temperature and operating conditions. The 7 × 7 templates take the kit's slew index and its load index times the cell's drive.
+- Each arc is an output and an input with every state of the other inputs in which the output follows it, unate as the function says. The input is a straight ramp whose 0 to 100 % time is the slew over 0.6. It rises, then falls, so one run gives both output edges.
+- An arc with more than one side state has each state screened at the least slew and load and at the greatest. The state with the greater sum of the two delays, each over its arc's largest, is the slowest; it is chosen for each output direction. Only that state is run over the grid, one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter. Timing groups have no `when`, because signoff then compares with the slowest side state.
+- Pin capacitance is the charge into the pin over the swing, at the middle slew and load. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
+- A missing or garbled netlist, an ngspice error and a measurement that cannot be taken stop the run with the name of the run.
+
+## Counts and time
+
+Each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. The typical corner took 5 min 14 s on two cores (`taskset -c 0,1 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2`), with other projects' ngspice runs on the machine. The run of all three corners was not complete when this was written.
+
+## Checks
+
+| check | result |
+|---|---|
+| `test_characterise`: missing and garbled netlists, an ngspice error, an unmeasurable run | pass |
+| `test_characterise`: ag_nand3_4, A, slew 18.6 ps, load 93.6 fF, against benches/score.sp with that load | 178.6 ps against 179.1 ps falling, 90.4 ps against 90.9 ps rising |
+| `signoff run ag_lib_typ.toml --only liberty,arcs` at typ_1p20V_25C, before the energy fix | arcs: delays, slews, capacitance and leakage pass; energy fails on all four cells; liberty fails only on missing specify delays |
+
+The scratch configuration lists the four logic cells and points each corner's `lib` at build/views/lib/ag_CORNER.lib; signoff/ag.toml is unchanged. The energy failure was a leakage estimate taken at the window's start, where a fast edge already couples into VDD (207.6 fJ against 23.7 fJ for ag_nand3_4). It is fixed in the code, but the Liberty files have not been written again and signoff has not been run on the fix or at the slow and fast corners.
