@@ -27,7 +27,7 @@ namespace {
 
 const char* usage =
     "usage: aglo draw CELL... [--root DIR] [--kit NAME] [--dump FILE]\n"
-    "       aglo verilog CELL... [--root DIR] [--out FILE]\n"
+    "       aglo verilog CELL... [--root DIR] [--out FILE] [--lib FILE]\n"
     "       aglo schematic CELL... [--root DIR] [--kit NAME] [--out FILE]\n"
     "       aglo netlist BLOCK [--root DIR] [--fixture FILE] [--out FILE] [--params FILE]\n"
     "                   [--slice CELL] [--module NAME]\n"
@@ -36,7 +36,8 @@ const char* usage =
     "       aglo score CELL... [--root DIR] [--jobs N] [--extracted DIR] [--out FILE] [--keep]\n"
     "       aglo characterise CELL... [--root DIR] [--corner NAME,...] [--jobs N] [--extracted DIR] [--keep]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
-    "  verilog writes build/views/verilog/ag_cells.v with each cell's function\n"
+    "  verilog writes build/views/verilog/ag_cells.v with each cell's function, and with --lib a\n"
+    "          specify block of each path's delays at the Liberty's middle slew and load\n"
     "  schematic writes build/views/cdl/CELL.cdl alone, for a cell that is not drawn yet\n"
     "  netlist writes build/block/BLOCK/BLOCK.v and build/block/BLOCK/pnr_params.tcl from the\n"
     "          JSON netlist tests/fixtures/BLOCK.json (--fixture), mapped onto cells\n"
@@ -128,7 +129,7 @@ int schematic(const std::vector<std::string>& names, const fs::path& root, const
     return 0;
 }
 
-int verilog(const std::vector<std::string>& names, const fs::path& root, const fs::path& out) {
+int verilog(const std::vector<std::string>& names, const fs::path& root, const fs::path& out, const fs::path& lib) {
     if (names.empty()) throw std::runtime_error("verilog: no cell named");
     std::vector<cells::Description> descriptions;
     for (const auto& name : names) {
@@ -136,7 +137,12 @@ int verilog(const std::vector<std::string>& names, const fs::path& root, const f
         descriptions.push_back(cells::Description::load(source));
         if (descriptions.back().name != name) throw std::runtime_error(source.string() + ": name: not " + name);
     }
-    write_text(root / out, views::verilog(descriptions));
+    if (lib.empty()) {
+        write_text(root / out, views::verilog(descriptions));
+        return 0;
+    }
+    const auto delays = views::path_delays(views::read_liberty(root / lib), lib.string());
+    write_text(root / out, views::verilog(descriptions, &delays));
     return 0;
 }
 
@@ -368,6 +374,7 @@ int main(int argc, char** argv) {
         fs::path out_file;
         fs::path fixture_file;
         fs::path params_file;
+        fs::path lib_file;
         std::string slice_cell;
         std::string module_name;
         MeasureOptions measuring;
@@ -385,6 +392,7 @@ int main(int argc, char** argv) {
             else if (arg == "--out") out_file = value();
             else if (arg == "--fixture") fixture_file = value();
             else if (arg == "--params") params_file = value();
+            else if (arg == "--lib") lib_file = value();
             else if (arg == "--slice") slice_cell = value();
             else if (arg == "--module") module_name = value();
             else if (arg == "--vdd") measuring.request.vdd = volts(value());
@@ -413,7 +421,8 @@ int main(int argc, char** argv) {
         if (command == "draw") return draw(names, root, kit_name, dump_file);
         if (command == "verilog")
             return verilog(names, root,
-                           out_file.empty() ? fs::path("build") / "views" / "verilog" / "ag_cells.v" : out_file);
+                           out_file.empty() ? fs::path("build") / "views" / "verilog" / "ag_cells.v" : out_file,
+                           lib_file);
         if (command == "schematic") return schematic(names, root, kit_name, out_file);
         if (command == "measure") return measure_file(names, measuring);
         if (command == "score") {

@@ -1,6 +1,8 @@
 #include "views/views.hpp"
 
+#include <algorithm>
 #include <cctype>
+#include <cstdio>
 #include <sstream>
 #include <stdexcept>
 
@@ -107,7 +109,7 @@ std::string verilog_expression(const std::string& function, const std::string& w
 
 // Functions come from each description, never from its topology, so a topology fault shows in
 // signoff's logic check.
-std::string verilog(const std::vector<cells::Description>& descriptions) {
+std::string verilog(const std::vector<cells::Description>& descriptions, const std::vector<PathDelay>* delays) {
     std::ostringstream out;
     out << "// AGLO cell functions, written by aglo verilog from cells/*.json; do not edit\n";
     out << "`timescale 1ns/1ps\n";
@@ -135,6 +137,22 @@ std::string verilog(const std::vector<cells::Description>& descriptions) {
         for (const auto* pin : outputs)
             out << "  assign " << pin->name << " = "
                 << verilog_expression(pin->function, d.file.string() + ": " + pin->name) << ";\n";
+        if (delays) {
+            out << "  specify\n";
+            for (const auto* pin : outputs)
+                for (const auto& input : inputs) {
+                    const auto found = std::find_if(delays->begin(), delays->end(), [&](const PathDelay& path) {
+                        return path.cell == d.name && path.input == input && path.output == pin->name;
+                    });
+                    if (found == delays->end())
+                        throw std::runtime_error("the Liberty has no timing from " + input + " to " + pin->name + " of " + d.name);
+                    char line[160];
+                    std::snprintf(line, sizeof line, "    (%s => %s) = (%.4f, %.4f);\n", input.c_str(), pin->name.c_str(),
+                                  found->rise, found->fall);
+                    out << line;
+                }
+            out << "  endspecify\n";
+        }
         out << "endmodule\n";
     }
     return out.str();

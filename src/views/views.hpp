@@ -3,6 +3,7 @@
 #include "cells/description.hpp"
 #include "gds/writer.hpp"
 #include "layout/layout.hpp"
+#include "views/liberty.hpp"
 
 #include <map>
 #include <string>
@@ -17,7 +18,9 @@ std::string svg(const layout::CellLayout& cell);
 std::string dump(const layout::CellLayout& cell);
 gds::Library gds_library(const layout::CellLayout& cell);
 
-std::string verilog(const std::vector<cells::Description>& descriptions);
+// With delays, each module gets a specify block of its paths' rise and fall delays in ns; a cell
+// or an input-to-output path the delays lack is refused.
+std::string verilog(const std::vector<cells::Description>& descriptions, const std::vector<PathDelay>* delays = nullptr);
 std::string verilog_expression(const std::string& function, const std::string& where);
 
 std::string micrometres(geometry::Coord value);  // "1.234", trailing zeros kept to 3 places
