@@ -182,8 +182,9 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
     const Arc& arc = *run.arc;
     const double ramp = run.slew / 0.6;  // 0 to 100 % of a ramp whose 20 to 80 % is the slew
     const double greatest = *std::max_element(run.loads.begin(), run.loads.end());
-    // Each output edge settles within its window: 1 ns plus 6 ns at the kit's greatest load per drive.
-    const double hold = ramp + 1e-9 + 6e-9 * greatest / (cell.drive * kit_loads.back());
+    // Each output edge settles within its window: 1 ns plus 16 ns at the kit's greatest load per drive,
+    // which a three-high stack needs at the slow corner.
+    const double hold = ramp + 1e-9 + 16e-9 * greatest / (cell.drive * kit_loads.back());
     const double lead = 100e-12;
     const double stop = lead + 2 * ramp + 2 * hold;
     // A 5 ps step ceiling moves the fastest delays by 0.3 ps from a 0.5 ps one, at a tenth of the time.
