@@ -39,12 +39,13 @@ draw: aglo
 	  $(AGLO) draw $$cell --root . --dump build/dump/$$cell.json || exit 1; done
 	$(AGLO) verilog $(CELLS) --root .
 
-views: draw
+views: characterise
 	@for view in lef cdl; do \
 	  mkdir -p $$view && rm -f $$view/*.$$view && \
 	  for cell in $(CELLS); do cp build/views/$$view/$$cell.$$view $$view/ || exit 1; done; done
 	@mkdir -p verilog && cp build/views/verilog/ag_cells.v verilog/
-	@echo "copied build/views/{lef,cdl,verilog} into lef/, cdl/ and verilog/"
+	@mkdir -p lib && rm -f lib/*.lib && cp build/views/lib/ag_*.lib lib/
+	@echo "copied build/views/{lef,cdl,verilog,lib} into lef/, cdl/, verilog/ and lib/"
 
 # BLOCKS
 # One OpenROAD flow for every block, then KLayout streams the GDS with the cells' layouts in.
@@ -92,10 +93,14 @@ score: aglo
 	@echo "copied build/reports/score.md into reports/"
 
 # LIBERTY
-# The logic cells at every corner of signoff/ag.toml, on fresh extractions, into build/views/lib
+# The logic cells at every corner of signoff/ag.toml, on fresh extractions, into build/views/lib,
+# and the Verilog view again with specify delays from the typical corner. The slice waits for
+# its own characterisation.
+CHARACTERISED := ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4
 .PHONY: characterise
 characterise: draw
-	$(AGLO) characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2
+	$(AGLO) characterise $(CHARACTERISED) --root . --jobs $(JOBS)
+	$(AGLO) verilog $(CELLS) --root . --lib build/views/lib/ag_typ_1p20V_25C.lib
 
 # TESTS
 venv: $(PYTHON)

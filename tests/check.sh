@@ -15,6 +15,7 @@ step() {
 step build make --no-print-directory aglo
 step unit make --no-print-directory unit
 step draw make --no-print-directory draw
+step characterise make --no-print-directory characterise
 step blocks make --no-print-directory blocks
 step checks make --no-print-directory checks
 step signoff-ag signoff run signoff/ag.toml

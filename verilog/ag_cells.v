@@ -5,24 +5,44 @@ module ag_nand3_4 (Y, A, B, C);
   output Y;
   input A, B, C;
   assign Y = ~(A & B & C);
+  specify
+    (A => Y) = (0.3442, 0.5368);
+    (B => Y) = (0.3463, 0.5363);
+    (C => Y) = (0.3491, 0.5269);
+  endspecify
 endmodule
 
 module ag_nor3_4 (Y, A, B, C);
   output Y;
   input A, B, C;
   assign Y = ~(A | B | C);
+  specify
+    (A => Y) = (0.7025, 0.3003);
+    (B => Y) = (0.7112, 0.2973);
+    (C => Y) = (0.7127, 0.2957);
+  endspecify
 endmodule
 
 module ag_a21oi_4 (Y, A1, A2, B1);
   output Y;
   input A1, A2, B1;
   assign Y = ~(A1 & A2 | B1);
+  specify
+    (A1 => Y) = (0.5171, 0.4143);
+    (A2 => Y) = (0.5211, 0.4068);
+    (B1 => Y) = (0.5334, 0.3105);
+  endspecify
 endmodule
 
 module ag_o21ai_4 (Y, A1, A2, B1);
   output Y;
   input A1, A2, B1;
   assign Y = ~((A1 | A2) & B1);
+  specify
+    (A1 => Y) = (0.6545, 0.4413);
+    (A2 => Y) = (0.6403, 0.4426);
+    (B1 => Y) = (0.3853, 0.4405);
+  endspecify
 endmodule
 
 module ag_pdslice_2 (GATE_P, GATE_N, DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_CAL_N);

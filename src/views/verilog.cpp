@@ -137,7 +137,10 @@ std::string verilog(const std::vector<cells::Description>& descriptions, const s
         for (const auto* pin : outputs)
             out << "  assign " << pin->name << " = "
                 << verilog_expression(pin->function, d.file.string() + ": " + pin->name) << ";\n";
-        if (delays) {
+        // A cell the Liberty does not hold yet gets no specify block.
+        const bool timed = delays && std::any_of(delays->begin(), delays->end(),
+                                                 [&](const PathDelay& path) { return path.cell == d.name; });
+        if (timed) {
             out << "  specify\n";
             for (const auto* pin : outputs)
                 for (const auto& input : inputs) {

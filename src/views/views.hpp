@@ -18,8 +18,8 @@ std::string svg(const layout::CellLayout& cell);
 std::string dump(const layout::CellLayout& cell);
 gds::Library gds_library(const layout::CellLayout& cell);
 
-// With delays, each module gets a specify block of its paths' rise and fall delays in ns; a cell
-// or an input-to-output path the delays lack is refused.
+// With delays, each module the delays hold gets a specify block of its paths' rise and fall
+// delays in ns, and an input-to-output path they lack is refused.
 std::string verilog(const std::vector<cells::Description>& descriptions, const std::vector<PathDelay>* delays = nullptr);
 std::string verilog_expression(const std::string& function, const std::string& where);
 

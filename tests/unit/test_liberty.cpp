@@ -113,4 +113,6 @@ BOOST_AUTO_TEST_CASE(specify_block_written_and_a_missing_path_refused) {
     BOOST_TEST(text.find("  specify\n    (A => Y) = (0.1000, 0.2000);\n") != std::string::npos, text);
     delays.pop_back();
     BOOST_CHECK_THROW(aglo::views::verilog({nand}, &delays), std::runtime_error);
+    const std::vector<PathDelay> other = {{"ag_nor3_4", "A", "Y", 0.1, 0.2}};
+    BOOST_TEST(aglo::views::verilog({nand}, &other).find("specify") == std::string::npos);
 }

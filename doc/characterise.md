@@ -1,6 +1,6 @@
 # Characterisation
 
-`aglo characterise CELL... --root . [--corner NAME,...] [--jobs N]` writes build/views/lib/ag_CORNER.lib for each corner of signoff/ag.toml (and the files it includes). `make characterise` runs it for the four logic cells on two jobs. The slice ag_pdslice_2 and the Verilog specify blocks are not covered yet.
+`aglo characterise CELL... --root . [--corner NAME,...] [--jobs N]` writes build/views/lib/ag_CORNER.lib for each corner of signoff/ag.toml (and the files it includes). `make characterise` runs it for the four logic cells and then writes the Verilog view again with `aglo verilog --lib`, whose specify block holds each path's delays from the typical Liberty at the middle slew and load. `make check` runs it, `make views` copies the Liberty into lib/, and signoff/ag.toml points each corner at it. The slice ag_pdslice_2 is not characterised yet.
 
 ## Method
 
@@ -13,7 +13,14 @@
 
 ## Counts and time
 
-Each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. The typical corner took 5 min 14 s on two cores (`taskset -c 0,1 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2`), with other projects' ngspice runs on the machine. The run of all three corners was not complete when this was written.
+Each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner (with 6 ns it did not reach 80 % there).
+
+| run | simulations | wall time |
+|---|---|---|
+| typ_1p20V_25C, `taskset -c 0,1 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2` | 100 | 347 s |
+| all three corners, `aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 7` | 300 | 604 s |
+
+Scaled from the two-core run, three corners take about 17 min on two cores for four cells, against the plan's 15 min for all eleven cells, so the figure stands in signoff/pending.
 
 ## Checks
 
@@ -21,6 +28,5 @@ Each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_
 |---|---|
 | `test_characterise`: missing and garbled netlists, an ngspice error, an unmeasurable run | pass |
 | `test_characterise`: ag_nand3_4, A, slew 18.6 ps, load 93.6 fF, against benches/score.sp with that load | 178.6 ps against 179.1 ps falling, 90.4 ps against 90.9 ps rising |
-| `signoff run ag_lib_typ.toml --only liberty,arcs` at typ_1p20V_25C, before the energy fix | arcs: delays, slews, capacitance and leakage pass; energy fails on all four cells; liberty fails only on missing specify delays |
-
-The scratch configuration lists the four logic cells and points each corner's `lib` at build/views/lib/ag_CORNER.lib; signoff/ag.toml is unchanged. The energy failure was a leakage estimate taken at the window's start, where a fast edge already couples into VDD (207.6 fJ against 23.7 fJ for ag_nand3_4). It is fixed in the code, but the Liberty files have not been written again and signoff has not been run on the fix or at the slow and fast corners.
+| `test_liberty`: the specify delays read from a Liberty, against the kit's sg13g2_nand2_1 and made-up tables | pass |
+| `signoff run signoff/ag.toml --only liberty,arcs,logic,rebuilt` on the Liberty of the three-corner run above | liberty 76 and arcs 250 items pass for the four logic cells at the three corners, logic 31 of 31; the slice's items stand open in signoff/pending |
