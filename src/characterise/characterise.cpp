@@ -99,10 +99,23 @@ std::vector<Corner> corners_of(const fs::path& root, const fs::path& relative) {
             throw CharacteriseError(where + ": cannot read " + key + " = " + value);
         }
     }
-    for (const auto& corner : corners)
+    // A [[corner]] of a name already given adds to it, as signoff reads it (ag.toml names each
+    // included corner again with its Liberty).
+    std::vector<Corner> merged;
+    for (const auto& corner : corners) {
+        const auto same = std::find_if(merged.begin(), merged.end(),
+                                       [&](const Corner& other) { return !corner.name.empty() && other.name == corner.name; });
+        if (same == merged.end()) {
+            merged.push_back(corner);
+            continue;
+        }
+        if (same->process.empty()) same->process = corner.process;
+        if (!(same->vdd > 0)) same->vdd = corner.vdd;
+    }
+    for (const auto& corner : merged)
         if (corner.name.empty() || corner.process.empty() || !(corner.vdd > 0))
             throw CharacteriseError(configuration.string() + ": a [[corner]] lacks its name, process or vdd");
-    return corners;
+    return merged;
 }
 
 // ARCS
@@ -335,34 +348,11 @@ std::vector<double> measure_leakage(const fs::path& file, const Cell& cell, doub
 
 namespace {
 
-struct Task {
-    std::string name;
-    std::function<void()> work;
-};
+using simulation::Task;
 
-void run_tasks(std::vector<Task>& tasks, int jobs) {
-    // Workers take tasks in order; after a failure no new task starts.
-    std::atomic<std::size_t> next{0};
-    std::atomic<bool> failed{false};
-    std::vector<std::string> errors(tasks.size());
-    auto worker = [&] {
-        while (!failed) {
-            const std::size_t index = next++;
-            if (index >= tasks.size()) return;
-            try {
-                tasks[index].work();
-            } catch (const std::exception& error) {
-                errors[index] = tasks[index].name + ": " + error.what();
-                failed = true;
-            }
-        }
-    };
-    std::vector<std::thread> workers;
-    for (int j = 0; j < std::max(1, std::min<int>(jobs, static_cast<int>(tasks.size()))); ++j)
-        workers.emplace_back(worker);
-    for (auto& thread : workers) thread.join();
-    for (const auto& error : errors)
-        if (!error.empty()) throw CharacteriseError(error);
+void run_all(std::vector<Task>& tasks, int jobs) {
+    const std::string failures = simulation::run_tasks(tasks, jobs);
+    if (!failures.empty()) throw CharacteriseError(failures);
 }
 
 void write_text(const fs::path& file, const std::string& text) {
@@ -443,7 +433,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
                          }});
         ++count.leakage;
     }
-    run_tasks(tasks, setup.jobs);
+    run_all(tasks, setup.jobs);
 
     // Slowest state per output direction: the greater sum of the two delays, each over its arc's greatest
     for (std::size_t c = 0; c < results.size(); ++c)
@@ -500,7 +490,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
         ++count.grid;
     }
 
-    run_tasks(tasks, setup.jobs);
+    run_all(tasks, setup.jobs);
 
     // TABLES
     // Capacitance is the charge over the swing at the middle slew and load, in each pin's rise-state run.

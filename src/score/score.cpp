@@ -41,10 +41,7 @@ std::string folder_name(std::size_t index, const std::string& pin) {
 }
 
 // One ngspice run and its measurement
-struct Task {
-    std::string name;
-    std::function<void()> work;
-};
+using simulation::Task;
 
 }  // namespace
 
@@ -104,28 +101,8 @@ std::vector<Result> score(const std::vector<Pair>& pairs, const Setup& setup) {
     }
 
     // RUNS
-    // Workers take tasks in order; after a failure no new task starts.
-    std::atomic<std::size_t> next{0};
-    std::atomic<bool> failed{false};
-    std::vector<std::string> errors(tasks.size());
-    auto worker = [&] {
-        while (!failed) {
-            const std::size_t index = next++;
-            if (index >= tasks.size()) return;
-            try {
-                tasks[index].work();
-            } catch (const std::exception& error) {
-                errors[index] = tasks[index].name + ": " + error.what();
-                failed = true;
-            }
-        }
-    };
-    const int jobs = std::max(1, std::min<int>(setup.jobs, static_cast<int>(tasks.size())));
-    std::vector<std::thread> workers;
-    for (int j = 0; j < jobs; ++j) workers.emplace_back(worker);
-    for (auto& thread : workers) thread.join();
-    for (const auto& error : errors)
-        if (!error.empty()) throw ScoreError(error);
+    const std::string failures = simulation::run_tasks(tasks, setup.jobs);
+    if (!failures.empty()) throw ScoreError(failures);
 
     for (auto& result : results)
         for (const Side side : {Side::ours, Side::reference})

@@ -1,10 +1,13 @@
 #include "simulation/simulation.hpp"
 
+#include <algorithm>
+#include <atomic>
 #include <cerrno>
 #include <cstring>
 #include <fstream>
 #include <regex>
 #include <sstream>
+#include <thread>
 
 #include <fcntl.h>
 #include <sys/wait.h>
@@ -119,6 +122,32 @@ std::string run(const Batch& batch) {
         if (!fs::is_regular_file(batch.folder / output))
             throw SimulationError(where + " left no " + (batch.folder / output).string());
     return text;
+}
+
+std::string run_tasks(std::vector<Task>& tasks, int jobs) {
+    std::atomic<std::size_t> next{0};
+    std::atomic<bool> failed{false};
+    std::vector<std::string> errors(tasks.size());
+    auto worker = [&] {
+        while (!failed) {
+            const std::size_t index = next++;
+            if (index >= tasks.size()) return;
+            try {
+                tasks[index].work();
+            } catch (const std::exception& error) {
+                errors[index] = tasks[index].name + ": " + error.what();
+                failed = true;
+            }
+        }
+    };
+    std::vector<std::thread> workers;
+    for (int j = 0; j < std::max(1, std::min<int>(jobs, static_cast<int>(tasks.size()))); ++j)
+        workers.emplace_back(worker);
+    for (auto& thread : workers) thread.join();
+    std::string out;
+    for (const auto& error : errors)
+        if (!error.empty()) out += (out.empty() ? "" : "\n") + error;
+    return out;
 }
 
 }  // namespace aglo::simulation

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <functional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -70,5 +71,15 @@ private:
     std::vector<double> drawn_;
     std::vector<double> returned_;
 };
+
+// PARALLEL RUNS
+struct Task {
+    std::string name;
+    std::function<void()> work;
+};
+
+// Workers take tasks in order, and after a failure no new task starts. Gives the failures as
+// "name: message" lines, empty when every task ran.
+std::string run_tasks(std::vector<Task>& tasks, int jobs);
 
 }  // namespace aglo::simulation

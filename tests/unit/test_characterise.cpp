@@ -84,6 +84,15 @@ BOOST_AUTO_TEST_CASE(corners_of_the_configuration) {
     BOOST_TEST(corners[2].temperature == -40);
 }
 
+// A corner that only names a Liberty adds to the corner of that name; one of a new name must
+// bring its process and VDD.
+BOOST_AUTO_TEST_CASE(corner_of_a_new_name_needs_its_process) {
+    Scratch scratch;
+    write(scratch.folder / "corners.toml", "[[corner]]\nname = \"odd\"\nlib = [\"odd.lib\"]\n");
+    BOOST_CHECK_EXCEPTION(corners_of(scratch.folder, "corners.toml"), CharacteriseError,
+                          [](const auto& error) { return says(error, "lacks its name, process or vdd"); });
+}
+
 // REFUSALS
 BOOST_AUTO_TEST_CASE(missing_netlist_stops) {
     Scratch scratch;
