@@ -33,11 +33,14 @@ aglo:
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target aglo
 
 # VIEWS
+# Once characterised, the Verilog view keeps its specify delays from the typical Liberty.
+TYPICAL_LIB := build/views/lib/ag_typ_1p20V_25C.lib
+
 draw: aglo
 	@mkdir -p build/dump
 	@for cell in $(CELLS); do \
 	  $(AGLO) draw $$cell --root . --dump build/dump/$$cell.json || exit 1; done
-	$(AGLO) verilog $(CELLS) --root .
+	$(AGLO) verilog $(CELLS) --root . $(if $(wildcard $(TYPICAL_LIB)),--lib $(TYPICAL_LIB))
 
 views: characterise
 	@for view in lef cdl; do \
@@ -100,7 +103,7 @@ CHARACTERISED := ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4
 .PHONY: characterise
 characterise: draw
 	$(AGLO) characterise $(CHARACTERISED) --root . --jobs $(JOBS)
-	$(AGLO) verilog $(CELLS) --root . --lib build/views/lib/ag_typ_1p20V_25C.lib
+	$(AGLO) verilog $(CELLS) --root . --lib $(TYPICAL_LIB)
 
 # TESTS
 venv: $(PYTHON)
