@@ -2,6 +2,7 @@
 
 #include "measure/measure.hpp"
 #include "simulation/simulation.hpp"
+#include "text/text.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -17,10 +18,7 @@ namespace {
 using measure::Direction;
 using measure::MeasureError;
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
+using text::lower;
 
 simulation::Supplies supplies_of(Side side) {
     const std::string s = side_name(side);

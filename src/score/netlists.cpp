@@ -1,4 +1,5 @@
 #include "score/score.hpp"
+#include "text/text.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -13,10 +14,7 @@ namespace aglo::score {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
+using text::lower;
 
 std::string read_text(const fs::path& file, const std::string& what) {
     std::ifstream in(file, std::ios::binary);

@@ -1,4 +1,5 @@
 #include "simulation/simulation.hpp"
+#include "text/text.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -14,10 +15,7 @@ namespace aglo::simulation {
 
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
+using text::lower;
 
 std::vector<std::string> words_of(const std::string& line) {
     std::istringstream in(line);

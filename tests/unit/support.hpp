@@ -1,5 +1,6 @@
 #pragma once
 
+#include "files.hpp"
 #include "kit/kit.hpp"
 
 #include <filesystem>
@@ -13,13 +14,6 @@ namespace aglo::test {
 inline const kit::Kit& real_kit() {
     static const kit::Kit kit = kit::Kit::open(kit::pdk_root_from_environment(), "ihp-sg13g2");
     return kit;
-}
-
-inline std::string read_text(const std::filesystem::path& file) {
-    std::ifstream in(file);
-    std::stringstream text;
-    text << in.rdbuf();
-    return text.str();
 }
 
 }  // namespace aglo::test

@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE measure
 #include <boost/test/unit_test.hpp>
 
+#include "files.hpp"
+
 #include "measure/measure.hpp"
 #include "simulation/simulation.hpp"
 
@@ -17,6 +19,9 @@
 #include <vector>
 
 namespace fs = std::filesystem;
+using aglo::test::read_text;
+using aglo::test::TempFolder;
+using aglo::test::write_file;
 namespace simulation = aglo::simulation;
 using aglo::measure::Direction;
 using aglo::measure::Figures;
@@ -31,29 +36,6 @@ const double vdd = 1.2;
 const double ps = 1e-12;
 const double ma = 1e-3;
 const simulation::Supplies supplies = {"vvdd", "vvss"};
-
-struct TempFolder {
-    fs::path path;
-    TempFolder() {
-        std::string pattern = (fs::temp_directory_path() / "aglo_measure_XXXXXX").string();
-        if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temporary folder");
-        path = pattern;
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-};
-
-void write_file(const fs::path& file, const std::string& text) {
-    std::ofstream out(file, std::ios::binary);
-    out << text;
-}
-
-std::string read_text(const fs::path& file) {
-    std::ifstream in(file, std::ios::binary);
-    return {std::istreambuf_iterator<char>(in), std::istreambuf_iterator<char>()};
-}
 
 fs::path pdk_root() {
     const char* root = std::getenv("PDK_ROOT");
@@ -153,7 +135,7 @@ Waveforms load(const Columns& columns, const TempFolder& folder) {
 
 Figures measured(const Columns& columns, std::vector<std::string> outputs = {"y"},
                  std::optional<std::pair<std::string, std::string>> crowbar = std::nullopt) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_measure");
     return aglo::measure::measure(load(columns, folder), Request{vdd, "in", outputs, crowbar});
 }
 
@@ -172,7 +154,7 @@ void check_unmeasurable(const Columns& columns, const std::vector<std::string>& 
 
 // Reading `text` must throw a SimulationError that names the file and each of `words`
 void check_refused(const std::string& text, const std::vector<std::string>& words, bool write = true) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_measure");
     const fs::path file = folder.path / "bad.data";
     if (write) write_file(file, text);
     try {
@@ -210,7 +192,7 @@ BOOST_AUTO_TEST_CASE(supply_currents_by_their_own_rules) {
     // ngspice gives -2 mA through Vvdd while it supplies 2 mA, and +3 mA through Vvss.
     Columns columns = {{"v(in)", input()}, {"v(y)", inverted(100)},
                        {"i(vvdd)", pulses({}, -2 * ma)}, {"i(vvss)", pulses({}, 3 * ma)}};
-    const TempFolder folder;
+    const TempFolder folder("aglo_measure");
     const auto waveforms = load(columns, folder);
     for (const double value : waveforms.drawn()) BOOST_TEST(value == 2 * ma);
     for (const double value : waveforms.returned()) BOOST_TEST(value == 3 * ma);
@@ -227,7 +209,7 @@ BOOST_AUTO_TEST_CASE(supply_currents_by_their_own_rules) {
 BOOST_AUTO_TEST_CASE(branch_names_as_ngspice_writes_them) {
     Columns columns = {{"v(in)", input()}, {"v(y)", inverted(100)},
                        {"vvdd#branch", pulses({}, -2 * ma)}, {"VVSS#branch", pulses({}, 3 * ma)}};
-    const TempFolder folder;
+    const TempFolder folder("aglo_measure");
     const auto waveforms = load(columns, folder);
     BOOST_TEST(waveforms.drawn().front() == 2 * ma);
     BOOST_TEST(waveforms.returned().front() == 3 * ma);
@@ -463,7 +445,7 @@ BOOST_AUTO_TEST_CASE(bad_waveform_files_are_refused) {
 
 // NGSPICE RUNS
 BOOST_AUTO_TEST_CASE(runs_in_a_prepared_folder) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_measure");
     simulation::prepare_folder(folder.path, pdk_root());
     const std::string init = read_text(folder.path / ".spiceinit");
     BOOST_TEST(init.rfind("set num_threads=1\n", 0) == 0u);
@@ -482,7 +464,7 @@ BOOST_AUTO_TEST_CASE(runs_in_a_prepared_folder) {
 }
 
 BOOST_AUTO_TEST_CASE(failed_runs_are_refused) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_measure");
     auto check_run = [&](const std::string& name, const std::string& control, const std::string& words) {
         const fs::path deck = folder.path / (name + ".sp");
         write_file(deck, name + "\nV1 a 0 1\nR1 a 0 1k\n.control\n" + control + "\n.endc\n.end\n");

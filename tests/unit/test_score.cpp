@@ -1,6 +1,8 @@
 #define BOOST_TEST_MODULE score
 #include <boost/test/unit_test.hpp>
 
+#include "files.hpp"
+
 #include "cells/description.hpp"
 #include "score/score.hpp"
 
@@ -14,6 +16,9 @@
 #include <vector>
 
 namespace fs = std::filesystem;
+using aglo::test::read_text;
+using aglo::test::TempFolder;
+using aglo::test::write_file;
 namespace score = aglo::score;
 using aglo::score::ScoreError;
 using aglo::score::Side;
@@ -22,24 +27,6 @@ namespace {
 
 const fs::path source = AGLO_SOURCE_DIR;
 const double vdd = 1.2;
-
-struct TempFolder {
-    fs::path path;
-    TempFolder() {
-        std::string pattern = (fs::temp_directory_path() / "aglo_score_XXXXXX").string();
-        if (!mkdtemp(pattern.data())) throw std::runtime_error("cannot make a temporary folder");
-        path = pattern;
-    }
-    ~TempFolder() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-};
-
-void write_file(const fs::path& file, const std::string& text) {
-    std::ofstream out(file, std::ios::binary);
-    out << text;
-}
 
 fs::path pdk_root() {
     const char* root = std::getenv("PDK_ROOT");
@@ -179,7 +166,7 @@ BOOST_AUTO_TEST_CASE(kit_slice_subcircuit_from_its_verilog) {
 }
 
 BOOST_AUTO_TEST_CASE(missing_and_garbled_netlists_are_refused) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_score");
     const auto pair = pair_of("ag_nand3_4");
     const fs::path netlist = folder.path / "ag_nand3_4.spice";
     check_refused([&] { score::read_netlists(pair, folder.path); }, {netlist.string(), "no extracted netlist of ag_nand3_4"});
@@ -215,7 +202,7 @@ BOOST_AUTO_TEST_CASE(bench_fields) {
 // so the crest factor is ln 4. Energy per transition is C V^2 / 2 and each pin's input capacitance
 // is the sum of its capacitors.
 BOOST_AUTO_TEST_CASE(ideal_cell_matches_the_hand_calculation) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_score");
     const auto setup = setup_in(folder.path);
     write_file(setup.extracted / "ag_nand3_4.spice", ideal_nand3("ag_nand3_4", ours));
     write_file(setup.extracted / "sg13g2_nand3_1.spice", ideal_nand3("sg13g2_nand3_1", kit));
@@ -275,7 +262,7 @@ BOOST_AUTO_TEST_CASE(ideal_cell_matches_the_hand_calculation) {
 
 // FAILED RUNS
 BOOST_AUTO_TEST_CASE(ngspice_error_stops_the_score) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_score");
     const auto setup = setup_in(folder.path);
     write_file(setup.extracted / "ag_nand3_4.spice",
                ".subckt ag_nand3_4 Y A B C VDD VSS\nM1 Y A VSS VSS no_such_model w=1u l=0.13u\n.ends\n");
@@ -285,7 +272,7 @@ BOOST_AUTO_TEST_CASE(ngspice_error_stops_the_score) {
 }
 
 BOOST_AUTO_TEST_CASE(measurement_that_cannot_be_taken_stops_the_score) {
-    const TempFolder folder;
+    const TempFolder folder("aglo_score");
     const auto setup = setup_in(folder.path);
     write_file(setup.extracted / "ag_nand3_4.spice",
                ".subckt ag_nand3_4 Y A B C VDD VSS\nR1 VDD Y 1k\nCa A 0 1f\nCb B 0 1f\nCc C 0 1f\n.ends\n");
