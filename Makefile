@@ -47,7 +47,7 @@ views: characterise
 	  mkdir -p $$view && rm -f $$view/*.$$view && \
 	  for cell in $(CELLS); do cp build/views/$$view/$$cell.$$view $$view/ || exit 1; done; done
 	@mkdir -p verilog && cp build/views/verilog/ag_cells.v verilog/
-	@mkdir -p lib && rm -f lib/*.lib && cp build/views/lib/ag_*.lib lib/
+	@mkdir -p lib && rm -f lib/*.lib && cp build/views/lib/*.lib lib/
 	@echo "copied build/views/{lef,cdl,verilog,lib} into lef/, cdl/, verilog/ and lib/"
 
 # BLOCKS
@@ -96,13 +96,12 @@ score: aglo
 	@echo "copied build/reports/score.md into reports/"
 
 # LIBERTY
-# The logic cells at every corner of signoff/ag.toml, on fresh extractions, into build/views/lib,
-# and the Verilog view again with specify delays from the typical corner. The slice waits for
-# its own characterisation.
-CHARACTERISED := ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4
+# Every cell at every corner of signoff/ag.toml, on fresh extractions, into build/views/lib
+# (ag_CORNER.lib, and dls_CORNER.lib with the slice alone), and the Verilog view again with
+# specify delays from the typical corner.
 .PHONY: characterise
 characterise: draw
-	$(AGLO) characterise $(CHARACTERISED) --root . --jobs $(JOBS)
+	$(AGLO) characterise $(CELLS) --root . --jobs $(JOBS)
 	$(AGLO) verilog $(CELLS) --root . --lib $(TYPICAL_LIB)
 
 # TESTS
@@ -114,9 +113,12 @@ $(PYTHON):
 
 unit: aglo
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
-	cd $(CMAKE_DIR) && ctest --output-on-failure
+	cd $(CMAKE_DIR) && ctest --output-on-failure -LE drawn
 
+# Unit cases that need the drawn cells (ctest label drawn), then the Python checks
 checks: draw venv
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+	cd $(CMAKE_DIR) && ctest --output-on-failure -L drawn
 	$(PYTHON) -m pytest -q tests/checks
 
 signoff: draw

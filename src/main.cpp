@@ -51,7 +51,8 @@ const char* usage =
     "          comparison to build/reports/score.md; runs go under build/score/CELL\n"
     "  characterise extracts each CELL with signoff (unless --extracted names a folder of CELL.spice),\n"
     "          simulates its arcs, capacitance, leakage and energy at each corner of signoff/ag.toml\n"
-    "          and writes build/views/lib/ag_CORNER.lib; runs go under build/characterise/CORNER/CELL\n"
+    "          and writes build/views/lib/ag_CORNER.lib, and dls_CORNER.lib once it holds every cell of\n"
+    "          signoff/dls.toml; runs go under build/characterise/CORNER/CELL\n"
     "  --corner corners by name (default: every [[corner]] of signoff/ag.toml)\n"
   "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
@@ -326,8 +327,13 @@ int characterise_cells(const std::vector<std::string>& names, const fs::path& ro
         }
         cell.area_um2 = score::lef_area(root / "build" / "views" / "lef" / (name + ".lef"), name);
         cell.netlist = extracted / (name + ".spice");
+        for (const auto& [pin, load] : description.max_load_ff) cell.max_load[pin] = load * 1e-15;
+        for (const auto& [pin, load] : description.fixture_ff) cell.fixture[pin] = load * 1e-15;
         cells.push_back(cell);
     }
+
+    // The cells of the block configuration, written to dls_CORNER.lib when all are characterised
+    const auto block_cells = characterise::library_cells(root / "signoff" / "dls.toml");
 
     characterise::Setup setup;
     setup.pdk_root = kit::pdk_root_from_environment();
@@ -345,11 +351,24 @@ int characterise_cells(const std::vector<std::string>& names, const fs::path& ro
         write_text(root / out, characterise::liberty(tables, corner));
         const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - corner_started).count();
         std::cout << "wrote " << out.string() << ": " << count.total() << " simulations (" << count.screening
-                  << " screening, " << count.grid << " grid, " << count.leakage << " leakage) in "
-                  << static_cast<int>(seconds + 0.5) << " s\n";
+                  << " screening, " << count.grid << " grid, " << count.leakage << " leakage; "
+                  << count.retried << " run again with a longer window) in "
+                  << static_cast<int>(seconds + 0.5) << " s" << std::endl;  // flushed: a corner takes minutes
+        // The block configuration's Liberty holds its cells alone, from the same tables (signoff
+        // requires every cell of a Liberty file to be one of the configuration's).
+        std::vector<characterise::CellTables> block;
+        for (const auto& cell : block_cells)
+            for (const auto& table : tables)
+                if (table.cell.name == cell) block.push_back(table);
+        if (!block.empty() && block.size() == block_cells.size()) {
+            const fs::path block_out = fs::path("build") / "views" / "lib" / ("dls_" + corner.name + ".lib");
+            write_text(root / block_out, characterise::liberty(block, corner, "dls"));
+            std::cout << "wrote " << block_out.string() << " with the cells of signoff/dls.toml\n";
+        }
         total.screening += count.screening;
         total.grid += count.grid;
         total.leakage += count.leakage;
+        total.retried += count.retried;
     }
     const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     std::cout << "characterised " << cells.size() << " cells at " << corners.size() << " corners: " << total.total()

@@ -51,4 +51,14 @@ module ag_pdslice_2 (GATE_P, GATE_N, DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_
   input DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_CAL_N;
   assign GATE_P = ~(BIT_CAL_P & (ODT_EN | (GLOBAL_EN & DATA_IN)));
   assign GATE_N = BIT_CAL_N & (ODT_EN | (GLOBAL_EN & ~DATA_IN));
+  specify
+    (DATA_IN => GATE_P) = (0.2691, 0.8525);
+    (GLOBAL_EN => GATE_P) = (0.9063, 1.1968);
+    (ODT_EN => GATE_P) = (0.6512, 0.6337);
+    (BIT_CAL_P => GATE_P) = (1.0665, 0.6383);
+    (DATA_IN => GATE_N) = (0.9262, 0.2686);
+    (GLOBAL_EN => GATE_N) = (1.2035, 0.6883);
+    (ODT_EN => GATE_N) = (0.6182, 0.4908);
+    (BIT_CAL_N => GATE_N) = (0.5866, 0.6672);
+  endspecify
 endmodule

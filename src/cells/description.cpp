@@ -208,9 +208,26 @@ Description Description::load(const std::filesystem::path& file) {
     if (const auto* loads = object.if_contains("max_load_ff")) {
         if (!loads->is_object()) throw DescriptionError(file.string() + ": max_load_ff: not an object");
         for (const auto& [pin, value] : loads->as_object()) {
+            const bool output = std::any_of(d.pins.begin(), d.pins.end(), [&](const layout::Pin& p) {
+                return p.name == pin && p.direction == layout::Direction::output;
+            });
+            if (!output) throw DescriptionError(file.string() + ": max_load_ff." + std::string(pin) + ": not an output");
             if (!value.is_number() || value.to_number<double>() <= 0)
                 throw DescriptionError(file.string() + ": max_load_ff." + std::string(pin) + ": not above zero");
             d.max_load_ff[std::string(pin)] = value.to_number<double>();
+        }
+    }
+    if (const auto* loads = object.if_contains("fixture_ff")) {
+        if (!loads->is_object()) throw DescriptionError(file.string() + ": fixture_ff: not an object");
+        for (const auto& [pin, value] : loads->as_object()) {
+            const std::string where = file.string() + ": fixture_ff." + std::string(pin);
+            const auto stated = d.max_load_ff.find(std::string(pin));
+            if (stated == d.max_load_ff.end()) throw DescriptionError(where + ": the output states no max_load_ff");
+            if (!value.is_number() || value.to_number<double>() <= 0)
+                throw DescriptionError(where + ": not above zero");
+            if (value.to_number<double>() >= stated->second)
+                throw DescriptionError(where + ": not below max_load_ff, so no load can be added");
+            d.fixture_ff[std::string(pin)] = value.to_number<double>();
         }
     }
 

@@ -3,6 +3,7 @@
 #include "measure/measure.hpp"
 #include "score/score.hpp"
 #include "simulation/simulation.hpp"
+#include "text/text.hpp"
 
 #include <algorithm>
 #include <atomic>
@@ -27,12 +28,30 @@ std::array<double, grid> loads_of(int drive) {
     return loads;
 }
 
+std::array<double, grid> loads_of(const Cell& cell, const std::string& output) {
+    const auto stated = cell.max_load.find(output);
+    const auto fixed = cell.fixture.find(output);
+    if (stated == cell.max_load.end()) {
+        if (fixed != cell.fixture.end())
+            throw CharacteriseError(cell.name + ": " + output + " has a fixture but no stated greatest load");
+        return loads_of(cell.drive);
+    }
+    const double added = stated->second - (fixed == cell.fixture.end() ? 0.0 : fixed->second);
+    if (!(added > 0))
+        throw CharacteriseError(cell.name + ": " + output + "'s fixture leaves no load to add below its greatest");
+    auto loads = kit_loads;
+    for (double& load : loads) load *= added / kit_loads.back();
+    return loads;
+}
+
 namespace {
 
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
+double fixture_of(const Cell& cell, const std::string& output) {
+    const auto found = cell.fixture.find(output);
+    return found == cell.fixture.end() ? 0.0 : found->second;
 }
+
+using text::lower;
 
 std::string trim(const std::string& text) {
     const auto first = text.find_first_not_of(" \t\r");
@@ -118,6 +137,38 @@ std::vector<Corner> corners_of(const fs::path& root, const fs::path& relative) {
     return merged;
 }
 
+std::vector<std::string> library_cells(const fs::path& configuration) {
+    std::ifstream in(configuration, std::ios::binary);
+    if (!in) throw CharacteriseError(configuration.string() + ": cannot be read");
+    bool inside = false;
+    int number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++number;
+        line = trim(line.substr(0, line.find('#')));
+        if (line.empty()) continue;
+        if (line[0] == '[') {
+            inside = line == "[library]";
+            continue;
+        }
+        if (!inside || line.rfind("cells", 0) != 0) continue;
+        const std::string where = configuration.string() + ":" + std::to_string(number);
+        const auto open = line.find('['), close = line.rfind(']');
+        if (line.find('=') == std::string::npos || open == std::string::npos || close == std::string::npos || close < open)
+            throw CharacteriseError(where + ": cannot read the cells, which must be one line cells = [\"A\", ...]");
+        std::vector<std::string> cells;
+        std::stringstream items(line.substr(open + 1, close - open - 1));
+        for (std::string item; std::getline(items, item, ',');) {
+            item = trim(item);
+            if (item.size() < 3 || item.front() != '"' || item.back() != '"')
+                throw CharacteriseError(where + ": cannot read the cell " + item);
+            cells.push_back(item.substr(1, item.size() - 2));
+        }
+        if (cells.empty()) throw CharacteriseError(where + ": no cell");
+        return cells;
+    }
+    throw CharacteriseError(configuration.string() + ": no cells in [library]");
+}
+
 // ARCS
 
 std::string Arc::label() const { return output + " from " + pin; }
@@ -196,8 +247,9 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
     const double ramp = run.slew / 0.6;  // 0 to 100 % of a ramp whose 20 to 80 % is the slew
     const double greatest = *std::max_element(run.loads.begin(), run.loads.end());
     // Each output edge settles within its window: 1 ns plus 16 ns at the kit's greatest load per drive,
-    // which a three-high stack needs at the slow corner.
-    const double hold = ramp + 1e-9 + 16e-9 * greatest / (cell.drive * kit_loads.back());
+    // which a three-high stack needs at the slow corner, times the run's window scale.
+    const double hold =
+        ramp + run.window_scale * (1e-9 + 16e-9 * (greatest + fixture_of(cell, arc.output)) / (cell.drive * kit_loads.back()));
     const double lead = 100e-12;
     const double stop = lead + 2 * ramp + 2 * hold;
     // A 5 ps step ceiling moves the fastest delays by 0.3 ps from a 0.5 ps one, at a tenth of the time.
@@ -229,6 +281,9 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
         }
         deck << " " << cell.name << "\n";
         deck << "Cload_" << n << " " << lower(arc.output) << "_" << n << " 0 " << number(run.loads[k - 1]) << "\n";
+        for (const auto& [output, capacitance] : cell.fixture)
+            deck << "Cfixture_" << lower(output) << "_" << n << " " << lower(output) << "_" << n << " vss_" << n << " "
+                 << number(capacitance) << "\n";
         vectors += " v(" + lower(arc.output) + "_" + n + ") i(vvdd_" + n + ") i(vvss_" + n + ") i(vsense_" + n + ")";
     }
     deck << "\n* ANALYSIS\n.tran 1p " << number(stop) << " 0 " << number(ceiling) << "\n"
@@ -370,6 +425,31 @@ std::vector<Point> simulate(const ArcRun& run, const Corner& corner, const Setup
     return points;
 }
 
+}  // namespace
+
+std::vector<Point> run_arc(const ArcRun& run, const Corner& corner, const Setup& setup, const fs::path& folder,
+                           int& retried) {
+    ArcRun longer = run;
+    for (int attempt = 0;; ++attempt) {
+        try {
+            return simulate(longer, corner, setup, folder);
+        } catch (const measure::MeasureError&) {
+            // An output that has not crossed or settled in its window may need more time; the
+            // measurement cannot tell it from one that never moves, which fails after the reruns.
+            if (attempt == retries) throw;
+        }
+        longer.window_scale *= 2;
+        ++retried;
+    }
+}
+
+namespace {
+
+// Each run has a folder of its own, or parallel runs would overwrite each other's deck and waveforms.
+void claim(std::set<fs::path>& folders, const fs::path& folder) {
+    if (!folders.insert(folder).second) throw CharacteriseError("two runs share the folder " + folder.string());
+}
+
 std::string state_name(const State& state) {
     std::string text;
     for (const auto& [pin, level] : state) text += "_" + pin + (level ? "1" : "0");
@@ -387,6 +467,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
         for (const auto& arc : arcs(results[c].cell)) results[c].arcs.push_back({arc});
     }
     const fs::path corner_folder = setup.folder / corner.name;
+    std::atomic<int> reruns{0};  // summed over the parallel runs
 
     // SCREENING
     // Each side state of an arc with more than one, at the least slew and load and at the greatest.
@@ -400,18 +481,23 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
             if (results[c].arcs[a].arc.states.size() > 1)
                 for (std::size_t s = 0; s < results[c].arcs[a].arc.states.size(); ++s) screens.push_back({c, a, s, {}, {}});
     std::vector<Task> tasks;
+    std::set<fs::path> folders;
     for (auto& screen : screens) {
         const Cell& cell = results[screen.cell].cell;
         const Arc& arc = results[screen.cell].arcs[screen.arc].arc;
-        const auto loads = loads_of(cell.drive);
+        const auto loads = loads_of(cell, arc.output);
         for (const bool least : {true, false}) {
             ArcRun run{&cell, &arc, arc.states[screen.state], least ? kit_slews.front() : kit_slews.back(),
                        {least ? loads.front() : loads.back()}};
             const fs::path folder = corner_folder / cell.name /
-                                    ("screen_" + arc.pin + state_name(run.state) + (least ? "_least" : "_greatest"));
+                                    ("screen_" + arc.output + "_from_" + arc.pin + state_name(run.state) +
+                                     (least ? "_least" : "_greatest"));
+            claim(folders, folder);
             tasks.push_back({corner.name + " " + cell.name + " " + arc.label() + " (" + levels_text(run.state) + ")",
                              [&, run, folder, least] {
-                                 (least ? screen.least : screen.greatest) = simulate(run, corner, setup, folder);
+                                 int retried = 0;
+                                 (least ? screen.least : screen.greatest) = run_arc(run, corner, setup, folder, retried);
+                                 reruns += retried;
                              }});
             ++count.screening;
         }
@@ -480,23 +566,31 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
     for (auto& grid_run : grid_runs) {
         const Cell& cell = results[grid_run.cell].cell;
         const Arc& arc = results[grid_run.cell].arcs[grid_run.arc].arc;
-        const auto loads = loads_of(cell.drive);
+        const auto loads = loads_of(cell, arc.output);
         ArcRun run{&cell, &arc, arc.states[grid_run.state], kit_slews[grid_run.slew], {loads.begin(), loads.end()}};
         const fs::path folder = corner_folder / cell.name /
-                                ("grid_" + arc.pin + state_name(run.state) + "_slew" + std::to_string(grid_run.slew + 1));
+                                ("grid_" + arc.output + "_from_" + arc.pin + state_name(run.state) + "_slew" +
+                                 std::to_string(grid_run.slew + 1));
+        claim(folders, folder);
         tasks.push_back({corner.name + " " + cell.name + " " + arc.label() + " (" + levels_text(run.state) + ") slew " +
                              number(run.slew * 1e9) + " ns",
-                         [&, run, folder] { grid_run.points = simulate(run, corner, setup, folder); }});
+                         [&, run, folder] {
+                             int retried = 0;
+                             grid_run.points = run_arc(run, corner, setup, folder, retried);
+                             reruns += retried;
+                         }});
         ++count.grid;
     }
 
     run_all(tasks, setup.jobs);
+    count.retried += reruns;
 
     // TABLES
     // Capacitance is the charge over the swing at the middle slew and load, in each pin's rise-state run.
     for (const auto& grid_run : grid_runs) {
         auto& tables = results[grid_run.cell].arcs[grid_run.arc];
-        const auto loads = loads_of(results[grid_run.cell].cell.drive);
+        // Only the index load's CV^2 comes off: charging a fixture is the cell's internal energy.
+        const auto loads = loads_of(results[grid_run.cell].cell, tables.arc.output);
         const std::size_t s = grid_run.slew;
         for (std::size_t l = 0; l < grid; ++l) {
             const Point& point = grid_run.points[l];

@@ -48,7 +48,15 @@ struct Cell {
     std::vector<std::pair<std::string, std::string>> outputs;  // name, Liberty function
     std::vector<std::string> ports;                            // the subcircuit's port order
     std::filesystem::path netlist;
+    // Capacitance from an output to VSS that stays in place in every run (the slice's leg loads);
+    // the load index is what is added beyond it.
+    std::map<std::string, double> fixture;
+    std::map<std::string, double> max_load;  // an output's stated greatest load, fixture included
 };
+
+// An output's load index: the kit's scaled to end at the stated greatest load less the fixture,
+// or, where the cell states none, the kit's scaled by drive
+std::array<double, grid> loads_of(const Cell& cell, const std::string& output);
 
 // An output and an input with every state of the other inputs in which the output follows it
 struct Arc {
@@ -74,6 +82,7 @@ struct ArcRun {
     State state;
     double slew = 0;
     std::vector<double> loads;
+    double window_scale = 1;  // times the settling time each output edge is given
 };
 
 // One copy's figures, by the direction of the output's edge
@@ -87,6 +96,14 @@ struct Point {
 std::string arc_deck(const ArcRun& run, const Corner& corner, const std::filesystem::path& pdk_root,
                      const std::string& data);
 std::vector<Point> measure_arc(const std::filesystem::path& file, const ArcRun& run, double vdd);
+
+struct Setup;
+// Writes, runs and measures one arc run in `folder`. A run whose measurement fails (an output that
+// has not crossed or settled in its window) runs again with the settling time doubled, at most
+// `retries` times; `retried` counts the reruns.
+constexpr int retries = 2;
+std::vector<Point> run_arc(const ArcRun& run, const Corner& corner, const Setup& setup,
+                           const std::filesystem::path& folder, int& retried);
 
 // Every input state on its own copy, outputs open, for the leakage
 std::string leakage_deck(const Cell& cell, const Corner& corner, const std::string& data);
@@ -125,6 +142,7 @@ struct Count {
     int screening = 0;
     int grid = 0;
     int leakage = 0;
+    int retried = 0;  // runs again with a longer window, not counted above
     int total() const { return screening + grid + leakage; }
 };
 
@@ -134,6 +152,10 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
                                      Count& count);
 
 // LIBERTY
-std::string liberty(const std::vector<CellTables>& cells, const Corner& corner);
+// The library is named PREFIX_CORNER, as the file it goes into.
+std::string liberty(const std::vector<CellTables>& cells, const Corner& corner, const std::string& prefix = "ag");
+
+// The cells of a signoff configuration's [library] (its `cells = [...]` line)
+std::vector<std::string> library_cells(const std::filesystem::path& configuration);
 
 }  // namespace aglo::characterise

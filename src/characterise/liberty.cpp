@@ -1,7 +1,7 @@
 #include "characterise/characterise.hpp"
 
+#include <map>
 #include <numeric>
-#include <set>
 #include <sstream>
 
 namespace aglo::characterise {
@@ -57,14 +57,38 @@ void table(std::ostringstream& out, const std::string& group, const std::string&
     out << indent << "  );\n" << indent << "}\n";
 }
 
+// Each output's table template: the kit's per drive, or the cell's own where it states its loads
+std::string template_suffix(const Cell& cell, const std::string& output) {
+    if (cell.max_load.count(output) || cell.fixture.count(output)) return "7x7_" + cell.name + "_" + output;
+    return "7x7ds" + std::to_string(cell.drive);
+}
+
+std::string femtofarads(double farads) { return number(farads * 1e15) + " fF"; }
+
 }  // namespace
 
-std::string liberty(const std::vector<CellTables>& cells, const Corner& corner) {
+std::string liberty(const std::vector<CellTables>& cells, const Corner& corner, const std::string& prefix) {
     std::ostringstream out;
-    const std::string name = "ag_" + corner.name;
+    const std::string name = prefix + "_" + corner.name;
     out << "/* " << name << ": AGLO cells at " << corner.process << ", " << number(corner.vdd) << " V, "
         << number(corner.temperature) << " C. Written by aglo characterise from ngspice runs on the netlists\n"
-        << "   of signoff extract; inputs are driven by straight ramps whose 20 to 80 % time is the slew. */\n"
+        << "   of signoff extract; inputs are driven by straight ramps whose 20 to 80 % time is the slew.";
+    // A fixture is part of the cell as characterised; the index and max_capacitance are what is added.
+    for (const auto& tables : cells) {
+        const Cell& cell = tables.cell;
+        if (cell.fixture.empty()) continue;
+        std::string loads, added;
+        for (const auto& [output, capacitance] : cell.fixture) {
+            loads += (loads.empty() ? "" : " and ") + femtofarads(capacitance) + " from " + output;
+            const auto stated = cell.max_load.find(output);
+            added += (added.empty() ? "" : " and ") + output + " " +
+                     femtofarads(stated == cell.max_load.end() ? 0.0 : stated->second);
+        }
+        out << "\n   " << cell.name << " is characterised with its fixture in place, " << loads
+            << " to VSS,\n   charged within its internal power. Its load index and max_capacitance are the load added"
+            << "\n   beyond the fixture, up to a greatest load in all of " << added << ".";
+    }
+    out << " */\n"
         << "library (" << name << ") {\n"
         << "  delay_model : table_lookup;\n"
         << "  capacitive_load_unit (1,pf);\n"
@@ -100,18 +124,19 @@ std::string liberty(const std::vector<CellTables>& cells, const Corner& corner) 
         << "  default_operating_conditions : " << name << ";\n";
 
     // TEMPLATES
-    // One pair per drive, the kit's load index scaled by it
-    std::set<int> drives;
-    for (const auto& cell : cells) drives.insert(cell.cell.drive);
-    for (const int drive : drives) {
-        const std::string suffix = "7x7ds" + std::to_string(drive);
+    // One pair per drive, the kit's load index scaled by it, and one per output that states its loads
+    std::map<std::string, std::array<double, grid>> templates;
+    for (const auto& tables : cells)
+        for (const auto& [output, function] : tables.cell.outputs)
+            templates[template_suffix(tables.cell, output)] = loads_of(tables.cell, output);
+    for (const auto& [suffix, loads] : templates) {
         for (const std::string kind : {"power_lut_template (POWER_", "lu_table_template (TIMING_DELAY_"}) {
             const bool power = kind[0] == 'p';
             out << "  " << kind << suffix << ") {\n"
                 << "    variable_1 : " << (power ? "input_transition_time" : "input_net_transition") << ";\n"
                 << "    variable_2 : total_output_net_capacitance;\n"
                 << "    index_1 (" << index(kit_slews, ns) << ");\n"
-                << "    index_2 (" << index(loads_of(drive), pf) << ");\n"
+                << "    index_2 (" << index(loads, pf) << ");\n"
                 << "  }\n";
         }
     }
@@ -119,8 +144,6 @@ std::string liberty(const std::vector<CellTables>& cells, const Corner& corner) 
     // CELLS
     for (const auto& tables : cells) {
         const Cell& cell = tables.cell;
-        const std::string suffix = "7x7ds" + std::to_string(cell.drive);
-        const auto loads = loads_of(cell.drive);
         double total = 0;
         for (const auto& [state, power] : tables.leakage) total += power;
         out << "  cell (" << cell.name << ") {\n"
@@ -130,6 +153,8 @@ std::string liberty(const std::vector<CellTables>& cells, const Corner& corner) 
             out << "    leakage_power () {\n      value : " << number(power * pw) << ";\n      when : \""
                 << when_of(state) << "\";\n    }\n";
         for (const auto& [output, function] : cell.outputs) {
+            const std::string suffix = template_suffix(cell, output);
+            const auto loads = loads_of(cell, output);
             out << "    pin (" << output << ") {\n"
                 << "      direction : \"output\";\n"
                 << "      function : \"" << kit_function(function) << "\";\n"

@@ -109,6 +109,25 @@ std::string verilog_expression(const std::string& function, const std::string& w
 
 // Functions come from each description, never from its topology, so a topology fault shows in
 // signoff's logic check.
+namespace {
+
+// Whether a Liberty function names the pin as one of its identifiers
+bool names_pin(const std::string& function, const std::string& pin) {
+    std::string word;
+    for (std::size_t i = 0; i <= function.size(); ++i) {
+        const char c = i < function.size() ? function[i] : ' ';
+        if (std::isalnum(static_cast<unsigned char>(c)) || c == '_') {
+            word += c;
+            continue;
+        }
+        if (word == pin) return true;
+        word.clear();
+    }
+    return false;
+}
+
+}  // namespace
+
 std::string verilog(const std::vector<cells::Description>& descriptions, const std::vector<PathDelay>* delays) {
     std::ostringstream out;
     out << "// AGLO cell functions, written by aglo verilog from cells/*.json; do not edit\n";
@@ -142,8 +161,11 @@ std::string verilog(const std::vector<cells::Description>& descriptions, const s
                                                  [&](const PathDelay& path) { return path.cell == d.name; });
         if (timed) {
             out << "  specify\n";
+            // A path for each input the output's function names (the slice's GATE_P does not follow
+            // BIT_CAL_N); the Liberty must hold each of them.
             for (const auto* pin : outputs)
                 for (const auto& input : inputs) {
+                    if (!names_pin(pin->function, input)) continue;
                     const auto found = std::find_if(delays->begin(), delays->end(), [&](const PathDelay& path) {
                         return path.cell == d.name && path.input == input && path.output == pin->name;
                     });

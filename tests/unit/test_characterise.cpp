@@ -1,8 +1,11 @@
 #define BOOST_TEST_MODULE characterise
 #include <boost/test/unit_test.hpp>
 
+#include "files.hpp"
+
 #include "cells/description.hpp"
 #include "characterise/characterise.hpp"
+#include "measure/measure.hpp"
 #include "score/score.hpp"
 #include "simulation/simulation.hpp"
 
@@ -15,6 +18,8 @@
 #include <vector>
 
 namespace fs = std::filesystem;
+using aglo::test::TempFolder;
+using aglo::test::write_file;
 using namespace aglo;
 using namespace aglo::characterise;
 
@@ -22,22 +27,11 @@ namespace {
 
 const fs::path source = AGLO_SOURCE_DIR;
 
-struct Scratch {
-    fs::path folder;
-    Scratch() {
-        std::string pattern = (fs::temp_directory_path() / "aglo_characterise_XXXXXX").string();
-        folder = mkdtemp(pattern.data());
-    }
-    ~Scratch() { fs::remove_all(folder); }
-};
-
 fs::path pdk_root() {
     const char* root = std::getenv("PDK_ROOT");
     if (!root) throw std::runtime_error("PDK_ROOT is not set");
     return root;
 }
-
-void write(const fs::path& file, const std::string& text) { std::ofstream(file, std::ios::binary) << text; }
 
 // An inverter's pins around the given subcircuit body
 Cell inverter(const fs::path& folder, const std::string& body) {
@@ -47,7 +41,7 @@ Cell inverter(const fs::path& folder, const std::string& body) {
     cell.inputs = {"A"};
     cell.outputs = {{"Y", "!A"}};
     cell.netlist = folder / "t_inv.spice";
-    if (!body.empty()) write(cell.netlist, ".subckt t_inv Y A VDD VSS\n" + body);
+    if (!body.empty()) write_file(cell.netlist, ".subckt t_inv Y A VDD VSS\n" + body);
     return cell;
 }
 
@@ -87,34 +81,34 @@ BOOST_AUTO_TEST_CASE(corners_of_the_configuration) {
 // A corner that only names a Liberty adds to the corner of that name; one of a new name must
 // bring its process and VDD.
 BOOST_AUTO_TEST_CASE(corner_of_a_new_name_needs_its_process) {
-    Scratch scratch;
-    write(scratch.folder / "corners.toml", "[[corner]]\nname = \"odd\"\nlib = [\"odd.lib\"]\n");
-    BOOST_CHECK_EXCEPTION(corners_of(scratch.folder, "corners.toml"), CharacteriseError,
+    const TempFolder scratch("aglo_characterise");
+    write_file(scratch.path / "corners.toml", "[[corner]]\nname = \"odd\"\nlib = [\"odd.lib\"]\n");
+    BOOST_CHECK_EXCEPTION(corners_of(scratch.path, "corners.toml"), CharacteriseError,
                           [](const auto& error) { return says(error, "lacks its name, process or vdd"); });
 }
 
 // REFUSALS
 BOOST_AUTO_TEST_CASE(missing_netlist_stops) {
-    Scratch scratch;
-    const Cell cell = inverter(scratch.folder, "");
+    const TempFolder scratch("aglo_characterise");
+    const Cell cell = inverter(scratch.path, "");
     BOOST_CHECK_EXCEPTION(netlist_ports(cell), CharacteriseError,
                           [](const auto& error) { return says(error, "no extracted netlist of t_inv"); });
 }
 
 BOOST_AUTO_TEST_CASE(garbled_netlist_stops) {
-    Scratch scratch;
-    const Cell cell = inverter(scratch.folder, "X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n");  // no .ends
+    const TempFolder scratch("aglo_characterise");
+    const Cell cell = inverter(scratch.path, "X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n");  // no .ends
     BOOST_CHECK_EXCEPTION(netlist_ports(cell), CharacteriseError,
                           [](const auto& error) { return says(error, "garbled"); });
-    write(cell.netlist, ".subckt t_inv Y A VSS\nR1 Y VSS 1k\n.ends\n");
+    write_file(cell.netlist, ".subckt t_inv Y A VSS\nR1 Y VSS 1k\n.ends\n");
     BOOST_CHECK_EXCEPTION(netlist_ports(cell), CharacteriseError,
                           [](const auto& error) { return says(error, "not the cell's pins"); });
 }
 
 BOOST_AUTO_TEST_CASE(ngspice_error_stops) {
-    Scratch scratch;
-    const Cell cell = inverter(scratch.folder, "X0 Y A VSS VSS no_such_model w=1u l=0.13u\n.ends\n");
-    Setup setup{pdk_root(), scratch.folder / "runs", 1, false};
+    const TempFolder scratch("aglo_characterise");
+    const Cell cell = inverter(scratch.path, "X0 Y A VSS VSS no_such_model w=1u l=0.13u\n.ends\n");
+    Setup setup{pdk_root(), scratch.path / "runs", 1, false};
     Count count;
     BOOST_CHECK_EXCEPTION(characterise::characterise({cell}, typical, setup, count), CharacteriseError,
                           [](const auto& error) { return says(error, "typ_1p20V_25C t_inv") && says(error, "ngspice"); });
@@ -122,9 +116,9 @@ BOOST_AUTO_TEST_CASE(ngspice_error_stops) {
 
 BOOST_AUTO_TEST_CASE(unmeasurable_run_stops) {
     // The output never leaves VSS.
-    Scratch scratch;
-    const Cell cell = inverter(scratch.folder, "R1 Y VSS 1k\nC1 A VSS 1f\nR2 VDD VSS 1meg\n.ends\n");
-    Setup setup{pdk_root(), scratch.folder / "runs", 1, false};
+    const TempFolder scratch("aglo_characterise");
+    const Cell cell = inverter(scratch.path, "R1 Y VSS 1k\nC1 A VSS 1f\nR2 VDD VSS 1meg\n.ends\n");
+    Setup setup{pdk_root(), scratch.path / "runs", 1, false};
     Count count;
     BOOST_CHECK_EXCEPTION(characterise::characterise({cell}, typical, setup, count), CharacteriseError,
                           [](const auto& error) { return says(error, "does not cross 50 % of VDD"); });
@@ -132,15 +126,14 @@ BOOST_AUTO_TEST_CASE(unmeasurable_run_stops) {
 
 // AGAINST THE SCORE BENCH
 // ag_nand3_4's arc from A at the least slew and the second load, by the characteriser's deck and by
-// the score bench with that load, on the netlists of `aglo score` (build/score/extracted).
+// the score bench with that load, on netlists that `signoff extract` writes here from the drawn
+// cell (build/gds, so this case runs after make draw: ctest label `drawn`) and its kit reference.
+// A failed extraction fails the case.
 BOOST_AUTO_TEST_CASE(delay_agrees_with_the_score_bench) {
-    const fs::path extracted = source / "build" / "score" / "extracted";
-    if (!fs::is_regular_file(extracted / "ag_nand3_4.spice") || !fs::is_regular_file(extracted / "sg13g2_nand3_1.spice")) {
-        BOOST_TEST_MESSAGE("skipped: no build/score/extracted; run make score first");
-        return;
-    }
-    Scratch scratch;
+    const TempFolder scratch("aglo_characterise");
     const auto description = cells::Description::load(source / "cells" / "ag_nand3_4.json");
+    const fs::path extracted = scratch.path / "extracted";
+    score::extract(source, {"ag_nand3_4", "sg13g2_nand3_1"}, extracted);
     const double load = loads_of(description.drive)[1];
 
     // Characteriser
@@ -153,9 +146,9 @@ BOOST_AUTO_TEST_CASE(delay_agrees_with_the_score_bench) {
     cell.ports = netlist_ports(cell);
     const Arc arc = arcs(cell).front();
     const ArcRun run{&cell, &arc, arc.states.front(), kit_slews.front(), {load}};
-    const fs::path ours = scratch.folder / "characterise";
+    const fs::path ours = scratch.path / "characterise";
     simulation::prepare_folder(ours, pdk_root());
-    write(ours / "arc.sp", arc_deck(run, typical, pdk_root(), "arc.data"));
+    write_file(ours / "arc.sp", arc_deck(run, typical, pdk_root(), "arc.data"));
     simulation::run({ours, ours / "arc.sp", {"arc.data"}});
     const Point point = measure_arc(ours / "arc.data", run, typical.vdd).front();
 
@@ -171,9 +164,9 @@ BOOST_AUTO_TEST_CASE(delay_agrees_with_the_score_bench) {
     bench.replace(bench.find(fixed), fixed.size(), "load_Y=" + std::to_string(load * 1e15) + "f");
     const auto score_run = score::runs(pair).front();
     BOOST_REQUIRE(score_run.pin == "A");
-    const fs::path theirs = scratch.folder / "score";
+    const fs::path theirs = scratch.path / "score";
     simulation::prepare_folder(theirs, pdk_root());
-    write(theirs / "score.sp", score::edge_deck(pair, netlists, bench, score_run, "score.data"));
+    write_file(theirs / "score.sp", score::edge_deck(pair, netlists, bench, score_run, "score.data"));
     simulation::run({theirs, theirs / "score.sp", {"score.data"}});
     const auto figures = score::measure_run(theirs / "score.data", score_run, score::Side::ours, typical.vdd);
 
@@ -185,4 +178,182 @@ BOOST_AUTO_TEST_CASE(delay_agrees_with_the_score_bench) {
                        << (point.rise_energy + point.fall_energy - load * 1.44) * 1e15 << " fJ");
     BOOST_TEST(std::abs(point.fall_delay - fall) <= 0.02 * fall);
     BOOST_TEST(std::abs(point.rise_delay - rise) <= 0.02 * rise);
+}
+
+// FIXTURE
+namespace {
+
+// A two-output cell whose outputs state their greatest loads, one with a fixture
+Cell fixed_cell(const fs::path& folder) {
+    Cell cell = inverter(folder, "");
+    cell.name = "t_pair";
+    cell.outputs = {{"Y", "!A"}, {"Z", "A"}};
+    cell.ports = {"Y", "Z", "A", "VDD", "VSS"};
+    cell.max_load = {{"Y", 60e-15}, {"Z", 24e-15}};
+    cell.fixture = {{"Y", 40e-15}};
+    return cell;
+}
+
+}  // namespace
+
+// The index ends at the stated greatest load less the fixture, in the kit's proportions; an output
+// stating no greatest load keeps the kit's index scaled by drive.
+BOOST_AUTO_TEST_CASE(load_index_beyond_the_fixture) {
+    const TempFolder scratch("aglo_characterise");
+    Cell cell = fixed_cell(scratch.path);
+    const auto y = loads_of(cell, "Y");
+    const auto z = loads_of(cell, "Z");
+    BOOST_TEST(std::abs(y.back() - 20e-15) < 1e-21);
+    BOOST_TEST(std::abs(y[1] - 20e-15 * kit_loads[1] / kit_loads.back()) < 1e-21);
+    BOOST_TEST(std::abs(z.back() - 24e-15) < 1e-21);
+    cell.max_load.erase("Z");
+    cell.drive = 2;
+    BOOST_TEST(loads_of(cell, "Z").back() == 2 * kit_loads.back());
+}
+
+// A fixture at the greatest load, just past it, or without one is refused.
+BOOST_AUTO_TEST_CASE(fixture_leaving_no_load_is_refused) {
+    const TempFolder scratch("aglo_characterise");
+    Cell cell = fixed_cell(scratch.path);
+    cell.fixture["Y"] = 60e-15;
+    BOOST_CHECK_EXCEPTION(loads_of(cell, "Y"), CharacteriseError,
+                          [](const auto& error) { return says(error, "leaves no load to add"); });
+    cell.fixture["Y"] = 60.001e-15;
+    BOOST_CHECK_THROW(loads_of(cell, "Y"), CharacteriseError);
+    cell.fixture["Y"] = 59.999e-15;
+    BOOST_TEST(loads_of(cell, "Y").back() > 0);
+    cell.max_load.erase("Y");
+    BOOST_CHECK_EXCEPTION(loads_of(cell, "Y"), CharacteriseError,
+                          [](const auto& error) { return says(error, "no stated greatest load"); });
+}
+
+// Every copy carries the fixture on its own output node, the arc's output or not, to its own VSS.
+BOOST_AUTO_TEST_CASE(deck_holds_the_fixture_on_every_copy) {
+    const TempFolder scratch("aglo_characterise");
+    Cell cell = fixed_cell(scratch.path);
+    cell.fixture["Z"] = 16e-15;
+    const auto found = arcs(cell);
+    const Arc& z_arc = found.back();
+    BOOST_REQUIRE(z_arc.output == "Z");
+    const ArcRun run{&cell, &z_arc, z_arc.states.front(), kit_slews.front(), {1e-15, 2e-15}};
+    const std::string deck = arc_deck(run, typical, pdk_root(), "arc.data");
+    for (const std::string line : {"Cfixture_y_1 y_1 vss_1 4e-14", "Cfixture_z_1 z_1 vss_1 1.6e-14",
+                                   "Cfixture_y_2 y_2 vss_2 4e-14", "Cload_2 z_2 0 2e-15"})
+        BOOST_TEST(deck.find(line) != std::string::npos, line);
+}
+
+// The Liberty states the fixture, gives each fixed output its own index and its added greatest
+// load as max_capacitance, and counts the fixture's charge as internal energy (the rise table less
+// only the index load's CV^2).
+BOOST_AUTO_TEST_CASE(liberty_states_the_fixture) {
+    const TempFolder scratch("aglo_characterise");
+    CellTables tables;
+    tables.cell = fixed_cell(scratch.path);
+    tables.arcs.push_back({arcs(tables.cell).front()});
+    const std::string text = liberty({tables}, typical, "dls");
+    BOOST_TEST(text.find("library (dls_typ_1p20V_25C)") != std::string::npos);
+    BOOST_TEST(text.find("t_pair is characterised with its fixture in place, 40 fF from Y to VSS") != std::string::npos);
+    BOOST_TEST(text.find("greatest load in all of Y 60 fF.") != std::string::npos);
+    BOOST_TEST(text.find("lu_table_template (TIMING_DELAY_7x7_t_pair_Y)") != std::string::npos);
+    BOOST_TEST(text.find("lu_table_template (TIMING_DELAY_7x7_t_pair_Z)") != std::string::npos);
+    BOOST_TEST(text.find("max_capacitance : 0.02;") != std::string::npos);
+    BOOST_TEST(text.find("max_capacitance : 0.024;") != std::string::npos);
+    BOOST_TEST(text.find("7x7ds") == std::string::npos);
+}
+
+// CONFIGURATION
+BOOST_AUTO_TEST_CASE(cells_of_the_block_configuration) {
+    BOOST_TEST(library_cells(source / "signoff" / "dls.toml") == std::vector<std::string>{"ag_pdslice_2"});
+    const TempFolder scratch("aglo_characterise");
+    BOOST_CHECK_EXCEPTION(library_cells(scratch.path / "none.toml"), CharacteriseError,
+                          [](const auto& error) { return says(error, "cannot be read"); });
+    const std::vector<std::pair<std::string, std::string>> refused = {
+        {"[library]\ncells = [\"a\", b]\n", "cannot read the cell b"},
+        {"[library]\ncells = \"a\"\n", "cannot read the cells"},
+        {"[library]\ncells = []\n", "no cell"},
+        {"[routed]\ncells = [\"a\"]\n", "no cells in [library]"},
+    };
+    for (const auto& [text, message] : refused) {
+        write_file(scratch.path / "c.toml", text);
+        BOOST_CHECK_EXCEPTION(library_cells(scratch.path / "c.toml"), CharacteriseError,
+                              [&](const auto& error) { return says(error, message); });
+    }
+}
+
+// SETTLING WINDOW
+namespace {
+
+// An inverter whose output settles through a resistor into the 1 fF load, tau = R x 1 fF
+Cell slow_inverter(const fs::path& folder, const std::string& resistance) {
+    Cell cell = inverter(folder, "X0 m A VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 m A VDD VDD sg13_lv_pmos w=2u l=0.13u\n"
+                                 "R1 m Y " + resistance + "\n.ends\n");
+    cell.ports = netlist_ports(cell);
+    return cell;
+}
+
+std::vector<Point> run_slow(const Cell& cell, const fs::path& folder, int& retried) {
+    static const Arc arc = arcs(cell).front();
+    const ArcRun run{&cell, &arc, arc.states.front(), kit_slews.front(), {1e-15}};
+    const Setup setup{pdk_root(), folder, 1, false};
+    return run_arc(run, typical, setup, folder / "run", retried);
+}
+
+}  // namespace
+
+// The first window gives 1.05 ns to settle. Through 1 Mohm the output reaches 20 % about 1.9 ns
+// after its input (tau about 1.2 ns, read from the waveform) and runs once more; through 1.8 Mohm
+// (3.5 ns) it runs twice more, the most allowed; through 3.5 Mohm (6.8 ns) it fails.
+BOOST_AUTO_TEST_CASE(unsettled_output_runs_with_a_longer_window) {
+    const TempFolder scratch("aglo_characterise");
+    int retried = 0;
+    const auto once = run_slow(slow_inverter(scratch.path, "1meg"), scratch.path, retried);
+    BOOST_TEST(retried == 1);
+    BOOST_TEST(once.front().fall_delay > 0.5e-9);
+    retried = 0;
+    run_slow(slow_inverter(scratch.path, "1.8meg"), scratch.path, retried);
+    BOOST_TEST(retried == retries);
+    retried = 0;
+    BOOST_CHECK_EXCEPTION(run_slow(slow_inverter(scratch.path, "3.5meg"), scratch.path, retried),
+                          measure::MeasureError, [](const auto& error) { return says(error, "does not reach"); });
+    BOOST_TEST(retried == retries);
+}
+
+// An output that never moves runs again as often, then fails: a measurement cannot tell it from
+// one that has not moved yet.
+BOOST_AUTO_TEST_CASE(output_that_never_moves_fails_after_the_reruns) {
+    const TempFolder scratch("aglo_characterise");
+    Cell cell = inverter(scratch.path, "R1 Y VSS 1k\nC1 A VSS 1f\nR2 VDD VSS 1meg\n.ends\n");
+    cell.ports = netlist_ports(cell);
+    int retried = 0;
+    BOOST_CHECK_EXCEPTION(run_slow(cell, scratch.path, retried), measure::MeasureError,
+                          [](const auto& error) { return says(error, "does not cross 50 % of VDD"); });
+    BOOST_TEST(retried == retries);
+}
+
+// Two outputs that follow one input in the same side state run in folders of their own, in
+// parallel, and each gets its own tables (the slice's GATE_P and GATE_N from DATA_IN once shared one).
+BOOST_AUTO_TEST_CASE(outputs_of_one_input_run_apart) {
+    const TempFolder scratch("aglo_characterise");
+    Cell cell = inverter(scratch.path, "");
+    cell.name = "t_pair";
+    cell.outputs = {{"Y", "!A"}, {"Z", "A"}};
+    cell.netlist = scratch.path / "t_pair.spice";
+    write_file(cell.netlist, ".subckt t_pair Y Z A VDD VSS\n"
+                             "X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\nX1 Y A VDD VDD sg13_lv_pmos w=2u l=0.13u\n"
+                             "X2 Z Y VSS VSS sg13_lv_nmos w=1u l=0.13u\nX3 Z Y VDD VDD sg13_lv_pmos w=2u l=0.13u\n.ends\n");
+    Setup setup{pdk_root(), scratch.path / "runs", 2, false};
+    Count count;
+    const auto tables = characterise::characterise({cell}, typical, setup, count);
+    BOOST_REQUIRE(tables.front().arcs.size() == 2u);
+    const auto& y = tables.front().arcs[0];
+    const auto& z = tables.front().arcs[1];
+    BOOST_TEST(y.arc.output == "Y");
+    BOOST_TEST(!y.arc.positive);
+    BOOST_TEST(z.arc.positive);
+    // Z follows Y through a second stage, so at the least load, where Y's own load is Z's gate in
+    // both arcs, Z is the later at every slew.
+    for (std::size_t s = 0; s < grid; ++s) {
+        BOOST_TEST(z.cell_rise[s][0] > y.cell_fall[s][0]);
+        BOOST_TEST(z.cell_fall[s][0] > y.cell_rise[s][0]);
+    }
 }

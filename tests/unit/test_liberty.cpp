@@ -116,3 +116,23 @@ BOOST_AUTO_TEST_CASE(specify_block_written_and_a_missing_path_refused) {
     const std::vector<PathDelay> other = {{"ag_nor3_4", "A", "Y", 0.1, 0.2}};
     BOOST_TEST(aglo::views::verilog({nand}, &other).find("specify") == std::string::npos);
 }
+
+// The slice's outputs each follow four of its five inputs: a path for each of those, none for the
+// calibration bit of the other output, and a missing one refused.
+BOOST_AUTO_TEST_CASE(specify_paths_follow_the_function) {
+    const auto slice = aglo::cells::Description::load(fs::path(AGLO_SOURCE_DIR) / "cells" / "ag_pdslice_2.json");
+    std::vector<PathDelay> delays;
+    for (const std::string input : {"DATA_IN", "GLOBAL_EN", "ODT_EN", "BIT_CAL_P"})
+        delays.push_back({"ag_pdslice_2", input, "GATE_P", 0.1, 0.2});
+    for (const std::string input : {"DATA_IN", "GLOBAL_EN", "ODT_EN", "BIT_CAL_N"})
+        delays.push_back({"ag_pdslice_2", input, "GATE_N", 0.3, 0.4});
+    const std::string text = aglo::views::verilog({slice}, &delays);
+    BOOST_TEST(text.find("(BIT_CAL_P => GATE_P) = (0.1000, 0.2000);") != std::string::npos, text);
+    BOOST_TEST(text.find("(BIT_CAL_N => GATE_N) = (0.3000, 0.4000);") != std::string::npos, text);
+    BOOST_TEST(text.find("(BIT_CAL_N => GATE_P)") == std::string::npos, text);
+    BOOST_TEST(text.find("(BIT_CAL_P => GATE_N)") == std::string::npos, text);
+    delays.erase(delays.begin() + 3);  // BIT_CAL_P to GATE_P
+    BOOST_CHECK_EXCEPTION(aglo::views::verilog({slice}, &delays), std::runtime_error, [](const std::runtime_error& error) {
+        return std::string(error.what()).find("no timing from BIT_CAL_P to GATE_P") != std::string::npos;
+    });
+}

@@ -9,8 +9,8 @@ Today the library holds the four central logic cells ag_nand3_4, ag_nor3_4, ag_a
 | command | what it does |
 |---|---|
 | `make` | builds `aglo`, draws every cell listed in signoff/ag.toml (build/gds/CELL.gds, build/views/{cdl,lef,svg}/CELL.*) and writes build/views/verilog/ag_cells.v |
-| `make check` | the test command: builds, runs the unit tests (ctest), draws, characterises, routes the blocks, runs the pytest checks, `signoff run signoff/ag.toml`, `signoff run signoff/dls.toml` and the routed check of signoff/dls_kit.toml, then prints each step's time, `du -sh build`, the pending list and `git status --porcelain`, which must be empty |
-| `make characterise` | runs `aglo characterise` on the four logic cells at the three corners of signoff/ag.toml (build/views/lib/ag_CORNER.lib) and writes the Verilog view again with their specify delays (doc/characterise.md) |
+| `make check` | the test command: builds, runs the unit tests (ctest), draws, characterises, routes the blocks, runs the pytest checks with the unit case that needs drawn cells (ctest label `drawn`), `signoff run signoff/ag.toml`, `signoff run signoff/dls.toml` and the routed check of signoff/dls_kit.toml, then prints each step's time, `du -sh build`, the pending list and `git status --porcelain`, which must be empty |
+| `make characterise` | runs `aglo characterise` on every cell at the three corners of signoff/ag.toml (build/views/lib/ag_CORNER.lib, and dls_CORNER.lib with the slice alone for signoff/dls.toml) and writes the Verilog view again with their specify delays (doc/characterise.md) |
 | `make views` | characterises, then copies build/views/lef, cdl, verilog and lib into the committed lef/, cdl/, verilog/ and lib/, before a commit |
 | `make score` | runs `aglo score`, the score bench of the five central cells beside their kit references at equal drive, and copies reports/score.md |
 | `make library_block` | places and routes library_block, every row cell beside kit gates, with block/flow.tcl and streams its GDS (build/block/library_block/); `make driver_logic_segmented` and `make driver_logic_segmented_kit` do the same for the specification's block and its kit-gate copy, and `make blocks` builds all three, which `make checks` needs first |

@@ -64,7 +64,7 @@ All five instances are pre-placed, the slices after the corridor and the inverte
 | router violations | 33, 31, 21, 21, 3, 2, 2 and 0 after the eight iterations |
 | instances | 24 with fill cells |
 
-The figures are the FLOW and DRT-0199 lines of one `make blocks` run, which built all three blocks in 70 s of wall time. `signoff run signoff/dls.toml` runs every check on ag_pdslice_2 and the routed check on this block. Its DRC and LVS passed. liberty and arcs stay open until the characteriser writes the slice-only dls_CORNER.lib.
+The figures are the FLOW and DRT-0199 lines of one `make blocks` run, which built all three blocks in 70 s of wall time. `signoff run signoff/dls.toml` runs every check on ag_pdslice_2 and the routed check on this block. Its DRC and LVS passed. Its liberty and arcs checks read the slice-only dls_CORNER.lib that `aglo characterise` writes beside ag_CORNER.lib (doc/characterise.md).
 
 tests/checks/test_dls_floorplan.py reads the routed DEF and checks each parameter against the fixture's pnr_params: the rows and their slices, each pin on its side and within the margin, the DATA_IN landings in one column with the feed at equal wire from rows 0 and 3 and from rows 1 and 2, OUT's trunk in the corridor with no other net's Metal2 there, and every pin inside the die. Edited copies of the DEF that break each of these, and garbled ones, must fail it. tests/checks/test_signal_layers.py runs the Metal3 check on all three blocks.
 

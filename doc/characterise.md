@@ -1,6 +1,6 @@
 # Characterisation
 
-`aglo characterise CELL... --root . [--corner NAME,...] [--jobs N]` writes build/views/lib/ag_CORNER.lib for each corner of signoff/ag.toml (and the files it includes). `make characterise` runs it for the four logic cells and then writes the Verilog view again with `aglo verilog --lib`, whose specify block holds each path's delays from the typical Liberty at the middle slew and load. `make check` runs it, `make views` copies the Liberty into lib/, and signoff/ag.toml points each corner at it. The slice ag_pdslice_2 is not characterised yet.
+`aglo characterise CELL... --root . [--corner NAME,...] [--jobs N]` writes build/views/lib/ag_CORNER.lib for each corner of signoff/ag.toml (and the files it includes), and build/views/lib/dls_CORNER.lib with the same tables for the cells of signoff/dls.toml (the slice alone) once all of them are characterised: `signoff` wants every cell of a Liberty file to be one of the configuration's. `make characterise` runs it for every cell of signoff/ag.toml and then writes the Verilog view again with `aglo verilog --lib`, whose specify block holds each path's delays from the typical Liberty at the middle slew and load. `make check` runs it, `make views` copies the Liberty files into lib/, and signoff/ag.toml and signoff/dls.toml point each corner at them.
 
 ## Method
 
@@ -11,22 +11,41 @@
 - Pin capacitance is the charge into the pin over the swing, at the middle slew and load. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
 - A missing or garbled netlist, an ngspice error and a measurement that cannot be taken stop the run with the name of the run.
 
+## The slice
+
+ag_pdslice_2's two outputs are coupled by the interlock (GATE_N's rise waits for GATE_P's), so it is characterised as it is used:
+
+- Its fixture, `fixture_ff` in cells/ag_pdslice_2.json, puts 40 fF from GATE_P and 16 fF from GATE_N to VSS on every copy of every run, whichever output the arc drives. signoff/ag.toml and signoff/dls.toml give the same capacitors as the slice's `fixture`, so `signoff` re-simulates the same circuit; tests/checks/test_fixture.py compares the three.
+- The load index of each output is the load added beyond the fixture: the kit's index in its own proportions, ending at the stated greatest load (`max_load_ff`, 60 and 24 fF) less the fixture, so 0.067 to 20 fF on GATE_P and 0.027 to 8 fF on GATE_N. max_capacitance is that last point (0.02 and 0.008 pF). Read this way a Liberty load of max_capacitance puts the stated greatest load on the pin, the load the replica wait is sized to cover (AGLO architecture, Pre-driver slice); a Liberty maximum of 60 fF beyond the fixture would allow 100 fF, which no bench has covered. The header of each Liberty file states the fixture and this reading.
+- Internal power keeps the energy to charge the fixture: only the index load's CV² comes off the rise, as `signoff`'s energy check takes off only that.
+- The side states come from the functions alone, so an arc to GATE_P takes both values of BIT_CAL_N, and one to GATE_N both values of BIT_CAL_P. Each arc has 2, 6 or 10 side states, 40 in all, each screened at two grid points.
+
 ## Counts and time
 
-Each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner (with 6 ns it did not reach 80 % there).
+For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. The slice adds 80 screening runs (40 side states), 84 grid runs at typ and fast and 91 at slow (its GATE_N arc from DATA_IN has a different slowest state for each edge there) and one leakage run of 32 copies. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner (with 6 ns it did not reach 80 % there). A run whose measurement fails runs again with that settling time doubled, at most twice: at the slow corner 13 of the slice's runs needed it (GATE_P rising from BIT_CAL_P through the two minimum devices that hold it, and GATE_N from DATA_IN with BIT_CAL_P low, where GATE_N waits for the replica alone).
 
 | run | simulations | wall time |
 |---|---|---|
-| typ_1p20V_25C, `taskset -c 0,1 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2` | 100 | 347 s |
-| all three corners, `aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 7` | 300 | 604 s |
+| typ_1p20V_25C, `taskset -c 0,1 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2` (earlier build, same decks) | 100 | 347 s |
+| typ_1p20V_25C, `taskset -c 0,1 aglo characterise ag_pdslice_2 --root . --corner typ_1p20V_25C --jobs 2 --extracted build/extracted` | 165 | 593 s |
+| slow and fast, `taskset -c 0,1 aglo characterise ag_pdslice_2 --root . --corner slow_1p08V_125C,fast_1p32V_m40C --jobs 2 --extracted build/extracted` | 172 and 165 (13 run again at slow) | 873 s and 673 s |
+| all five cells at the three corners, `taskset -c 2-7 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 ag_pdslice_2 --root . --jobs 6 --extracted build/extracted`, beside the two-core run above | 802 (13 run again) | 1553 s |
 
-Scaled from the two-core run, three corners take about 17 min on two cores for four cells, against the plan's 15 min for all eleven cells, so the figure stands in signoff/pending.
+On two cores the slice takes 2139 s (36 min) for the three corners and the four logic cells about 17 min, 53 min together. Scaled to the plan's eleven cells (the slice and ten logic cells at about 4.3 min each) that is about 79 min against the plan's 15 min, so the figure stands in signoff/pending (brief:study:characterise) with a proposal.
 
 ## Checks
 
 | check | result |
 |---|---|
 | `test_characterise`: missing and garbled netlists, an ngspice error, an unmeasurable run | pass |
-| `test_characterise`: ag_nand3_4, A, slew 18.6 ps, load 93.6 fF, against benches/score.sp with that load | 178.6 ps against 179.1 ps falling, 90.4 ps against 90.9 ps rising |
+| `test_characterise` (ctest label `drawn`, run by `make checks` after `make draw`): ag_nand3_4, A, slew 18.6 ps, load 93.6 fF, against benches/score.sp with that load, on netlists the case extracts itself | 178.6 ps against 179.1 ps falling, 90.4 ps against 90.9 ps rising. Until this change the case read build/score/extracted and passed with a message when it was missing, which it was in every CI run (`make score` is not in `make check`), so CI never compared the two; it now extracts its own and fails when it cannot |
 | `test_liberty`: the specify delays read from a Liberty, against the kit's sg13g2_nand2_1 and made-up tables | pass |
-| `signoff run signoff/ag.toml --only liberty,arcs,logic,rebuilt` on the Liberty of the three-corner run above | liberty 76 and arcs 250 items pass for the four logic cells at the three corners, logic 31 of 31; the slice's items stand open in signoff/pending |
+| `signoff run signoff/ag.toml --only liberty,arcs,logic,rebuilt` on the Liberty of the five-cell run above | liberty 92, arcs 378, logic 37 and rebuilt 17 items pass, the slice's among them at the three corners; the only failures were the two pending rows for the slice, now removed |
+| `signoff run signoff/dls.toml --only liberty,arcs,logic` on dls_CORNER.lib of the same run | liberty 28, arcs 128 and logic 13 items pass; the only failures were the two pending rows, now removed |
+| `test_characterise`: the load index beyond a fixture, a fixture at, just past and just short of the greatest load, the fixture on every copy's outputs, the Liberty header and templates, the block configuration's cell list (missing, garbled, empty) | pass |
+| `test_characterise`: an output settling 1.9 ns after its input runs once more, one at 3.5 ns twice, one at 6.8 ns fails; one that never moves fails after the two reruns | pass |
+| `test_characterise`: two outputs of one input in one side state run in parallel in folders of their own (the slice's GATE_P and GATE_N from DATA_IN shared one in the runs above; each run wrote and read only its own output's columns, so no figure could mix, and no run failed) | pass |
+| `test_liberty`: the slice's specify paths, one for each input its output's function names, and a missing one refused | pass |
+| tests/checks/test_fixture.py: the fixture of signoff/ag.toml and signoff/dls.toml against fixture_ff, with must-fail copies (a value just off, loads swapped, a line missing or added, no fixture) and garbled lines | pass |
+
+At typ the slice's arcs items read, for example, DATA_IN to GATE_P falling 1145 ps in the table against 1140 to 1144 ps in `signoff`'s ngspice runs (slew 1263 ps, 2.6 fF added), and GATE_N's energy from GLOBAL_EN 221.1 fJ against 218.6 fJ (build/signoff/ag/report.json).
