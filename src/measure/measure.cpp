@@ -113,6 +113,72 @@ double crowbar_charge(const std::vector<double>& time, const std::vector<double>
     return integral(time, both, window);
 }
 
+// DEAD TIME
+
+namespace {
+
+struct Gate {
+    const std::vector<double>* values = nullptr;
+    std::string name;
+};
+
+std::vector<Gate> listed(const std::vector<const std::vector<double>*>& values, const std::string& kind) {
+    std::vector<Gate> gates;
+    for (std::size_t i = 0; i < values.size(); ++i) gates.push_back({values[i], kind + " " + std::to_string(i + 1)});
+    return gates;
+}
+
+std::string window_text(Window window) { return nanoseconds(window.start) + " to " + nanoseconds(window.end); }
+
+// The last crossing of a gate turning off, the first of a gate turning on, for every gate listed
+std::vector<double> gate_times(const std::vector<double>& time, const std::vector<Gate>& gates, double level,
+                               const std::string& percent, Direction direction, Window window, bool turning_off) {
+    std::vector<double> times;
+    for (const auto& gate : gates) {
+        const auto found = crossings(time, *gate.values, level, direction, window);
+        if (found.empty())
+            throw MeasureError(gate.name + " does not " + (direction == Direction::rise ? "rise to " : "fall below ") +
+                               percent + " of VDD for the dead time in the window " + window_text(window));
+        times.push_back(turning_off ? found.back() : found.front());
+    }
+    return times;
+}
+
+double dead_time_of(const std::vector<double>& time, const std::vector<Gate>& gate_p,
+                    const std::vector<Gate>& gate_n, double vdd, Direction gates, Window window) {
+    if (!(vdd > 0)) throw MeasureError("VDD must be positive");
+    if (gate_p.empty()) throw MeasureError("no GATE_P listed for the dead time");
+    if (gate_n.empty()) throw MeasureError("no GATE_N listed for the dead time");
+    if (time.size() < 2) throw MeasureError("a waveform needs at least two samples");
+    for (const auto* list : {&gate_p, &gate_n})
+        for (const auto& gate : *list) {
+            if (!gate.values) throw MeasureError(gate.name + " has no waveform");
+            if (gate.values->size() != time.size())
+                throw MeasureError(gate.name + " has " + std::to_string(gate.values->size()) +
+                                   " samples and the time " + std::to_string(time.size()));
+        }
+    if (window.start < time.front() || window.end > time.back() || window.start > window.end)
+        throw MeasureError("window " + window_text(window) + " lies outside the waveform");
+
+    // Up: GATE_P turns off at 80 % and GATE_N on at 20 %. Down: GATE_N off at 20 %, GATE_P on at 80 %.
+    const double low = 0.2 * vdd;
+    const double high = 0.8 * vdd;
+    const bool up = gates == Direction::rise;
+    const auto off = up ? gate_times(time, gate_p, high, "80 %", gates, window, true)
+                        : gate_times(time, gate_n, low, "20 %", gates, window, true);
+    const auto on = up ? gate_times(time, gate_n, low, "20 %", gates, window, false)
+                       : gate_times(time, gate_p, high, "80 %", gates, window, false);
+    return least(on) - greatest(off);
+}
+
+}  // namespace
+
+double dead_time(const std::vector<double>& time, const std::vector<const std::vector<double>*>& gate_p,
+                 const std::vector<const std::vector<double>*>& gate_n, double vdd, Direction gates,
+                 Window window) {
+    return dead_time_of(time, listed(gate_p, "GATE_P"), listed(gate_n, "GATE_N"), vdd, gates, window);
+}
+
 // INPUT EDGES
 
 std::vector<InputEdge> input_edges(const std::vector<double>& time, const std::vector<double>& input, double vdd) {

@@ -48,6 +48,14 @@ double integral(const std::vector<double>& time, const std::vector<double>& valu
 double crowbar_charge(const std::vector<double>& time, const std::vector<double>& up,
                       const std::vector<double>& down, Window window);
 
+// DEAD TIME
+// Gates moving up: from the last of `gate_p` reaching 80 % of VDD (pull-up off) to the first of
+// `gate_n` reaching 20 % (pull-down on). Gates moving down: from the last of `gate_n` reaching
+// 20 % to the first of `gate_p` reaching 80 %. Negative where they overlap.
+double dead_time(const std::vector<double>& time, const std::vector<const std::vector<double>*>& gate_p,
+                 const std::vector<const std::vector<double>*>& gate_n, double vdd, Direction gates,
+                 Window window);
+
 // INPUT EDGES
 // An edge's window opens when the input leaves its rail by 1 % of VDD and closes where the next
 // edge's window opens, or at the end of the waveform.
