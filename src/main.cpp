@@ -32,7 +32,8 @@ const char* usage =
     "       aglo netlist BLOCK [--root DIR] [--fixture FILE] [--out FILE] [--params FILE]\n"
     "                   [--slice CELL] [--module NAME]\n"
     "       aglo measure FILE --vdd V --input NODE --outputs NODE[,NODE...] --vdd-source SOURCE\n"
-    "                    --vss-source SOURCE [--deck DECK] [--crowbar UP,DOWN] [--keep]\n"
+    "                    --vss-source SOURCE [--deck DECK] [--crowbar UP,DOWN]\n"
+    "                    [--dead-time P,...:N,...] [--keep]\n"
     "       aglo score CELL... [--root DIR] [--jobs N] [--extracted DIR] [--out FILE] [--keep]\n"
     "       aglo characterise CELL... [--root DIR] [--corner NAME,...] [--jobs N] [--extracted DIR] [--keep]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
@@ -67,6 +68,9 @@ const char* usage =
     "  --deck   runs DECK with ngspice first, in FILE's folder, prepared with the kit's .spiceinit\n"
     "  --crowbar adds crowbar_fc from two branch currents, each positive when its device conducts\n"
     "           from VDD towards VSS\n"
+    "  --dead-time adds dead_time_ps from GATE_P and GATE_N nodes: the last gate reaching its off\n"
+    "           level (GATE_P 80 %, GATE_N 20 %) to the first reaching its on level, in the direction\n"
+    "           every listed gate moves in the edge; negative where they overlap\n"
     "  --keep   keeps FILE after measuring it (score: every waveform file)\n"
     "  --jobs   ngspice runs at once (default: half the cores, at most 4)\n"
     "  --extracted a folder of CELL.spice to simulate, in place of drawing and extracting\n";
@@ -202,6 +206,7 @@ int measure_file(const std::vector<std::string>& names, const MeasureOptions& op
                   << " peak_vdd_ua=" << figure(edge.peak_vdd, 1e6) << " peak_vss_ua=" << figure(edge.peak_vss, 1e6)
                   << " charge_fc=" << figure(edge.charge, 1e15) << " skew_ps=" << figure(edge.skew, 1e12);
         if (edge.crowbar) std::cout << " crowbar_fc=" << figure(*edge.crowbar, 1e15);
+        if (edge.dead_time) std::cout << " dead_time_ps=" << figure(*edge.dead_time, 1e12);
         std::cout << "\n";
     }
     std::cout << "energy_fj=" << figure(figures.energy, 1e15) << "\n";
@@ -433,6 +438,16 @@ int main(int argc, char** argv) {
                 const auto branches = split_list(value());
                 if (branches.size() != 2) throw std::runtime_error("--crowbar: needs UP,DOWN");
                 measuring.request.crowbar = std::make_pair(branches[0], branches[1]);
+            }
+            else if (arg == "--dead-time") {
+                const std::string text = value();
+                const auto colon = text.find(':');
+                const bool one_colon = colon != std::string::npos && text.find(':', colon + 1) == std::string::npos;
+                const auto gate_p = split_list(text.substr(0, colon));
+                const auto gate_n = one_colon ? split_list(text.substr(colon + 1)) : std::vector<std::string>{};
+                if (gate_p.empty() || gate_n.empty())
+                    throw std::runtime_error("--dead-time: needs GATE_P,...:GATE_N,..., not " + text);
+                measuring.request.dead_time = std::make_pair(gate_p, gate_n);
             }
             else if (arg.rfind("--", 0) == 0) throw std::runtime_error(arg + ": unknown option");
             else names.push_back(arg);

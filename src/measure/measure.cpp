@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <sstream>
+#include <tuple>
 
 namespace aglo::measure {
 
@@ -17,6 +18,8 @@ std::string nanoseconds(double time) {
 }
 
 const char* name_of(Direction direction) { return direction == Direction::rise ? "rising" : "falling"; }
+
+const char* moves(Direction direction) { return direction == Direction::rise ? "rises" : "falls"; }
 
 void check_lengths(const std::vector<double>& time, const std::vector<double>& values) {
     if (time.size() != values.size() || time.size() < 2)
@@ -258,6 +261,41 @@ double energy_per_transition(const std::vector<double>& time, const std::vector<
     return vdd * (charge - leakage) / counted;
 }
 
+namespace {
+
+// Every gate listed must arrive the same way in the edge, GATE_P and GATE_N alike.
+double edge_dead_time(const simulation::Waveforms& waveforms,
+                      const std::pair<std::vector<std::string>, std::vector<std::string>>& names, double vdd,
+                      const InputEdge& edge) {
+    const auto& time = waveforms.time();
+    const std::string where = " in the window of the " + std::string(name_of(edge.direction)) +
+                              " input edge at " + nanoseconds(edge.middle);
+    std::optional<std::pair<std::string, Direction>> leader;
+    std::vector<Gate> gate_p, gate_n;
+    for (const auto& [kind, list, gates] : {std::tuple{"GATE_P", &names.first, &gate_p},
+                                            std::tuple{"GATE_N", &names.second, &gate_n}}) {
+        if (list->empty()) throw MeasureError(std::string("no ") + kind + " listed for the dead time");
+        for (const auto& node : *list) {
+            const std::string name = std::string(kind) + " " + node;
+            const auto& values = waveforms.voltage(node);
+            Direction direction;
+            try {
+                direction = arrival(time, values, vdd, edge).direction;
+            } catch (const MeasureError& error) {
+                throw MeasureError(name + " " + error.what());
+            }
+            if (!leader) leader = {name, direction};
+            if (direction != leader->second)
+                throw MeasureError(leader->first + " " + moves(leader->second) + " and " + name + " " +
+                                   moves(direction) + where + ", and every gate of a dead time must move one way");
+            gates->push_back({&values, name});
+        }
+    }
+    return dead_time_of(time, gate_p, gate_n, vdd, leader->second, edge.window);
+}
+
+}  // namespace
+
 Figures measure(const simulation::Waveforms& waveforms, const Request& request) {
     if (request.outputs.empty()) throw MeasureError("no output named");
     const auto& time = waveforms.time();
@@ -295,6 +333,10 @@ Figures measure(const simulation::Waveforms& waveforms, const Request& request) 
         if (request.crowbar)
             result.crowbar = crowbar_charge(time, waveforms.current(request.crowbar->first),
                                             waveforms.current(request.crowbar->second), edge.window);
+        if (request.dead_time)
+            result.dead_time = named("", [&] {
+                return edge_dead_time(waveforms, *request.dead_time, request.vdd, edge);
+            });
         figures.edges.push_back(result);
     }
     figures.energy = named("", [&] {

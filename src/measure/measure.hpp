@@ -85,6 +85,7 @@ struct Request {
     std::string input;
     std::vector<std::string> outputs;
     std::optional<std::pair<std::string, std::string>> crowbar;  // (pull-up branch, pull-down branch)
+    std::optional<std::pair<std::vector<std::string>, std::vector<std::string>>> dead_time = {};  // (GATE_P, GATE_N)
 };
 
 struct EdgeFigures {
@@ -97,6 +98,7 @@ struct EdgeFigures {
     double charge = 0;  // drawn out of VDD
     double skew = 0;
     std::optional<double> crowbar;
+    std::optional<double> dead_time;  // the gates move the way the first GATE_P arrives
 };
 
 struct Figures {

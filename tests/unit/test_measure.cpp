@@ -488,3 +488,270 @@ BOOST_AUTO_TEST_CASE(failed_runs_are_refused) {
     write_file(folder.path / "stale.data", "old");
     check_run("stale", "tran 1p 10p", "left no");
 }
+
+// DEAD TIME
+namespace {
+
+std::vector<double> sampled(const Pwl& signal) {
+    std::vector<double> values;
+    for (int step = 0; step <= 4000; ++step) values.push_back(signal.at(step));
+    return values;
+}
+
+const std::vector<double> whole_time = [] {
+    std::vector<double> time;
+    for (int step = 0; step <= 4000; ++step) time.push_back(step * ps);
+    return time;
+}();
+
+const aglo::measure::Window whole = {0, 4000 * ps};
+
+// Gate shapes drawn for gates moving up; moving down, each is mirrored about VDD/2. Either way a
+// gate turning off crosses its level at 80 % of its swing and a gate turning on at 20 %.
+Pwl moving(Direction gates, Pwl up) {
+    if (gates == Direction::fall)
+        for (auto& point : up.points) point.second = vdd - point.second;
+    return up;
+}
+
+// A 100 ps ramp from 0 to VDD starting at `start` ps
+Pwl ramp(double start) { return {{{0, 0}, {start, 0}, {start + 100, vdd}, {4000, vdd}}}; }
+
+// The gates turning off and turning on, given as shapes moving up, placed as GATE_P or GATE_N
+// by the direction
+double dead_ps(Direction gates, const std::vector<Pwl>& turning_off, const std::vector<Pwl>& turning_on,
+               aglo::measure::Window window = whole) {
+    std::vector<std::vector<double>> off, on;
+    for (const auto& shape : turning_off) off.push_back(sampled(moving(gates, shape)));
+    for (const auto& shape : turning_on) on.push_back(sampled(moving(gates, shape)));
+    std::vector<const std::vector<double>*> off_list, on_list;
+    for (const auto& values : off) off_list.push_back(&values);
+    for (const auto& values : on) on_list.push_back(&values);
+    const bool up = gates == Direction::rise;
+    return aglo::measure::dead_time(whole_time, up ? off_list : on_list, up ? on_list : off_list, vdd, gates,
+                                    window) /
+           ps;
+}
+
+template <typename Error = MeasureError, typename Step>
+void check_dead_time_refused(Step step, const std::vector<std::string>& words) {
+    try {
+        step();
+        BOOST_ERROR("took a dead time that should fail with " << words.front());
+    } catch (const Error& error) {
+        const std::string message = error.what();
+        BOOST_TEST_MESSAGE(message);
+        for (const auto& word : words)
+            BOOST_CHECK_MESSAGE(message.find(word) != std::string::npos, "no '" << word << "' in: " << message);
+    }
+}
+
+bool near_ps(double value, double expected) { return std::abs(value - expected) < 1e-3; }
+
+const Direction both_ways[] = {Direction::rise, Direction::fall};
+
+std::string way(Direction gates) { return gates == Direction::rise ? "gates up" : "gates down"; }
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(dead_time_of_one_leg_both_ways) {
+    for (const auto gates : both_ways) {
+        BOOST_TEST_CONTEXT(way(gates)) {
+            // Off at 1080 ps, on at 1117 ps
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1000)}, {ramp(1097)}), 37));
+            // On at 1020 ps, 60 ps before the other is off
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1000)}, {ramp(1000)}), -60));
+        }
+    }
+
+    // The same waveforms with the roles of GATE_P and GATE_N exchanged give other figures.
+    const auto p = sampled(ramp(1000));
+    const auto n = sampled(ramp(1097));
+    BOOST_TEST(near_ps(aglo::measure::dead_time(whole_time, {&p}, {&n}, vdd, Direction::rise, whole) / ps, 37));
+    BOOST_TEST(near_ps(aglo::measure::dead_time(whole_time, {&n}, {&p}, vdd, Direction::rise, whole) / ps, -157));
+}
+
+BOOST_AUTO_TEST_CASE(dead_time_takes_the_last_off_leg_in_both_orders) {
+    for (const auto gates : both_ways) {
+        BOOST_TEST_CONTEXT(way(gates)) {
+            // Off at 1080 and 1110 ps, on at 1220 ps
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1000), ramp(1030)}, {ramp(1200)}), 110));
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1030), ramp(1000)}, {ramp(1200)}), 110));
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(dead_time_takes_the_first_on_leg_in_both_orders) {
+    for (const auto gates : both_ways) {
+        BOOST_TEST_CONTEXT(way(gates)) {
+            // Off at 1080 ps, on at 1220 and 1270 ps
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1000)}, {ramp(1200), ramp(1250)}), 140));
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1000)}, {ramp(1250), ramp(1200)}), 140));
+            // Two legs of each kind, unequal both ways
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1030), ramp(1000)}, {ramp(1200), ramp(1250)}), 110));
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1000), ramp(1030)}, {ramp(1250), ramp(1200)}), 110));
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(dead_time_of_a_glitching_gate) {
+    // Off at 1080 ps, back to 50 % by 1200 ps and off again at 1260 ps; on at 1420 ps
+    const Pwl glitch_off = {{{0, 0}, {1000, 0}, {1100, vdd}, {1150, vdd}, {1200, 0.5 * vdd}, {1300, vdd}, {4000, vdd}}};
+    // On for a moment at 1150 ps, where it peaks at 30 %, before its ramp from 1400 ps
+    const Pwl glitch_on = {{{0, 0}, {1100, 0}, {1150, 0.3 * vdd}, {1200, 0}, {1400, 0}, {1500, vdd}, {4000, vdd}}};
+    for (const auto gates : both_ways) {
+        BOOST_TEST_CONTEXT(way(gates)) {
+            BOOST_TEST(near_ps(dead_ps(gates, {glitch_off}, {ramp(1400)}), 160));
+            // 20 % of VDD lies two thirds up the glitch's leading side.
+            const double glitch_on_at = 1100 + 50.0 * 2 / 3;
+            BOOST_TEST(near_ps(dead_ps(gates, {ramp(1000)}, {glitch_on}), glitch_on_at - 1080));
+            BOOST_TEST(near_ps(dead_ps(gates, {glitch_off}, {glitch_on}), glitch_on_at - 1260));
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(dead_time_crossings_at_the_window_bounds) {
+    for (const auto gates : both_ways) {
+        BOOST_TEST_CONTEXT(way(gates)) {
+            // Off at 1080 ps, on at 1200 ps
+            const Pwl off = ramp(1000);
+            const Pwl on = ramp(1180);
+            BOOST_TEST(near_ps(dead_ps(gates, {off}, {on}, {1079.5 * ps, 1200.5 * ps}), 120));
+            check_dead_time_refused([&] { dead_ps(gates, {off}, {on}, {1079.5 * ps, 1199.5 * ps}); },
+                                    {gates == Direction::rise ? "GATE_N 1" : "GATE_P 1",
+                                     gates == Direction::rise ? "does not rise to 20 %" : "does not fall below 80 %",
+                                     "in the window 1.0795 ns to 1.1995 ns"});
+            check_dead_time_refused([&] { dead_ps(gates, {off}, {on}, {1080.5 * ps, 1200.5 * ps}); },
+                                    {gates == Direction::rise ? "GATE_P 1" : "GATE_N 1",
+                                     gates == Direction::rise ? "does not rise to 80 %" : "does not fall below 20 %"});
+        }
+    }
+}
+
+// At the level counts as above it, as for every crossing in the module, so a gate that stops on
+// 80 % or 20 % of VDD has reached the level when it rises and has not when it falls.
+BOOST_AUTO_TEST_CASE(dead_time_exactly_at_the_level) {
+    const std::vector<double> time = {0, 1 * ps, 2 * ps, 3 * ps, 4 * ps};
+    const double high = 0.8 * vdd;
+    const double low = 0.2 * vdd;
+    auto dead = [&](const std::vector<double>& p, const std::vector<double>& n, Direction gates) {
+        return aglo::measure::dead_time(time, {&p}, {&n}, vdd, gates, {0, 4 * ps}) / ps;
+    };
+
+    // A sample on the level in mid-ramp is the crossing.
+    BOOST_TEST(near_ps(dead({0, 0.4 * vdd, high, vdd, vdd}, {0, 0, 0, low, vdd}, Direction::rise), 1));
+    BOOST_TEST(near_ps(dead({vdd, vdd, vdd, high, 0}, {vdd, 0.6 * vdd, low, 0, 0}, Direction::fall), 1));
+
+    // Stopping on the level, and just short of it or past it
+    const std::vector<double> n_up = {0, 0, 0, low, vdd};
+    BOOST_TEST(near_ps(dead({0, 0.4 * vdd, high, high, high}, n_up, Direction::rise), 1));
+    check_dead_time_refused([&] { dead({0, 0.4 * vdd, 0.799 * vdd, 0.799 * vdd, 0.799 * vdd}, n_up, Direction::rise); },
+                            {"GATE_P 1", "does not rise to 80 %"});
+    const std::vector<double> p_down = {vdd, vdd, vdd, high, 0};
+    check_dead_time_refused([&] { dead(p_down, {vdd, 0.6 * vdd, low, low, low}, Direction::fall); },
+                            {"GATE_N 1", "does not fall below 20 %"});
+    BOOST_TEST(near_ps(dead(p_down, {vdd, 0.6 * vdd, low, 0.199 * vdd, 0.199 * vdd}, Direction::fall), 1));
+}
+
+BOOST_AUTO_TEST_CASE(dead_time_refusals) {
+    const auto p = sampled(ramp(1000));
+    const auto n = sampled(ramp(1100));
+    const auto flat = sampled({{{0, 0}, {4000, 0}}});
+    const std::vector<double> short_one(p.begin(), p.end() - 1);
+    const std::vector<double> long_one = [&] {
+        auto values = n;
+        values.push_back(vdd);
+        return values;
+    }();
+    auto dead = [&](std::vector<const std::vector<double>*> gate_p, std::vector<const std::vector<double>*> gate_n,
+                    aglo::measure::Window window = whole) {
+        return [=] { aglo::measure::dead_time(whole_time, gate_p, gate_n, vdd, Direction::rise, window); };
+    };
+
+    check_dead_time_refused(dead({}, {&n}), {"no GATE_P listed"});
+    check_dead_time_refused(dead({&p}, {}), {"no GATE_N listed"});
+    check_dead_time_refused(dead({&p, nullptr}, {&n}), {"GATE_P 2 has no waveform"});
+    check_dead_time_refused(dead({&p, &short_one}, {&n}), {"GATE_P 2 has 4000 samples and the time 4001"});
+    check_dead_time_refused(dead({&p}, {&n, &long_one}), {"GATE_N 2 has 4002 samples and the time 4001"});
+    check_dead_time_refused(dead({&p}, {&n}, {-1 * ps, 4000 * ps}), {"window", "lies outside the waveform"});
+    check_dead_time_refused(dead({&p}, {&n}, {0, 4001 * ps}), {"window", "lies outside the waveform"});
+    check_dead_time_refused(dead({&p}, {&n}, {2000 * ps, 1000 * ps}), {"window", "lies outside the waveform"});
+    check_dead_time_refused(dead({&p, &flat}, {&n}), {"GATE_P 2 does not rise to 80 %"});
+    check_dead_time_refused(dead({&p}, {&n, &flat}), {"GATE_N 2 does not rise to 20 %"});
+    check_dead_time_refused([&] { aglo::measure::dead_time({0}, {&flat}, {&flat}, vdd, Direction::rise, {0, 0}); },
+                            {"two samples"});
+    check_dead_time_refused([&] { aglo::measure::dead_time(whole_time, {&p}, {&n}, 0, Direction::rise, whole); },
+                            {"VDD must be positive"});
+}
+
+// DEAD TIME OF A WAVEFORM FILE
+namespace {
+
+// The input rises at 1000 ps and the gates fall, GATE_N first; it falls at 3000 ps and the gates
+// rise, GATE_P first. Each gate ramp takes 100 ps.
+Pwl gate_falling_rising(double fall, double rise) {
+    return {{{0, vdd}, {fall, vdd}, {fall + 100, 0}, {rise, 0}, {rise + 100, vdd}, {4000, vdd}}};
+}
+
+Figures measured_dead_time(const Columns& gates, std::vector<std::string> gate_p, std::vector<std::string> gate_n) {
+    Columns columns = quiet_bench();
+    columns.insert(columns.end(), gates.begin(), gates.end());
+    const TempFolder folder("aglo_measure");
+    Request request;
+    request.vdd = vdd;
+    request.input = "in";
+    request.outputs = {"y"};
+    request.dead_time = std::pair{gate_p, gate_n};
+    return aglo::measure::measure(load(columns, folder), request);
+}
+
+void check_dead_time_unmeasurable(const Columns& gates, std::vector<std::string> gate_p,
+                                  std::vector<std::string> gate_n, const std::vector<std::string>& words) {
+    check_dead_time_refused([&] { measured_dead_time(gates, gate_p, gate_n); }, words);
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(dead_time_of_each_input_edge) {
+    // Gates down: GATE_N below 20 % at 1180 and 1190 ps, GATE_P below 80 % at 1230 and 1260 ps.
+    // Gates up: GATE_P above 80 % at 3180 and 3200 ps, GATE_N above 20 % at 3190 and 3220 ps.
+    const Columns gates = {{"v(p1)", gate_falling_rising(1210, 3100)},
+                           {"v(p2)", gate_falling_rising(1240, 3120)},
+                           {"v(n1)", gate_falling_rising(1100, 3170)},
+                           {"v(n2)", gate_falling_rising(1110, 3200)}};
+    using Names = std::vector<std::string>;
+    for (const auto& gate_p : {Names{"p1", "p2"}, Names{"p2", "p1"}})
+        for (const auto& gate_n : {Names{"n1", "n2"}, Names{"n2", "n1"}}) {
+            const auto figures = measured_dead_time(gates, gate_p, gate_n);
+            BOOST_REQUIRE(figures.edges.size() == 2u);
+            BOOST_REQUIRE(figures.edges[0].dead_time);
+            BOOST_REQUIRE(figures.edges[1].dead_time);
+            BOOST_TEST(near_ps(*figures.edges[0].dead_time / ps, 40));
+            BOOST_TEST(near_ps(*figures.edges[1].dead_time / ps, -10));
+        }
+    BOOST_TEST(!measured(quiet_bench()).edges[0].dead_time);
+}
+
+BOOST_AUTO_TEST_CASE(dead_time_gates_must_move_one_way) {
+    const Pwl down_up = gate_falling_rising(1100, 3100);
+    const Pwl up_down = {{{0, 0}, {1100, 0}, {1200, vdd}, {3100, vdd}, {3200, 0}, {4000, 0}}};
+    const Columns gates = {{"v(p1)", down_up}, {"v(p2)", up_down}, {"v(n1)", down_up}, {"v(n2)", up_down}};
+    check_dead_time_unmeasurable(gates, {"p1", "p2"}, {"n1"},
+                                 {"bench.data", "GATE_P p1 falls and GATE_P p2 rises", "rising input edge"});
+    check_dead_time_unmeasurable(gates, {"p1"}, {"n1", "n2"}, {"GATE_P p1 falls and GATE_N n2 rises"});
+    check_dead_time_unmeasurable(gates, {"p2"}, {"n1"}, {"GATE_P p2 rises and GATE_N n1 falls"});
+}
+
+BOOST_AUTO_TEST_CASE(dead_time_of_a_file_refusals) {
+    const Pwl moving_gate = gate_falling_rising(1100, 3100);
+    const Pwl still = {{{0, vdd}, {4000, vdd}}};
+    // Falls to 50 % of VDD alone, so it arrives but never turns the pull-down off
+    const Pwl half_way = {{{0, vdd}, {1100, vdd}, {1200, 0.45 * vdd}, {3100, 0.45 * vdd}, {3200, vdd}, {4000, vdd}}};
+    const Columns gates = {{"v(p)", moving_gate}, {"v(n)", moving_gate}, {"v(still)", still}, {"v(half)", half_way}};
+    check_dead_time_unmeasurable(gates, {"p"}, {"still"}, {"bench.data", "GATE_N still", "does not cross 50 %"});
+    check_dead_time_unmeasurable(gates, {"p"}, {"half"}, {"GATE_N half", "does not reach 20 %"});
+    check_dead_time_refused<SimulationError>([&] { measured_dead_time(gates, {"p"}, {"nowhere"}); },
+                                             {"no vector v(nowhere)"});
+    check_dead_time_unmeasurable(gates, {}, {"n"}, {"no GATE_P listed"});
+    check_dead_time_unmeasurable(gates, {"p"}, {}, {"no GATE_N listed"});
+}
