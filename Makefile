@@ -129,3 +129,12 @@ check:
 
 clean:
 	rm -rf build
+
+# BLOCK EXTRACTION
+# Magic extracts each routed block with its wiring capacitance into build/block/DESIGN/DESIGN.spice,
+# and netgen matches that against the routed Verilog and the cells' CDL (block/extract.sh).
+EXTRACTED := driver_logic_segmented driver_logic_segmented_kit
+
+.PHONY: block-extract
+block-extract: $(EXTRACTED)
+	@for design in $(EXTRACTED); do bash block/extract.sh $$design || exit 1; done

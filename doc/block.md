@@ -114,3 +114,42 @@ The dead times were simulated at typ only. benches/pdslice_deadtime.sp ran with 
 | 2507 | 585 / 591 | 568 / 1498 | 519 / 1395 | 0.019 |
 
 Against our schematic at typ (doc/pdslice.md), the turn-off delays are within 20 ps on the fast edge and within 46 ps on the slow one. The turn-ons come 148 to 285 ps later and the dead times are 136 to 251 ps longer. Each turn-on passes through the extra AND or OR, and how the delay splits between that gate and the larger replica loads was not measured. The ss and ff corners, the mismatch rows and the cross-leg bench were not run on it.
+
+## Extraction
+
+`make block-extract` extracts driver_logic_segmented and driver_logic_segmented_kit from their routed GDS and matches each against its routed netlist. It depends on the two block targets. For one block that is already routed, `bash block/extract.sh DESIGN` runs the same two steps: Magic with block/extract.tcl (`BLOCK=DESIGN magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl`), then block/extract_match.py. Either step fails on a missing or empty input or output, and the log is build/block/DESIGN/extract.log.
+
+### Netlist
+
+build/block/DESIGN/DESIGN.spice is hierarchical and holds the devices and the wiring capacitance to substrate and between nets, without resistance, because Magic's resistance extraction can crash on the kit's antenna diodes and on cells without MOS devices. MOS devices are X calls of sg13_lv_nmos and sg13_lv_pmos, so a deck needs the kit's models (`.lib cornerMOSlv.lib mos_tt`). Capacitors under 1 aF are left out. Both blocks have the same ports in the same order, taken from build/netlist/DESIGN.v with each bus from its low index.
+
+| position | ports |
+|---|---|
+| 1 to 4 | OUT, EN, ODT_EN, FET_IN |
+| 5 to 8 | CAL_PCODE[0] to CAL_PCODE[3] |
+| 9 to 12 | CAL_NCODE[0] to CAL_NCODE[3] |
+| 13 | IN |
+| 14 to 17 | PMOS_OUT[0] to PMOS_OUT[3] |
+| 18 to 21 | NMOS_OUT[0] to NMOS_OUT[3] |
+| 22, 23 | VDD, VSS |
+
+Instances keep their DEF names, with "/" written as "_" because Magic keeps "/" for its hierarchy. Each slice of driver_logic_segmented is an instance XLEG_k_PREDRV of the subcircuit ag_pdslice_2, and the receiver inverter is XM_RX. In the kit copy every kit gate is an instance, such as XLEG_2_PREDRV_gate_p_aoi. Inner nodes of a cell that couple to wiring above it become ports of its subcircuit, so a slice's X line lists 49 nets. Its first nine follow our CDL (GATE_P, GATE_N, DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_CAL_N, VDD, VSS), and the third is OUT, so a copy of the netlist feeds one slice its own DATA_IN by changing that net. In the kit copy the gates of leg k that read OUT are gate_p_aoi and gate_n_oai (A1), p_replica_nor (A) and n_replica_nand (B). Magic orders each kit cell's ports its own way (sg13g2_a21oi_2 starts Y A2 A1 VSS B1), so a pin is found from the cell's .subckt line in the same file. The file defines its own sg13g2_* and ag_pdslice_2 subcircuits, and those port orders differ from the kit's sg13g2_stdcell.spice, so a deck must not include both.
+
+The kit's fill cells each hold a floating piece of poly. ngspice cannot solve a node that only capacitors reach, so extract.tcl erases that poly in sg13g2_fill_1 and sg13g2_fill_2 before extracting, and the match step fails on any node that reaches no device. Magic writes part of its hierarchical correction as negative capacitors. The match step adds up every node's capacitance over the flattened netlist and fails if any total is negative. None is.
+
+### Match
+
+netgen compares the extracted netlist with the routed Verilog, the kit's CDL and build/views/cdl/ag_pdslice_2.cdl, using the kit's setup file with `ignore class c` added for Magic's capacitors. OpenROAD writes the Verilog without supply pins, so every instance is given VDD and VSS. Instances of cells whose CDL holds no device are left out of the reference, which drops only sg13g2_fill_1 and sg13g2_fill_2 here, because Magic writes no instance for a cell without devices. The blocks hold no tap or decap cells, and a cell with devices is never left out. The CDL's M lines are read as X calls, because the kit's setup describes its MOS devices as four-pin subcircuits, as Magic writes them. The step passes only when netgen's report ends with "Circuits match uniquely." and its JSON gives the top cell equal devices, nets and pins on both sides. It writes build/block/DESIGN/extract/match.json with the sha256 of the netlist, the GDS and the Verilog, and netgen's reports beside it.
+
+| figure | driver_logic_segmented | driver_logic_segmented_kit |
+|---|---|---|
+| MOS devices | 185 sg13_lv_nmos, 193 sg13_lv_pmos | 277 sg13_lv_nmos, 277 sg13_lv_pmos |
+| top cell in netgen | 4 ag_pdslice_2, 1 sg13g2_inv_1, 211 nets | 77 kit gates, 159 nets |
+| capacitors | 2104, 524.8 fF in all | 2077, 277.3 fF in all |
+| negative capacitors | 188, -11.0 fF, of which -9.7 fF between VDD and VSS | 61, -30.7 fF, of which -20.7 fF between VDD and VSS |
+| fill cells left out of the reference | 19 | 103 |
+| wall time, Magic / match | 3.4 to 3.9 s / 0.4 to 0.5 s | 11.4 to 11.8 s / 0.5 to 0.6 s |
+
+The counts are those of the MATCH lines of `make -o driver_logic_segmented -o driver_logic_segmented_kit block-extract` (the blocks already routed), whose two runs took 16.3 s each in all on a machine loaded by other jobs (load average 9 on 8 cores). Capacitances are summed over the flattened netlist, so each slice's own capacitors count four times.
+
+tests/checks/test_block_extract.py reads the result of `make block-extract` and fails when it is missing or older than the block's GDS, Verilog or netlist. It checks the ports and their order, that each XLEG_k_PREDRV carries PMOS_OUT[k], NMOS_OUT[k] and OUT, and that each kit leg's gate_p_aoi and gate_n_oai drive that leg's outputs from OUT. It runs the match step on a copy of each routed Verilog with two pins of one instance swapped (BIT_CAL_P with BIT_CAL_N of LEG_0_PREDRV, A1 with B1 of the kit copy's LEG_0_PREDRV/gate_p_aoi), which must fail, and on an unchanged copy, which must pass. A missing or empty netlist, a kit root that does not exist, garbled netgen reports, netlists with a floating node, an unknown model or a node whose capacitance is -0.001 fF in all, and routed netlists with an unknown cell or pin, must fail as well. Last, it runs ngspice at tt on both netlists for 3.5 ns with 40 fF on each PMOS_OUT and 16 fF on each NMOS_OUT, every calibration bit set and OUT rising at 0.5 ns and falling at 2.05 ns, and requires every PMOS_OUT and NMOS_OUT to fall and then rise. The whole file took 16 s.
