@@ -135,6 +135,7 @@ clean:
 # and netgen matches that against the routed Verilog and the cells' CDL (block/extract.sh).
 EXTRACTED := driver_logic_segmented driver_logic_segmented_kit
 
+# It reads the GDS that `make blocks` wrote and does not route again; a missing GDS fails.
 .PHONY: block-extract
-block-extract: $(EXTRACTED)
+block-extract:
 	@for design in $(EXTRACTED); do bash block/extract.sh $$design || exit 1; done

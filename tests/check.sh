@@ -17,6 +17,7 @@ step unit make --no-print-directory unit
 step draw make --no-print-directory draw
 step characterise make --no-print-directory characterise
 step blocks make --no-print-directory blocks
+step block-extract make --no-print-directory block-extract
 step checks make --no-print-directory checks
 step signoff-ag signoff run signoff/ag.toml
 step signoff-dls signoff run signoff/dls.toml
