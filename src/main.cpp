@@ -7,6 +7,7 @@
 #include "measure/measure.hpp"
 #include "score/score.hpp"
 #include "simulation/simulation.hpp"
+#include "study/study.hpp"
 #include "views/views.hpp"
 
 #include <algorithm>
@@ -36,6 +37,8 @@ const char* usage =
     "                    [--dead-time P,...:N,...] [--keep]\n"
     "       aglo score CELL... [--root DIR] [--jobs N] [--extracted DIR] [--out FILE] [--keep]\n"
     "       aglo characterise CELL... [--root DIR] [--corner NAME,...] [--jobs N] [--extracted DIR] [--keep]\n"
+    "       aglo study [--root DIR] [--corner NAME,...] [--codes N,...] [--slews S,...] [--jobs N]\n"
+    "                  [--extracted DIR] [--out FILE] [--keep]\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function, and with --lib a\n"
     "          specify block of each path's delays at the Liberty's middle slew and load\n"
@@ -54,6 +57,10 @@ const char* usage =
     "          simulates its arcs, capacitance, leakage and energy at each corner of signoff/ag.toml\n"
     "          and writes build/views/lib/ag_CORNER.lib, and dls_CORNER.lib once it holds every cell of\n"
     "          signoff/dls.toml; runs go under build/characterise/CORNER/CELL\n"
+    "  study   simulates the extracted driver_logic_segmented beside driver_logic_segmented_kit on\n"
+    "          benches/block.sp at each corner of signoff/ag.toml and each code and slew of its cross-leg\n"
+    "          rows, and in receive mode, with a skew check on delayed copies of ours, and writes\n"
+    "          build/reports/block.md (--out); runs go under build/study\n"
     "  --corner corners by name (default: every [[corner]] of signoff/ag.toml)\n"
   "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
@@ -73,7 +80,9 @@ const char* usage =
     "           every listed gate moves in the edge; negative where they overlap\n"
     "  --keep   keeps FILE after measuring it (score: every waveform file)\n"
     "  --jobs   ngspice runs at once (default: half the cores, at most 4)\n"
-    "  --extracted a folder of CELL.spice to simulate, in place of drawing and extracting\n";
+    "  --extracted a folder of CELL.spice to simulate, in place of drawing and extracting (study: of\n"
+    "           BLOCK/BLOCK.spice, default build/block)\n"
+    "  --codes, --slews  a subset of the cross-leg rows' codes and slews (study)\n";
 
 void write_text(const fs::path& file, const std::string& text) {
     fs::create_directories(file.parent_path());
@@ -404,6 +413,7 @@ int main(int argc, char** argv) {
         MeasureOptions measuring;
         ScoreOptions scoring;
         std::vector<std::string> corner_names;
+        std::vector<std::string> study_codes, study_slews;
         for (std::size_t i = 1; i < args.size(); ++i) {
             const std::string& arg = args[i];
             auto value = [&]() {
@@ -428,6 +438,8 @@ int main(int argc, char** argv) {
             else if (arg == "--keep") measuring.keep = scoring.keep = true;
             else if (arg == "--extracted") scoring.extracted = value();
             else if (arg == "--corner") corner_names = split_list(value());
+            else if (arg == "--codes") study_codes = split_list(value());
+            else if (arg == "--slews") study_slews = split_list(value());
             else if (arg == "--jobs") {
                 const std::string text = value();
                 if (text.empty() || text.find_first_not_of("0123456789") != std::string::npos || std::stoi(text) < 1)
@@ -465,6 +477,12 @@ int main(int argc, char** argv) {
             return score_cells(names, root, kit_name, out_file, scoring, line);
         }
         if (command == "characterise") return characterise_cells(names, root, kit_name, corner_names, scoring);
+        if (command == "study") {
+            std::string line = "aglo";
+            for (const auto& arg : args) line += " " + arg;
+            return study::command({root, names, corner_names, study_codes, study_slews, scoring.jobs,
+                                   scoring.extracted, out_file, scoring.keep, line});
+        }
         if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file, slice_cell, module_name);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
         return 2;

@@ -153,3 +153,102 @@ netgen compares the extracted netlist with the routed Verilog, the kit's CDL and
 The counts are those of the MATCH lines of `make -o driver_logic_segmented -o driver_logic_segmented_kit block-extract` (the blocks already routed), whose two runs took 16.3 s each in all on a machine loaded by other jobs (load average 9 on 8 cores). Capacitances are summed over the flattened netlist, so each slice's own capacitors count four times.
 
 tests/checks/test_block_extract.py reads the result of `make block-extract` and fails when it is missing or older than the block's GDS, Verilog or netlist. It checks the ports and their order, that each XLEG_k_PREDRV carries PMOS_OUT[k], NMOS_OUT[k] and OUT, and that each kit leg's gate_p_aoi and gate_n_oai drive that leg's outputs from OUT. It runs the match step on a copy of each routed Verilog with two pins of one instance swapped (BIT_CAL_P with BIT_CAL_N of LEG_0_PREDRV, A1 with B1 of the kit copy's LEG_0_PREDRV/gate_p_aoi), which must fail, and on an unchanged copy, which must pass. A missing or empty netlist, a kit root that does not exist, garbled netgen reports, netlists with a floating node, an unknown model or a node whose capacitance is -0.001 fF in all, and routed netlists with an unknown cell or pin, must fail as well. Last, it runs ngspice at tt on both netlists for 3.5 ns with 40 fF on each PMOS_OUT and 16 fF on each NMOS_OUT, every calibration bit set and OUT rising at 0.5 ns and falling at 2.05 ns, and requires every PMOS_OUT and NMOS_OUT to fall and then rise. The whole file took 16 s.
+
+## Study
+
+`aglo study` sets the extracted driver_logic_segmented beside the extracted kit copy and writes build/reports/block.md, which `make views` copies to reports/block.md. It reads build/block/DESIGN/DESIGN.spice as `make block-extract` leaves it, takes the ports from the top .subckt line, and refuses a netlist that lacks one of the bench's nodes or has a port the bench does not know.
+
+### Bench
+
+benches/block.sp loads each PMOS_OUT with 40 fF and each NMOS_OUT with 16 fF to ground. Each leg's replica of benches/pdslice_crossleg.sp follows ideal copies of its two gates onto one shared pad node, so the outputs see their capacitors alone. The replicas and the inputs have sources of their own and the loads return to ground, so the block's Vvdd and Vvss carry the block's current alone. EN is high and FET_IN low. OUT falls and then rises on a linear ramp whose 20 % to 80 % time is the slew. The runner writes vdd, the slew, codes (CAL_PCODE*16 + CAL_NCODE), receive (ODT_EN) and the temperature into the deck and replaces mos_tt with the corner's process.
+
+A .nodeset puts each gate at its level before OUT's first edge, because the interlock's loops left gmin stepping without a solution at codes 127. The deck runs with KLU, which was about 15 % faster than the default solver on these netlists.
+
+### Configurations
+
+| item | values |
+|---|---|
+| corners | the three [[corner]] tables of signoff/ag.toml: typ_1p20V_25C, slow_1p08V_125C, fast_1p32V_m40C |
+| codes | 255, 127, 247, 126, 24 and 129, read from the cross-leg rows in signoff/ag.limits.toml (255 is all bits set) |
+| OUT slew | 18.6 ps and 2.5074 ns, from the same rows |
+| receive mode | ODT_EN high, codes 255, OUT toggling with the 18.6 ps slew |
+| skew copies | our block at typ_1p20V_25C, codes 255, 18.6 ps, with 25 ps added in leg 0 and then in leg 3 |
+
+Each block runs once per corner, code and slew, and once in receive mode per corner, and every run covers both OUT edges. With the two skew copies that makes 80 ngspice runs. `--corner`, `--codes` and `--slews` run a subset, and the report's first line then shows the options.
+
+### Figures
+
+Every figure is taken for each OUT edge with src/measure (doc/measure.md). Only enabled legs take part, and a disabled gate that crosses 50 % of VDD fails the run.
+
+| figure | definition |
+|---|---|
+| delay | OUT's 50 % crossing to each enabled gate's last 50 % crossing in the edge's window |
+| skew | latest minus earliest of those delays among the enabled PMOS_OUT, and among the enabled NMOS_OUT, where two or more are enabled |
+| dead time in a leg | `dead_time` of the leg's own PMOS_OUT and NMOS_OUT, where both bits are set |
+| dead time between legs | the least `dead_time` over every enabled PMOS_OUT and NMOS_OUT of different slices, with the pair that gave it |
+| peak VDD and VSS current | the greatest current drawn from Vvdd or returned into Vvss over the edge's window |
+| receive mode | peak VDD and VSS current only, with every gate held |
+
+A run also fails when a gate moves the way OUT moves, does not cross, or is not within 5 % of VDD of its rail when the next edge starts. The report compares the two blocks figure by figure. Ours is worse where its figure is greater, except for dead time, which is worse when shorter because less margin is left against the 5 ps limit and mismatch between slices (review finding DR14). Values are compared as printed, to 0.1 ps and 1 uA. The figures have no pass mark. The report lists each figure on which ours is worse at some corner as a row for signoff/pending, with the pair in which ours is furthest behind.
+
+### Hold time and step ceiling
+
+The hold is the time from the end of one OUT edge to the start of the next, and the run ends one hold after the second edge. We ran codes 255 with a long hold and took the time at which the last gate came within 5 % of its rail, after the edge had ended. Our NMOS_OUT[0] with OUT falling was the last in every case.
+
+| corner | after an 18.6 ps edge | hold | after a 2.5 ns edge | hold |
+|---|---|---|---|---|
+| slow_1p08V_125C | 2.11 ns | 2.5 ns | 0.81 ns | 1.2 ns |
+| typ_1p20V_25C | 1.36 ns | 1.75 ns | before the edge ends | 0.5 ns |
+| fast_1p32V_m40C | 0.88 ns | 1.25 ns | before the edge ends | 0.5 ns |
+
+Receive mode moves no gate and holds 1 ns. A hold of 2 ns after the fast edge at the slow corner failed the settling check on both blocks.
+
+The step ceiling was chosen on our extracted block at typ, codes 255, against a run at 1 ps (fast edge) or 2 ps (2.5 ns edge). The table gives the largest change over every delay, dead time and peak current of the run, and ngspice's processor time for one run, with the holds of 2 ns and 1 ns used then, on a machine loaded by other jobs.
+
+| OUT slew | ceiling | delay | dead time | peak current | processor time |
+|---|---|---|---|---|---|
+| 18.6 ps | 1 ps | reference | reference | reference | 39.3 s |
+| 18.6 ps | 2.5 ps | 0.03 ps | 0.01 ps | 0.49 % | 18.3 s |
+| 18.6 ps | 5 ps | 0.15 ps | 0.04 ps | 0.78 % | 9.9 s |
+| 18.6 ps | 10 ps (used) | 0.65 ps | 0.20 ps | 0.51 % | 6.0 s |
+| 2.5 ns | 2 ps | reference | reference | reference | 52.3 s |
+| 2.5 ns | 10 ps | 0.03 ps | 0.08 ps | 0.03 % | 13.8 s |
+| 2.5 ns | 25 ps (used) | 0.20 ps | 0.53 ps | 0.27 % | 7.3 s |
+| 2.5 ns | 50 ps | 0.82 ps | 2.00 ps | 0.61 % | 4.3 s |
+
+On the fast edge, a 20 ps ceiling with a tighter truncation error tolerance (trtol 0.5 or 1) took 250 to 260 steps against about 440 at 10 ps, but moved delays by up to 1.3 ps and peak currents by up to 2.9 %. Breakpoints forced every 5 ps over 400 ps after each edge, with a 20 ps ceiling, took more steps than a 5 ps ceiling.
+
+### Skew check
+
+The skew figure is checked against a known answer on our extracted netlist. A copy of it feeds the slice of one leg (found by its GATE_P net, PMOS_OUT[k]) from a port of its own, LEG_DATA_IN, which the bench drives with OUT's ramp 25 ps later. The copy runs once with the delay in leg 0 and once in leg 3, so the latest arrival is first in one list and last in the other. For each OUT edge and each kind of gate, the measured skew must equal the skew of the unmodified run's delays with 25 ps added to that leg, within 1 ps. `aglo study` fails when any of the eight misses, after writing the report. In the run behind reports/block.md the largest error was 0.64 ps (leg 3, NMOS_OUT, OUT falling). The slices couple through the extracted wiring, so a shifted leg also moves its neighbours by a fraction of a picosecond.
+
+### Kit copy as the reference
+
+The kit copy's figures serve as the reference only if each of its dead times, in a leg and between legs, is at least 5 ps at every corner and configuration. The report says so, or lists the dead times below the limit and marks the kit figures as unfit. Every kit dead time was at least 330 ps in the run behind reports/block.md, so no change to block/kit_slice.v was needed.
+
+### Results
+
+These are from `aglo study --root . --jobs 2`, which wrote build/reports/block.md. At typ_1p20V_25C, the worst values over every configuration were as follows.
+
+| figure | ours | kit copy | ours / kit |
+|---|---|---|---|
+| peak VDD current (codes 255, 18.6 ps, OUT falling) | 4849 uA | 3431 uA | 1.41 |
+| peak VSS current (codes 255, 18.6 ps, OUT rising) | 4353 uA | 2718 uA | 1.60 |
+| peak VDD current in receive mode | 3361 uA | 2068 uA | 1.63 |
+| peak VSS current in receive mode | 3018 uA | 1417 uA | 2.13 |
+| skew among PMOS_OUT | 29.5 ps | 50.8 ps | 0.58 |
+| skew among NMOS_OUT | 42.8 ps | 23.2 ps | 1.84 |
+| least dead time between legs | 388.6 ps | 485.7 ps | 0.80 |
+| die area | 1072.5 um2 | 1298.3 um2 | 0.83 |
+
+At codes 255 on the fast edge, leg 0 is the slowest of our four slices on both gates and both edges at every corner, and leg 2 the fastest, although rows 0 and 3 see equal wire from OUT's feed. Our GATE_N turns off later than the kit copy's (188.4 ps against 139.9 ps for leg 0 at typ), and turns on earlier. Our least dead time, 226.8 ps between legs at fast_1p32V_m40C, stays far above the 5 ps limit. The die is DIEAREA of the routed DEF and the cell area is the flow's FLOW floorplan line.
+
+### Time
+
+The plan gives the three block flows and the study 6 minutes on two cores. The flows take 1 to 1.5 minutes and the extraction about 16 s. With `taskset -c 0,1` and `--jobs 2`, the 80 runs took 195 s (383 s of processor time) while the machine's other jobs held a load average of about 2 on its 8 cores, and 249 s while that load fell from 9 to under 1. With one hold for every corner (2.5 ns and 1.2 ns), they took 307 s at a load of about 9. The study therefore fits the budget when the machine is not loaded by other jobs, with 4.6 to 5.1 minutes for the flows, the extraction and the study together, and it does not fit at a load of 9.
+
+### Tests
+
+tests/unit/test_study.cpp (ctest `study`) reads netlists in Magic's form, reroutes a slice in copies for leg 0 and leg 3, reads the cross-leg rows, fills the deck, and measures synthetic waveforms with unequal legs in both orders. It refuses missing and garbled netlists and configuration rows, a disabled gate that moves, a gate that does not cross, one that stops 7 % short of its rail (6 % passes), and a missing or cut waveform file. It checks the printed-value comparison on both sides of 0.05 ps and in both orders, the kit copy's dead time at exactly 5 ps and at 4.9 ps, and the skew check at 0.99 ps and 1.01 ps off. It then runs the whole study on ideal blocks (behavioural inverters through a resistor per leg) through ngspice, including both skew copies, and requires an ngspice error, a block whose gates never move and a missing netlist to fail. The command-line cases aglo_study_* refuse a missing netlist and a code outside the cross-leg rows.
+
+tests/checks/test_block_study.py reads build/reports/block.md. It requires every section, every corner of signoff/ag.toml with every configuration and both OUT edges, and the kit copy's status. It recomputes each skew check row from the printed arrivals, requires the delayed leg to be the latest so that the greatest value moves in both orders, and fails when a row is missing, off by 1.5 ps, marked FAIL or garbled. It fails when a figure that the report lists as worse than the kit copy has no brief:block: row in signoff/pending.
