@@ -245,7 +245,7 @@ At codes 255 on the fast edge, leg 0 is the slowest of our four slices on both g
 
 ### Time
 
-The plan gives the three block flows and the study 6 minutes on two cores. The flows take 1 to 1.5 minutes and the extraction about 16 s. With `taskset -c 0,1` and `--jobs 2`, the 80 runs took 195 s (383 s of processor time) while the machine's other jobs held a load average of about 2 on its 8 cores, and 249 s while that load fell from 9 to under 1. With one hold for every corner (2.5 ns and 1.2 ns), they took 307 s at a load of about 9. The study therefore fits the budget when the machine is not loaded by other jobs, with 4.6 to 5.1 minutes for the flows, the extraction and the study together, and it does not fit at a load of 9.
+The plan gives the three block flows and the study 6 minutes on two cores. The flows take 1 to 1.5 minutes and the extraction about 16 s. With `taskset -c 0,1` and `--jobs 2`, the 80 runs took 195 s (383 s of processor time) while the machine's other jobs held a load average of about 2 on its 8 cores, 249 s while that load fell from 9 to under 1, and 247 s (485 s of processor time) in the run behind reports/block.md at a load under 2. The same runs vary by a quarter on this machine. With one hold for every corner (2.5 ns and 1.2 ns), they took 307 s at a load of about 9. The flows, the extraction and the study therefore take 4.6 to 5.9 minutes together on an unloaded machine, within the budget with little to spare, and more than 6 minutes on a loaded one.
 
 ### Tests
 
