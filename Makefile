@@ -42,12 +42,13 @@ draw: aglo
 	  $(AGLO) draw $$cell --root . --dump build/dump/$$cell.json || exit 1; done
 	$(AGLO) verilog $(CELLS) --root . $(if $(wildcard $(TYPICAL_LIB)),--lib $(TYPICAL_LIB))
 
-views: characterise
+views: characterise block-study
 	@for view in lef cdl; do \
 	  mkdir -p $$view && rm -f $$view/*.$$view && \
 	  for cell in $(CELLS); do cp build/views/$$view/$$cell.$$view $$view/ || exit 1; done; done
 	@mkdir -p verilog && cp build/views/verilog/ag_cells.v verilog/
 	@mkdir -p lib && rm -f lib/*.lib && cp build/views/lib/*.lib lib/
+	@mkdir -p reports && cp build/reports/block.md reports/
 	@echo "copied build/views/{lef,cdl,verilog,lib} into lef/, cdl/, verilog/ and lib/"
 
 # BLOCKS
@@ -139,3 +140,11 @@ EXTRACTED := driver_logic_segmented driver_logic_segmented_kit
 .PHONY: block-extract
 block-extract:
 	@for design in $(EXTRACTED); do bash block/extract.sh $$design || exit 1; done
+
+# BLOCK STUDY
+# Our extracted block beside its kit copy at every corner, code and slew of the cross-leg rows,
+# into build/reports/block.md (doc/block.md, Study); it reads what block-extract wrote.
+.PHONY: block-study
+block-study: aglo
+	$(AGLO) study --root . --jobs $(JOBS)
+

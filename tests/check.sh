@@ -18,6 +18,7 @@ step draw make --no-print-directory draw
 step characterise make --no-print-directory characterise
 step blocks make --no-print-directory blocks
 step block-extract make --no-print-directory block-extract
+step block-study make --no-print-directory block-study
 step checks make --no-print-directory checks
 step signoff-ag signoff run signoff/ag.toml
 step signoff-dls signoff run signoff/dls.toml
