@@ -52,19 +52,8 @@ double fixture_of(const Cell& cell, const std::string& output) {
 }
 
 using text::lower;
-
-std::string trim(const std::string& text) {
-    const auto first = text.find_first_not_of(" \t\r");
-    if (first == std::string::npos) return "";
-    return text.substr(first, text.find_last_not_of(" \t\r") - first + 1);
-}
-
-std::string number(double value) {
-    std::ostringstream text;
-    text.precision(6);
-    text << value;
-    return text.str();
-}
+using text::number;
+using text::trim;
 
 std::string levels_text(const State& state) {
     std::string text;

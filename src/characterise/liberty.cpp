@@ -1,4 +1,5 @@
 #include "characterise/characterise.hpp"
+#include "text/text.hpp"
 
 #include <map>
 #include <numeric>
@@ -14,12 +15,7 @@ constexpr double pf = 1e12;
 constexpr double pw = 1e12;
 constexpr double pj = 1e12;
 
-std::string number(double value) {
-    std::ostringstream text;
-    text.precision(6);
-    text << value;
-    return text.str();
-}
+using text::number;
 
 std::string index(const std::array<double, grid>& values, double scale) {
     std::string text;

@@ -24,12 +24,7 @@ std::string read_text(const fs::path& file, const std::string& what) {
     return text.str();
 }
 
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> found;
-    for (std::string word; in >> word;) found.push_back(word);
-    return found;
-}
+using text::words;
 
 // SPICE lines with continuations joined, and the body of one subcircuit
 struct Subcircuit {
@@ -39,15 +34,7 @@ struct Subcircuit {
 
 Subcircuit find_subcircuit(const fs::path& file, const std::string& cell) {
     const std::string text = read_text(file, "extracted netlist of " + cell);
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    for (std::string line; std::getline(in, line);) {
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        if (!line.empty() && line[0] == '+' && !lines.empty())
-            lines.back() += " " + line.substr(1);
-        else
-            lines.push_back(line);
-    }
+    const std::vector<std::string> lines = text::spice_lines(text);
 
     Subcircuit found;
     bool inside = false;

@@ -14,6 +14,7 @@ namespace aglo::study {
 namespace {
 
 using text::lower;
+using text::words;
 
 std::string read_text(const fs::path& file, const std::string& what) {
     std::ifstream in(file, std::ios::binary);
@@ -21,27 +22,6 @@ std::string read_text(const fs::path& file, const std::string& what) {
     std::stringstream text;
     text << in.rdbuf();
     return text.str();
-}
-
-std::vector<std::string> words(const std::string& line) {
-    std::istringstream in(line);
-    std::vector<std::string> found;
-    for (std::string word; in >> word;) found.push_back(word);
-    return found;
-}
-
-// SPICE lines with continuations joined
-std::vector<std::string> logical_lines(const std::string& text) {
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    for (std::string line; std::getline(in, line);) {
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        if (!line.empty() && line[0] == '+' && !lines.empty())
-            lines.back() += " " + line.substr(1);
-        else
-            lines.push_back(line);
-    }
-    return lines;
 }
 
 bool is_comment(const std::vector<std::string>& items) { return items.empty() || items[0][0] == '*'; }
@@ -114,7 +94,7 @@ std::string bench_node(const std::string& port) {
 }
 
 Block read_block(const fs::path& netlist, const std::string& name, const std::vector<std::string>& extra) {
-    const auto lines = logical_lines(read_text(netlist, "extracted netlist of " + name));
+    const auto lines = text::spice_lines(read_text(netlist, "extracted netlist of " + name));
     const auto found = subcircuits(lines, netlist);
     const auto top = found.find(lower(name));
     if (top == found.end()) throw StudyError(netlist.string() + ": holds no subcircuit " + name + "; the netlist is garbled");
@@ -152,7 +132,7 @@ Block read_block(const fs::path& netlist, const std::string& name, const std::ve
 
 std::string delayed_copy(const Block& block, int leg) {
     if (leg < 0 || leg >= legs) throw StudyError("no leg " + std::to_string(leg));
-    auto lines = logical_lines(read_text(block.netlist, "extracted netlist of " + block.name));
+    auto lines = text::spice_lines(read_text(block.netlist, "extracted netlist of " + block.name));
     const auto found = subcircuits(lines, block.netlist);
     const auto top = found.find(lower(block.name));
     if (top == found.end()) throw StudyError(block.netlist.string() + ": holds no subcircuit " + block.name);
