@@ -117,7 +117,7 @@ Against our schematic at typ (doc/pdslice.md), the turn-off delays are within 20
 
 ## Extraction
 
-`make block-extract` extracts driver_logic_segmented and driver_logic_segmented_kit from their routed GDS and matches each against its routed netlist. It depends on the two block targets. For one block that is already routed, `bash block/extract.sh DESIGN` runs the same two steps: Magic with block/extract.tcl (`BLOCK=DESIGN magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl`), then block/extract_match.py. Either step fails on a missing or empty input or output, and the log is build/block/DESIGN/extract.log.
+`make block-extract` extracts driver_logic_segmented and driver_logic_segmented_kit from their routed GDS and matches each against its routed netlist. It reads the GDS that `make blocks` wrote, does not route again, and fails when one is missing. For one block that is already routed, `bash block/extract.sh DESIGN` runs the same two steps: Magic with block/extract.tcl (`BLOCK=DESIGN magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc block/extract.tcl`), then block/extract_match.py. Either step fails on a missing or empty input or output, and the log is build/block/DESIGN/extract.log.
 
 ### Netlist
 
