@@ -347,7 +347,7 @@ int characterise_cells(const std::vector<std::string>& names, const fs::path& ro
     }
 
     // The cells of the block configuration, written to dls_CORNER.lib when all are characterised
-    const auto block_cells = characterise::library_cells(root / "signoff" / "dls.toml");
+    const auto block_cells = characterise::library_cells(root, fs::path("signoff") / "dls.toml");
 
     characterise::Setup setup;
     setup.pdk_root = kit::pdk_root_from_environment();

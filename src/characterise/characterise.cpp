@@ -3,6 +3,7 @@
 #include "measure/measure.hpp"
 #include "score/score.hpp"
 #include "simulation/simulation.hpp"
+#include "text/config.hpp"
 #include "text/text.hpp"
 
 #include <algorithm>
@@ -71,40 +72,27 @@ bool output_level(const std::string& function, const State& state, const std::st
 
 std::vector<Corner> corners_of(const fs::path& root, const fs::path& relative) {
     const fs::path configuration = root / relative;
-    std::ifstream in(configuration, std::ios::binary);
-    if (!in) throw CharacteriseError(configuration.string() + ": cannot be read");
+    std::vector<text::ConfigLine> lines;
+    try {
+        lines = text::config_lines(root, relative);
+    } catch (const text::ConfigError& error) {
+        throw CharacteriseError(error.what());
+    }
     std::vector<Corner> corners;
-    bool inside = false;
-    int number = 0;
-    for (std::string line; std::getline(in, line);) {
-        ++number;
-        line = trim(line.substr(0, line.find('#')));
-        if (line.empty()) continue;
-        if (line.rfind("include", 0) == 0 && line.find('"') != std::string::npos) {
-            const auto open = line.find('"');
-            for (const auto& corner : corners_of(root, line.substr(open + 1, line.rfind('"') - open - 1)))
-                corners.push_back(corner);
+    for (const auto& line : lines) {
+        if (line.table != "[[corner]]") continue;
+        if (line.key.empty()) {
+            corners.emplace_back();
             continue;
         }
-        if (line[0] == '[') {
-            inside = line == "[[corner]]";
-            if (inside) corners.emplace_back();
-            continue;
-        }
-        if (!inside) continue;
-        const auto equals = line.find('=');
-        if (equals == std::string::npos) continue;
-        const std::string key = trim(line.substr(0, equals));
-        std::string value = trim(line.substr(equals + 1));
-        if (value.size() >= 2 && value.front() == '"' && value.back() == '"') value = value.substr(1, value.size() - 2);
-        const std::string where = configuration.string() + ":" + std::to_string(number);
+        const std::string value = text::unquoted(line.value);
         try {
-            if (key == "name") corners.back().name = value;
-            else if (key == "process") corners.back().process = value;
-            else if (key == "vdd") corners.back().vdd = std::stod(value);
-            else if (key == "temp") corners.back().temperature = std::stod(value);
+            if (line.key == "name") corners.back().name = value;
+            else if (line.key == "process") corners.back().process = value;
+            else if (line.key == "vdd") corners.back().vdd = std::stod(value);
+            else if (line.key == "temp") corners.back().temperature = std::stod(value);
         } catch (const std::exception&) {
-            throw CharacteriseError(where + ": cannot read " + key + " = " + value);
+            throw CharacteriseError(line.where + ": cannot read " + line.key + " = " + value);
         }
     }
     // A [[corner]] of a name already given adds to it, as signoff reads it (ag.toml names each
@@ -126,36 +114,30 @@ std::vector<Corner> corners_of(const fs::path& root, const fs::path& relative) {
     return merged;
 }
 
-std::vector<std::string> library_cells(const fs::path& configuration) {
-    std::ifstream in(configuration, std::ios::binary);
-    if (!in) throw CharacteriseError(configuration.string() + ": cannot be read");
-    bool inside = false;
-    int number = 0;
-    for (std::string line; std::getline(in, line);) {
-        ++number;
-        line = trim(line.substr(0, line.find('#')));
-        if (line.empty()) continue;
-        if (line[0] == '[') {
-            inside = line == "[library]";
-            continue;
-        }
-        if (!inside || line.rfind("cells", 0) != 0) continue;
-        const std::string where = configuration.string() + ":" + std::to_string(number);
-        const auto open = line.find('['), close = line.rfind(']');
-        if (line.find('=') == std::string::npos || open == std::string::npos || close == std::string::npos || close < open)
-            throw CharacteriseError(where + ": cannot read the cells, which must be one line cells = [\"A\", ...]");
+std::vector<std::string> library_cells(const fs::path& root, const fs::path& relative) {
+    std::vector<text::ConfigLine> lines;
+    try {
+        lines = text::config_lines(root, relative);
+    } catch (const text::ConfigError& error) {
+        throw CharacteriseError(error.what());
+    }
+    for (const auto& line : lines) {
+        if (line.table != "[library]" || line.key != "cells") continue;
+        const auto open = line.value.find('['), close = line.value.rfind(']');
+        if (open != 0 || close != line.value.size() - 1)
+            throw CharacteriseError(line.where + ": cannot read the cells, which must be one line cells = [\"A\", ...]");
         std::vector<std::string> cells;
-        std::stringstream items(line.substr(open + 1, close - open - 1));
+        std::stringstream items(line.value.substr(1, close - 1));
         for (std::string item; std::getline(items, item, ',');) {
             item = trim(item);
             if (item.size() < 3 || item.front() != '"' || item.back() != '"')
-                throw CharacteriseError(where + ": cannot read the cell " + item);
+                throw CharacteriseError(line.where + ": cannot read the cell " + item);
             cells.push_back(item.substr(1, item.size() - 2));
         }
-        if (cells.empty()) throw CharacteriseError(where + ": no cell");
+        if (cells.empty()) throw CharacteriseError(line.where + ": no cell");
         return cells;
     }
-    throw CharacteriseError(configuration.string() + ": no cells in [library]");
+    throw CharacteriseError((root / relative).string() + ": no cells in [library]");
 }
 
 // ARCS

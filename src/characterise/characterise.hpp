@@ -155,7 +155,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
 // The library is named PREFIX_CORNER, as the file it goes into.
 std::string liberty(const std::vector<CellTables>& cells, const Corner& corner, const std::string& prefix = "ag");
 
-// The cells of a signoff configuration's [library] (its `cells = [...]` line)
-std::vector<std::string> library_cells(const std::filesystem::path& configuration);
+// The cells of a signoff configuration's [library] (its `cells = [...]` line); paths as for corners_of
+std::vector<std::string> library_cells(const std::filesystem::path& root, const std::filesystem::path& relative);
 
 }  // namespace aglo::characterise

@@ -1,5 +1,6 @@
 #include "score/score.hpp"
 #include "study/study.hpp"
+#include "text/config.hpp"
 #include "text/text.hpp"
 
 #include <algorithm>
@@ -63,36 +64,20 @@ std::vector<std::string> array_items(const std::string& text, const std::string&
 
 // The `at` line of the named [[spec]], following include lines
 std::string spec_at(const fs::path& root, const fs::path& relative, const std::string& spec, std::string& where) {
-    const fs::path file = root / relative;
-    std::ifstream in(file, std::ios::binary);
-    if (!in) throw StudyError(file.string() + ": cannot be read");
-    bool inside = false;
+    std::vector<text::ConfigLine> lines;
+    try {
+        lines = text::config_lines(root, relative);
+    } catch (const text::ConfigError& error) {
+        throw StudyError(error.what());
+    }
     bool named = false;
-    int number = 0;
-    for (std::string line; std::getline(in, line);) {
-        ++number;
-        line = trim(line.substr(0, line.find('#')));
-        if (line.empty()) continue;
-        if (line.rfind("include", 0) == 0 && line.find('"') != std::string::npos) {
-            const auto open = line.find('"');
-            const std::string found = spec_at(root, line.substr(open + 1, line.rfind('"') - open - 1), spec, where);
-            if (!found.empty()) return found;
-            continue;
-        }
-        if (line[0] == '[') {
-            inside = line == "[[spec]]";
-            named = false;
-            continue;
-        }
-        if (!inside) continue;
-        const auto equals = line.find('=');
-        if (equals == std::string::npos) continue;
-        const std::string key = trim(line.substr(0, equals));
-        const std::string value = trim(line.substr(equals + 1));
-        if (key == "name") named = value == "\"" + spec + "\"";
-        if (key == "at" && named) {
-            where = file.string() + ":" + std::to_string(number);
-            return value;
+    for (const auto& line : lines) {
+        if (line.table != "[[spec]]") continue;
+        if (line.key.empty()) named = false;
+        if (line.key == "name") named = line.value == "\"" + spec + "\"";
+        if (line.key == "at" && named) {
+            where = line.where;
+            return line.value;
         }
     }
     return "";

@@ -8,6 +8,7 @@
 #include "measure/measure.hpp"
 #include "score/score.hpp"
 #include "simulation/simulation.hpp"
+#include "text/config.hpp"
 
 #include <cmath>
 #include <cstdlib>
@@ -263,9 +264,9 @@ BOOST_AUTO_TEST_CASE(liberty_states_the_fixture) {
 
 // CONFIGURATION
 BOOST_AUTO_TEST_CASE(cells_of_the_block_configuration) {
-    BOOST_TEST(library_cells(source / "signoff" / "dls.toml") == std::vector<std::string>{"ag_pdslice_2"});
+    BOOST_TEST(library_cells(source, fs::path("signoff") / "dls.toml") == std::vector<std::string>{"ag_pdslice_2"});
     const TempFolder scratch("aglo_characterise");
-    BOOST_CHECK_EXCEPTION(library_cells(scratch.path / "none.toml"), CharacteriseError,
+    BOOST_CHECK_EXCEPTION(library_cells(scratch.path, "none.toml"), CharacteriseError,
                           [](const auto& error) { return says(error, "cannot be read"); });
     const std::vector<std::pair<std::string, std::string>> refused = {
         {"[library]\ncells = [\"a\", b]\n", "cannot read the cell b"},
@@ -275,7 +276,7 @@ BOOST_AUTO_TEST_CASE(cells_of_the_block_configuration) {
     };
     for (const auto& [text, message] : refused) {
         write_file(scratch.path / "c.toml", text);
-        BOOST_CHECK_EXCEPTION(library_cells(scratch.path / "c.toml"), CharacteriseError,
+        BOOST_CHECK_EXCEPTION(library_cells(scratch.path, "c.toml"), CharacteriseError,
                               [&](const auto& error) { return says(error, message); });
     }
 }
@@ -356,4 +357,26 @@ BOOST_AUTO_TEST_CASE(outputs_of_one_input_run_apart) {
         BOOST_TEST(z.cell_rise[s][0] > y.cell_fall[s][0]);
         BOOST_TEST(z.cell_fall[s][0] > y.cell_rise[s][0]);
     }
+}
+
+// Configuration lines: an included file in place, tables and keys in order, and a multi-line
+// string's body left out even where a line of it holds "=".
+BOOST_AUTO_TEST_CASE(configuration_lines_follow_includes) {
+    const TempFolder scratch("aglo_characterise");
+    fs::create_directories(scratch.path / "signoff");
+    write_file(scratch.path / "signoff" / "part.toml", "[[corner]]\nname = \"a\" # first\nvdd = 1.2\n");
+    write_file(scratch.path / "signoff" / "whole.toml",
+               "include = \"signoff/part.toml\"\n\n[[cell]]\nname = \"x\"\nfixture = \"\"\"\nV1 a b dc=1\n\"\"\"\n"
+               "[library]\ncells = [\"x\"]\n");
+    const auto lines = text::config_lines(scratch.path, fs::path("signoff") / "whole.toml");
+    std::vector<std::string> seen;
+    for (const auto& line : lines) seen.push_back(line.table + " " + line.key + "=" + line.value);
+    const std::vector<std::string> wanted = {"[[corner]] =", "[[corner]] name=\"a\"", "[[corner]] vdd=1.2",
+                                             "[[cell]] =", "[[cell]] name=\"x\"", "[[cell]] fixture=\"\"\"",
+                                             "[library] =", "[library] cells=[\"x\"]"};
+    BOOST_TEST(seen == wanted, boost::test_tools::per_element());
+    BOOST_TEST(lines[1].where.find("part.toml:2") != std::string::npos);
+    write_file(scratch.path / "signoff" / "broken.toml", "include = \"signoff/none.toml\"\n");
+    BOOST_CHECK_EXCEPTION(text::config_lines(scratch.path, fs::path("signoff") / "broken.toml"), text::ConfigError,
+                          [](const auto& error) { return says(error, "none.toml: cannot be read"); });
 }
