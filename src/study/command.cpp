@@ -67,17 +67,7 @@ int command(const Command& options) {
     auto row = cross_leg_row(options.root, configuration);
     row.codes = chosen(
         options.codes, row.codes, "--codes",
-        [](const std::string& text) {
-            std::size_t used = 0;
-            int code = -1;
-            try {
-                code = std::stoi(text, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used != text.size()) throw StudyError("--codes: " + text + " is not a whole number");
-            return code;
-        },
+        [](const std::string& text) { return calibration_code(text, "--codes"); },
         [](int a, int b) { return a == b; });
     row.slews = chosen(
         options.slews, row.slews, "--slews",

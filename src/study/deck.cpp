@@ -99,24 +99,26 @@ std::string Configuration::folder() const {
     return text.str();
 }
 
+int calibration_code(const std::string& text, const std::string& where) {
+    std::size_t used = 0;
+    int code = -1;
+    try {
+        code = std::stoi(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != text.size() || code < 0 || code > 255)
+        throw StudyError(where + ": " + text + " is not a whole number from 0 to 255");
+    return code;
+}
+
 CrossLegRow cross_leg_row(const fs::path& root, const fs::path& configuration) {
     const std::string spec = "cross_leg_dead_time_pullup";
     std::string where;
     const std::string at = spec_at(root, configuration, spec, where);
     if (at.empty()) throw StudyError((root / configuration).string() + ": no [[spec]] " + spec + " with an `at` line");
     CrossLegRow row;
-    for (const auto& item : array_items(at, "codes", where)) {
-        std::size_t used = 0;
-        int code = -1;
-        try {
-            code = std::stoi(item, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
-        if (used != item.size() || code < 0 || code > 255)
-            throw StudyError(where + ": codes: " + item + " is not a whole number from 0 to 255");
-        row.codes.push_back(code);
-    }
+    for (const auto& item : array_items(at, "codes", where)) row.codes.push_back(calibration_code(item, where + ": codes"));
     for (const auto& item : array_items(at, "data_slew", where)) {
         const double slew = spice_number(item, where);
         if (!(slew > 0)) throw StudyError(where + ": data_slew: " + item + " is not positive");

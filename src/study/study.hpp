@@ -68,6 +68,8 @@ CrossLegRow cross_leg_row(const std::filesystem::path& root, const std::filesyst
 
 // A SPICE number with an optional scale suffix (18.6p, 2.5074n)
 double spice_number(const std::string& text, const std::string& where);
+// CAL_PCODE * 16 + CAL_NCODE as written, a whole number from 0 to 255
+int calibration_code(const std::string& text, const std::string& where);
 
 // Every code at every slew, then receive mode (all bits set) at the fastest slew
 std::vector<Configuration> configurations(const CrossLegRow& row);

@@ -707,3 +707,14 @@ BOOST_AUTO_TEST_CASE(a_missing_netlist_fails_before_any_run) {
     check_refused([&] { study::study(ideal.setup); }, {"driver_logic_segmented_kit.spice", "no extracted netlist"});
     BOOST_CHECK(!fs::exists(ideal.setup.folder / "driver_logic_segmented" / "typ_1p20V_25C"));
 }
+
+// One reader for the codes of the configuration and of --codes: 0 and 255 are taken, -1 and 256
+// (just past each end), a fraction and a word are refused.
+BOOST_AUTO_TEST_CASE(calibration_codes_within_their_range) {
+    BOOST_TEST(study::calibration_code("0", "--codes") == 0);
+    BOOST_TEST(study::calibration_code("255", "--codes") == 255);
+    for (const std::string text : {"-1", "256", "24.5", "x", ""})
+        BOOST_CHECK_EXCEPTION(study::calibration_code(text, "--codes"), StudyError, [&](const StudyError& error) {
+            return std::string(error.what()) == "--codes: " + text + " is not a whole number from 0 to 255";
+        });
+}
