@@ -1,6 +1,7 @@
 #include "block/netlist.hpp"
 #include "cells/description.hpp"
 #include "characterise/characterise.hpp"
+#include "characterise/compare.hpp"
 #include "cells/generator.hpp"
 #include "gds/writer.hpp"
 #include "kit/kit.hpp"
@@ -39,6 +40,7 @@ const char* usage =
     "       aglo characterise CELL... [--root DIR] [--corner NAME,...] [--jobs N] [--extracted DIR] [--keep]\n"
     "       aglo study [--root DIR] [--corner NAME,...] [--codes N,...] [--slews S,...] [--jobs N]\n"
     "                  [--extracted DIR] [--out FILE] [--keep]\n"
+    "       aglo compare-liberty COMMITTED NEW\n"
     "  draw    writes build/gds/CELL.gds and build/views/{cdl,lef,svg}/CELL.* under the project root\n"
     "  verilog writes build/views/verilog/ag_cells.v with each cell's function, and with --lib a\n"
     "          specify block of each path's delays at the Liberty's middle slew and load\n"
@@ -61,6 +63,10 @@ const char* usage =
     "          benches/block.sp at each corner of signoff/ag.toml and each code and slew of its cross-leg\n"
     "          rows, and in receive mode, with a skew check on delayed copies of ours, and writes\n"
     "          build/reports/block.md (--out); runs go under build/study\n"
+    "  compare-liberty prints the largest difference of NEW from COMMITTED for each table kind,\n"
+    "          capacitance and leakage, then LIBERTY MATCH (exit 0) when every entry is within 1 %\n"
+    "          (or 0.5 ps for delays and transitions), else the failing entries and LIBERTY DIFFER\n"
+    "          (exit 1); exit 2 when either file cannot be read or is garbled\n"
     "  --corner corners by name (default: every [[corner]] of signoff/ag.toml)\n"
   "  --root project root (default: current folder)\n"
     "  --kit  kit under $PDK_ROOT (default: ihp-sg13g2)\n"
@@ -482,6 +488,13 @@ int main(int argc, char** argv) {
             for (const auto& arg : args) line += " " + arg;
             return study::command({root, names, corner_names, study_codes, study_slews, scoring.jobs,
                                    scoring.extracted, out_file, scoring.keep, line});
+        }
+        if (command == "compare-liberty") {
+            if (names.size() != 2) {
+                std::cerr << "aglo: compare-liberty takes COMMITTED and NEW\n";
+                return 2;
+            }
+            return characterise::compare_liberty_command(root / names[0], root / names[1], std::cout, std::cerr);
         }
         if (command == "netlist") return netlist(names, root, fixture_file, out_file, params_file, slice_cell, module_name);
         std::cerr << "aglo: unknown command " << command << "\n" << usage;
