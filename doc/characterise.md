@@ -33,6 +33,14 @@ For the four logic cells each corner takes 12 screening runs (six side states of
 
 On two cores the slice takes 2139 s (36 min) for the three corners and the four logic cells about 17 min, 53 min together. Scaled to the plan's eleven cells (the slice and ten logic cells at about 4.3 min each) that is about 79 min against the plan's 15 min, so the figure stands in signoff/pending (brief:study:characterise) with a proposal.
 
+## Comparing Liberty files
+
+`aglo compare-liberty COMMITTED NEW` compares two Liberty files entry by entry. We use it to check that another way of characterising reproduces the committed lib/ag_CORNER.lib and lib/dls_CORNER.lib. It reads every table of every timing and internal_power group, keyed by cell, pin, related pin and table name, with the `when` and a timing type other than combinational where they are given. It also reads each pin's capacitance, rise_capacitance and fall_capacitance and each cell's cell_leakage_power and leakage_power values. The kinds reported are the table names (cell_rise, rise_power and so on), capacitance and leakage.
+
+An entry of cell_rise, cell_fall, rise_transition or fall_transition passes when the new value is within 1 % of the committed one or within 0.5 ps in the library's time_unit, whichever is larger. Every other entry passes within 1 %, so a committed 0 must stay 0. The index_1 and index_2 of each table, its own or else its template's, must agree within a relative 1e-9, and the time, capacitive load, leakage power, voltage and current units must be the same in both files. A cell, pin, arc, table or value found in only one of the files fails and is named at its highest missing level.
+
+The command prints one line per kind with the number of entries compared and the largest difference, new minus committed, in the file's unit and in percent, with its cell, pin, arc, row and column (counted from 1). The largest is the one of greatest absolute relative difference, then of greatest absolute difference, then the first location in name order, so it does not depend on the order of the entries in either file. A FAIL line follows for each failing entry, and the last line is `LIBERTY MATCH` (exit 0) or `LIBERTY DIFFER` (exit 1). A missing or unreadable file stops the command with exit 2 and the file named. So does a garbled one (unbalanced braces, a word or a non-finite number in a values row, a row or a table of the wrong length for its index, an undefined template or no time_unit) and a committed file with nothing to compare.
+
 ## Checks
 
 | check | result |
@@ -46,6 +54,8 @@ On two cores the slice takes 2139 s (36 min) for the three corners and the four 
 | `test_characterise`: an output settling 1.9 ns after its input runs once more, one at 3.5 ns twice, one at 6.8 ns fails; one that never moves fails after the two reruns | pass |
 | `test_characterise`: two outputs of one input in one side state run in parallel in folders of their own (the slice's GATE_P and GATE_N from DATA_IN shared one in the runs above; each run wrote and read only its own output's columns, so no figure could mix, and no run failed) | pass |
 | `test_liberty`: the slice's specify paths, one for each input its output's function names, and a missing one refused | pass |
+| `test_compare_liberty`: an entry just past and just inside 1 % for each kind and 0.5 ps for a delay, the largest of two differences of either sign with either one first in the file, a table, value, arc, pin and cell missing from either file, different indices and units, garbled and missing files | pass |
+| `aglo compare-liberty lib/ag_typ_1p20V_25C.lib lib/ag_typ_1p20V_25C.lib` (ctest `aglo_compare_liberty_same_file`) | LIBERTY MATCH, with a largest difference of 0 for every kind (980 entries of each of the six table kinds, 51 capacitance and 69 leakage values) |
 | tests/checks/test_fixture.py: the fixture of signoff/ag.toml and signoff/dls.toml against fixture_ff, with must-fail copies (a value just off, loads swapped, a line missing or added, no fixture) and garbled lines | pass |
 
 At typ the slice's arcs items read, for example, DATA_IN to GATE_P falling 1145 ps in the table against 1140 to 1144 ps in `signoff`'s ngspice runs (slew 1263 ps, 2.6 fF added), and GATE_N's energy from GLOBAL_EN 221.1 fJ against 218.6 fJ (build/signoff/ag/report.json).
