@@ -210,6 +210,12 @@ std::string conditions(const Corner& corner) {
            "\n.option method=gear\n";
 }
 
+// Steps follow ngspice's truncation error estimate, with a tenth of its default relative
+// tolerance and a hundredth of its charge tolerance, in place of a fixed step ceiling. The ramp's
+// corners are breakpoints, so the steps are short where the cell switches and long where it has
+// settled.
+constexpr const char* step_control = ".option reltol=1e-4 chgtol=1e-16\n";
+
 }  // namespace
 
 std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, const std::string& data) {
@@ -223,8 +229,6 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
         ramp + run.window_scale * (1e-9 + 16e-9 * (greatest + fixture_of(cell, arc.output)) / (cell.drive * kit_loads.back()));
     const double lead = 100e-12;
     const double stop = lead + 2 * ramp + 2 * hold;
-    // A 5 ps step ceiling moves the fastest delays by 0.3 ps from a 0.5 ps one, at a tenth of the time.
-    const double ceiling = std::max(5e-12, run.slew / 50);
 
     std::ostringstream deck;
     deck << "Characterisation: " << cell.name << " " << arc.label() << " (" << levels_text(run.state) << "), slew "
@@ -255,9 +259,18 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
         for (const auto& [output, capacitance] : cell.fixture)
             deck << "Cfixture_" << lower(output) << "_" << n << " " << lower(output) << "_" << n << " vss_" << n << " "
                  << number(capacitance) << "\n";
-        vectors += " v(" + lower(arc.output) + "_" + n + ") i(vvdd_" + n + ") i(vvss_" + n + ") i(vsense_" + n + ")";
+        // Charge integrators, 1 V per pC. ngspice integrates them with the circuit, so the charge stays
+        // exact over long steps, where a trapezoid over the sampled currents loses up to a third of
+        // a small internal energy.
+        deck << "Fdrawn_" << n << " 0 drawn_" << n << " Vvdd_" << n << " -1\n"
+             << "Cdrawn_" << n << " drawn_" << n << " 0 1p\n"
+             << "Fsensed_" << n << " 0 sensed_" << n << " Vsense_" << n << " 1\n"
+             << "Csensed_" << n << " sensed_" << n << " 0 1p\n"
+             << ".ic v(drawn_" << n << ")=0 v(sensed_" << n << ")=0\n";
+        vectors += " v(" + lower(arc.output) + "_" + n + ") i(vvdd_" + n + ") i(vvss_" + n + ") i(vsense_" + n +
+                   ") v(drawn_" + n + ") v(sensed_" + n + ")";
     }
-    deck << "\n* ANALYSIS\n.tran 1p " << number(stop) << " 0 " << number(ceiling) << "\n"
+    deck << "\n* ANALYSIS\n" << step_control << ".tran 1p " << number(stop) << " 0 " << number(hold) << "\n"
          << ".control\nset wr_vecnames\noption numdgt=10\nrun\nwrdata " << data << " " << vectors << "\n.endc\n.end\n";
     return deck.str();
 }
@@ -291,7 +304,11 @@ std::vector<Point> measure_arc(const fs::path& file, const ArcRun& run, double v
         const auto& output = waves.voltage(lower(run.arc->output) + "_" + n);
         auto drawn = waves.current("vvdd_" + n);
         for (double& value : drawn) value = -value;
-        const auto& sensed = waves.current("vsense_" + n);
+        const auto& drawn_charge = waves.voltage("drawn_" + n);
+        const auto& sensed_charge = waves.voltage("sensed_" + n);
+        const auto charge_in = [&](const std::vector<double>& integral, const measure::Window& window) {
+            return 1e-12 * (measure::value_at(time, integral, window.end) - measure::value_at(time, integral, window.start));
+        };
         Point point;
         std::set<measure::Direction> seen;
         for (const auto& edge : edges) {
@@ -299,7 +316,7 @@ std::vector<Point> measure_arc(const fs::path& file, const ArcRun& run, double v
             seen.insert(arrival.direction);
             const double leakage = rail_current(time, input, drawn, edge.window.start, vdd);
             const double energy =
-                vdd * (measure::integral(time, drawn, edge.window) - leakage * (edge.window.end - edge.window.start));
+                vdd * (charge_in(drawn_charge, edge.window) - leakage * (edge.window.end - edge.window.start));
             const double delay = arrival.middle - edge.middle;
             if (arrival.direction == measure::Direction::rise) {
                 point.rise_delay = delay;
@@ -310,9 +327,12 @@ std::vector<Point> measure_arc(const fs::path& file, const ArcRun& run, double v
                 point.fall_transition = arrival.transition;
                 point.fall_energy = energy;
             }
-            const double charge = measure::integral(time, sensed, edge.window);
+            // The window covers 98 % of the rising swing and 99 % of the falling one (it opens 1 % off
+            // the rail and closes where the next edge opens), so the charge is scaled to a whole swing.
+            const double swing = measure::value_at(time, input, edge.window.end) - measure::value_at(time, input, edge.window.start);
+            const double charge = charge_in(sensed_charge, edge.window) * vdd / swing;
             if (edge.direction == measure::Direction::rise) point.charge_rising_input = charge;
-            else point.charge_falling_input = -charge;
+            else point.charge_falling_input = charge;
         }
         if (seen.size() != 2)
             throw measure::MeasureError(file.string() + ": " + run.arc->output + "_" + n +

@@ -89,7 +89,7 @@ struct ArcRun {
 struct Point {
     double rise_delay = 0, rise_transition = 0, rise_energy = 0;  // energy drawn from VDD, less leakage
     double fall_delay = 0, fall_transition = 0, fall_energy = 0;
-    double charge_rising_input = 0;  // into the input, over the input's rising window
+    double charge_rising_input = 0;  // into the input, per whole swing of its rising edge
     double charge_falling_input = 0;
 };
 

@@ -380,3 +380,30 @@ BOOST_AUTO_TEST_CASE(configuration_lines_follow_includes) {
     BOOST_CHECK_EXCEPTION(text::config_lines(scratch.path, fs::path("signoff") / "broken.toml"), text::ConfigError,
                           [](const auto& error) { return says(error, "none.toml: cannot be read"); });
 }
+
+// ENERGY AND INPUT CHARGE
+// Ideal switches charge 100 fF from VDD through 1 kOhm, so the rise draws exactly C VDD^2 and the
+// fall draws nothing; the input is 10 fF. The supply's charge comes from the deck's integrators and
+// must hold to 0.1 % at the long steps of a slow edge, in both the rise and the input's charge.
+BOOST_AUTO_TEST_CASE(energy_and_input_charge_of_an_ideal_cell) {
+    const TempFolder scratch("aglo_characterise");
+    Cell cell = inverter(scratch.path, "S1 VDD Y VDD A ideal\nS2 Y VSS A VSS ideal\nC1 A VSS 10f\n"
+                                       ".model ideal sw vt=0.6 vh=0.05 ron=1k roff=1e15\n.ends\n");
+    cell.ports = netlist_ports(cell);
+    const Arc arc = arcs(cell).front();
+    const double load = 100e-15;
+    for (const double slew : {kit_slews.front(), kit_slews[5]}) {
+        const ArcRun run{&cell, &arc, arc.states.front(), slew, {load}};
+        const Setup setup{pdk_root(), scratch.path, 1, false};
+        int retried = 0;
+        const Point point = run_arc(run, typical, setup, scratch.path / ("slew" + std::to_string(slew)), retried).front();
+        const double vdd = typical.vdd;
+        BOOST_TEST_MESSAGE("slew " << slew * 1e12 << " ps: rise " << point.rise_energy * 1e15 << " fJ, fall "
+                                   << point.fall_energy * 1e15 << " fJ, input " << point.charge_rising_input * 1e15
+                                   << " and " << point.charge_falling_input * 1e15 << " fC");
+        BOOST_TEST(std::abs(point.rise_energy - load * vdd * vdd) <= 1e-3 * load * vdd * vdd);
+        BOOST_TEST(std::abs(point.fall_energy) <= 1e-3 * load * vdd * vdd);
+        BOOST_TEST(std::abs(point.charge_rising_input - 10e-15 * vdd) <= 1e-3 * 10e-15 * vdd);
+        BOOST_TEST(std::abs(point.charge_falling_input - 10e-15 * vdd) <= 1e-3 * 10e-15 * vdd);
+    }
+}
