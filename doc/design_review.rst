@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-Findings DR1 to DR12 come from the design review of the plan that preceded any design work, and
-DR13 to DR17 from its review after the first cells, as recorded with the plan. Cases R1 to R4 come
+Findings DR1 to DR12 come from the design review of the plan that preceded any design work,
+DR13 to DR17 from its review after the first cells, and DR18 to DR22 from its review for the slice's
+speed limits, as recorded with the plan. Cases R1 to R4 come
 from a second reading of the plan and the specification, in which nothing was simulated. Each
 finding is listed with its failing case, the fix taken into the plan, and the test or run that
 covers it. Where the covering test belongs to a part that is not built yet, the part is named and
@@ -137,6 +138,50 @@ the item stands in signoff/pending.
      - The replicas are gated by run (GLOBAL_EN & !ODT_EN), and their gated state reads "other
        side on".
      - benches/pdslice_receive.sp at tt (doc/pdslice.md); the block study's receive-mode row later.
+   * - DR18
+     - critical
+     - One NAND of DATA_IN and run ahead of the two skewed input stages gives a 199 to 413 ps edge
+       at ff on the 2.5 ns ramp, so a 50 mV skew behind it buys 13 to 25 ps against a mismatch
+       spread of 54 ps.
+     - The skewed stages are themselves the gating gates (DATA_IN with run), the calibration bits
+       act after them, and each replica takes its input from the stage of the side it copies.
+     - The locked fast-corner mismatch rows on the 2.5 ns edge and the block study's receive-mode
+       peak current. Comes with the next slice circuit; the current slice has no skewed stages
+       (``brief:review:skewed_stages``).
+   * - DR19
+     - major
+     - A slice at 40 fF waiting for a replica of the turn-off at 60 fF loses 121 ps at ss, and with
+       sensing and drive to 20 % about 138 ps of the window before any margin.
+     - The dead-time maximum is 150 ps and the turn-on maximum 400 ps on the fast edge, with the
+       maximum load kept at 60 fF and 24 fF.
+     - The locked rows turn_on_pullup, turn_on_pulldown, dead_time_pullup_max,
+       dead_time_pulldown_max and their cross-leg twins, printed by benches/pdslice_deadtime.sp and
+       benches/pdslice_crossleg.sp and run by ``signoff run signoff/ag.toml`` at every corner. The
+       current slice misses them (``ag:spec:*`` rows in signoff/pending).
+   * - DR20
+     - critical
+     - The fast-corner mismatch rows add 180 runs of four slices, about 38 minutes on two cores at
+       the first slice's cost with a 1 ps step ceiling.
+     - The decks take breakpoints at the ramp's corners in place of the step ceiling and end their
+       windows once the last gate has settled, checked against 1 ps runs.
+     - The comparison with 1 ps runs in doc/pdslice.md, the step times that ``make check`` prints,
+       and the clean-clone run on two cores in the closing note of each slice issue
+       (``brief:ci:total_time`` while the line is missed).
+   * - DR21
+     - major
+     - A trial at 198 ps of turn-on at tt, inside a 10 % delay allowance, is about 315 ps at ss, and
+       the loop ran no ss bench, so it could buy a gentler turn-on past the maximum.
+     - A slice trial also runs the single-slice bench at ss and the cross-leg bench at 255, 24 and
+       129 at tt, ff and ss, and a trial above a maximum less 2 ps is infeasible.
+     - A loop test that rejects a recorded trial above the maximum. Comes with ``aglo size``
+       (``brief:review:sizing_speed_rows``).
+   * - DR22
+     - major
+     - In every mismatch run of the first slice the least pull-up dead time fell at 1111/1111,
+       which the fast-corner rows did not run.
+     - The fast-corner mismatch rows run all codes set and the worst unequal pair.
+     - cross_leg_dead_time_pullup_mismatch_fast and cross_leg_dead_time_pulldown_mismatch_fast in
+       signoff/ag.limits.toml, run by ``signoff run signoff/ag.toml`` in CI.
    * - R1
      - critical
      - Slices 0 to 2 with BIT_CAL_P = 1 and slice 3 with BIT_CAL_P = 0, all BIT_CAL_N = 1: on a

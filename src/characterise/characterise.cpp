@@ -12,6 +12,7 @@
 #include <cmath>
 #include <fstream>
 #include <functional>
+#include <numeric>
 #include <set>
 #include <sstream>
 #include <thread>
@@ -374,7 +375,8 @@ std::string leakage_deck(const Cell& cell, const Corner& corner, const std::stri
         deck << " " << cell.name << "\n";
         vectors += " i(vvdd_" + n + ") i(vvss_" + n + ")";
     }
-    deck << "\n* ANALYSIS\n* The last sample of a 2 ns run with the inputs held\n.tran 10p 2n\n"
+    deck << "\n* ANALYSIS\n* The last sample of a 2 ns run with the inputs held, in steps as long as the solver takes\n"
+         << ".tran 10p 2n 0 2n\n"
          << ".control\nset wr_vecnames\noption numdgt=10\nrun\nwrdata " << data << vectors << "\n.endc\n.end\n";
     return deck.str();
 }
@@ -473,6 +475,25 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
                 for (std::size_t s = 0; s < results[c].arcs[a].arc.states.size(); ++s) screens.push_back({c, a, s, {}, {}});
     std::vector<Task> tasks;
     std::set<fs::path> folders;
+
+    // LEAKAGE
+    // With the screening and ahead of it, so that a failure shows before the grid and the longest
+    // runs start first
+    for (auto& result : results) {
+        const fs::path folder = corner_folder / result.cell.name / "leakage";
+        tasks.push_back({corner.name + " " + result.cell.name + " leakage", [&, folder] {
+                             simulation::prepare_folder(folder, setup.pdk_root);
+                             write_text(folder / "leakage.sp", leakage_deck(result.cell, corner, "leakage.data"));
+                             simulation::run({folder, folder / "leakage.sp", {"leakage.data"}});
+                             const auto power = measure_leakage(folder / "leakage.data", result.cell, corner.vdd);
+                             if (!setup.keep) fs::remove(folder / "leakage.data");
+                             const auto states = input_states(result.cell);
+                             for (std::size_t s = 0; s < states.size(); ++s) result.leakage.emplace_back(states[s], power[s]);
+                         }});
+        ++count.leakage;
+    }
+
+    // SCREENING RUNS
     for (auto& screen : screens) {
         const Cell& cell = results[screen.cell].cell;
         const Arc& arc = results[screen.cell].arcs[screen.arc].arc;
@@ -495,21 +516,6 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
     }
     for (const auto& cell : cells) fs::remove_all(corner_folder / cell.name);
 
-    // LEAKAGE
-    // With the screening, so that a failure shows before the grid
-    for (auto& result : results) {
-        const fs::path folder = corner_folder / result.cell.name / "leakage";
-        tasks.push_back({corner.name + " " + result.cell.name + " leakage", [&, folder] {
-                             simulation::prepare_folder(folder, setup.pdk_root);
-                             write_text(folder / "leakage.sp", leakage_deck(result.cell, corner, "leakage.data"));
-                             simulation::run({folder, folder / "leakage.sp", {"leakage.data"}});
-                             const auto power = measure_leakage(folder / "leakage.data", result.cell, corner.vdd);
-                             if (!setup.keep) fs::remove(folder / "leakage.data");
-                             const auto states = input_states(result.cell);
-                             for (std::size_t s = 0; s < states.size(); ++s) result.leakage.emplace_back(states[s], power[s]);
-                         }});
-        ++count.leakage;
-    }
     run_all(tasks, setup.jobs);
 
     // Slowest state per output direction: the greater sum of the two delays, each over its arc's greatest
@@ -546,8 +552,14 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
         std::size_t cell, arc, state, slew;
         std::vector<Point> points;
     };
+    // Cells with the largest netlists first, so that the last runs of the pool are short ones
+    std::vector<std::size_t> order(results.size());
+    std::iota(order.begin(), order.end(), 0);
+    std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+        return fs::file_size(results[a].cell.netlist) > fs::file_size(results[b].cell.netlist);
+    });
     std::vector<GridRun> grid_runs;
-    for (std::size_t c = 0; c < results.size(); ++c)
+    for (const std::size_t c : order)
         for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
             std::set<std::size_t> states = {results[c].arcs[a].rise_state, results[c].arcs[a].fall_state};
             for (const auto state : states)
