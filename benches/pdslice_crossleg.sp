@@ -75,10 +75,15 @@ Xleg3 gate_p3 gate_n3 pad pull_up pull_down vdd vss pdslice_leg
 Cpad pad vss 1p
 
 * MEASUREMENTS
-* A slice whose side is disabled by its bit is held clear of both thresholds, so it takes no part in
-* the least pair. With no slice enabled on a side the crossings fail, and so do both dead times.
+* A side that its bit disables is held outside the rails, above VDD in a least and below VSS in a most,
+* so it crosses no threshold and is never the gate picked. With no slice enabled on a side the
+* crossings fail, and so do both dead times and that side's turn-on.
 Bgate_p_least gate_p_least 0 V=min(min(bit_p0 ? v(gate_p0) : 2*vdd, bit_p1 ? v(gate_p1) : 2*vdd),
 + min(bit_p2 ? v(gate_p2) : 2*vdd, bit_p3 ? v(gate_p3) : 2*vdd))
+Bgate_p_most gate_p_most 0 V=max(max(bit_p0 ? v(gate_p0) : -vdd, bit_p1 ? v(gate_p1) : -vdd),
++ max(bit_p2 ? v(gate_p2) : -vdd, bit_p3 ? v(gate_p3) : -vdd))
+Bgate_n_least gate_n_least 0 V=min(min(bit_n0 ? v(gate_n0) : 2*vdd, bit_n1 ? v(gate_n1) : 2*vdd),
++ min(bit_n2 ? v(gate_n2) : 2*vdd, bit_n3 ? v(gate_n3) : 2*vdd))
 Bgate_n_most gate_n_most 0 V=max(max(bit_n0 ? v(gate_n0) : -vdd, bit_n1 ? v(gate_n1) : -vdd),
 + max(bit_n2 ? v(gate_n2) : -vdd, bit_n3 ? v(gate_n3) : -vdd))
 * A step ceiling of 1 ps on the fast edge, which keeps the interpolated crossings well inside

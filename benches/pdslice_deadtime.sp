@@ -45,6 +45,8 @@ Cpad pad vss 1p
 * MEASUREMENTS
 * One slice, so its own gates are the least and the greatest enabled ones.
 Bgate_p_least gate_p_least 0 V=v(gate_p)
+Bgate_p_most gate_p_most 0 V=v(gate_p)
+Bgate_n_least gate_n_least 0 V=v(gate_n)
 Bgate_n_most gate_n_most 0 V=v(gate_n)
 * A step ceiling of 1 ps on the fast edge, which keeps the interpolated crossings well inside
 * 1 ps, and 10 ps on the 2.5 ns edge. Against 1 ps there, on four extracted slices at tt (codes
@@ -55,8 +57,6 @@ Bgate_n_most gate_n_most 0 V=v(gate_n)
 .include pdslice_measure.inc
 
 * DELAYS
-.meas tran data_fall_at WHEN v(data_in)='0.5*vdd' FALL=1
-.meas tran data_rise_at WHEN v(data_in)='0.5*vdd' RISE=1
 .meas tran gate_p_rise_at WHEN v(gate_p)='0.5*vdd' RISE=1 TD='fall_start'
 .meas tran gate_n_rise_at WHEN v(gate_n)='0.5*vdd' RISE=1 TD='fall_start'
 .meas tran gate_p_fall_at WHEN v(gate_p)='0.5*vdd' FALL=1 TD='rise_start'

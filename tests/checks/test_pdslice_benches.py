@@ -158,6 +158,7 @@ def figures(run, names):
 DEAD_TIMES = ["pullup_ps", "pulldown_ps"]
 DELAYS = ["delay_p_fall_ps", "delay_p_rise_ps", "delay_n_rise_ps", "delay_n_fall_ps"]
 CROWBAR = ["crowbar_fall_fc", "crowbar_rise_fc", "crowbar_fc"]
+TURN_ONS = ["turn_on_pullup_ps", "turn_on_pulldown_ps"]
 
 
 # HAND CALCULATIONS
@@ -174,6 +175,16 @@ def pulldown(slices, slew, enabled_p=None, enabled_n=None):
     enabled_p = range(len(slices)) if enabled_p is None else enabled_p
     enabled_n = range(len(slices)) if enabled_n is None else enabled_n
     return (min(slices[i].p_fall for i in enabled_p) - max(slices[j].n_fall for j in enabled_n) - slew) / PS
+
+
+def turn_on_pullup(slices, enabled_p=None):
+    enabled_p = range(len(slices)) if enabled_p is None else enabled_p
+    return max(slices[i].p_fall for i in enabled_p) / PS
+
+
+def turn_on_pulldown(slices, enabled_n=None):
+    enabled_n = range(len(slices)) if enabled_n is None else enabled_n
+    return max(slices[j].n_rise for j in enabled_n) / PS
 
 
 def overlap_charge(overlap, slew, turning_on=1, turning_off=1):
@@ -248,8 +259,30 @@ def test_gate_loads_through_one_kilohm(tmp_path):
 def test_gate_that_never_moves_gives_no_dead_time(tmp_path):
     run = run_deadtime(tmp_path, "worker", Slice(30 * PS, 140 * PS, 110 * PS, 50 * PS, stuck_n=True))
     assert not run.errors, "\n".join(run.errors)
-    for name in DEAD_TIMES + ["delay_n_rise_ps", "delay_n_fall_ps"]:
+    for name in DEAD_TIMES + ["delay_n_rise_ps", "delay_n_fall_ps", "turn_on_pulldown_ps"]:
         assert name in run.failed and name not in run.values
+    assert run.values["turn_on_pullup_ps"] == ps(140)
+
+
+@pytest.mark.parametrize("slew", [FAST, SLOW], ids=["fast", "slow"])
+def test_turn_on_in_one_slice(tmp_path, slew):
+    # Unequal turn-ons, each side's the later one in turn, so a swapped edge or gate shows.
+    for name, (p_fall, n_rise) in {"p_later": (260, 180), "n_later": (170, 290)}.items():
+        timing = Slice(p_rise=30 * PS, p_fall=p_fall * PS, n_rise=n_rise * PS, n_fall=50 * PS)
+        found = figures(run_deadtime(tmp_path, f"{name}", timing, slew), TURN_ONS)
+        assert found["turn_on_pullup_ps"] == ps(p_fall)
+        assert found["turn_on_pulldown_ps"] == ps(n_rise)
+
+
+def test_turn_on_just_either_side_of_400_ps(tmp_path):
+    timing = Slice(p_rise=30 * PS, p_fall=399.75 * PS, n_rise=400.25 * PS, n_fall=50 * PS)
+    found = figures(run_deadtime(tmp_path, "worker", timing), TURN_ONS)
+    assert found["turn_on_pullup_ps"] == pytest.approx(399.75, abs=0.1)
+    assert found["turn_on_pulldown_ps"] == pytest.approx(400.25, abs=0.1)
+    timing = dataclasses.replace(timing, p_fall=400.25 * PS, n_rise=399.75 * PS)
+    found = figures(run_deadtime(tmp_path, "worker_2", timing), TURN_ONS)
+    assert found["turn_on_pullup_ps"] == pytest.approx(400.25, abs=0.1)
+    assert found["turn_on_pulldown_ps"] == pytest.approx(399.75, abs=0.1)
 
 
 @pytest.mark.parametrize("fall_overlap, rise_overlap", [(12, 8), (8, 12)], ids=["fall_larger", "rise_larger"])
@@ -293,7 +326,7 @@ def test_deadtime_refuses_bad_conditions(tmp_path, params):
     timing = Slice(30 * PS, 140 * PS, 110 * PS, 50 * PS)
     run = simulate(tmp_path / "worker", deck_text(DEADTIME, params, [timing]))
     assert run.errors
-    assert not set(DEAD_TIMES + CROWBAR) & set(run.values)
+    assert not set(DEAD_TIMES + CROWBAR + TURN_ONS) & set(run.values)
 
 
 # CROSS-LEG BENCH
@@ -362,7 +395,48 @@ def test_crossleg_refuses_bad_codes(tmp_path, codes):
     params = {"vdd": VDD, "data_slew": "18.6p"} | ({} if codes is None else {"codes": codes})
     run = simulate(tmp_path / "worker", deck_text(CROSSLEG, params, least_pair_last()))
     assert run.errors
-    assert not set(DEAD_TIMES + CROWBAR) & set(run.values)
+    assert not set(DEAD_TIMES + CROWBAR + TURN_ONS) & set(run.values)
+
+
+def last_on_in_slice_0():
+    # Slice 0 has the last GATE_P to fall and the last GATE_N to rise, each by 10 ps or more.
+    p_fall, n_rise = [230, 150, 210, 180], [260, 240, 200, 220]
+    return [Slice(40 * PS, p_fall[k] * PS, n_rise[k] * PS, 50 * PS) for k in range(4)]
+
+
+@pytest.mark.parametrize("order", ["last_in_slice_0", "last_in_slice_3"])
+def test_turn_on_waits_for_the_last_gate(tmp_path, order):
+    slices = last_on_in_slice_0()
+    if order == "last_in_slice_3":
+        slices = slices[::-1]
+    found = figures(run_crossleg(tmp_path, "worker", slices, 255), TURN_ONS)
+    assert (turn_on_pullup(slices), turn_on_pulldown(slices)) == pytest.approx((230, 260))
+    assert found["turn_on_pullup_ps"] == ps(230)
+    assert found["turn_on_pulldown_ps"] == ps(260)
+
+
+def test_disabled_last_gate_takes_no_part_in_turn_on(tmp_path):
+    # Slice 2 turns on last on both sides but CAL_PCODE 1011 and CAL_NCODE 1011 disable it, and it
+    # moves anyway, so only the decoded bits can leave it out.
+    slices = last_on_in_slice_0()
+    slices[2] = Slice(40 * PS, 330 * PS, 350 * PS, 50 * PS, obeys_bits=False)
+    found = figures(run_crossleg(tmp_path, "worker", slices, 0b1011 * 16 + 0b1011), TURN_ONS)
+    assert (turn_on_pullup(slices, [0, 1, 3]), turn_on_pulldown(slices, [0, 1, 3])) == pytest.approx((230, 260))
+    assert found["turn_on_pullup_ps"] == ps(230)
+    assert found["turn_on_pulldown_ps"] == ps(260)
+
+
+@pytest.mark.parametrize("codes, missing, present, expected", [
+    (0x0F, "turn_on_pullup_ps", "turn_on_pulldown_ps", 260),
+    (0xF0, "turn_on_pulldown_ps", "turn_on_pullup_ps", 230),
+], ids=["no_pull_up", "no_pull_down"])
+def test_no_leg_on_a_side_gives_no_turn_on(tmp_path, codes, missing, present, expected):
+    # The gates move whatever their bits say, so a disabled side that was measured would print a value.
+    slices = [dataclasses.replace(timing, obeys_bits=False) for timing in last_on_in_slice_0()]
+    run = run_crossleg(tmp_path, "worker", slices, codes)
+    assert not run.errors, "\n".join(run.errors)
+    assert missing in run.failed and missing not in run.values
+    assert run.values[present] == ps(expected)
 
 
 def test_slice_0_carries_the_largest_loads(tmp_path):
@@ -396,8 +470,9 @@ def test_crowbar_sums_the_legs(tmp_path):
 ], ids=["deadtime", "crossleg"])
 def test_deck_runs_on_the_kit(tmp_path, deck, params):
     text = deck_text(deck, params, cells=f".include {STAND_IN}")
-    found = figures(simulate(tmp_path / "worker", text), DEAD_TIMES + CROWBAR + DELAYS * (deck == DEADTIME))
+    found = figures(simulate(tmp_path / "worker", text), DEAD_TIMES + CROWBAR + TURN_ONS + DELAYS * (deck == DEADTIME))
     assert all(math.isfinite(value) for value in found.values())
+    assert all(found[name] > 0 for name in TURN_ONS)
     assert 0 < found["crowbar_fc"] < 1
     if deck == DEADTIME:
         assert found["pullup_ps"] > 5 and found["pulldown_ps"] > 5
