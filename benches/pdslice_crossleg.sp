@@ -9,7 +9,9 @@ Pre-driver slices on one pad: four ag_pdslice_2 and their leg replicas, DATA_IN 
 * infinite, so ngspice refuses the ramp instead of running a step or a wrong set of legs.
 .param codes_valid='codes >= 0 && codes <= 255 && codes == floor(codes)'
 .param edge='(data_slew > 0 && codes_valid) ? data_slew/0.6 : 1/0'
-.param fall_start=1n hold=4n
+* hold is the time after each edge for every gate to settle. At slow_1p08V_125C the last one, slice 0's
+* GATE_N on the fast falling edge, is within 3 % of VDD 2.0 ns after the edge starts.
+.param fall_start=1n hold=2.5n
 .param rise_start='fall_start+edge+hold'
 .param stop='rise_start+edge+hold'
 
@@ -86,12 +88,17 @@ Bgate_n_least gate_n_least 0 V=min(min(bit_n0 ? v(gate_n0) : 2*vdd, bit_n1 ? v(g
 + min(bit_n2 ? v(gate_n2) : 2*vdd, bit_n3 ? v(gate_n3) : 2*vdd))
 Bgate_n_most gate_n_most 0 V=max(max(bit_n0 ? v(gate_n0) : -vdd, bit_n1 ? v(gate_n1) : -vdd),
 + max(bit_n2 ? v(gate_n2) : -vdd, bit_n3 ? v(gate_n3) : -vdd))
-* A step ceiling of 1 ps on the fast edge, which keeps the interpolated crossings well inside
-* 1 ps, and 10 ps on the 2.5 ns edge. Against 1 ps there, on four extracted slices at tt (codes
-* 24), the dead times moved by less than 0.1 ps and the crowbar charge by 6 %, in a tenth of the
-* time.
-.param ceiling='min(10p, max(1p, data_slew/100))'
-.tran 0.5p {stop} 0 {ceiling}
+
+* TIME STEP
+* No step ceiling. The ramp's corners are breakpoints, and with these tolerances every crossing came
+* within 0.5 ps of a 1 ps ceiling at typ_1p20V_25C (doc/pdslice.md). TSTEP is a fiftieth of the run,
+* so ngspice's default maximum step adds no ceiling of its own. Gear integration, because on steps this long the
+* trapezoidal rule leaves the sense sources a current that alternates in sign from step to step (the
+* replicas' gates sit on ideal copies of the slice's gates), and the crowbar measure rectifies it into
+* femtocoulombs. The direct operating-point iteration failed in every run of these decks, so noopiter
+* goes straight to gmin stepping.
+.option method=gear reltol=1e-4 chgtol=1e-17 noopiter
+.tran {stop/50} {stop}
 .include pdslice_measure.inc
 
 .end

@@ -7,7 +7,9 @@ Pre-driver slice dead time: one ag_pdslice_2 in drive mode and its leg replica, 
 * edge runs from rail to rail in data_slew/0.6. A data_slew of zero or less makes the edge infinite,
 * so ngspice refuses the ramp instead of running a step.
 .param edge='data_slew > 0 ? data_slew/0.6 : 1/0'
-.param fall_start=1n hold=4n
+* hold is the time after each edge for both gates to settle. At slow_1p08V_125C the later one, GATE_N
+* on the fast falling edge, is within 3 % of VDD 1.9 ns after the edge starts.
+.param fall_start=1n hold=2.5n
 .param rise_start='fall_start+edge+hold'
 .param stop='rise_start+edge+hold'
 
@@ -48,12 +50,19 @@ Bgate_p_least gate_p_least 0 V=v(gate_p)
 Bgate_p_most gate_p_most 0 V=v(gate_p)
 Bgate_n_least gate_n_least 0 V=v(gate_n)
 Bgate_n_most gate_n_most 0 V=v(gate_n)
-* A step ceiling of 1 ps on the fast edge, which keeps the interpolated crossings well inside
-* 1 ps, and 10 ps on the 2.5 ns edge. Against 1 ps there, on four extracted slices at tt (codes
-* 24), the dead times moved by less than 0.1 ps and the crowbar charge by 6 %, in a tenth of the
-* time.
-.param ceiling='min(10p, max(1p, data_slew/100))'
-.tran 0.5p {stop} 0 {ceiling}
+
+* TIME STEP
+* No step ceiling. The ramp's corners are breakpoints, and with these tolerances every crossing came
+* within 0.5 ps of a 1 ps ceiling at typ_1p20V_25C (doc/pdslice.md). TSTEP is a fiftieth of the run,
+* so ngspice's default maximum step adds no ceiling of its own. Gear integration, because on steps this long the
+* trapezoidal rule leaves the sense sources a current that alternates in sign from step to step (the
+* replicas' gates sit on ideal copies of the slice's gates), and the crowbar measure rectifies it into
+* femtocoulombs. The direct operating-point iteration failed in every run of these decks, so noopiter
+* goes straight to gmin stepping.
+* On the 2.5 ns edge the turn-off comes from an input stage that DATA_IN moves slowly, and its delay
+* was 0.8 ps early at the default trtol. One slice is cheap, so trtol is 1 on both edges.
+.option method=gear reltol=1e-4 chgtol=1e-17 trtol=1 noopiter
+.tran {stop/50} {stop}
 .include pdslice_measure.inc
 
 * DELAYS

@@ -269,7 +269,7 @@ def test_turn_on_in_one_slice(tmp_path, slew):
     # Unequal turn-ons, each side's the later one in turn, so a swapped edge or gate shows.
     for name, (p_fall, n_rise) in {"p_later": (260, 180), "n_later": (170, 290)}.items():
         timing = Slice(p_rise=30 * PS, p_fall=p_fall * PS, n_rise=n_rise * PS, n_fall=50 * PS)
-        found = figures(run_deadtime(tmp_path, f"{name}", timing, slew), TURN_ONS)
+        found = figures(run_deadtime(tmp_path, name, timing, slew), TURN_ONS)
         assert found["turn_on_pullup_ps"] == ps(p_fall)
         assert found["turn_on_pulldown_ps"] == ps(n_rise)
 
@@ -303,7 +303,7 @@ def test_crowbar_just_either_side_of_overlap(tmp_path, overlap):
     timing = Slice(p_rise=60 * PS, p_fall=50 * PS, n_rise=(60 - overlap) * PS, n_fall=40 * PS)
     found = figures(run_deadtime(tmp_path, "worker", timing), CROWBAR)
     expected = overlap_charge(overlap * PS, FAST) if overlap > 0 else 0
-    # The 1 ps time step leaves about 0.01 fC at the triangle's corners, 3 % of this small one.
+    # 0.02 fC allows for the straight lines that the measure draws across the triangle's corners.
     assert found["crowbar_fall_fc"] == pytest.approx(expected, abs=0.02 if overlap > 0 else 1e-6)
     assert found["crowbar_rise_fc"] == pytest.approx(0, abs=1e-6)
 

@@ -67,6 +67,84 @@ A slice cannot see the other slices' gates, because its ports are fixed by the s
 
 In termination (ODT_EN high) p_force and n_force_b drive both outputs directly and the interlock does not apply. The feedback terms change nothing in steady state: tests/unit/test_cells.cpp (`slice_settles_to_its_functions`) settles every stage at switch level for all 32 input vectors and compares the outputs with the functions above.
 
+## Benches
+
+Two testbenches judge the slice in drive mode. benches/pdslice_deadtime.sp holds one slice with 40 fF on GATE_P and 16 fF on GATE_N and a leg replica. benches/pdslice_crossleg.sp holds four slices on one pad, takes the code pair as `codes` (CAL_PCODE times 16 plus CAL_NCODE) and decodes the bits itself. Both run DATA_IN falling and then rising, and the measurements they share are in benches/pdslice_measure.inc.
+
+| figure | DATA_IN edge | from | to |
+|---|---|---|---|
+| pullup_ps | falling | the last enabled GATE_P above 80 % of VDD | the first enabled GATE_N above 20 % |
+| pulldown_ps | rising | the last enabled GATE_N below 20 % | the first enabled GATE_P below 80 % |
+| turn_on_pullup_ps | rising | DATA_IN at 50 % | the last enabled GATE_P below 50 % |
+| turn_on_pulldown_ps | falling | DATA_IN at 50 % | the last enabled GATE_N above 50 % |
+| crowbar_fc | both | charge through both sides of the legs at once, the larger edge | |
+
+The decks build four helper nodes from the enabled gates: the lowest and the highest GATE_P, and the lowest and the highest GATE_N. A side that its calibration bit disables is held outside the rails (above VDD in a lowest, below VSS in a highest), so it is never picked. With no enabled gate on a side its crossings never happen, so the dead times and that side's turn-on fail and print no value. tests/checks/test_pdslice_benches.py checks every figure on ideal slices against hand calculations, the turn-ons with the last gate in slice 0 and in slice 3, with a disabled slice that turns on last, and at codes 0x0F and 0xF0.
+
+### Time step and windows
+
+The decks have no step ceiling. ngspice puts a breakpoint at each corner of the DATA_IN ramp and sizes every other step by its error estimate, with reltol = 1e-4 and chgtol = 1e-17. The single-slice deck also sets trtol = 1, because its turn-off delays on the 2.5 ns edge came out 0.8 ps early at the default. The decks integrate with Gear's method. On long steps the trapezoidal rule leaves the sense sources of the leg replicas a current that alternates in sign from step to step, because the replicas' gates sit on ideal copies of the slice's gates, and the crowbar measure rectifies it. A trapezoidal run of the cross-leg deck at tt (code 24, 18.6 ps edge, no ceiling) gave 5.4 fC where the 1 ps ceiling gave 0.099 fC.
+
+A current that no capacitor carries can bend unseen between two long steps. The ideal slices of the pytest checks turn their legs on and off linearly, and without help the crowbar integral missed their hand-calculated triangles by up to 9 %, and two of them (a 4 ps overlap, and a 100 ps overlap on the 2.5 ns edge) entirely. The legs' currents and the crowbar current therefore also drive a 1 ps RC node, whose charge makes ngspice shorten its steps wherever those currents bend. On the extracted slices it costs about a fifth more iterations (2652 against 2203 for the cross-leg deck at fast_1p32V_m40C, code 24, 2.5 ns edge) and moved no figure by more than 0.04 ps or 0.2 %.
+
+Each edge is followed by 2.5 ns (hold) before the next edge or the end of the run. We reran the decks' runs from the commands below with the gates written out and took, for each gate, the last time it was more than 3 % of VDD from its final rail.
+
+| run | last gate to settle | settled after the edge starts (ns) | left before the window ends (ns) | off its rail at the window's end |
+|---|---|---|---|---|
+| crossleg, slow_1p08V_125C, code 255, 18.6 ps | slice 0 GATE_N, rising | 2.03 | 0.50 | 0.34 % |
+| crossleg, slow_1p08V_125C, code 255, 2.5 ns | slice 0 GATE_N, rising | 4.91 (the edge takes 4.18) | 1.77 | 0.02 % |
+| deadtime, slow_1p08V_125C, 18.6 ps | GATE_N, rising | 1.90 | 0.63 | 0.13 % |
+| deadtime, slow_1p08V_125C, 2.5 ns | GATE_N, rising | 4.75 | 1.93 | 0.02 % |
+| crossleg, typ_1p20V_25C, code 255, 18.6 ps, nominal and 3 mismatch samples | slice 0 GATE_N, rising | 1.32 to 1.33 | 1.20 to 1.22 | 0.01 % |
+| crossleg, typ_1p20V_25C, code 255, 2.5 ns, nominal and 3 mismatch samples | slice 0 GATE_N, rising | 4.08 to 4.12 | 2.56 to 2.60 | 0.01 % |
+
+The runs were `signoff sim signoff/ag.toml crossleg --corner slow_1p08V_125C --at codes=255 --at data_slew=18.6p,2.5074n --samples 0 -j 1`, the same for deadtime without codes, and `signoff sim signoff/ag.toml crossleg --corner typ_1p20V_25C --at codes=255 --at data_slew=18.6p,2.5074n --samples 3 -j 2`. The crowbar integrals run from the start of one edge to the start of the next and from the second edge to the end of the run, so each still holds the whole of its edge's overlap. With a turn-on of at most 400 ps the hold can come down to about 1 ns.
+
+### Against a 1 ps ceiling
+
+We compared the decks with copies of themselves whose time-step section is the earlier `.tran 0.5p {stop} 0 1p` (trapezoidal rule, default tolerances, the same 2.5 ns hold), run through a scratch configuration that points the two benches at the copies. Both ran on the extracted slice at typ_1p20V_25C, the cross-leg deck at code 24, as `signoff sim CONFIG BENCH --corner typ_1p20V_25C [--at codes=24] --at data_slew=SLEW --samples 0 -j 1`.
+
+| deadtime figure | 18.6 ps, 1 ps ceiling | 18.6 ps, new | 2.5 ns, 1 ps ceiling | 2.5 ns, new |
+|---|---|---|---|---|
+| pullup_ps | 419.692 | 419.652 | 543.508 | 543.375 |
+| pulldown_ps | 377.272 | 377.252 | 400.622 | 400.602 |
+| turn_on_pullup_ps (delay_p_fall_ps) | 735.799 | 735.821 | 1422.580 | 1422.440 |
+| turn_on_pulldown_ps (delay_n_rise_ps) | 820.590 | 820.561 | 1482.490 | 1482.310 |
+| delay_p_rise_ps | 166.708 | 166.707 | 564.125 | 563.922 |
+| delay_n_fall_ps | 154.234 | 154.230 | 680.149 | 679.915 |
+| crowbar_fall_fc | 0.1090 | 0.1074 (−1.5 %) | 0.0965 | 0.0967 (+0.2 %) |
+| crowbar_rise_fc | 0.0429 | 0.0431 (+0.5 %) | 0.0437 | 0.0439 (+0.4 %) |
+
+| crossleg figure, code 24 | 18.6 ps, 1 ps ceiling | 18.6 ps, new | 2.5 ns, 1 ps ceiling | 2.5 ns, new |
+|---|---|---|---|---|
+| pullup_ps | 352.962 | 352.976 | 421.072 | 421.057 |
+| pulldown_ps | 401.502 | 401.621 | 452.453 | 452.502 |
+| turn_on_pullup_ps | 782.287 | 782.486 | 1501.920 | 1501.560 |
+| turn_on_pulldown_ps | 832.096 | 832.139 | 1497.270 | 1496.830 |
+| crowbar_fall_fc | 0.0958 | 0.0905 (−5.6 %) | 0.0768 | 0.0779 (+1.5 %) |
+| crowbar_rise_fc | 0.0215 | 0.0222 (+3.2 %) | 0.0253 | 0.0261 (+3.2 %) |
+
+Every dead time, turn-on and delay is within 0.44 ps of the 1 ps run. The largest differences are the cross-leg turn-ons on the 2.5 ns edge (−0.36 and −0.44 ps), which no row judges on that edge. Gear runs with the 1 ps ceiling and reltol = 1e-4 (the cross-leg deck on both edges, the single-slice deck on the 2.5 ns edge) agreed with the trapezoidal 1 ps runs within 0.08 ps, so the differences above come from the step length and not from the method. The crowbar charges, which are stretch rows, moved by 0.2 to 5.6 %.
+
+The shorter hold moves the second edge's figures a little, because the slice's internal nodes are not quite where 4 ns left them. At the 1 ps ceiling and typ_1p20V_25C the cross-leg turn-on of the pull-up (code 24, 18.6 ps) went from 782.62 to 782.29 ps, and the single slice's pull-down dead time from 377.15 to 377.27 ps and its turn-on of the pull-up from 735.99 to 735.80 ps.
+
+### Run time
+
+Each time below is ngspice's total elapsed time for one run, on a machine shared with other jobs, where repeats of one run differed by up to half. Before is the decks of commit b124a4a (1 ps ceiling on the 18.6 ps edge and 10 ps on the 2.5 ns edge, trapezoidal rule, 4 ns hold), run through a scratch configuration, and after is the decks as now. The fast_1p32V_m40C runs came from `signoff sim CONFIG crossleg --corner fast_1p32V_m40C --at codes=24 --at data_slew=18.6p,2.5074n --samples 2 -j 2`, and the typ_1p20V_25C runs from the commands of the comparison above.
+
+| run | before (s) | after (s) |
+|---|---|---|
+| deadtime, typ_1p20V_25C, 18.6 ps | 19.3 | 3.0 |
+| deadtime, typ_1p20V_25C, 2.5 ns | 3.8 | 3.7 |
+| crossleg, typ_1p20V_25C, code 24, 18.6 ps | 124.8 | 7.8 |
+| crossleg, typ_1p20V_25C, code 24, 2.5 ns | 25.4 | 8.2 |
+| crossleg, fast_1p32V_m40C, code 24, 18.6 ps, nominal | 98.6 | 10.9 |
+| crossleg, fast_1p32V_m40C, code 24, 18.6 ps, mismatch sample 1 | 87.5 | 12.1 |
+| crossleg, fast_1p32V_m40C, code 24, 2.5 ns, nominal | 21.2 | 15.2 |
+| crossleg, fast_1p32V_m40C, code 24, 2.5 ns, mismatch sample 1 | 18.4 | 13.4 |
+
+A cross-leg run now takes about 2,200 to 2,700 Newton iterations at 3 to 5 ms each, nearly all of it spent evaluating the 384 transistors, so the 2.5 ns edge gained little. About 8 to 15 s a run is still above the few seconds that the CI budget for the spec rows assumes.
+
 ## Results on the extracted slice
 
 Every locked row holds on the extracted slice at the start-point sizing. `signoff run signoff/ag.toml` extracts the drawn slice with Magic (capacitance only) and runs both benches at the three corners, with the mismatch rows at typ. The figures below come from `signoff sim signoff/ag.toml deadtime crossleg --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --samples 0 -j 8` on the same extraction, whose dead times equal those of that run. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
