@@ -8,7 +8,9 @@
 - The header follows the kit's Liberty: units, 50 % delay thresholds, 20 to 80 % slews, and the corner's nominal voltage, temperature and operating conditions. The 7 × 7 templates take the kit's slew index and its load index times the cell's drive.
 - Each arc is an output and an input with every state of the other inputs in which the output follows it, unate as the function says. The input is a straight ramp whose 0 to 100 % time is the slew over 0.6. It rises, then falls, so one run gives both output edges.
 - An arc with more than one side state has each state screened at the least slew and load and at the greatest. The state with the greater sum of the two delays, each over its arc's largest, is the slowest; it is chosen for each output direction. Only that state is run over the grid, one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter. Timing groups have no `when`, because signoff then compares with the slowest side state.
-- Pin capacitance is the charge into the pin over the swing, at the middle slew and load. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
+- Pin capacitance is the charge into the pin over the swing, at the middle slew and load. The edge's window covers 98 % of a rising swing and 99 % of a falling one, so the charge is scaled to the whole swing. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
+- The time step follows ngspice's truncation error estimate at a tenth of its default relative tolerance and a hundredth of its charge tolerance (`reltol=1e-4 chgtol=1e-16`, Gear integration), with no step ceiling. The ramp's corners are breakpoints, so the steps are short while the copies switch and long once they have settled, and a long settling window costs little.
+- The charges come from integrators in the deck: each copy's VDD current and input current drive a current-controlled source into 1 pF, so the node reads the charge in pC. ngspice integrates them with the circuit, so they stay exact over long steps. A trapezoid over the sampled currents does not: on ag_nor3_4's arc from C at 1263 ps and 1.2 pF it lost 0.008 pJ of the 1.756 pJ drawn, which is a third of the 0.028 pJ of internal energy left after the load's CV².
 - A missing or garbled netlist, an ngspice error and a measurement that cannot be taken stop the run with the name of the run.
 
 ## The slice
@@ -22,16 +24,40 @@ ag_pdslice_2's two outputs are coupled by the interlock (GATE_N's rise waits for
 
 ## Counts and time
 
-For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. The slice adds 80 screening runs (40 side states), 84 grid runs at typ and fast and 91 at slow (its GATE_N arc from DATA_IN has a different slowest state for each edge there) and one leakage run of 32 copies. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner (with 6 ns it did not reach 80 % there). A run whose measurement fails runs again with that settling time doubled, at most twice: at the slow corner 13 of the slice's runs needed it (GATE_P rising from BIT_CAL_P through the two minimum devices that hold it, and GATE_N from DATA_IN with BIT_CAL_P low, where GATE_N waits for the replica alone).
+For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. The slice adds 80 screening runs (40 side states), 84 grid runs at typ and fast and 91 at slow (its GATE_N arc from DATA_IN has a different slowest state for each edge there) and one leakage run of 32 copies. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner. With no step ceiling the settled part of a window costs a few steps, so the window stays that long. A run whose measurement fails runs again with the settling time doubled, at most twice. The leakage runs start first and the grid runs of the largest netlists next, so that the pool of runs ends on short ones.
 
 | run | simulations | wall time |
 |---|---|---|
-| typ_1p20V_25C, `taskset -c 0,1 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 --root . --jobs 2` (earlier build, same decks) | 100 | 347 s |
-| typ_1p20V_25C, `taskset -c 0,1 aglo characterise ag_pdslice_2 --root . --corner typ_1p20V_25C --jobs 2 --extracted build/extracted` | 165 | 593 s |
-| slow and fast, `taskset -c 0,1 aglo characterise ag_pdslice_2 --root . --corner slow_1p08V_125C,fast_1p32V_m40C --jobs 2 --extracted build/extracted` | 172 and 165 (13 run again at slow) | 873 s and 673 s |
-| all five cells at the three corners, `taskset -c 2-7 aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 ag_pdslice_2 --root . --jobs 6 --extracted build/extracted`, beside the two-core run above | 802 (13 run again) | 1553 s |
+| before: five cells at three corners, 5 ps step ceiling, `taskset -c 0,1 ... --jobs 2`, summed from the runs of the previous version of this page | 802 | about 53 min |
+| now: `taskset -c 0,1 build/cmake/aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 ag_pdslice_2 --root . --jobs 2 --extracted build/extracted`, typ_1p20V_25C, at 83e9f21 | 265 | 716 s |
+| the same run, slow_1p08V_125C and fast_1p32V_m40C | 272 (13 run again) and 265 | 818 s and 675 s, 2209 s (37 min) for the three corners |
 
-On two cores the slice takes 2139 s (36 min) for the three corners and the four logic cells about 17 min, 53 min together. Scaled to the plan's eleven cells (the slice and ten logic cells at about 4.3 min each) that is about 79 min against the plan's 15 min, so the figure stands in signoff/pending (brief:study:characterise) with a proposal.
+A grid run of the logic cells now takes 3 to 5 s, against about 13 s with the 5 ps ceiling. The slice gains less. One of its grid runs evaluates seven slices of 94 transistors each, and at the accuracy below ngspice still needs 400 to 600 time points with about three iterations each, at about 10 ms per iteration, nearly all of it in the PSP model. Its 84 grid runs take about three quarters of each corner. So the five cells stay above the 10 minutes on two cores that the CI budget allows, and brief:study:characterise gives the time and the means left.
+
+## Against the Liberty before it
+
+`aglo compare-liberty lib/ag_CORNER.lib build/views/lib/ag_CORNER.lib` compares the new Liberty with the one that the 5 ps ceiling wrote. Of the 6,000 entries of each corner these lie outside 1 % (or 0.5 ps for times):
+
+| kind | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C | largest difference, new minus before |
+|---|---|---|---|---|
+| cell_rise, cell_fall | 6 | 0 | 7 | -4.5 ps (-2.0 %), typ, ag_a21oi_4 from B1, cell_fall, 2507 ps, least load |
+| rise_transition, fall_transition | 53 | 24 | 140 | -13.3 ps (-8.0 %), fast, ag_pdslice_2 GATE_P from GLOBAL_EN, fall_transition, 2507 ps, least load |
+| rise_power, fall_power | 377 | 378 | 303 | -15 % of 0.067 pJ, typ, ag_pdslice_2 GATE_N from BIT_CAL_N, rise_power; fall_power entries of a few fJ, some of them negative before |
+| capacitance | 35 | 35 | 34 | -11.9 %, typ, ag_pdslice_2 BIT_CAL_N; +1.5 to +2.0 % on every other pin |
+| leakage | 0 | 0 | 0 | 0.001 % |
+
+The dls_CORNER.lib files hold the slice's entries of the same tables. Most time entries outside the limits lie at the two slowest slews, where the earlier decks set their ceiling to a fiftieth of the slew (25 and 50 ps): 45 of 59 at typ and 98 of 147 at fast lie at 2.5 ns. There the new entries are the nearer ones at typ (below). The others, 14 at typ, 22 at slow and 49 at fast, are delays and transitions at the faster slews, most of them at the least load, which moved by 0.5 to 4.4 ps and 1.0 to 6.3 % (the 6.3 % is 0.6 ps of a 9.7 ps transition). In the two of them that we reran the earlier entry is the nearer. On ag_nand3_4 from A at 329 ps and the least load, a run with a 0.5 ps ceiling gives a falling transition of 85.43 ps, the new steps 86.70 ps and the 5 ps ceiling 85.73 ps. On ag_pdslice_2's GATE_N from BIT_CAL_N at 329 ps and the greatest load, a 1 ps ceiling gives a rising transition of 417.40 ps, the new steps 421.74 ps and the 5 ps ceiling 417.38 ps. So the new steps leave transitions up to about 1 % long, inside the 5 % or 2 ps to which `signoff` holds the tables. A tighter trtol would cut that at some cost in time, and was not tried on the whole library. Every energy outside the limits is an internal energy left after the load's CV², where the trapezoid over the samples lost or gained a part of the total. The capacitance moved by the whole-swing scaling on every pin, and on the slice's static pins also by the trapezoid. We reran the worst entry of each kind from the same deck with a 1 or 2 ps step ceiling and the same tolerances and integrators, and took the figures with the same definitions (a script outside the repository that was not kept). The new entries agree with those runs and the earlier ones do not:
+
+| entry | before | now | 1 or 2 ps ceiling |
+|---|---|---|---|
+| ag_a21oi_4 from B1, cell_fall, 2507 ps, least load | 222.94 ps | 218.40 ps | 218.43 ps |
+| ag_pdslice_2 GATE_P from GLOBAL_EN, fall_transition, 2507 ps, least load | 225.91 ps | 217.46 ps | 216.35 ps |
+| ag_pdslice_2 GATE_N from GLOBAL_EN, rise_transition, 2507 ps, fourth load | 298.05 ps | 291.89 ps | 291.27 ps |
+| ag_pdslice_2 GATE_N from BIT_CAL_N, rise_power, 2507 ps, greatest load | 0.0669 pJ | 0.0570 pJ | 0.0569 pJ |
+| ag_pdslice_2 BIT_CAL_N, rise_capacitance | 5.470 fF | 4.816 fF | 4.816 fF |
+| ag_nor3_4 from B, fall_power, 18.6 ps, least load | -0.103 fJ | 0.049 fJ | 0.034 fJ |
+
+The last entry is an energy of a few hundredths of a fJ, where no step length gives 1 %. The Liberty in lib/ is the new one, and `signoff run signoff/ag.toml` judges it (liberty, arcs).
 
 ## Comparing Liberty files
 
