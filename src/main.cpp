@@ -9,6 +9,7 @@
 #include "score/score.hpp"
 #include "simulation/simulation.hpp"
 #include "study/study.hpp"
+#include "text/text.hpp"
 #include "views/views.hpp"
 
 #include <algorithm>
@@ -183,12 +184,7 @@ std::vector<std::string> split_list(const std::string& text) {
 
 double volts(const std::string& text) {
     std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
+    const double value = text::leading_number(text, used);
     if (used == 0 || used != text.size()) throw std::runtime_error("--vdd: " + text + " is not a number");
     return value;
 }

@@ -83,12 +83,7 @@ private:
         if (found == content_.units.end()) throw LibertyError(content_.file + ": no time_unit");
         const std::string& text = found->second;
         std::size_t used = 0;
-        double count = 0;
-        try {
-            count = std::stod(text, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
+        const double count = text::leading_number(text, used);
         const std::string unit = text.substr(used);
         const std::map<std::string, double> scales = {{"s", 1}, {"ms", 1e-3}, {"us", 1e-6}, {"ns", 1e-9}, {"ps", 1e-12}};
         const auto scale = scales.find(unit);
@@ -99,12 +94,7 @@ private:
 
     double number(const std::string& text, int line, const std::string& where) const {
         std::size_t used = 0;
-        double value = 0;
-        try {
-            value = std::stod(text, &used);
-        } catch (const std::exception&) {
-            used = 0;
-        }
+        const double value = text::leading_number(text, used);
         const bool blank_after = text.find_first_not_of(" \t\r\n", used) == std::string::npos;
         if (used == 0 || !blank_after || !std::isfinite(value))
             fail(line, where + ": '" + text + "' is not a number");

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cctype>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
@@ -28,6 +29,17 @@ inline std::string number(double value) {
     text.precision(6);
     text << value;
     return text.str();
+}
+
+// The number at the start of `text`; `used` is how many characters it took, 0 where there is none
+inline double leading_number(const std::string& text, std::size_t& used) {
+    used = 0;
+    try {
+        return std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+        return 0;
+    }
 }
 
 inline std::vector<std::string> words(const std::string& line) {
