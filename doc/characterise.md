@@ -46,9 +46,9 @@ A grid run of the logic cells now takes 3 to 5 s, against about 13 s with the 5 
 | capacitance | 35 | 35 | 34 | -11.9 %, typ, ag_pdslice_2 BIT_CAL_N; +1.5 to +2.0 % on every other pin |
 | leakage | 0 | 0 | 0 | 0.001 % |
 
-The dls_CORNER.lib files hold the slice's entries of the same tables. Most time entries outside the limits lie at the two slowest slews, where the earlier decks set their ceiling to a fiftieth of the slew (25 and 50 ps): 45 of 59 at typ and 98 of 147 at fast lie at 2.5 ns. There the new entries are the nearer ones at typ (below). The others, 14 at typ, 22 at slow and 49 at fast, are delays and transitions at the faster slews, most of them at the least load, which moved by 0.5 to 4.4 ps and 1.0 to 6.3 % (the 6.3 % is 0.6 ps of a 9.7 ps transition). In the two of them that we reran the earlier entry is the nearer. On ag_nand3_4 from A at 329 ps and the least load, a run with a 0.5 ps ceiling gives a falling transition of 85.43 ps, the new steps 86.70 ps and the 5 ps ceiling 85.73 ps. On ag_pdslice_2's GATE_N from BIT_CAL_N at 329 ps and the greatest load, a 1 ps ceiling gives a rising transition of 417.40 ps, the new steps 421.74 ps and the 5 ps ceiling 417.38 ps. So the new steps leave transitions up to about 1 % long, inside the 5 % or 2 ps to which `signoff` holds the tables. A tighter trtol would cut that at some cost in time, and was not tried on the whole library. Every energy outside the limits is an internal energy left after the load's CV², where the trapezoid over the samples lost or gained a part of the total. The capacitance moved by the whole-swing scaling on every pin, and on the slice's static pins also by the trapezoid. We reran the worst entry of each kind from the same deck with a 1 or 2 ps step ceiling and the same tolerances and integrators, and took the figures with the same definitions (a script outside the repository that was not kept). The new entries agree with those runs and the earlier ones do not:
+The dls_CORNER.lib files hold the slice's entries of the same tables. Most time entries outside the limits lie at the two slowest slews, where the earlier decks set their ceiling to a fiftieth of the slew (25 and 50 ps): 45 of 59 at typ and 98 of 147 at fast lie at 2.5 ns. There the new entries are the nearer ones in every case we reran (below). The others, 14 at typ, 22 at slow and 49 at fast, are delays and transitions at the faster slews, most of them at the least load, which moved by 0.5 to 4.4 ps and 1.0 to 6.3 % (the 6.3 % is 0.6 ps of a 9.7 ps transition). In the two of them that we reran the earlier entry is the nearer. On ag_nand3_4 from A at 329 ps and the least load, a run with a 0.5 ps ceiling gives a falling transition of 85.43 ps, the new steps 86.70 ps and the 5 ps ceiling 85.73 ps. On ag_pdslice_2's GATE_N from BIT_CAL_N at 329 ps and the greatest load, a 1 ps ceiling gives a rising transition of 417.40 ps, the new steps 421.74 ps and the 5 ps ceiling 417.38 ps. So the new steps leave transitions up to about 1 % long, inside the 5 % or 2 ps to which `signoff` holds the tables. A tighter trtol would cut that at some cost in time, and was not tried on the whole library. Every energy outside the limits is an internal energy left after the load's CV², where the trapezoid over the samples lost or gained a part of the total. The capacitance moved by the whole-swing scaling on every pin, and on the slice's static pins also by the trapezoid. We reran the worst entry of each kind from the same deck with a 1 or 2 ps step ceiling and the same tolerances and integrators, and took the figures with the same definitions (a script outside the repository that was not kept). The new entries agree with those runs and the earlier ones do not:
 
-| entry | before | now | 1 or 2 ps ceiling |
+| entry, at typ_1p20V_25C unless named | before | now | 1 or 2 ps ceiling |
 |---|---|---|---|
 | ag_a21oi_4 from B1, cell_fall, 2507 ps, least load | 222.94 ps | 218.40 ps | 218.43 ps |
 | ag_pdslice_2 GATE_P from GLOBAL_EN, fall_transition, 2507 ps, least load | 225.91 ps | 217.46 ps | 216.35 ps |
@@ -56,6 +56,7 @@ The dls_CORNER.lib files hold the slice's entries of the same tables. Most time 
 | ag_pdslice_2 GATE_N from BIT_CAL_N, rise_power, 2507 ps, greatest load | 0.0669 pJ | 0.0570 pJ | 0.0569 pJ |
 | ag_pdslice_2 BIT_CAL_N, rise_capacitance | 5.470 fF | 4.816 fF | 4.816 fF |
 | ag_nor3_4 from B, fall_power, 18.6 ps, least load | -0.103 fJ | 0.049 fJ | 0.034 fJ |
+| ag_nand3_4 from B, cell_rise, 2507 ps, least load, fast_1p32V_m40C | 74.33 ps | 75.76 ps | 76.34 ps |
 
 The last entry is an energy of a few hundredths of a fJ, where no step length gives 1 %. The Liberty in lib/ is the new one, and `signoff run signoff/ag.toml` judges it (liberty, arcs).
 
