@@ -9,9 +9,11 @@ Pre-driver slices on one pad: four ag_pdslice_2 and their leg replicas, DATA_IN 
 * infinite, so ngspice refuses the ramp instead of running a step or a wrong set of legs.
 .param codes_valid='codes >= 0 && codes <= 255 && codes == floor(codes)'
 .param edge='(data_slew > 0 && codes_valid) ? data_slew/0.6 : 1/0'
-* hold is the time after each edge for every gate to settle. At slow_1p08V_125C the last one, slice 0's
-* GATE_N on the fast falling edge, is within 3 % of VDD 2.0 ns after the edge starts.
-.param fall_start=1n hold=2.5n
+* hold is the time after each edge for the gates and the pad to settle. At slow_1p08V_125C slice 0's
+* GATE_N is within 3 % of VDD 2.0 ns after the fast falling edge starts, and the pad comes last. A pad
+* that still moves when the next edge starts carries its current into that edge's crowbar integral
+* (0.66 fC in place of 0.04 fC at slow_1p08V_125C, codes 129, with a 2.5 ns hold).
+.param fall_start=1n hold=3n
 .param rise_start='fall_start+edge+hold'
 .param stop='rise_start+edge+hold'
 

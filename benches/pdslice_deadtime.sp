@@ -7,9 +7,10 @@ Pre-driver slice dead time: one ag_pdslice_2 in drive mode and its leg replica, 
 * edge runs from rail to rail in data_slew/0.6. A data_slew of zero or less makes the edge infinite,
 * so ngspice refuses the ramp instead of running a step.
 .param edge='data_slew > 0 ? data_slew/0.6 : 1/0'
-* hold is the time after each edge for both gates to settle. At slow_1p08V_125C the later one, GATE_N
-* on the fast falling edge, is within 3 % of VDD 1.9 ns after the edge starts.
-.param fall_start=1n hold=2.5n
+* hold is the time after each edge for the gates and the pad to settle. At slow_1p08V_125C GATE_N is
+* within 3 % of VDD 1.9 ns after the fast falling edge starts, and the pad comes last. A pad that still
+* moves when the next edge starts carries its current into that edge's crowbar integral.
+.param fall_start=1n hold=3n
 .param rise_start='fall_start+edge+hold'
 .param stop='rise_start+edge+hold'
 

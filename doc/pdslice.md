@@ -87,63 +87,65 @@ The decks have no step ceiling. ngspice puts a breakpoint at each corner of the 
 
 A current that no capacitor carries can bend unseen between two long steps. The ideal slices of the pytest checks turn their legs on and off linearly, and without help the crowbar integral missed their hand-calculated triangles by up to 9 %, and two of them (a 4 ps overlap, and a 100 ps overlap on the 2.5 ns edge) entirely. The legs' currents and the crowbar current therefore also drive a 1 ps RC node, whose charge makes ngspice shorten its steps wherever those currents bend. On the extracted slices it costs about a fifth more iterations (2652 against 2203 for the cross-leg deck at fast_1p32V_m40C, code 24, 2.5 ns edge) and moved no figure by more than 0.04 ps or 0.2 %.
 
-Each edge is followed by 2.5 ns (hold) before the next edge or the end of the run. We reran the decks' runs from the commands below with the gates written out and took, for each gate, the last time it was more than 3 % of VDD from its final rail.
+Each edge is followed by 3 ns (hold) before the next edge or the end of the run. At slow_1p08V_125C the pad settles after the gates. A pad that still moves when the next edge starts carries its current into that edge's crowbar integral, where the next edge's gate displacement currents meet it. With a 2.5 ns hold the pad at slow_1p08V_125C and code 129 was still 4.4 mV from VSS when DATA_IN rose, and the rising edge's crowbar charge on the 18.6 ps edge came to 0.66 fC in `signoff run signoff/ag.toml --only spec` (0.71 fC with the 1 ps ceiling), against 0.036 fC with 3 ns in the code 129 run below. We reran the decks' runs from the commands below with the gates and the pad written out and took, for each, the last time it was more than 3 % of VDD from its final rail.
 
-| run | last gate to settle | settled after the edge starts (ns) | left before the window ends (ns) | off its rail at the window's end |
-|---|---|---|---|---|
-| crossleg, slow_1p08V_125C, code 255, 18.6 ps | slice 0 GATE_N, rising | 2.03 | 0.50 | 0.34 % |
-| crossleg, slow_1p08V_125C, code 255, 2.5 ns | slice 0 GATE_N, rising | 4.91 (the edge takes 4.18) | 1.77 | 0.02 % |
-| deadtime, slow_1p08V_125C, 18.6 ps | GATE_N, rising | 1.90 | 0.63 | 0.13 % |
-| deadtime, slow_1p08V_125C, 2.5 ns | GATE_N, rising | 4.75 | 1.93 | 0.02 % |
-| crossleg, typ_1p20V_25C, code 255, 18.6 ps, nominal and 3 mismatch samples | slice 0 GATE_N, rising | 1.32 to 1.33 | 1.20 to 1.22 | 0.01 % |
-| crossleg, typ_1p20V_25C, code 255, 2.5 ns, nominal and 3 mismatch samples | slice 0 GATE_N, rising | 4.08 to 4.12 | 2.56 to 2.60 | 0.01 % |
+| run | last gate | gate settled after the edge starts (ns) | gate settled before the window ends (ns) | pad settled after the edge starts (ns) | pad settled before the window ends (ns) | pad off its rail at the window's end (mV) |
+|---|---|---|---|---|---|---|
+| crossleg, slow_1p08V_125C, code 129, 18.6 ps | slice 0 GATE_N, rising | 2.04 | 0.99 | 2.33 | 0.70 | 0.031 |
+| crossleg, slow_1p08V_125C, code 129, 2.5 ns | slice 0 GATE_N, rising | 4.90 | 2.28 | 5.18 | 2.00 | 0.004 |
+| crossleg, slow_1p08V_125C, code 24, 18.6 ps | slice 3 GATE_N, rising | 1.89 | 1.14 | 2.23 | 0.80 | 0.019 |
+| crossleg, slow_1p08V_125C, code 24, 2.5 ns | slice 3 GATE_N, rising | 4.77 | 2.41 | 5.07 | 2.11 | 0.004 |
+| deadtime, slow_1p08V_125C, 18.6 ps | GATE_N, rising | 1.90 | 1.13 | 2.18 | 0.85 | 0.005 |
+| deadtime, slow_1p08V_125C, 2.5 ns | GATE_N, rising | 4.75 | 2.43 | 5.03 | 2.15 | 0.001 |
+| crossleg, typ_1p20V_25C, code 255, 18.6 ps, nominal and 3 mismatch samples | slice 0 GATE_N, rising | 1.32 to 1.34 | 1.70 to 1.71 | 1.08 to 1.09 | 1.94 to 1.95 | 0.0001 |
+| crossleg, typ_1p20V_25C, code 255, 2.5 ns, nominal and 3 mismatch samples | slice 0 GATE_N, rising | 4.09 to 4.12 | 3.06 to 3.08 | 3.82 to 3.84 | 3.34 to 3.36 | 0.0001 |
 
-The runs were `signoff sim signoff/ag.toml crossleg --corner slow_1p08V_125C --at codes=255 --at data_slew=18.6p,2.5074n --samples 0 -j 1`, the same for deadtime without codes, and `signoff sim signoff/ag.toml crossleg --corner typ_1p20V_25C --at codes=255 --at data_slew=18.6p,2.5074n --samples 3 -j 2`. The crowbar integrals run from the start of one edge to the start of the next and from the second edge to the end of the run, so each still holds the whole of its edge's overlap. With a turn-on of at most 400 ps the hold can come down to about 1 ns.
+The 2.5 ns edge itself takes 4.18 ns. At the window's end every gate was within 0.15 % of VDD of its rail. The runs were `signoff sim signoff/ag.toml crossleg --corner slow_1p08V_125C --at codes=CODE --at data_slew=18.6p,2.5074n --samples 0 -j 1` for codes 129 and 24, the same for deadtime without codes, and `signoff sim signoff/ag.toml crossleg --corner typ_1p20V_25C --at codes=255 --at data_slew=18.6p,2.5074n --samples 3 -j 2`. With a turn-on of at most 400 ps the hold can come down further.
 
 ### Against a 1 ps ceiling
 
-We compared the decks with copies of themselves whose time-step section is the earlier `.tran 0.5p {stop} 0 1p` (trapezoidal rule, default tolerances, the same 2.5 ns hold), run through a scratch configuration that points the two benches at the copies. Both ran on the extracted slice at typ_1p20V_25C, the cross-leg deck at code 24, as `signoff sim CONFIG BENCH --corner typ_1p20V_25C [--at codes=24] --at data_slew=SLEW --samples 0 -j 1`.
+We compared the decks with copies of themselves whose time-step section is the earlier `.tran 0.5p {stop} 0 1p` (trapezoidal rule, default tolerances, the same 3 ns hold), run through a scratch configuration that points the two benches at the copies. Both ran on the extracted slice at typ_1p20V_25C, the cross-leg deck at code 24, as `signoff sim CONFIG BENCH --corner typ_1p20V_25C [--at codes=24] --at data_slew=SLEW --samples 0 -j 1`.
 
 | deadtime figure | 18.6 ps, 1 ps ceiling | 18.6 ps, new | 2.5 ns, 1 ps ceiling | 2.5 ns, new |
 |---|---|---|---|---|
-| pullup_ps | 419.692 | 419.652 | 543.508 | 543.375 |
-| pulldown_ps | 377.272 | 377.252 | 400.622 | 400.602 |
-| turn_on_pullup_ps (delay_p_fall_ps) | 735.799 | 735.821 | 1422.580 | 1422.440 |
+| pullup_ps | 419.692 | 419.646 | 543.508 | 543.374 |
+| pulldown_ps | 377.219 | 377.199 | 400.602 | 400.580 |
+| turn_on_pullup_ps (delay_p_fall_ps) | 735.877 | 735.897 | 1422.600 | 1422.460 |
 | turn_on_pulldown_ps (delay_n_rise_ps) | 820.590 | 820.561 | 1482.490 | 1482.310 |
-| delay_p_rise_ps | 166.708 | 166.707 | 564.125 | 563.922 |
-| delay_n_fall_ps | 154.234 | 154.230 | 680.149 | 679.915 |
-| crowbar_fall_fc | 0.1090 | 0.1074 (−1.5 %) | 0.0965 | 0.0967 (+0.2 %) |
-| crowbar_rise_fc | 0.0429 | 0.0431 (+0.5 %) | 0.0437 | 0.0439 (+0.4 %) |
+| delay_p_rise_ps | 166.708 | 166.706 | 564.125 | 563.921 |
+| delay_n_fall_ps | 154.303 | 154.298 | 680.163 | 679.930 |
+| crowbar_fall_fc | 0.1097 | 0.1075 (−2.0 %) | 0.0970 | 0.0972 (+0.2 %) |
+| crowbar_rise_fc | 0.0430 | 0.0432 (+0.6 %) | 0.0439 | 0.0440 (+0.4 %) |
 
 | crossleg figure, code 24 | 18.6 ps, 1 ps ceiling | 18.6 ps, new | 2.5 ns, 1 ps ceiling | 2.5 ns, new |
 |---|---|---|---|---|
-| pullup_ps | 352.962 | 352.976 | 421.072 | 421.057 |
-| pulldown_ps | 401.502 | 401.621 | 452.453 | 452.502 |
-| turn_on_pullup_ps | 782.287 | 782.486 | 1501.920 | 1501.560 |
-| turn_on_pulldown_ps | 832.096 | 832.139 | 1497.270 | 1496.830 |
-| crowbar_fall_fc | 0.0958 | 0.0905 (−5.6 %) | 0.0768 | 0.0779 (+1.5 %) |
-| crowbar_rise_fc | 0.0215 | 0.0222 (+3.2 %) | 0.0253 | 0.0261 (+3.2 %) |
+| pullup_ps | 352.962 | 352.941 | 421.072 | 421.072 |
+| pulldown_ps | 401.506 | 401.632 | 452.456 | 452.537 |
+| turn_on_pullup_ps | 782.421 | 782.623 | 1501.960 | 1501.580 |
+| turn_on_pulldown_ps | 832.096 | 832.136 | 1497.270 | 1496.850 |
+| crowbar_fall_fc | 0.0962 | 0.0909 (−5.6 %) | 0.0784 | 0.0795 (+1.4 %) |
+| crowbar_rise_fc | 0.0221 | 0.0229 (+3.5 %) | 0.0259 | 0.0268 (+3.2 %) |
 
-Every dead time, turn-on and delay is within 0.44 ps of the 1 ps run. The largest differences are the cross-leg turn-ons on the 2.5 ns edge (−0.36 and −0.44 ps), which no row judges on that edge. Gear runs with the 1 ps ceiling and reltol = 1e-4 (the cross-leg deck on both edges, the single-slice deck on the 2.5 ns edge) agreed with the trapezoidal 1 ps runs within 0.08 ps, so the differences above come from the step length and not from the method. The crowbar charges, which are stretch rows, moved by 0.2 to 5.6 %.
+Every dead time, turn-on and delay is within 0.42 ps of the 1 ps run. The largest differences are the cross-leg turn-ons on the 2.5 ns edge (−0.38 and −0.42 ps), which no row judges on that edge. Gear runs with the 1 ps ceiling and reltol = 1e-4 (the cross-leg deck on both edges, the single-slice deck on the 2.5 ns edge, both with the earlier holds) agreed with the trapezoidal 1 ps runs within 0.08 ps, so the differences above come from the step length and not from the method. The crowbar charges, which are stretch rows, moved by 0.2 to 5.6 %.
 
-The shorter hold moves the second edge's figures a little, because the slice's internal nodes are not quite where 4 ns left them. At the 1 ps ceiling and typ_1p20V_25C the cross-leg turn-on of the pull-up (code 24, 18.6 ps) went from 782.62 to 782.29 ps, and the single slice's pull-down dead time from 377.15 to 377.27 ps and its turn-on of the pull-up from 735.99 to 735.80 ps.
+The shorter hold moves the second edge's figures a little, because the slice's internal nodes are not quite where 4 ns left them. At the 1 ps ceiling and typ_1p20V_25C the cross-leg turn-on of the pull-up (code 24, 18.6 ps) went from 782.62 to 782.42 ps, and the single slice's pull-down dead time from 377.15 to 377.22 ps and its turn-on of the pull-up from 735.99 to 735.88 ps.
 
 ### Run time
 
-Each time below is ngspice's total elapsed time for one run, on a machine shared with other jobs, where repeats of one run differed by up to half. Before is the decks of commit b124a4a (1 ps ceiling on the 18.6 ps edge and 10 ps on the 2.5 ns edge, trapezoidal rule, 4 ns hold), run through a scratch configuration, and after is the decks as now. The fast_1p32V_m40C runs came from `signoff sim CONFIG crossleg --corner fast_1p32V_m40C --at codes=24 --at data_slew=18.6p,2.5074n --samples 2 -j 2`, and the typ_1p20V_25C runs from the commands of the comparison above.
+Each time below is ngspice's total elapsed time for one run, on a machine shared with other jobs, where repeats of one run differed by up to half. Before is the decks of commit b124a4a (1 ps ceiling on the 18.6 ps edge and 10 ps on the 2.5 ns edge, trapezoidal rule, 4 ns hold), run at that commit or through a scratch configuration that points at copies of them, and after is the decks as now. The fast_1p32V_m40C runs came from `signoff sim CONFIG crossleg --corner fast_1p32V_m40C --at codes=24 --at data_slew=18.6p,2.5074n --samples 2 -j 2`, and the typ_1p20V_25C runs from the commands of the comparison above.
 
 | run | before (s) | after (s) |
 |---|---|---|
-| deadtime, typ_1p20V_25C, 18.6 ps | 19.3 | 3.0 |
-| deadtime, typ_1p20V_25C, 2.5 ns | 3.8 | 3.7 |
-| crossleg, typ_1p20V_25C, code 24, 18.6 ps | 124.8 | 7.8 |
-| crossleg, typ_1p20V_25C, code 24, 2.5 ns | 25.4 | 8.2 |
-| crossleg, fast_1p32V_m40C, code 24, 18.6 ps, nominal | 98.6 | 10.9 |
-| crossleg, fast_1p32V_m40C, code 24, 18.6 ps, mismatch sample 1 | 87.5 | 12.1 |
-| crossleg, fast_1p32V_m40C, code 24, 2.5 ns, nominal | 21.2 | 15.2 |
-| crossleg, fast_1p32V_m40C, code 24, 2.5 ns, mismatch sample 1 | 18.4 | 13.4 |
+| deadtime, typ_1p20V_25C, 18.6 ps | 19.3 | 4.2 |
+| deadtime, typ_1p20V_25C, 2.5 ns | 3.8 | 4.9 |
+| crossleg, typ_1p20V_25C, code 24, 18.6 ps | 124.8 | 11.6 |
+| crossleg, typ_1p20V_25C, code 24, 2.5 ns | 25.4 | 14.8 |
+| crossleg, fast_1p32V_m40C, code 24, 18.6 ps, nominal | 98.6 | 14.0 |
+| crossleg, fast_1p32V_m40C, code 24, 18.6 ps, mismatch sample 1 | 87.5 | 15.3 |
+| crossleg, fast_1p32V_m40C, code 24, 2.5 ns, nominal | 21.2 | 17.5 |
+| crossleg, fast_1p32V_m40C, code 24, 2.5 ns, mismatch sample 1 | 18.4 | 13.1 |
 
-A cross-leg run now takes about 2,200 to 2,700 Newton iterations at 3 to 5 ms each, nearly all of it spent evaluating the 384 transistors, so the 2.5 ns edge gained little. About 8 to 15 s a run is still above the few seconds that the CI budget for the spec rows assumes.
+A cross-leg run now takes about 2,200 to 2,700 Newton iterations at 3 to 5 ms each, nearly all of it spent evaluating the 384 transistors, so the 2.5 ns edge gained little. About 10 to 18 s a run is still above the few seconds that the CI budget for the spec rows assumes.
 
 ## Results on the extracted slice
 
