@@ -261,8 +261,8 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
             deck << "Cfixture_" << lower(output) << "_" << n << " " << lower(output) << "_" << n << " vss_" << n << " "
                  << number(capacitance) << "\n";
         // Charge integrators, 1 V per pC. ngspice integrates them with the circuit, so the charge stays
-        // exact over long steps, where a trapezoid over the sampled currents loses up to a third of
-        // a small internal energy.
+        // exact over long steps. A trapezoid over the sampled currents lost a third of ag_nor3_4's
+        // internal energy at 1.2 pF, whose CV^2 it leaves as the difference of two large charges.
         deck << "Fdrawn_" << n << " 0 drawn_" << n << " Vvdd_" << n << " -1\n"
              << "Cdrawn_" << n << " drawn_" << n << " 0 1p\n"
              << "Fsensed_" << n << " 0 sensed_" << n << " Vsense_" << n << " 1\n"
