@@ -262,7 +262,7 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
                  << number(capacitance) << "\n";
         // Charge integrators, 1 V per pC. ngspice integrates them with the circuit, so the charge stays
         // exact over long steps. A trapezoid over the sampled currents lost a third of ag_nor3_4's
-        // internal energy at 1.2 pF, whose CV^2 it leaves as the difference of two large charges.
+        // internal energy at 1.2 pF, which is a small remainder once the load's CV^2 is taken off.
         deck << "Fdrawn_" << n << " 0 drawn_" << n << " Vvdd_" << n << " -1\n"
              << "Cdrawn_" << n << " drawn_" << n << " 0 1p\n"
              << "Fsensed_" << n << " 0 sensed_" << n << " Vsense_" << n << " 1\n"
