@@ -149,7 +149,7 @@ A cross-leg run now takes about 2,200 to 2,700 Newton iterations at 3 to 5 ms ea
 
 ## Results on the extracted slice
 
-Every locked row holds on the extracted slice at the start-point sizing. `signoff run signoff/ag.toml` extracts the drawn slice with Magic (capacitance only) and runs both benches at the three corners, with the mismatch rows at typ. The figures below come from `signoff sim signoff/ag.toml deadtime crossleg --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --samples 0 -j 8` on the same extraction, whose dead times equal those of that run. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
+Every locked minimum row holds on the extracted slice at the start-point sizing, and every speed row fails (see Speed rows below). `signoff run signoff/ag.toml` extracts the drawn slice with Magic (capacitance only) and runs both benches at the three corners, with the mismatch rows at typ. The figures below come from `signoff sim signoff/ag.toml deadtime crossleg --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C --samples 0 -j 8` on the same extraction, whose dead times equal those of that run. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
 
 | corner | DATA_IN slew (ps) | dead time pull-up / pull-down, one slice (ps) | least cross-leg dead time pull-up / pull-down over six codes (ps) | DATA_IN falling to GATE_P off / GATE_N on (ps) | DATA_IN rising to GATE_N off / GATE_P on (ps) |
 |---|---|---|---|---|---|
@@ -171,6 +171,25 @@ In receive mode at tt, benches/pdslice_receive.sp on the extracted slice (`signo
 The replica leaves (p_replica_pulldown, p_replica_pullup, n_replica and replica_loads) take 12.8 um of the slice's 57.12 um, 22 % of its width.
 
 The spec check of a whole `signoff run signoff/ag.toml` took 1570 s of the run's 27.5 min under `taskset -c 0,1`, on a machine where other jobs ran at the same time. The CI budget allows 5 min for the cross-leg rows, so the overrun stands in signoff/pending. The nominal runs above took 4 min on eight cores (23 min of processor time) and the mismatch run at typ 4.7 min (31 min of processor time).
+
+### Speed rows
+
+`taskset -c 4,5 signoff run signoff/ag.toml --only spec` ran every spec row on the decks as described under Benches. The turn-on and dead-time maxima fail at every corner and code, by the most at slow_1p08V_125C, and the mismatch rows at the fast corner hold.
+
+| row | worst (ps) | limit (ps) | corner | code | DATA_IN slew | sample |
+|---|---|---|---|---|---|---|
+| turn_on_pullup | 1205.6 | at most 400 | slow_1p08V_125C | | 18.6 ps | |
+| turn_on_pulldown | 1284.6 | at most 400 | slow_1p08V_125C | | 18.6 ps | |
+| dead_time_pullup_max | 662.1 | at most 150 | slow_1p08V_125C | | 18.6 ps | |
+| dead_time_pulldown_max | 621.6 | at most 150 | slow_1p08V_125C | | 18.6 ps | |
+| cross_leg_turn_on_pullup | 1318.3 | at most 400 | slow_1p08V_125C | 247 | 18.6 ps | |
+| cross_leg_turn_on_pulldown | 1356.4 | at most 400 | slow_1p08V_125C | 129 | 18.6 ps | |
+| cross_leg_dead_time_pullup_max | 702.6 | at most 150 | slow_1p08V_125C | 129 | 18.6 ps | |
+| cross_leg_dead_time_pulldown_max | 665.8 | at most 150 | slow_1p08V_125C | 24 | 18.6 ps | |
+| cross_leg_dead_time_pullup_mismatch_fast | 196.3 | at least 5 | fast_1p32V_m40C | 255 | 18.6 ps | 9 |
+| cross_leg_dead_time_pulldown_mismatch_fast | 82.4 | at least 5 | fast_1p32V_m40C | 129 | 2.5 ns | 28 |
+
+The run (42 nominal runs and 270 mismatch samples) took 1714 s on cores 4 and 5, with a load average of about 8 from other jobs on the machine when we looked during the run. ngspice's times add up to 3402 s, a mean of 10 s for a cross-leg run on the 18.6 ps edge and 12 s on the 2.5 ns edge, so the spec rows take about twice the 14 minutes that the CI budget gives them.
 
 ## Results on the schematic
 
