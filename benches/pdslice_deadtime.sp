@@ -55,13 +55,13 @@ Bgate_n_most gate_n_most 0 V=v(gate_n)
 * TIME STEP
 * No step ceiling. The ramp's corners are breakpoints, and with these tolerances every crossing came
 * within 0.5 ps of a 1 ps ceiling at typ_1p20V_25C (doc/pdslice.md). TSTEP is a fiftieth of the run,
-* so ngspice's default maximum step adds no ceiling of its own. Gear integration, because on steps this long the
-* trapezoidal rule leaves the sense sources a current that alternates in sign from step to step (the
-* replicas' gates sit on ideal copies of the slice's gates), and the crowbar measure rectifies it into
-* femtocoulombs. The direct operating-point iteration failed in every run of these decks, so noopiter
-* goes straight to gmin stepping.
-* On the 2.5 ns edge the turn-off comes from an input stage that DATA_IN moves slowly, and its delay
-* was 0.8 ps early at the default trtol. One slice is cheap, so trtol is 1 on both edges.
+* so ngspice's default maximum step adds no ceiling of its own. Gear integration, because on steps
+* this long the trapezoidal rule leaves the sense sources a current that alternates in sign from
+* step to step (the replicas' gates sit on ideal copies of the slice's gates), and the crowbar
+* measure rectifies it into femtocoulombs. The direct operating-point iteration failed in every run
+* of these decks, so noopiter goes straight to gmin stepping. On the 2.5 ns edge the turn-off comes
+* from an input stage that DATA_IN moves slowly, and its delay was 0.8 ps early at the default
+* trtol. One slice is cheap, so trtol is 1 on both edges.
 .option method=gear reltol=1e-4 chgtol=1e-17 trtol=1 noopiter
 .tran {stop/50} {stop}
 .include pdslice_measure.inc
