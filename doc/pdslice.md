@@ -193,7 +193,7 @@ The run (42 nominal runs and 270 mismatch samples) took 1714 s on cores 4 and 5,
 
 ## Results on the schematic
 
-These figures come from the slice's schematic, for comparison with the extracted ones above. It is the schematic with the circuit changes for the leaves, which the layout section lists. Each driver chain has its own force device, the wide chains are equal copies (gp_wn/3, gp_wp/3, gn_wn/2 and gn_wp/3), and the replicas' stacks are gated by run and run_b where their gates were tied to VDD and VSS. The sizing is the start point, and the benches are the ones with a 10 ps step ceiling on the 2.5 ns edge. The schematic was written by `make slice-schematic`, and the benches ran as `signoff sim signoff/slice_schematic.toml BENCH --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C -j 4`, with `--samples 0` for crossleg so that its mismatch rows were left out. Every locked row holds on it. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
+These figures come from the slice's schematic, for comparison with the extracted ones above. It is the schematic with the circuit changes for the leaves, which the layout section lists. Each driver chain has its own force device, the wide chains are equal copies (gp_wn/3, gp_wp/3, gn_wn/2 and gn_wp/3), and the replicas' stacks are gated by run and run_b where their gates were tied to VDD and VSS. The sizing is the start point, and the benches are the ones with a 10 ps step ceiling on the 2.5 ns edge. The schematic was written by `make slice-schematic`, and the benches ran as `signoff sim signoff/slice_schematic.toml BENCH --schematic --corner typ_1p20V_25C,slow_1p08V_125C,fast_1p32V_m40C -j 4`, with `--samples 0` for crossleg so that its mismatch rows were left out. Every minimum row of the lock holds on it. The speed rows came into the lock later and were not run on the schematic, and its turn-ons of 0.3 to 1.7 ns miss them. Loads are 40 fF on GATE_P and 16 fF on GATE_N, and slice 0 of the cross-leg bench carries 60 fF and 24 fF. DATA_IN's slew is its 20 % to 80 % time. Delays run from DATA_IN at 50 % to the gate at 50 %.
 
 | corner | DATA_IN slew (ps) | dead time pull-up / pull-down, one slice (ps) | least cross-leg dead time pull-up / pull-down over six codes (ps) | DATA_IN falling to GATE_P off / GATE_N on (ps) | DATA_IN rising to GATE_N off / GATE_P on (ps) |
 |---|---|---|---|---|---|
