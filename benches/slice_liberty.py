@@ -10,9 +10,10 @@ from pathlib import Path
 CELL = "ag_pdslice_2"
 OUTPUTS = ("GATE_P", "GATE_N")
 CALIBRATION = {"GATE_P": "BIT_CAL_P", "GATE_N": "BIT_CAL_N"}
-NOMINAL_FF = {"GATE_P": 40.0, "GATE_N": 16.0}
 GREATEST_FF = {"GATE_P": 60.0, "GATE_N": 24.0}
-SLEWS_PS = (18.6, 329.4, 2507.4)
+# Leg loads (GATE_P, GATE_N): the nominal, one between index points and the greatest
+LEGS_FF = ((40.0, 16.0), (50.0, 20.0), (60.0, 24.0))
+SLEWS_PS = (18.6, 400.0, 2507.4)  # 400 ps lies between index points
 RELATIVE = 0.05
 ABSOLUTE_PS = 2.0
 SETTLED = 0.1  # of vdd, at the end of each half
@@ -38,19 +39,15 @@ class Copy:
 
 
 # COPIES
-# Each output at its nominal and its greatest load with the other output held at its nominal load,
-# in both states of the other output's calibration bit.
+# The slice as a leg drives it, each pair of leg loads in every calibration state that lets an
+# output follow DATA_IN
 
 def copies():
-    cases = [((NOMINAL_FF["GATE_P"], NOMINAL_FF["GATE_N"]), OUTPUTS),
-             ((GREATEST_FF["GATE_P"], NOMINAL_FF["GATE_N"]), ("GATE_P",)),
-             ((NOMINAL_FF["GATE_P"], GREATEST_FF["GATE_N"]), ("GATE_N",))]
     out = []
-    for loads, outputs in cases:
+    for loads in LEGS_FF:
         for calibration in ((1, 1), (1, 0), (0, 1)):
-            following = tuple(output for output in outputs if calibration[OUTPUTS.index(output)])
-            if following:
-                out.append(Copy(loads, calibration, following))
+            following = tuple(output for output in OUTPUTS if calibration[OUTPUTS.index(output)])
+            out.append(Copy(loads, calibration, following))
     return out
 
 
@@ -99,7 +96,7 @@ def deck(header, netlist, ports, slew_ps, vdd):
                 f".meas tran {name}_rise_delay TRIG v(data_in) VAL={middle} FALL=1 TARG v({name}) VAL={middle} RISE=1",
                 f".meas tran {name}_rise_transition TRIG v({name}) VAL={low} RISE=1 TARG v({name}) VAL={high} RISE=1",
                 f".meas tran {name}_low FIND v({name}) AT={fall_start:.4f}p",
-                f".meas tran {name}_high FIND v({name}) AT={stop:.4f}p"]
+                f".meas tran {name}_high FIND v({name}) AT={stop - 10:.4f}p"]
     lines += ["", ".option method=gear reltol=1e-4 chgtol=1e-16",
               f".tran 1p {stop:.4f}p 0 {HOLD_PS}p", *measures, ".end", ""]
     return "\n".join(lines)
@@ -140,7 +137,7 @@ def parse_measures(text, names, run):
 
 
 def simulated(values, vdd):
-    """(output, load_ff, edge) -> (delay_ps, transition_ps) of the slowest side state."""
+    """(output, loads_ff, edge) -> (delay_ps, transition_ps) of the slowest side state."""
     out = {}
     for index, copy in enumerate(copies(), 1):
         for output in copy.measured:
@@ -152,7 +149,7 @@ def simulated(values, vdd):
             for edge in ("rise", "fall"):
                 delay = values[f"{name}_{edge}_delay"] * 1e12
                 transition = values[f"{name}_{edge}_transition"] * 1e12
-                key = (output, copy.load(output), edge)
+                key = (output, copy.loads_ff, edge)
                 if key not in out or delay > out[key][0]:
                     out[key] = (delay, transition)
     return out
@@ -189,6 +186,7 @@ def sta_script(liberty, netlist_path, cases):
         for output in OUTPUTS:
             lines.append(f"report_dcalc -from u1/DATA_IN -to u1/{output} -digits 6")
     for output, other in (("gate_p", "gate_n"), ("gate_n", "gate_p")):
+        # Only the pin whose limit is read is loaded, so that it is the one OpenSTA reports.
         greatest = GREATEST_FF[output.upper()]
         lines += [f"set_load {greatest / 1000:.6f} [get_ports {output}]", f"set_load 0 [get_ports {other}]",
                   f'puts "LIMIT {output.upper()}"', "report_check_types -max_capacitance -verbose -digits 6"]
@@ -264,18 +262,18 @@ def excess(table_ps, simulated_ps):
     return abs(table_ps - simulated_ps) / max(RELATIVE * abs(simulated_ps), ABSOLUTE_PS)
 
 
-def compare(simulations, tables):
+def compare(simulations, tables, label=""):
     """Every entry as (ratio, text), worst first; simulations: slew_ps -> simulated()."""
     entries = []
     for slew_ps, measured in simulations.items():
-        for (output, load, edge), (delay, transition) in measured.items():
-            loads = tuple(load if name == output else NOMINAL_FF[name] for name in OUTPUTS)
+        for (output, loads, edge), (delay, transition) in measured.items():
             table_delay, table_transition = tables[(float(slew_ps), loads)][(output, edge)]
             for kind, table, value in (("cell", table_delay, delay), ("transition", table_transition, transition)):
                 name = f"cell_{edge}" if kind == "cell" else f"{edge}_transition"
                 ratio = excess(table, value)
-                entries.append((ratio, f"{output} from DATA_IN {name}, slew {slew_ps} ps, {load:g} fF: table "
-                                       f"{table:.1f} ps, ngspice {value:.1f} ps, {ratio:.2f} of the allowance"))
+                entries.append((ratio, f"{label}{output} from DATA_IN {name}, slew {slew_ps:g} ps, legs {loads[0]:g} "
+                                       f"and {loads[1]:g} fF: table {table:.1f} ps, ngspice {value:.1f} ps, "
+                                       f"{ratio:.2f} of the allowance"))
     if not entries:
         raise BenchError("nothing to compare")
     entries.sort(key=lambda entry: (-entry[0], entry[1]))
@@ -283,18 +281,14 @@ def compare(simulations, tables):
 
 
 def table_cases():
-    cases = []
-    for slew_ps in SLEWS_PS:
-        for copy in copies():
-            if (slew_ps, copy.loads_ff) not in cases:
-                cases.append((slew_ps, copy.loads_ff))
-    return cases
+    return [(slew_ps, loads) for slew_ps in SLEWS_PS for loads in LEGS_FF]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=f"{CELL}'s DATA_IN tables, read by OpenSTA at the pin's "
                                                  "load, against ngspice")
-    parser.add_argument("--lib", required=True, help="the corner's Liberty, {corner} for SIGNOFF_CORNER")
+    parser.add_argument("--lib", required=True, action="append",
+                        help="a Liberty file of the corner, {corner} for SIGNOFF_CORNER; may be repeated")
     args = parser.parse_args(argv)
     try:
         environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR")}
@@ -302,9 +296,10 @@ def main(argv=None):
         raise BenchError(f"{error.args[0]} is not set; signoff runs this bench") from None
     vdd = float(environment["VDD"])
     folder = Path(environment["DIR"])
-    liberty = Path(args.lib.format(corner=environment["CORNER"])).resolve()
-    if not liberty.is_file():
-        raise BenchError(f"{liberty} is missing")
+    libraries = [Path(pattern.format(corner=environment["CORNER"])).resolve() for pattern in args.lib]
+    for liberty in libraries:
+        if not liberty.is_file():
+            raise BenchError(f"{liberty} is missing")
     try:
         netlist_text = Path(environment["NETLIST"]).read_text()
     except OSError as error:
@@ -313,13 +308,19 @@ def main(argv=None):
 
     cases = table_cases()
     (folder / "slice_liberty.v").write_text(STA_NETLIST)
-    (folder / "slice_liberty.tcl").write_text(sta_script(liberty, folder / "slice_liberty.v", cases))
-    result = subprocess.run(["sta", "-no_init", "-exit", str(folder / "slice_liberty.tcl")], cwd=folder,
-                            capture_output=True, text=True)
-    (folder / "slice_liberty.sta.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^(Error|Warning)", result.stdout + result.stderr, re.M):
-        raise BenchError(f"OpenSTA fails or warns reading {liberty}; see slice_liberty.sta.log")
-    tables, limits = parse_sta(result.stdout, cases)
+    read = {}
+    for liberty in libraries:
+        script = folder / f"{liberty.stem}.tcl"
+        script.write_text(sta_script(liberty, folder / "slice_liberty.v", cases))
+        try:
+            result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True,
+                                    text=True)
+        except OSError as error:
+            raise BenchError(f"cannot run OpenSTA: {error}")
+        (folder / f"{liberty.stem}.sta.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or re.search(r"^(Error|Warning)", result.stdout + result.stderr, re.M):
+            raise BenchError(f"OpenSTA fails or warns reading {liberty}; see {liberty.stem}.sta.log")
+        read[liberty.name] = parse_sta(result.stdout, cases)
 
     simulations = {}
     for slew_ps in SLEWS_PS:
@@ -329,12 +330,15 @@ def main(argv=None):
                  for what in ("fall_delay", "fall_transition", "rise_delay", "rise_transition", "low", "high")]
         simulations[slew_ps] = simulated(parse_measures(log, names, run), vdd)
 
-    entries = compare(simulations, tables)
+    entries = []
+    for name, (tables, limits) in read.items():
+        entries += compare(simulations, tables, f"{name}: ")
+        for output in OUTPUTS:
+            print(f"{output.lower()}_max_capacitance_ff = {limits[output]:.3f}")
+    entries.sort(key=lambda entry: (-entry[0], entry[1]))
     for _, text in entries:
         print(text)
     print(f"worst_error_ratio = {entries[0][0]:.4f}")
-    print(f"gate_p_max_capacitance_ff = {limits['GATE_P']:.3f}")
-    print(f"gate_n_max_capacitance_ff = {limits['GATE_N']:.3f}")
 
 
 if __name__ == "__main__":

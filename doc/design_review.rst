@@ -2,11 +2,11 @@ Design review findings
 ======================
 
 Findings DR1 to DR12 come from the design review of the plan that preceded any design work,
-DR13 to DR17 from its review after the first cells, and DR18 to DR22 from its review for the slice's
-speed limits, as recorded with the plan. Cases R1 to R4 come
-from a second reading of the plan and the specification, in which nothing was simulated. Each
-finding is listed with its failing case, the fix taken into the plan, and the test or run that
-covers it. Where the covering test belongs to a part that is not built yet, the part is named and
+DR13 to DR17 from its review after the first cells, DR18 to DR22 from its review for the slice's
+speed limits, as recorded with the plan, and DR23 from the review of the slice's load index.
+Cases R1 to R4 come from a second reading of the plan and the specification, in which nothing was
+simulated. Each finding is listed with its failing case, the fix taken into the plan, and the test
+or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and
 the item stands in signoff/pending.
 
 .. list-table::
@@ -182,6 +182,12 @@ the item stands in signoff/pending.
      - The fast-corner mismatch rows run all codes set and the worst unequal pair.
      - cross_leg_dead_time_pullup_mismatch_fast and cross_leg_dead_time_pulldown_mismatch_fast in
        signoff/ag.limits.toml, run by ``signoff run signoff/ag.toml`` in CI.
+   * - DR23
+     - major
+     - Tables indexed beyond a 40/16 fF fixture: OpenSTA 347 ps, ngspice 259 ps. Review: held
+       nominal load optimistic; index-point checks cannot fail.
+     - Total pin load; other output at its greatest.
+     - slice_liberty rows at off-index points; a ``tool:`` row.
    * - R1
      - critical
      - Slices 0 to 2 with BIT_CAL_P = 1 and slice 3 with BIT_CAL_P = 0, all BIT_CAL_N = 1: on a
@@ -197,9 +203,9 @@ the item stands in signoff/pending.
      - GATE_N's delay on a falling DATA_IN includes charging GATE_P's 40 fF through the interlock,
        but the Liberty table is indexed by GATE_N's own load and the plan does not say what GATE_P
        carries; screening may also pick BIT_CAL_N = 0, where GATE_P never waits.
-     - Not chosen yet. One way is to characterise each slice arc with the other output at its leg
-       load and with both values of the other calibration bit, and to state these loads.
-     - Not built yet: slice characterisation (``brief:review:slice_arc_loads``).
+     - Each slice arc runs with the other output at its greatest leg load and with both values of
+       the other calibration bit, and the Liberty header states the loads.
+     - doc/characterise.md, The slice, and the bench slice_liberty of signoff/ag.toml.
    * - R3
      - major
      - The kit copy of the block maps only the slice's function, with no interlock, so our block is

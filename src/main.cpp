@@ -344,7 +344,7 @@ int characterise_cells(const std::vector<std::string>& names, const fs::path& ro
         cell.area_um2 = score::lef_area(root / "build" / "views" / "lef" / (name + ".lef"), name);
         cell.netlist = extracted / (name + ".spice");
         for (const auto& [pin, load] : description.max_load_ff) cell.max_load[pin] = load * 1e-15;
-        for (const auto& [pin, load] : description.fixture_ff) cell.fixture[pin] = load * 1e-15;
+        for (const auto& [pin, load] : description.nominal_load_ff) cell.nominal_load[pin] = load * 1e-15;
         cells.push_back(cell);
     }
 

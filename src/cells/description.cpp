@@ -217,17 +217,17 @@ Description Description::load(const std::filesystem::path& file) {
             d.max_load_ff[std::string(pin)] = value.to_number<double>();
         }
     }
-    if (const auto* loads = object.if_contains("fixture_ff")) {
-        if (!loads->is_object()) throw DescriptionError(file.string() + ": fixture_ff: not an object");
+    if (const auto* loads = object.if_contains("nominal_load_ff")) {
+        if (!loads->is_object()) throw DescriptionError(file.string() + ": nominal_load_ff: not an object");
         for (const auto& [pin, value] : loads->as_object()) {
-            const std::string where = file.string() + ": fixture_ff." + std::string(pin);
+            const std::string where = file.string() + ": nominal_load_ff." + std::string(pin);
             const auto stated = d.max_load_ff.find(std::string(pin));
             if (stated == d.max_load_ff.end()) throw DescriptionError(where + ": the output states no max_load_ff");
             if (!value.is_number() || value.to_number<double>() <= 0)
                 throw DescriptionError(where + ": not above zero");
             if (value.to_number<double>() >= stated->second)
-                throw DescriptionError(where + ": not below max_load_ff, so no load can be added");
-            d.fixture_ff[std::string(pin)] = value.to_number<double>();
+                throw DescriptionError(where + ": not below max_load_ff");
+            d.nominal_load_ff[std::string(pin)] = value.to_number<double>();
         }
     }
 

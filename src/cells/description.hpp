@@ -82,9 +82,8 @@ struct Description {
     std::vector<Stage> stages;              // stage topology, in place of the gate topology
     std::vector<Capacitor> capacitors;
     std::map<std::string, double> max_load_ff;  // per output, where the cell states one
-    // Loads from outputs to VSS in place whenever the cell is characterised or judged (the slice's
-    // leg loads), each below its output's max_load_ff
-    std::map<std::string, double> fixture_ff;
+    // The load an output usually drives (the slice's leg loads), below its max_load_ff
+    std::map<std::string, double> nominal_load_ff;
     std::map<std::string, Parameter> sizing;
     std::filesystem::path file;
 

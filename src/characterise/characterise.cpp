@@ -32,26 +32,27 @@ std::array<double, grid> loads_of(int drive) {
 
 std::array<double, grid> loads_of(const Cell& cell, const std::string& output) {
     const auto stated = cell.max_load.find(output);
-    const auto fixed = cell.fixture.find(output);
+    const auto nominal = cell.nominal_load.find(output);
     if (stated == cell.max_load.end()) {
-        if (fixed != cell.fixture.end())
-            throw CharacteriseError(cell.name + ": " + output + " has a fixture but no stated greatest load");
+        if (nominal != cell.nominal_load.end())
+            throw CharacteriseError(cell.name + ": " + output + " has a nominal load but no stated greatest load");
         return loads_of(cell.drive);
     }
-    const double added = stated->second - (fixed == cell.fixture.end() ? 0.0 : fixed->second);
-    if (!(added > 0))
-        throw CharacteriseError(cell.name + ": " + output + "'s fixture leaves no load to add below its greatest");
     auto loads = kit_loads;
-    for (double& load : loads) load *= added / kit_loads.back();
+    if (nominal == cell.nominal_load.end()) {
+        for (double& load : loads) load *= stated->second / kit_loads.back();
+        return loads;
+    }
+    if (!(nominal->second > 0) || !(nominal->second < stated->second))
+        throw CharacteriseError(cell.name + ": " + output + "'s nominal load is not between zero and its greatest");
+    constexpr std::size_t middle = grid / 2;
+    for (std::size_t l = 0; l <= middle; ++l) loads[l] = kit_loads[l] * nominal->second / kit_loads[middle];
+    for (std::size_t l = middle + 1; l < grid; ++l)
+        loads[l] = nominal->second + (stated->second - nominal->second) * double(l - middle) / double(grid - 1 - middle);
     return loads;
 }
 
 namespace {
-
-double fixture_of(const Cell& cell, const std::string& output) {
-    const auto found = cell.fixture.find(output);
-    return found == cell.fixture.end() ? 0.0 : found->second;
-}
 
 using text::lower;
 using text::number;
@@ -226,8 +227,7 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
     const double greatest = *std::max_element(run.loads.begin(), run.loads.end());
     // Each output edge settles within its window: 1 ns plus 16 ns at the kit's greatest load per drive,
     // which a three-high stack needs at the slow corner, times the run's window scale.
-    const double hold =
-        ramp + run.window_scale * (1e-9 + 16e-9 * (greatest + fixture_of(cell, arc.output)) / (cell.drive * kit_loads.back()));
+    const double hold = ramp + run.window_scale * (1e-9 + 16e-9 * greatest / (cell.drive * kit_loads.back()));
     const double lead = 100e-12;
     const double stop = lead + 2 * ramp + 2 * hold;
 
@@ -257,9 +257,12 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const fs::path&, c
         }
         deck << " " << cell.name << "\n";
         deck << "Cload_" << n << " " << lower(arc.output) << "_" << n << " 0 " << number(run.loads[k - 1]) << "\n";
-        for (const auto& [output, capacitance] : cell.fixture)
-            deck << "Cfixture_" << lower(output) << "_" << n << " " << lower(output) << "_" << n << " vss_" << n << " "
-                 << number(capacitance) << "\n";
+        for (const auto& [output, capacitance] : cell.max_load) {
+            if (output == arc.output) continue;
+            deck << "Cheld_" << lower(output) << "_" << n << " " << lower(output) << "_" << n << " 0 " << number(capacitance)
+                 << "\n";
+            vectors += " v(" + lower(output) + "_" + n + ")";
+        }
         // Charge integrators, 1 V per pC. ngspice integrates them with the circuit, so the charge stays
         // exact over long steps. A trapezoid over the sampled currents lost a third of ag_nor3_4's
         // internal energy at 1.2 pF, which is a small remainder once the load's CV^2 is taken off.
@@ -316,8 +319,14 @@ std::vector<Point> measure_arc(const fs::path& file, const ArcRun& run, double v
             const auto arrival = measure::arrival(time, output, vdd, edge);
             seen.insert(arrival.direction);
             const double leakage = rail_current(time, input, drawn, edge.window.start, vdd);
-            const double energy =
-                vdd * (charge_in(drawn_charge, edge.window) - leakage * (edge.window.end - edge.window.start));
+            double energy = vdd * (charge_in(drawn_charge, edge.window) - leakage * (edge.window.end - edge.window.start));
+            // The charge into another output's held load belongs to that net's switching energy.
+            for (const auto& [other, capacitance] : run.cell->max_load) {
+                if (other == run.arc->output) continue;
+                const auto& level = waves.voltage(lower(other) + "_" + n);
+                const double rise = measure::value_at(time, level, edge.window.end) - measure::value_at(time, level, edge.window.start);
+                if (rise > 0) energy -= capacitance * vdd * rise;
+            }
             const double delay = arrival.middle - edge.middle;
             if (arrival.direction == measure::Direction::rise) {
                 point.rise_delay = delay;
@@ -592,7 +601,6 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
     // Capacitance is the charge over the swing at the middle slew and load, in each pin's rise-state run.
     for (const auto& grid_run : grid_runs) {
         auto& tables = results[grid_run.cell].arcs[grid_run.arc];
-        // Only the index load's CV^2 comes off: charging a fixture is the cell's internal energy.
         const auto loads = loads_of(results[grid_run.cell].cell, tables.arc.output);
         const std::size_t s = grid_run.slew;
         for (std::size_t l = 0; l < grid; ++l) {

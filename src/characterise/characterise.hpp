@@ -48,14 +48,16 @@ struct Cell {
     std::vector<std::pair<std::string, std::string>> outputs;  // name, Liberty function
     std::vector<std::string> ports;                            // the subcircuit's port order
     std::filesystem::path netlist;
-    // Capacitance from an output to VSS that stays in place in every run (the slice's leg loads);
-    // the load index is what is added beyond it.
-    std::map<std::string, double> fixture;
-    std::map<std::string, double> max_load;  // an output's stated greatest load, fixture included
+    std::map<std::string, double> nominal_load;  // an output's usual load, the middle of its index
+    // An output's stated greatest load. It also stays on the output while another output's arcs
+    // run, because the slice's interlock makes each output wait for the other.
+    std::map<std::string, double> max_load;
 };
 
-// An output's load index: the kit's scaled to end at the stated greatest load less the fixture,
-// or, where the cell states none, the kit's scaled by drive
+// An output's load index, the total capacitance on the pin. Where the cell states a greatest load,
+// the kit's proportions up to the nominal load as the middle point, then three equal steps to the
+// greatest (or the kit's proportions up to the greatest, with no nominal load); otherwise the
+// kit's index scaled by drive.
 std::array<double, grid> loads_of(const Cell& cell, const std::string& output);
 
 // An output and an input with every state of the other inputs in which the output follows it

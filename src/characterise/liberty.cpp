@@ -55,7 +55,7 @@ void table(std::ostringstream& out, const std::string& group, const std::string&
 
 // Each output's table template: the kit's per drive, or the cell's own where it states its loads
 std::string template_suffix(const Cell& cell, const std::string& output) {
-    if (cell.max_load.count(output) || cell.fixture.count(output)) return "7x7_" + cell.name + "_" + output;
+    if (cell.max_load.count(output)) return "7x7_" + cell.name + "_" + output;
     return "7x7ds" + std::to_string(cell.drive);
 }
 
@@ -69,20 +69,16 @@ std::string liberty(const std::vector<CellTables>& cells, const Corner& corner, 
     out << "/* " << name << ": AGLO cells at " << corner.process << ", " << number(corner.vdd) << " V, "
         << number(corner.temperature) << " C. Written by aglo characterise from ngspice runs on the netlists\n"
         << "   of signoff extract; inputs are driven by straight ramps whose 20 to 80 % time is the slew.";
-    // A fixture is part of the cell as characterised; the index and max_capacitance are what is added.
+    // The load held on each other output during an arc is part of the circuit characterised.
     for (const auto& tables : cells) {
         const Cell& cell = tables.cell;
-        if (cell.fixture.empty()) continue;
-        std::string loads, added;
-        for (const auto& [output, capacitance] : cell.fixture) {
-            loads += (loads.empty() ? "" : " and ") + femtofarads(capacitance) + " from " + output;
-            const auto stated = cell.max_load.find(output);
-            added += (added.empty() ? "" : " and ") + output + " " +
-                     femtofarads(stated == cell.max_load.end() ? 0.0 : stated->second);
-        }
-        out << "\n   " << cell.name << " is characterised with its fixture in place, " << loads
-            << " to VSS,\n   charged within its internal power. Its load index and max_capacitance are the load added"
-            << "\n   beyond the fixture, up to a greatest load in all of " << added << ".";
+        if (cell.max_load.size() < 2) continue;
+        std::string greatest;
+        for (const auto& [output, capacitance] : cell.max_load)
+            greatest += (greatest.empty() ? "" : " and ") + femtofarads(capacitance) + " on " + output;
+        out << "\n   " << cell.name << "'s load index is the total capacitance on each output pin, up to max_capacitance,"
+            << "\n   its greatest load (" << greatest << "). During each arc the other output carries its"
+            << "\n   greatest load, whose charging energy is left out of the internal power.";
     }
     out << " */\n"
         << "library (" << name << ") {\n"

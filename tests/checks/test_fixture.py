@@ -1,114 +1,55 @@
-"""The fixture that signoff re-simulates is the one the characteriser used.
-
-Each cell description with fixture_ff (the loads `aglo characterise` puts on its outputs) must
-have the same capacitors, output to VSS, as the `fixture` of its [[cell]] in every signoff
-configuration that lists the cell, and a configuration may give no fixture the description lacks.
-"""
-
-import json
-import re
 import tomllib
 
 import pytest
 
 from project import ROOT
 
-CONFIGURATIONS = ["ag.toml", "dls.toml"]
-CAPACITOR = re.compile(r"^C\w+\s+(\w+)\s+VSS\s+([0-9.]+)f$")
+# aglo characterise puts on each measured output only the load of its index, and nothing that stays
+# in every run, so signoff's re-simulation may add no fixture to any cell either.
+CONFIGURATIONS = ["ag.toml", "dls.toml", "slice_schematic.toml"]
 
 
-class Unreadable(Exception):
-    pass
-
-
-def fixture_loads(text, where):
-    """{output: fF} from a fixture's SPICE lines; anything but a capacitor to VSS in fF is refused."""
-    loads = {}
-    for line in text.strip().splitlines():
-        found = CAPACITOR.match(line.strip())
-        if not found:
-            raise Unreadable(f"{where}: cannot read the fixture line {line!r}")
-        pin, value = found.group(1), float(found.group(2))
-        if pin in loads:
-            raise Unreadable(f"{where}: {pin} has two fixture capacitors")
-        loads[pin] = value
-    if not loads:
-        raise Unreadable(f"{where}: an empty fixture")
-    return loads
-
-
-def mismatches(configuration, descriptions, where):
-    """Differences between one configuration's fixtures and the descriptions' fixture_ff."""
+def fixtures(configuration, where):
     cells = configuration["library"]["cells"]
-    given = {}
+    found = []
     for entry in configuration.get("cell", []):
         if "fixture" in entry:
-            given[entry["name"]] = fixture_loads(entry["fixture"], f"{where} {entry['name']}")
-    found = []
-    for cell in cells:
-        wanted = descriptions.get(cell, {})
-        have = given.get(cell, {})
-        if wanted != have:
-            found.append(f"{where}: {cell} has fixture {have or 'none'}, its description {wanted or 'none'}")
+            found.append(f"{where}: {entry['name']} has a fixture")
+    if "fixture" in configuration["library"]:
+        found.append(f"{where}: [library] has a fixture for {', '.join(cells)}")
     return found
 
 
-def descriptions():
-    loads = {}
-    for path in sorted((ROOT / "cells").glob("*.json")):
-        data = json.loads(path.read_text())
-        if "fixture_ff" in data:
-            loads[data["name"]] = {pin: float(value) for pin, value in data["fixture_ff"].items()}
-    return loads
-
-
-def read(name):
-    with (ROOT / "signoff" / name).open("rb") as file:
+def read(path):
+    with path.open("rb") as file:
         return tomllib.load(file)
 
 
 @pytest.mark.parametrize("name", CONFIGURATIONS)
-def test_fixture_matches_the_description(name):
-    assert mismatches(read(name), descriptions(), name) == []
-
-
-def test_the_slice_has_a_fixture():
-    assert descriptions()["ag_pdslice_2"] == {"GATE_P": 40.0, "GATE_N": 16.0}
+def test_no_configuration_gives_a_fixture(name):
+    assert fixtures(read(ROOT / "signoff" / name), name) == []
 
 
 # MUST FAIL
-def slice_configuration(fixture):
-    configuration = {"library": {"cells": ["ag_pdslice_2"]}}
-    if fixture is not None:
-        configuration["cell"] = [{"name": "ag_pdslice_2", "fixture": fixture}]
-    return configuration
+@pytest.mark.parametrize("configuration", [
+    {"library": {"cells": ["ag_pdslice_2"]}, "cell": [{"name": "ag_pdslice_2", "fixture": "Cp GATE_P VSS 40f"}]},
+    {"library": {"cells": ["ag_pdslice_2"]}, "cell": [{"name": "ag_pdslice_2", "fixture": ""}]},
+    {"library": {"cells": ["ag_pdslice_2"], "fixture": "Cp GATE_P VSS 40f"}},
+])
+def test_a_fixture_is_found(configuration):
+    assert fixtures(configuration, "case") != []
 
 
-WANTED = {"ag_pdslice_2": {"GATE_P": 40.0, "GATE_N": 16.0}}
+def test_a_cell_entry_without_fixture_passes():
+    configuration = {"library": {"cells": ["ag_pdslice_2"]}, "cell": [{"name": "ag_pdslice_2", "levels": {}}]}
+    assert fixtures(configuration, "case") == []
 
 
-@pytest.mark.parametrize(
-    "fixture",
-    [
-        "Cp GATE_P VSS 40f\nCn GATE_N VSS 16.1f",  # just off
-        "Cp GATE_P VSS 16f\nCn GATE_N VSS 40f",  # loads swapped between outputs
-        "Cp GATE_P VSS 40f",  # a line missing
-        "Cp GATE_P VSS 40f\nCn GATE_N VSS 16f\nCx DATA_IN VSS 1f",  # one more
-        None,  # no [[cell]]
-    ],
-)
-def test_differing_fixture_is_found(fixture):
-    assert mismatches(slice_configuration(fixture), WANTED, "case") != []
-
-
-def test_fixture_the_description_lacks_is_found():
-    assert mismatches(slice_configuration("Cp GATE_P VSS 40f\nCn GATE_N VSS 16f"), {}, "case") != []
-
-
-@pytest.mark.parametrize(
-    "fixture",
-    ["Cp GATE_P VDD 40f\nCn GATE_N VSS 16f", "Cp GATE_P VSS 40p", "Rp GATE_P VSS 1k", "", "Cp GATE_P VSS 40f\nCq GATE_P VSS 1f"],
-)
-def test_garbled_fixture_is_refused(fixture):
-    with pytest.raises(Unreadable):
-        mismatches(slice_configuration(fixture), WANTED, "case")
+def test_a_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(OSError):
+        read(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[library\ncells = [\n")
+    with pytest.raises(tomllib.TOMLDecodeError):
+        read(tmp_path / "bad.toml")
+    with pytest.raises(KeyError):
+        fixtures({"cell": []}, "case")

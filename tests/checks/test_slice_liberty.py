@@ -43,19 +43,18 @@ def test_five_percent_or_two_ps(table, simulated, within):
 
 # COPIES AND DECK
 
-def test_every_output_at_its_nominal_and_greatest_load_with_the_other_at_nominal():
+def test_every_leg_load_in_every_state_that_lets_an_output_follow():
     seen = {(output, copy.loads_ff, copy.calibration) for copy in bench.copies() for output in copy.measured}
-    assert seen == {
-        ("GATE_P", (40.0, 16.0), (1, 1)), ("GATE_P", (40.0, 16.0), (1, 0)),
-        ("GATE_N", (40.0, 16.0), (1, 1)), ("GATE_N", (40.0, 16.0), (0, 1)),
-        ("GATE_P", (60.0, 16.0), (1, 1)), ("GATE_P", (60.0, 16.0), (1, 0)),
-        ("GATE_N", (40.0, 24.0), (1, 1)), ("GATE_N", (40.0, 24.0), (0, 1))}
+    assert seen == {(output, loads, calibration) for loads in ((40.0, 16.0), (50.0, 20.0), (60.0, 24.0))
+                    for output, calibration in (("GATE_P", (1, 1)), ("GATE_P", (1, 0)),
+                                                ("GATE_N", (1, 1)), ("GATE_N", (0, 1)))}
 
 
 def test_deck_loads_and_ports_follow_the_subckt_line():
     text = bench.deck("header.spice", "cells.spice", bench.subckt_ports(PORTS), 329.4, VDD)
     assert "X1 gate_p_1 gate_n_1 data_in high 0 high high vdd 0 ag_pdslice_2" in text
-    assert "Cload_gate_p_4 gate_p_4 0 60.0f" in text and "Cload_gate_n_4 gate_n_4 0 16.0f" in text
+    assert "Cload_gate_p_7 gate_p_7 0 60.0f" in text and "Cload_gate_n_7 gate_n_7 0 24.0f" in text
+    assert "X8 gate_p_8 gate_n_8 data_in high 0 high 0 vdd 0 ag_pdslice_2" in text
     reordered = PORTS.replace("GATE_P GATE_N", "GATE_N GATE_P")
     text = bench.deck("header.spice", "cells.spice", bench.subckt_ports(reordered), 329.4, VDD)
     assert "X1 gate_n_1 gate_p_1 data_in" in text
@@ -70,13 +69,13 @@ def test_a_netlist_without_the_slice_or_its_ports_fails(netlist):
 # NGSPICE
 
 def test_the_slowest_side_state_is_kept_in_either_order():
-    # Copies 1 and 2 are GATE_P at 40 fF in two side states.
+    # Copies 1 and 2 are GATE_P of the nominal legs in two side states.
     for slow, fast in ((1, 2), (2, 1)):
         values = bench.parse_measures(measures(**{f"gate_p_{slow}_fall_delay": 300e-12,
                                                   f"gate_p_{slow}_fall_transition": 150e-12,
                                                   f"gate_p_{fast}_fall_delay": 200e-12,
                                                   f"gate_p_{fast}_fall_transition": 250e-12}), names(), "run")
-        delay, transition = bench.simulated(values, VDD)[("GATE_P", 40.0, "fall")]
+        delay, transition = bench.simulated(values, VDD)[("GATE_P", (40.0, 16.0), "fall")]
         assert (round(delay, 6), round(transition, 6)) == (300.0, 150.0)
 
 
@@ -121,11 +120,11 @@ def sta_text(skip=None, limit_pin="GATE_P", delay=0.25):
 
 def test_opensta_lines_give_every_arc_and_limit():
     tables, limits = bench.parse_sta(sta_text(), bench.table_cases())
-    assert tables[(329.4, (40.0, 16.0))][("GATE_N", "rise")] == pytest.approx((250.0, 300.0))
+    assert tables[(400.0, (50.0, 20.0))][("GATE_N", "rise")] == pytest.approx((250.0, 300.0))
     assert limits == pytest.approx({"GATE_P": 60.0, "GATE_N": 24.0})
 
 
-@pytest.mark.parametrize("text", [sta_text(skip=(2507.4, (40.0, 24.0), "GATE_N", "^")), sta_text(limit_pin="GATE_N"),
+@pytest.mark.parametrize("text", [sta_text(skip=(2507.4, (60.0, 24.0), "GATE_N", "^")), sta_text(limit_pin="GATE_N"),
                                   sta_text(delay="x"), sta_text().split("LIMIT")[0], ""])
 def test_a_missing_or_garbled_opensta_report_fails(text):
     with pytest.raises(bench.BenchError):
@@ -133,7 +132,8 @@ def test_a_missing_or_garbled_opensta_report_fails(text):
 
 
 def test_the_worst_entry_comes_first_in_either_order():
-    simulated = {329.4: {("GATE_P", 40.0, "fall"): (100.0, 100.0), ("GATE_N", 16.0, "fall"): (100.0, 100.0)}}
+    legs = (40.0, 16.0)
+    simulated = {329.4: {("GATE_P", legs, "fall"): (100.0, 100.0), ("GATE_N", legs, "fall"): (100.0, 100.0)}}
     for worse in ("GATE_P", "GATE_N"):
         tables = {(329.4, (40.0, 16.0)): {("GATE_P", "fall"): (103.0, 100.0), ("GATE_N", "fall"): (103.0, 100.0)}}
         tables[(329.4, (40.0, 16.0))][(worse, "fall")] = (112.0, 100.0)

@@ -824,8 +824,8 @@ BOOST_AUTO_TEST_CASE(load_slice) {
     BOOST_TEST(d.capacitors.size() == 2u);
     BOOST_TEST(d.max_load_ff.at("GATE_P") == 60);
     BOOST_TEST(d.max_load_ff.at("GATE_N") == 24);
-    BOOST_TEST(d.fixture_ff.at("GATE_P") == 40);
-    BOOST_TEST(d.fixture_ff.at("GATE_N") == 16);
+    BOOST_TEST(d.nominal_load_ff.at("GATE_P") == 40);
+    BOOST_TEST(d.nominal_load_ff.at("GATE_N") == 16);
     BOOST_TEST(d.kit_reference.cell.empty());
 }
 
@@ -943,12 +943,11 @@ BOOST_AUTO_TEST_CASE(slice_networks_refused) {
         {R"("model": "nmos")", R"("model": "xmos")"},
         {R"("GATE_P": 60)", R"("GATE_P": 0)"},
         {R"("max_load_ff": {"GATE_P": 60)", R"("max_load_ff": {"DATA_IN": 60)"},
-        // A fixture at its output's maximum leaves no load to add; one without a maximum, on an
-        // input, or of no size is refused too.
+        // A nominal load at its output's maximum, without a maximum, on an input, or of no size
         {R"("GATE_P": 40)", R"("GATE_P": 60)"},
         {R"("GATE_P": 40)", R"("GATE_P": 0)"},
-        {R"("fixture_ff": {"GATE_P": 40)", R"("fixture_ff": {"DATA_IN": 40)"},
-        {R"("fixture_ff": {"GATE_P": 40, "GATE_N": 16})", R"("fixture_ff": [40, 16])"},
+        {R"("nominal_load_ff": {"GATE_P": 40)", R"("nominal_load_ff": {"DATA_IN": 40)"},
+        {R"("nominal_load_ff": {"GATE_P": 40, "GATE_N": 16})", R"("nominal_load_ff": [40, 16])"},
     };
     for (const auto& [from, to] : broken) {
         const auto at = text.find(from);

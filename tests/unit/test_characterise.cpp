@@ -181,83 +181,92 @@ BOOST_AUTO_TEST_CASE(delay_agrees_with_the_score_bench) {
     BOOST_TEST(std::abs(point.rise_delay - rise) <= 0.02 * rise);
 }
 
-// FIXTURE
+// NOMINAL LOADS
 namespace {
 
-// A two-output cell whose outputs state their greatest loads, one with a fixture
-Cell fixed_cell(const fs::path& folder) {
+// A two-output cell whose outputs state their greatest loads, Y also its nominal one
+Cell paired_cell(const fs::path& folder) {
     Cell cell = inverter(folder, "");
     cell.name = "t_pair";
     cell.outputs = {{"Y", "!A"}, {"Z", "A"}};
     cell.ports = {"Y", "Z", "A", "VDD", "VSS"};
     cell.max_load = {{"Y", 60e-15}, {"Z", 24e-15}};
-    cell.fixture = {{"Y", 40e-15}};
+    cell.nominal_load = {{"Y", 40e-15}};
     return cell;
 }
 
+bool near(double value, double expected) { return std::abs(value - expected) < 1e-21; }
+
 }  // namespace
 
-// The index ends at the stated greatest load less the fixture, in the kit's proportions; an output
-// stating no greatest load keeps the kit's index scaled by drive.
-BOOST_AUTO_TEST_CASE(load_index_beyond_the_fixture) {
+// The index is the total load on the pin: the kit's proportions up to the nominal load as the middle
+// point, then three equal steps to the greatest. An output with a greatest load and no nominal
+// one takes the kit's proportions up to the greatest, and one with neither the kit's by drive.
+BOOST_AUTO_TEST_CASE(load_index_with_the_nominal_load_in_the_middle) {
     const TempFolder scratch("aglo_characterise");
-    Cell cell = fixed_cell(scratch.path);
+    Cell cell = paired_cell(scratch.path);
     const auto y = loads_of(cell, "Y");
+    BOOST_TEST(near(y[1], 40e-15 * kit_loads[1] / kit_loads[3]));
+    BOOST_TEST(near(y[3], 40e-15));
+    BOOST_TEST(near(y[4], 40e-15 + 20e-15 / 3));
+    BOOST_TEST(near(y.back(), 60e-15));
+    for (std::size_t l = 1; l < grid; ++l) BOOST_TEST(y[l] > y[l - 1]);
     const auto z = loads_of(cell, "Z");
-    BOOST_TEST(std::abs(y.back() - 20e-15) < 1e-21);
-    BOOST_TEST(std::abs(y[1] - 20e-15 * kit_loads[1] / kit_loads.back()) < 1e-21);
-    BOOST_TEST(std::abs(z.back() - 24e-15) < 1e-21);
+    BOOST_TEST(near(z[1], 24e-15 * kit_loads[1] / kit_loads.back()));
+    BOOST_TEST(near(z.back(), 24e-15));
     cell.max_load.erase("Z");
     cell.drive = 2;
     BOOST_TEST(loads_of(cell, "Z").back() == 2 * kit_loads.back());
 }
 
-// A fixture at the greatest load, just past it, or without one is refused.
-BOOST_AUTO_TEST_CASE(fixture_leaving_no_load_is_refused) {
+// A nominal load at the greatest, just past it, of no size or without a greatest is refused.
+BOOST_AUTO_TEST_CASE(nominal_load_outside_its_range_is_refused) {
     const TempFolder scratch("aglo_characterise");
-    Cell cell = fixed_cell(scratch.path);
-    cell.fixture["Y"] = 60e-15;
+    Cell cell = paired_cell(scratch.path);
+    cell.nominal_load["Y"] = 60e-15;
     BOOST_CHECK_EXCEPTION(loads_of(cell, "Y"), CharacteriseError,
-                          [](const auto& error) { return says(error, "leaves no load to add"); });
-    cell.fixture["Y"] = 60.001e-15;
+                          [](const auto& error) { return says(error, "not between zero and its greatest"); });
+    cell.nominal_load["Y"] = 60.001e-15;
     BOOST_CHECK_THROW(loads_of(cell, "Y"), CharacteriseError);
-    cell.fixture["Y"] = 59.999e-15;
-    BOOST_TEST(loads_of(cell, "Y").back() > 0);
+    cell.nominal_load["Y"] = 0;
+    BOOST_CHECK_THROW(loads_of(cell, "Y"), CharacteriseError);
+    cell.nominal_load["Y"] = 59.999e-15;
+    BOOST_TEST(near(loads_of(cell, "Y")[3], 59.999e-15));
     cell.max_load.erase("Y");
     BOOST_CHECK_EXCEPTION(loads_of(cell, "Y"), CharacteriseError,
                           [](const auto& error) { return says(error, "no stated greatest load"); });
 }
 
-// Every copy carries the fixture on its own output node, the arc's output or not, to its own VSS.
-BOOST_AUTO_TEST_CASE(deck_holds_the_fixture_on_every_copy) {
+// Every copy holds the other output at its greatest load, and the arc's output has the index load alone.
+BOOST_AUTO_TEST_CASE(deck_holds_the_other_output_at_its_greatest_load) {
     const TempFolder scratch("aglo_characterise");
-    Cell cell = fixed_cell(scratch.path);
-    cell.fixture["Z"] = 16e-15;
+    Cell cell = paired_cell(scratch.path);
     const auto found = arcs(cell);
     const Arc& z_arc = found.back();
     BOOST_REQUIRE(z_arc.output == "Z");
     const ArcRun run{&cell, &z_arc, z_arc.states.front(), kit_slews.front(), {1e-15, 2e-15}};
     const std::string deck = arc_deck(run, typical, pdk_root(), "arc.data");
-    for (const std::string line : {"Cfixture_y_1 y_1 vss_1 4e-14", "Cfixture_z_1 z_1 vss_1 1.6e-14",
-                                   "Cfixture_y_2 y_2 vss_2 4e-14", "Cload_2 z_2 0 2e-15"})
+    for (const std::string line : {"Cheld_y_1 y_1 0 6e-14", "Cheld_y_2 y_2 0 6e-14", "Cload_1 z_1 0 1e-15",
+                                   "Cload_2 z_2 0 2e-15"})
         BOOST_TEST(deck.find(line) != std::string::npos, line);
+    BOOST_TEST(deck.find("Cheld_z") == std::string::npos);
+    BOOST_TEST(deck.find("Cfixture") == std::string::npos);
 }
 
-// The Liberty states the fixture, gives each fixed output its own index and its added greatest
-// load as max_capacitance, and counts the fixture's charge as internal energy (the rise table less
-// only the index load's CV^2).
-BOOST_AUTO_TEST_CASE(liberty_states_the_fixture) {
+// The Liberty states the index and the held loads, gives each output that states its loads its own
+// template, and the greatest load as max_capacitance.
+BOOST_AUTO_TEST_CASE(liberty_states_the_held_loads) {
     const TempFolder scratch("aglo_characterise");
     CellTables tables;
-    tables.cell = fixed_cell(scratch.path);
+    tables.cell = paired_cell(scratch.path);
     tables.arcs.push_back({arcs(tables.cell).front()});
     const std::string text = liberty({tables}, typical, "dls");
     BOOST_TEST(text.find("library (dls_typ_1p20V_25C)") != std::string::npos);
-    BOOST_TEST(text.find("t_pair is characterised with its fixture in place, 40 fF from Y to VSS") != std::string::npos);
-    BOOST_TEST(text.find("greatest load in all of Y 60 fF.") != std::string::npos);
+    BOOST_TEST(text.find("t_pair's load index is the total capacitance on each output pin") != std::string::npos);
+    BOOST_TEST(text.find("greatest load (60 fF on Y and 24 fF on Z). During each arc the other output") != std::string::npos);
     BOOST_TEST(text.find("lu_table_template (TIMING_DELAY_7x7_t_pair_Y)") != std::string::npos);
     BOOST_TEST(text.find("lu_table_template (TIMING_DELAY_7x7_t_pair_Z)") != std::string::npos);
-    BOOST_TEST(text.find("max_capacitance : 0.02;") != std::string::npos);
+    BOOST_TEST(text.find("max_capacitance : 0.06;") != std::string::npos);
     BOOST_TEST(text.find("max_capacitance : 0.024;") != std::string::npos);
     BOOST_TEST(text.find("7x7ds") == std::string::npos);
 }
@@ -406,4 +415,27 @@ BOOST_AUTO_TEST_CASE(energy_and_input_charge_of_an_ideal_cell) {
         BOOST_TEST(std::abs(point.charge_rising_input - 10e-15 * vdd) <= 1e-3 * 10e-15 * vdd);
         BOOST_TEST(std::abs(point.charge_falling_input - 10e-15 * vdd) <= 1e-3 * 10e-15 * vdd);
     }
+}
+
+// Ideal switches again, with a second output Z = A held at its greatest load, 30 fF. Z charges from VDD while the input
+// rises and Y falls, and that charge is Z's switching energy, so the fall energy of Y stays zero.
+BOOST_AUTO_TEST_CASE(energy_leaves_out_the_held_output) {
+    const TempFolder scratch("aglo_characterise");
+    Cell cell = paired_cell(scratch.path);
+    cell.netlist = scratch.path / "t_pair.spice";
+    write_file(cell.netlist, ".subckt t_pair Y Z A VDD VSS\nS1 VDD Y VDD A ideal\nS2 Y VSS A VSS ideal\n"
+                             "S3 VDD Z A VSS ideal\nS4 Z VSS VDD A ideal\n"
+                             ".model ideal sw vt=0.6 vh=0.05 ron=1k roff=1e15\n.ends\n");
+    cell.nominal_load = {{"Z", 20e-15}};
+    cell.max_load = {{"Z", 30e-15}};
+    const Arc arc = arcs(cell).front();
+    BOOST_REQUIRE(arc.output == "Y");
+    const double load = 100e-15, vdd = typical.vdd;
+    const ArcRun run{&cell, &arc, arc.states.front(), kit_slews[3], {load}};
+    const Setup setup{pdk_root(), scratch.path, 1, false};
+    int retried = 0;
+    const Point point = run_arc(run, typical, setup, scratch.path / "held", retried).front();
+    BOOST_TEST_MESSAGE("rise " << point.rise_energy * 1e15 << " fJ, fall " << point.fall_energy * 1e15 << " fJ");
+    BOOST_TEST(std::abs(point.rise_energy - load * vdd * vdd) <= 1e-3 * load * vdd * vdd);
+    BOOST_TEST(std::abs(point.fall_energy) <= 1e-3 * 30e-15 * vdd * vdd);
 }

@@ -15,24 +15,48 @@
 
 ## The slice
 
-ag_pdslice_2's two outputs are coupled by the interlock (GATE_N's rise waits for GATE_P's), so it is characterised as it is used:
+ag_pdslice_2's outputs are coupled by the interlock. GATE_P's fall waits for GATE_N's fall and GATE_N's rise for GATE_P's rise, so the delay of one output depends on the load of the other, which no Liberty index can carry. The slice is characterised as follows:
 
-- Its fixture, `fixture_ff` in cells/ag_pdslice_2.json, puts 40 fF from GATE_P and 16 fF from GATE_N to VSS on every copy of every run, whichever output the arc drives. signoff/ag.toml and signoff/dls.toml give the same capacitors as the slice's `fixture`, so `signoff` re-simulates the same circuit; tests/checks/test_fixture.py compares the three.
-- The load index of each output is the load added beyond the fixture: the kit's index in its own proportions, ending at the stated greatest load (`max_load_ff`, 60 and 24 fF) less the fixture, so 0.067 to 20 fF on GATE_P and 0.027 to 8 fF on GATE_N. max_capacitance is that last point (0.02 and 0.008 pF). Read this way a Liberty load of max_capacitance puts the stated greatest load on the pin, the load the replica wait is sized to cover (AGLO architecture, Pre-driver slice); a Liberty maximum of 60 fF beyond the fixture would allow 100 fF, which no bench has covered. The header of each Liberty file states the fixture and this reading.
-- Internal power keeps the energy to charge the fixture: only the index load's CV² comes off the rise, as `signoff`'s energy check takes off only that.
+- Each table is indexed, as Liberty defines it, by the total capacitance on its own pin. The index runs in the kit's proportions up to the nominal leg load (`nominal_load_ff` in cells/ag_pdslice_2.json), which is its middle point, and then in three equal steps to the greatest leg load (`max_load_ff`). max_capacitance is the greatest load, which the replica wait is sized to cover (AGLO architecture, Pre-driver slice). The Verilog specify delays, taken at the middle load, therefore lie at the nominal leg load.
+- During each arc the other output carries its greatest load, so each table holds the slowest case over the leg loads that the slice covers. The header of each Liberty file states this.
+- Internal power leaves out the charging energy of the capacitors outside the cell: the index load's CV² on the output's rise, and the charge into the held load when the other output rises in the same window, because a timing tool counts that energy on the other net.
 - The side states come from the functions alone, so an arc to GATE_P takes both values of BIT_CAL_N, and one to GATE_N both values of BIT_CAL_P. Each arc has 2, 6 or 10 side states, 40 in all, each screened at two grid points.
+
+| output | nominal leg load | greatest leg load (max_capacitance) | load index | held during the other output's arcs |
+|---|---|---|---|---|
+| GATE_P | 40 fF | 60 fF | 0.617, 14.44, 24.07, 40, 46.67, 53.33, 60 fF | 60 fF |
+| GATE_N | 16 fF | 24 fF | 0.247, 5.78, 9.63, 16, 18.67, 21.33, 24 fF | 24 fF |
+
+`signoff` cannot re-simulate this circuit. Its arcs check puts the checked table's load on both outputs, and a `fixture` is one set of SPICE lines for every run of a cell, so no fixture can hold the other output at a fixed load. signoff/ag.toml and signoff/dls.toml give the slice no fixture (tests/checks/test_fixture.py), so the measured output sees exactly the index load and only the other output's load differs. The bench below stands in for `signoff` on the slice's DATA_IN arcs, and `brief:tool:slice_arcs_circuit` in signoff/pending keeps the item open.
+
+### The tables as a timing tool reads them
+
+benches/slice_liberty.py runs as the bench `slice_liberty` of signoff/ag.toml at every corner. OpenSTA reads ag_CORNER.lib and dls_CORNER.lib, drives DATA_IN at 18.6, 400 and 2507.4 ps (400 ps lies between index points) and puts leg loads of 40 and 16, 50 and 20, and 60 and 24 fF on GATE_P and GATE_N. It reports each DATA_IN arc's delay and transition (`report_dcalc`) and each output's max_capacitance. ngspice runs the extracted slice with the same loads in every calibration state that lets an output follow DATA_IN, and the slowest state of each edge is kept. Row `slice_liberty_error` bounds the worst error over the allowance of 5 % or 2 ps, and two rows hold max_capacitance to 60 and 24 fF in both files. tests/checks/test_slice_liberty.py tests the bench with made-up ngspice and OpenSTA output and reads the committed typical Liberty through OpenSTA.
+
+`signoff sim signoff/ag.toml slice_liberty --corner CORNER --samples 0` on the Liberty in lib/ gave, for the 36 entries of each file at each corner (both files alike):
+
+| corner | worst entry, over its allowance | most optimistic entry | max_capacitance, GATE_P and GATE_N |
+|---|---|---|---|
+| typ_1p20V_25C | 0.54: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, table 755.9 ps, ngspice 736.0 ps | GATE_P cell_rise, 400 ps, legs 60 and 24 fF, 322.2 against 325.6 ps | 60 and 24 fF |
+| slow_1p08V_125C | 0.45: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, 1237.2 against 1210.2 ps | GATE_N cell_rise, 18.6 ps, legs 40 and 16 fF, 1290.9 against 1299.4 ps | 60 and 24 fF |
+| fast_1p32V_m40C | 0.55: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, 496.2 against 483.0 ps | GATE_P fall_transition, 2507.4 ps, legs 50 and 20 fF, 232.6 against 234.9 ps | 60 and 24 fF |
+
+The worst entries are the pull-up turn-on at the nominal legs, where the table holds GATE_N at 24 fF and is slow by 13 to 27 ps. On the Liberty before this index the same bench gave 13.0 times the allowance at typ (GATE_P rise_transition, 18.6 ps, 40 fF: table 310.9 ps, ngspice 188.2 ps) and max_capacitance of 20 and 8 fF.
+
+`signoff run signoff/ag.toml --only liberty,arcs,logic,rebuilt` on the same Liberty passed liberty 92, arcs 378, logic 37 and rebuilt 17 items, and `signoff run signoff/dls.toml --only liberty,arcs,logic` passed liberty 28, arcs 128 and logic 13. The slice's arcs items pass on `signoff`'s own circuit, the checked table's load on both outputs (at slow, DATA_IN to GATE_P falling at 60 fF: table 1348 ps, ngspice 1267 to 1541 ps over the side states). They judge a circuit other than the one characterised.
 
 ## Counts and time
 
-For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. The slice adds 80 screening runs (40 side states), 84 grid runs at typ and fast and 91 at slow (its GATE_N arc from DATA_IN has a different slowest state for each edge there) and one leakage run of 32 copies. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner. With no step ceiling the settled part of a window costs a few steps, so the window stays that long. A run whose measurement fails runs again with the settling time doubled, at most twice. The leakage runs start first and the grid runs of the largest netlists next, so that the pool of runs ends on short ones.
+For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4), 84 grid runs (12 arcs at 7 slews) and 4 leakage runs, 100 simulations in all. The slice adds 80 screening runs (40 side states), one leakage run of 32 copies, and 7 grid runs for each of its 8 arcs and for each arc whose two output edges have different slowest states: 91 at typ and slow and 77 at fast. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner. With no step ceiling the settled part of a window costs a few steps, so the window stays that long. A run whose measurement fails runs again with the settling time doubled, at most twice. The leakage runs start first and the grid runs of the largest netlists next, so that the pool of runs ends on short ones.
 
 | run | simulations | wall time |
 |---|---|---|
 | before: five cells at three corners, 5 ps step ceiling, `taskset -c 0,1 ... --jobs 2`, summed from the runs of the previous version of this page | 802 | about 53 min |
 | now: `taskset -c 0,1 build/cmake/aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 ag_pdslice_2 --root . --jobs 2 --extracted build/extracted`, typ_1p20V_25C, at 83e9f21 | 265 | 716 s |
 | the same run, slow_1p08V_125C and fast_1p32V_m40C | 272 (13 run again) and 265 | 818 s and 675 s, 2209 s (37 min) for the three corners |
+| with the slice's total-load index: `taskset -c 0-5 make characterise JOBS=6`, typ, slow and fast | 272 (2 run again), 272 (17 run again) and 258 | 369 s, 362 s and 310 s, 1044 s for the three corners on six cores |
 
-A grid run of the logic cells now takes 3 to 5 s, against about 13 s with the 5 ps ceiling. The slice gains less. One of its grid runs evaluates seven slices of 94 transistors each, and at the accuracy below ngspice still needs 400 to 600 time points with about three iterations each, at about 10 ms per iteration, nearly all of it in the PSP model. Its 84 grid runs take about three quarters of each corner. So the five cells stay above the 10 minutes on two cores that the CI budget allows, and brief:study:characterise gives the time and the means left.
+A grid run of the logic cells now takes 3 to 5 s, against about 13 s with the 5 ps ceiling. The slice gains less. One of its grid runs evaluates seven slices of 94 transistors each, and at the accuracy below ngspice still needs 400 to 600 time points with about three iterations each, at about 10 ms per iteration, nearly all of it in the PSP model. Its grid runs take about three quarters of each corner. So the five cells stay above the 10 minutes on two cores that the CI budget allows, and brief:study:characterise gives the time and the means left.
 
 ## Against the Liberty before it
 
@@ -58,7 +82,7 @@ The dls_CORNER.lib files hold the slice's entries of the same tables. Most time 
 | ag_nor3_4 from B, fall_power, 18.6 ps, least load | -0.103 fJ | 0.049 fJ | 0.034 fJ |
 | ag_nand3_4 from B, cell_rise, 2507 ps, least load, fast_1p32V_m40C | 74.33 ps | 75.76 ps | 76.34 ps |
 
-The last entry is an energy of a few hundredths of a fJ, where no step length gives 1 %. The Liberty in lib/ is the new one, and `signoff run signoff/ag.toml` judges it (liberty, arcs).
+The last entry is an energy of a few hundredths of a fJ, where no step length gives 1 %. The slice's tables have since moved to the total-load index (The slice). Between the Liberty of that comparison and the one in lib/ now, `aglo compare-liberty` finds every one of the logic cells' 588 entries of each table kind and their leakage unchanged at the three corners, refuses the slice's tables for their new index, and finds the slice's pin capacitances moved by up to 15 % (BIT_CAL_N at slow), because they are taken with the new loads in place.
 
 ## Comparing Liberty files
 
@@ -77,12 +101,14 @@ The command prints one line per kind with the number of entries compared and the
 | `test_liberty`: the specify delays read from a Liberty, against the kit's sg13g2_nand2_1 and made-up tables | pass |
 | `signoff run signoff/ag.toml --only liberty,arcs,logic,rebuilt` on the Liberty of the five-cell run above | liberty 92, arcs 378, logic 37 and rebuilt 17 items pass, the slice's among them at the three corners; the only failures were the two pending rows for the slice, now removed |
 | `signoff run signoff/dls.toml --only liberty,arcs,logic` on dls_CORNER.lib of the same run | liberty 28, arcs 128 and logic 13 items pass; the only failures were the two pending rows, now removed |
-| `test_characterise`: the load index beyond a fixture, a fixture at, just past and just short of the greatest load, the fixture on every copy's outputs, the Liberty header and templates, the block configuration's cell list (missing, garbled, empty) | pass |
+| `test_characterise`: the load index with the nominal load as its middle point, a nominal load at, just past and just short of the greatest and of no size, the other output held at its greatest load on every copy, the Liberty header and templates, the block configuration's cell list (missing, garbled, empty) | pass |
+| `test_characterise` `energy_leaves_out_the_held_output`: ideal switches, Y = !A with 100 fF and Z = A held at 30 fF, slew 329.4 ps | Y's fall energy 0 within 0.1 % of Z's CV² and its rise energy 100 fF × VDD² within 0.1 %; without the held load's charge taken off, the fall energy reads 43.2 fJ (Z's 30 fF × 1.2² V²) and the case fails |
 | `test_characterise`: an output settling 1.9 ns after its input runs once more, one at 3.5 ns twice, one at 6.8 ns fails; one that never moves fails after the two reruns | pass |
 | `test_characterise`: two outputs of one input in one side state run in parallel in folders of their own (the slice's GATE_P and GATE_N from DATA_IN shared one in the runs above; each run wrote and read only its own output's columns, so no figure could mix, and no run failed) | pass |
 | `test_liberty`: the slice's specify paths, one for each input its output's function names, and a missing one refused | pass |
 | `test_compare_liberty`: an entry just past and just inside 1 % for each kind and 0.5 ps for a delay, the largest of two differences of either sign with either one first in the file, a table, value, arc, pin and cell missing from either file, different indices and units, garbled and missing files | pass |
 | `aglo compare-liberty lib/ag_typ_1p20V_25C.lib lib/ag_typ_1p20V_25C.lib` (ctest `aglo_compare_liberty_same_file`) | LIBERTY MATCH, with a largest difference of 0 for every kind (980 entries of each of the six table kinds, 51 capacitance and 69 leakage values) |
-| tests/checks/test_fixture.py: the fixture of signoff/ag.toml and signoff/dls.toml against fixture_ff, with must-fail copies (a value just off, loads swapped, a line missing or added, no fixture) and garbled lines | pass |
+| tests/checks/test_fixture.py: no fixture in signoff/ag.toml, signoff/dls.toml and signoff/slice_schematic.toml, with must-fail configurations (a fixture in [[cell]], an empty one, one in [library]) and missing and garbled files | pass |
+| tests/checks/test_slice_liberty.py: the allowance just inside and just past 5 % and 2 ps, the slowest side state kept with either state first, the worst entry first with either output worse, missing, repeated, failed and non-finite measures, an output that has not settled, missing arcs and limits in OpenSTA's report, a report naming the wrong pin, the committed typical Liberty read through OpenSTA, a run outside signoff and a missing Liberty | pass |
 
 At typ the slice's arcs items read, for example, DATA_IN to GATE_P falling 1145 ps in the table against 1140 to 1144 ps in `signoff`'s ngspice runs (slew 1263 ps, 2.6 fF added), and GATE_N's energy from GLOBAL_EN 221.1 fJ against 218.6 fJ (build/signoff/ag/report.json).
