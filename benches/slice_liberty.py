@@ -137,7 +137,7 @@ def parse_measures(text, names, run):
 
 
 def simulated(values, vdd):
-    """(output, loads_ff, edge) -> (delay_ps, transition_ps) of the slowest side state."""
+    """(output, loads_ff, edge) -> the greatest delay and the greatest transition over the side states, in ps."""
     out = {}
     for index, copy in enumerate(copies(), 1):
         for output in copy.measured:
@@ -150,8 +150,9 @@ def simulated(values, vdd):
                 delay = values[f"{name}_{edge}_delay"] * 1e12
                 transition = values[f"{name}_{edge}_transition"] * 1e12
                 key = (output, copy.loads_ff, edge)
-                if key not in out or delay > out[key][0]:
-                    out[key] = (delay, transition)
+                if key in out:
+                    delay, transition = max(delay, out[key][0]), max(transition, out[key][1])
+                out[key] = (delay, transition)
     return out
 
 

@@ -68,7 +68,7 @@ def test_a_netlist_without_the_slice_or_its_ports_fails(netlist):
 
 # NGSPICE
 
-def test_the_slowest_side_state_is_kept_in_either_order():
+def test_the_greatest_delay_and_transition_are_kept_in_either_order():
     # Copies 1 and 2 are GATE_P of the nominal legs in two side states.
     for slow, fast in ((1, 2), (2, 1)):
         values = bench.parse_measures(measures(**{f"gate_p_{slow}_fall_delay": 300e-12,
@@ -76,7 +76,7 @@ def test_the_slowest_side_state_is_kept_in_either_order():
                                                   f"gate_p_{fast}_fall_delay": 200e-12,
                                                   f"gate_p_{fast}_fall_transition": 250e-12}), names(), "run")
         delay, transition = bench.simulated(values, VDD)[("GATE_P", (40.0, 16.0), "fall")]
-        assert (round(delay, 6), round(transition, 6)) == (300.0, 150.0)
+        assert (round(delay, 6), round(transition, 6)) == (300.0, 250.0)
 
 
 @pytest.mark.parametrize("text", [
