@@ -202,24 +202,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.049694, 0.0699852, 0.0835429, 0.105523, 0.114644, 0.12373, 0.132805", \
-            "0.0691249, 0.090109, 0.103583, 0.125834, 0.135104, 0.144315, 0.153507", \
-            "0.0811707, 0.106964, 0.122828, 0.14675, 0.155799, 0.164907, 0.174052", \
-            "0.0985469, 0.130698, 0.150146, 0.179172, 0.190527, 0.201506, 0.212175", \
-            "0.121326, 0.16321, 0.188231, 0.225141, 0.239438, 0.253202, 0.26652", \
-            "0.14756, 0.203607, 0.2369, 0.28568, 0.304473, 0.322484, 0.339858", \
-            "0.171255, 0.247052, 0.292089, 0.357978, 0.383282, 0.40751, 0.430863" \
+            "0.0496837, 0.0699934, 0.0835638, 0.105562, 0.114692, 0.123784, 0.132865", \
+            "0.069177, 0.0901446, 0.103632, 0.125893, 0.135168, 0.144385, 0.153582", \
+            "0.0812417, 0.107029, 0.122891, 0.146811, 0.155859, 0.16497, 0.17412", \
+            "0.0986281, 0.13078, 0.150229, 0.179255, 0.19061, 0.201588, 0.212257", \
+            "0.121405, 0.163304, 0.188326, 0.225237, 0.239537, 0.253302, 0.266618", \
+            "0.147667, 0.2037, 0.236984, 0.285771, 0.304557, 0.322565, 0.339934", \
+            "0.171267, 0.247063, 0.292112, 0.358007, 0.38331, 0.407529, 0.430885" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0440395, 0.0711051, 0.0896503, 0.120441, 0.133432, 0.146476, 0.159727", \
-            "0.0512745, 0.0741543, 0.0911055, 0.120249, 0.132852, 0.145939, 0.159456", \
-            "0.0650486, 0.0873202, 0.101811, 0.128392, 0.140098, 0.152035, 0.164413", \
-            "0.0863037, 0.111558, 0.128085, 0.154645, 0.165477, 0.175753, 0.186606", \
-            "0.122558, 0.152679, 0.171454, 0.201308, 0.213504, 0.225702, 0.23783", \
-            "0.181638, 0.220541, 0.24378, 0.279938, 0.294472, 0.308803, 0.323031", \
-            "0.274741, 0.328644, 0.359853, 0.407554, 0.426182, 0.444244, 0.461886" \
+            "0.0441596, 0.0712683, 0.0898348, 0.120621, 0.133612, 0.146656, 0.159888", \
+            "0.0514196, 0.0742863, 0.0912571, 0.120414, 0.133011, 0.146088, 0.159571", \
+            "0.0651307, 0.0874822, 0.101957, 0.128536, 0.140221, 0.152162, 0.164482", \
+            "0.0864368, 0.111691, 0.128215, 0.15476, 0.165578, 0.175819, 0.186644", \
+            "0.12318, 0.152941, 0.171637, 0.201377, 0.213632, 0.225766, 0.237877", \
+            "0.181728, 0.220716, 0.243982, 0.280016, 0.294501, 0.308806, 0.322991", \
+            "0.274948, 0.328807, 0.360785, 0.4077, 0.426239, 0.444271, 0.461885" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -256,19 +256,19 @@ library (dls_fast_1p32V_m40C) {
             "0.356355, 0.453422, 0.485934, 0.536738, 0.558293, 0.579946, 0.601662", \
             "0.391304, 0.499055, 0.534475, 0.585265, 0.606771, 0.628412, 0.650122", \
             "0.439595, 0.547293, 0.602411, 0.65398, 0.675355, 0.696913, 0.718583", \
-            "0.503095, 0.600391, 0.679526, 0.741538, 0.762693, 0.784095, 0.805673", \
-            "0.578726, 0.673507, 0.742467, 0.847096, 0.869057, 0.890124, 0.911451" \
+            "0.503146, 0.600429, 0.679565, 0.741541, 0.762699, 0.784096, 0.805675", \
+            "0.578744, 0.673545, 0.74253, 0.847122, 0.869057, 0.890127, 0.911455" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.236094, 0.276901, 0.307151, 0.355815, 0.373947, 0.388799, 0.402965", \
-            "0.236439, 0.277175, 0.307401, 0.356142, 0.374117, 0.389049, 0.403224", \
-            "0.239161, 0.27967, 0.309877, 0.358984, 0.37772, 0.393395, 0.407066", \
-            "0.250443, 0.290295, 0.320558, 0.3713, 0.39176, 0.410666, 0.426844", \
-            "0.268789, 0.309446, 0.339072, 0.390454, 0.41222, 0.433601, 0.454249", \
+            "0.236136, 0.276901, 0.307151, 0.355975, 0.373997, 0.388799, 0.402965", \
+            "0.236508, 0.277175, 0.307401, 0.356265, 0.374305, 0.389134, 0.403224", \
+            "0.239198, 0.27969, 0.309898, 0.358984, 0.37772, 0.393395, 0.407066", \
+            "0.250443, 0.290306, 0.320567, 0.3713, 0.39176, 0.410666, 0.426844", \
+            "0.268789, 0.309451, 0.339072, 0.390542, 0.41222, 0.433601, 0.454249", \
             "0.281345, 0.335131, 0.364038, 0.4145, 0.436247, 0.45813, 0.480119", \
-            "0.262467, 0.367707, 0.395598, 0.445354, 0.466697, 0.488288, 0.510103" \
+            "0.262467, 0.367707, 0.395598, 0.445354, 0.466809, 0.488288, 0.510103" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -349,24 +349,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.298168, 0.393918, 0.459442, 0.566544, 0.611104, 0.655551, 0.699909", \
+            "0.298177, 0.393918, 0.459442, 0.566544, 0.611104, 0.655551, 0.699909", \
             "0.329203, 0.424971, 0.490498, 0.59763, 0.642235, 0.686686, 0.731052", \
-            "0.356422, 0.45222, 0.517823, 0.625009, 0.669631, 0.714104, 0.758489", \
-            "0.394889, 0.490746, 0.556374, 0.663656, 0.708294, 0.752782, 0.797188", \
-            "0.444945, 0.54086, 0.606471, 0.713879, 0.758506, 0.803045, 0.847469", \
-            "0.506791, 0.602669, 0.668403, 0.775854, 0.820532, 0.86508, 0.909553", \
-            "0.57662, 0.672542, 0.738275, 0.845841, 0.89051, 0.935096, 0.979578" \
+            "0.356496, 0.452235, 0.517823, 0.625009, 0.669631, 0.714104, 0.758489", \
+            "0.394908, 0.490746, 0.556374, 0.663656, 0.708294, 0.752782, 0.797188", \
+            "0.444981, 0.54086, 0.606493, 0.713883, 0.758512, 0.803055, 0.84748", \
+            "0.506833, 0.602691, 0.668409, 0.77588, 0.820549, 0.865113, 0.909559", \
+            "0.576717, 0.672587, 0.738338, 0.845892, 0.890564, 0.935145, 0.97962" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
             "0.258304, 0.387467, 0.47723, 0.625937, 0.688407, 0.750645, 0.812931", \
-            "0.258409, 0.387554, 0.477335, 0.626035, 0.688506, 0.750747, 0.813038", \
+            "0.258409, 0.387554, 0.477341, 0.626035, 0.688506, 0.750747, 0.813038", \
             "0.258509, 0.387669, 0.477477, 0.626018, 0.688496, 0.750788, 0.813141", \
-            "0.258766, 0.387808, 0.477662, 0.626316, 0.688569, 0.7509, 0.813296", \
-            "0.258994, 0.388158, 0.478063, 0.627005, 0.68901, 0.750992, 0.813287", \
-            "0.259522, 0.388628, 0.478465, 0.627043, 0.689394, 0.751318, 0.813497", \
-            "0.26017, 0.38926, 0.479084, 0.627942, 0.690061, 0.752082, 0.814016" \
+            "0.258766, 0.387815, 0.477662, 0.626381, 0.688569, 0.7509, 0.813296", \
+            "0.258994, 0.388158, 0.478063, 0.627005, 0.68901, 0.750992, 0.813342", \
+            "0.259522, 0.388628, 0.478465, 0.627043, 0.689394, 0.751351, 0.813497", \
+            "0.260173, 0.38926, 0.479084, 0.627942, 0.690061, 0.752082, 0.814252" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -396,13 +396,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "DATA_IN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.166368, 0.167492, 0.167966, 0.168486, 0.168627, 0.168727, 0.168791", \
-            "0.163531, 0.164423, 0.164979, 0.165706, 0.165931, 0.16611, 0.166247", \
-            "0.163471, 0.163943, 0.164324, 0.164883, 0.165066, 0.165215, 0.165329", \
-            "0.165427, 0.165237, 0.165297, 0.165474, 0.165537, 0.165583, 0.165611", \
-            "0.172675, 0.171537, 0.171053, 0.170485, 0.17028, 0.17008, 0.169882", \
-            "0.191453, 0.189347, 0.18822, 0.186648, 0.186049, 0.185475, 0.18492", \
-            "0.231262, 0.228257, 0.22651, 0.223899, 0.222861, 0.221848, 0.220864" \
+            "0.121553, 0.122791, 0.123381, 0.124178, 0.124463, 0.12472, 0.124952", \
+            "0.118874, 0.119893, 0.12057, 0.121582, 0.121954, 0.122293, 0.1226", \
+            "0.118785, 0.119403, 0.119915, 0.120771, 0.121105, 0.121417, 0.121705", \
+            "0.12059, 0.120575, 0.120783, 0.121281, 0.121503, 0.121722, 0.121931", \
+            "0.127658, 0.126708, 0.126383, 0.126165, 0.126135, 0.126124, 0.126124", \
+            "0.14637, 0.144435, 0.143461, 0.142249, 0.14184, 0.14147, 0.141132", \
+            "0.186949, 0.184033, 0.182388, 0.180084, 0.179229, 0.178424, 0.177666" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -426,8 +426,8 @@ library (dls_fast_1p32V_m40C) {
             "0.129427, 0.129004, 0.128684, 0.128293, 0.128167, 0.128057, 0.12796", \
             "0.130602, 0.130304, 0.130009, 0.129634, 0.129512, 0.129406, 0.129312", \
             "0.134632, 0.134506, 0.134281, 0.133923, 0.133803, 0.133698, 0.133605", \
-            "0.144626, 0.14473, 0.144595, 0.144279, 0.144161, 0.144058, 0.143967", \
-            "0.166769, 0.167212, 0.167151, 0.166942, 0.166835, 0.166734, 0.166643" \
+            "0.127926, 0.12803, 0.127895, 0.127579, 0.127462, 0.127358, 0.127267", \
+            "0.142903, 0.143346, 0.143285, 0.143073, 0.166835, 0.142866, 0.142775" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -471,13 +471,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "BIT_CAL_P";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.056242, 0.0563447, 0.0563737, 0.0563639, 0.0563147, 0.0562064, 0.0560039", \
+            "0.056224, 0.0563447, 0.0563737, 0.0563639, 0.0563147, 0.0562064, 0.0560039", \
             "0.0559582, 0.0560624, 0.0560952, 0.0561035, 0.0560777, 0.0560135, 0.0558856", \
-            "0.0560336, 0.0561402, 0.056178, 0.0562012, 0.0561911, 0.056156, 0.0560783", \
-            "0.056539, 0.056647, 0.0566898, 0.056728, 0.0567332, 0.0567279, 0.0567047", \
-            "0.0580014, 0.0581091, 0.0581563, 0.0582056, 0.0582193, 0.0582296, 0.0582364", \
-            "0.0614875, 0.061591, 0.0616406, 0.0616977, 0.0617152, 0.0617299, 0.0617427", \
-            "0.0691932, 0.0692852, 0.0693334, 0.0693933, 0.0694131, 0.0694303, 0.0694455" \
+            "0.0560153, 0.0561232, 0.056178, 0.0562012, 0.0561911, 0.056156, 0.0560783", \
+            "0.0565174, 0.056647, 0.0566898, 0.056728, 0.0567332, 0.0567279, 0.0567047", \
+            "0.0579825, 0.0581091, 0.0581377, 0.0581874, 0.0582012, 0.0582117, 0.0582189", \
+            "0.0614847, 0.0615882, 0.0616378, 0.061695, 0.0617126, 0.0617273, 0.0617402", \
+            "0.0691933, 0.0692851, 0.0693333, 0.0693933, 0.0694131, 0.0694303, 0.0694456" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -526,9 +526,9 @@ library (dls_fast_1p32V_m40C) {
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0798151, 0.0896344, 0.0964196, 0.107561, 0.112212, 0.116855, 0.121494", \
-            "0.102636, 0.112608, 0.119496, 0.130786, 0.135493, 0.140194, 0.144892", \
-            "0.125072, 0.135916, 0.143185, 0.15446, 0.159156, 0.163858, 0.168566", \
+            "0.0798403, 0.0896691, 0.096458, 0.107614, 0.112267, 0.116914, 0.121557", \
+            "0.102644, 0.112629, 0.119513, 0.130819, 0.13553, 0.140233, 0.144934", \
+            "0.125072, 0.135916, 0.143185, 0.154461, 0.159162, 0.16387, 0.168579", \
             "0.159989, 0.173344, 0.182212, 0.196247, 0.201935, 0.207529, 0.213041", \
             "0.212352, 0.229814, 0.241346, 0.259508, 0.266834, 0.274021, 0.281079", \
             "0.288236, 0.311825, 0.327371, 0.351845, 0.361696, 0.371329, 0.380751", \
@@ -538,11 +538,11 @@ library (dls_fast_1p32V_m40C) {
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
             "0.0853634, 0.0984144, 0.107545, 0.122821, 0.129332, 0.135854, 0.142399", \
-            "0.0866393, 0.0990431, 0.107771, 0.122685, 0.12902, 0.13544, 0.142049", \
-            "0.0957587, 0.10711, 0.11516, 0.128889, 0.134885, 0.140894, 0.146921", \
-            "0.120681, 0.132019, 0.139477, 0.152429, 0.157528, 0.162649, 0.167966", \
-            "0.166097, 0.178199, 0.186847, 0.201099, 0.20714, 0.21313, 0.219104", \
-            "0.241433, 0.257917, 0.268404, 0.286286, 0.293572, 0.300895, 0.30809", \
+            "0.086646, 0.0990431, 0.107775, 0.122685, 0.12902, 0.13544, 0.142049", \
+            "0.0957587, 0.10711, 0.11516, 0.128897, 0.134885, 0.140894, 0.146921", \
+            "0.120964, 0.132019, 0.139477, 0.152429, 0.157528, 0.162649, 0.167966", \
+            "0.166097, 0.178686, 0.186926, 0.201099, 0.20714, 0.21313, 0.219104", \
+            "0.241433, 0.257917, 0.268662, 0.286286, 0.293572, 0.300895, 0.30809", \
             "0.366154, 0.389014, 0.403646, 0.428504, 0.43838, 0.448295, 0.457749" \
           );
         }
@@ -602,24 +602,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.274769, 0.294312, 0.307577, 0.329509, 0.338693, 0.347767, 0.35668", \
+            "0.274769, 0.294312, 0.307577, 0.329509, 0.338693, 0.347767, 0.356773", \
             "0.293386, 0.312965, 0.326408, 0.348458, 0.357486, 0.366717, 0.375759", \
             "0.315566, 0.335191, 0.348736, 0.370871, 0.379913, 0.389211, 0.398317", \
             "0.358806, 0.378576, 0.392135, 0.414382, 0.423681, 0.432911, 0.441974", \
             "0.427637, 0.447638, 0.461282, 0.483726, 0.493101, 0.502297, 0.511655", \
-            "0.530569, 0.550829, 0.564601, 0.587118, 0.596497, 0.605706, 0.615006", \
-            "0.679038, 0.700371, 0.714719, 0.737828, 0.747352, 0.756761, 0.766172" \
+            "0.530569, 0.550829, 0.564601, 0.596224, 0.609629, 0.620473, 0.629883", \
+            "0.699405, 0.719874, 0.732662, 0.753398, 0.76179, 0.77016, 0.778539" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.171595, 0.198446, 0.216018, 0.246585, 0.259307, 0.272046, 0.284966", \
-            "0.171542, 0.198335, 0.216079, 0.246735, 0.259577, 0.272404, 0.285178", \
-            "0.171653, 0.19816, 0.216009, 0.246645, 0.259509, 0.272355, 0.285159", \
-            "0.174019, 0.200123, 0.217268, 0.247392, 0.259998, 0.272597, 0.285343", \
-            "0.176611, 0.202312, 0.220336, 0.250324, 0.262798, 0.275199, 0.287501", \
-            "0.185299, 0.209563, 0.226639, 0.254877, 0.26662, 0.278667, 0.29066", \
-            "0.204424, 0.226606, 0.242325, 0.269242, 0.280182, 0.291461, 0.30271" \
+            "0.205961, 0.226025, 0.240834, 0.26679, 0.27802, 0.289574, 0.301228", \
+            "0.207753, 0.227613, 0.24212, 0.267551, 0.278672, 0.289963, 0.301391", \
+            "0.207731, 0.22767, 0.242237, 0.267701, 0.278802, 0.289996, 0.301443", \
+            "0.208948, 0.228234, 0.242675, 0.268077, 0.279153, 0.290505, 0.302064", \
+            "0.209099, 0.229519, 0.244637, 0.271198, 0.282768, 0.294425, 0.306171", \
+            "0.216354, 0.237084, 0.252309, 0.278407, 0.289661, 0.301041, 0.312447", \
+            "0.239121, 0.258422, 0.272964, 0.29743, 0.307935, 0.318444, 0.328976" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -651,24 +651,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.24597, 0.264955, 0.277872, 0.299212, 0.308222, 0.317075, 0.32577", \
-            "0.272889, 0.291869, 0.304877, 0.326247, 0.335096, 0.344054, 0.35283", \
-            "0.300971, 0.319929, 0.332953, 0.354318, 0.363143, 0.37212, 0.380913", \
-            "0.353364, 0.37225, 0.385181, 0.406477, 0.415449, 0.424235, 0.433037", \
-            "0.431751, 0.450773, 0.463754, 0.485151, 0.494106, 0.502895, 0.511797", \
-            "0.542439, 0.561759, 0.574887, 0.596245, 0.605157, 0.613978, 0.622701", \
-            "0.7013, 0.722129, 0.736023, 0.758312, 0.767401, 0.776482, 0.785451" \
+            "0.246906, 0.265985, 0.279065, 0.300512, 0.309263, 0.31829, 0.327118", \
+            "0.273647, 0.292653, 0.305858, 0.327294, 0.336109, 0.345017, 0.353941", \
+            "0.301534, 0.320527, 0.333731, 0.355192, 0.364002, 0.372944, 0.381861", \
+            "0.353395, 0.372383, 0.385484, 0.406926, 0.4158, 0.424586, 0.433589", \
+            "0.430326, 0.449458, 0.462587, 0.484109, 0.493055, 0.501855, 0.510885", \
+            "0.541941, 0.561122, 0.574208, 0.59544, 0.604166, 0.612999, 0.621706", \
+            "0.702025, 0.722683, 0.736507, 0.75865, 0.767705, 0.776685, 0.78564" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.160467, 0.185576, 0.202608, 0.231369, 0.243554, 0.255807, 0.26812", \
-            "0.159919, 0.184839, 0.202412, 0.231225, 0.243424, 0.255708, 0.268061", \
-            "0.159906, 0.184839, 0.20249, 0.231274, 0.24347, 0.255747, 0.268098", \
-            "0.162075, 0.186862, 0.203279, 0.232105, 0.244205, 0.256363, 0.26842", \
-            "0.167989, 0.191169, 0.207981, 0.236171, 0.247964, 0.259932, 0.27192", \
-            "0.179959, 0.201929, 0.217969, 0.244303, 0.255658, 0.267048, 0.278578", \
-            "0.206316, 0.226614, 0.24033, 0.264799, 0.275149, 0.285527, 0.296325" \
+            "0.160862, 0.185955, 0.202771, 0.231568, 0.243692, 0.255859, 0.268175", \
+            "0.1611, 0.185867, 0.202777, 0.231622, 0.243748, 0.255927, 0.268158", \
+            "0.161106, 0.186087, 0.202774, 0.231644, 0.243764, 0.255916, 0.268227", \
+            "0.162636, 0.187189, 0.203838, 0.232396, 0.244462, 0.25653, 0.268692", \
+            "0.168856, 0.192096, 0.208844, 0.236787, 0.248517, 0.26027, 0.272182", \
+            "0.180914, 0.203023, 0.218677, 0.244955, 0.256355, 0.267769, 0.279204", \
+            "0.206105, 0.226881, 0.240663, 0.265301, 0.275831, 0.286386, 0.296957" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -684,13 +684,13 @@ library (dls_fast_1p32V_m40C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.266399, 0.304675, 0.331266, 0.375577, 0.393964, 0.412187, 0.430368", \
-            "0.266482, 0.304723, 0.331294, 0.375447, 0.393906, 0.412276, 0.430626", \
-            "0.266573, 0.304737, 0.33138, 0.375427, 0.393977, 0.412356, 0.430708", \
-            "0.26716, 0.305239, 0.331645, 0.375868, 0.394327, 0.412598, 0.430797", \
-            "0.26919, 0.30674, 0.333611, 0.377073, 0.395212, 0.413484, 0.431833", \
-            "0.273161, 0.310161, 0.336458, 0.37961, 0.39767, 0.41575, 0.433843", \
-            "0.283766, 0.319458, 0.344651, 0.386976, 0.404666, 0.422294, 0.439911" \
+            "0.266415, 0.304688, 0.331411, 0.375577, 0.393964, 0.412223, 0.430572", \
+            "0.266485, 0.304745, 0.331389, 0.375479, 0.393935, 0.412298, 0.430642", \
+            "0.266579, 0.304765, 0.33138, 0.375503, 0.394138, 0.412467, 0.430745", \
+            "0.267168, 0.305247, 0.331645, 0.375868, 0.394349, 0.412624, 0.430833", \
+            "0.26919, 0.306915, 0.333611, 0.377258, 0.395452, 0.413668, 0.431916", \
+            "0.273161, 0.310183, 0.336458, 0.379644, 0.397713, 0.415804, 0.433907", \
+            "0.283766, 0.319458, 0.344822, 0.386976, 0.404666, 0.42236, 0.440093" \
           );
         }
       }
@@ -709,9 +709,9 @@ library (dls_fast_1p32V_m40C) {
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.100478, 0.101183, 0.101635, 0.102297, 0.102542, 0.10277, 0.10298", \
-            "0.0984752, 0.0992432, 0.0997375, 0.100464, 0.100734, 0.100984, 0.101216", \
-            "0.0979399, 0.0986795, 0.0991603, 0.0998716, 0.100136, 0.100383, 0.100612", \
+            "0.111718, 0.11231, 0.112683, 0.113213, 0.113404, 0.113577, 0.113733", \
+            "0.109035, 0.109697, 0.110117, 0.110724, 0.110944, 0.111145, 0.111329", \
+            "0.0979399, 0.0986795, 0.0991603, 0.109855, 0.11007, 0.110268, 0.110449", \
             "0.0984811, 0.0991308, 0.0995626, 0.100212, 0.100457, 0.100687, 0.100902", \
             "0.102743, 0.103159, 0.103447, 0.103885, 0.104051, 0.104206, 0.104352", \
             "0.116301, 0.116338, 0.116378, 0.116434, 0.116451, 0.116466, 0.116478", \
@@ -748,13 +748,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "ODT_EN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0847894, 0.0847581, 0.0847181, 0.0846332, 0.0845936, 0.0845523, 0.0845102", \
+            "0.0847894, 0.0847581, 0.0847181, 0.0846332, 0.0845936, 0.0845523, 0.0863204", \
             "0.0831081, 0.083096, 0.0830738, 0.0830207, 0.0829943, 0.082966, 0.0829366", \
             "0.0825803, 0.0825932, 0.0825929, 0.0825791, 0.0825695, 0.0825577, 0.0825445", \
             "0.0829824, 0.0830302, 0.083057, 0.0830905, 0.0831009, 0.0831092, 0.0831159", \
             "0.0861787, 0.0862304, 0.0862641, 0.0863148, 0.0863341, 0.0863521, 0.0863691", \
-            "0.0954104, 0.0954381, 0.0954597, 0.0954973, 0.0955133, 0.0955289, 0.0955445", \
-            "0.116951, 0.116934, 0.116929, 0.11693, 0.116933, 0.116937, 0.116942" \
+            "0.0954104, 0.0954381, 0.0954597, 0.149208, 0.149274, 0.149337, 0.149396", \
+            "0.171867, 0.171965, 0.129717, 0.129827, 0.129866, 0.129902, 0.129935" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -773,13 +773,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "BIT_CAL_N";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0386855, 0.0388293, 0.0389133, 0.0390297, 0.0390718, 0.0391105, 0.0391465", \
-            "0.0382669, 0.0384079, 0.0384919, 0.0386104, 0.0386539, 0.038694, 0.0387316", \
-            "0.0381059, 0.0382405, 0.0383229, 0.038442, 0.0384865, 0.0385281, 0.0385673", \
-            "0.0382509, 0.038367, 0.038441, 0.0385519, 0.0385945, 0.0386349, 0.0386735", \
-            "0.0392732, 0.0393537, 0.0394081, 0.0394941, 0.0395285, 0.0395617, 0.039594", \
-            "0.0421858, 0.0422159, 0.0422409, 0.0422863, 0.0423062, 0.0423261, 0.0423463", \
-            "0.0491354, 0.0490979, 0.0490822, 0.0490692, 0.0490675, 0.0490673, 0.0490687" \
+            "0.0490371, 0.0491945, 0.0492845, 0.049407, 0.0494507, 0.0494906, 0.0495274", \
+            "0.0484637, 0.0486225, 0.0487154, 0.0488443, 0.048891, 0.0489339, 0.0489738", \
+            "0.0483708, 0.048529, 0.0486239, 0.0487589, 0.0488087, 0.0488549, 0.0488982", \
+            "0.0489121, 0.0490586, 0.0491495, 0.0492829, 0.0493333, 0.0493807, 0.0494256", \
+            "0.038661, 0.0511977, 0.0512742, 0.0513907, 0.051436, 0.0514793, 0.0515209", \
+            "0.0419069, 0.041855, 0.0418285, 0.0481373, 0.048128, 0.0481202, 0.0481143", \
+            "0.0493678, 0.0492433, 0.0491713, 0.0554037, 0.0553686, 0.0553364, 0.055307" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -798,9 +798,9 @@ library (dls_fast_1p32V_m40C) {
     pin (DATA_IN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0487736;
-      rise_capacitance : 0.0488136;
-      fall_capacitance : 0.0487336;
+      capacitance : 0.0455941;
+      rise_capacitance : 0.0456338;
+      fall_capacitance : 0.0455544;
     }
     pin (GLOBAL_EN) {
       direction : "input";
@@ -819,16 +819,16 @@ library (dls_fast_1p32V_m40C) {
     pin (BIT_CAL_P) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00519443;
-      rise_capacitance : 0.00516424;
-      fall_capacitance : 0.00522462;
+      capacitance : 0.00519448;
+      rise_capacitance : 0.00516428;
+      fall_capacitance : 0.00522467;
     }
     pin (BIT_CAL_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00494528;
-      rise_capacitance : 0.00491591;
-      fall_capacitance : 0.00497466;
+      capacitance : 0.00570957;
+      rise_capacitance : 0.00571987;
+      fall_capacitance : 0.00569927;
     }
   }
 }

@@ -202,7 +202,7 @@ library (dls_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0771984, 0.109043, 0.130383, 0.165115, 0.179554, 0.193965, 0.208325", \
+            "0.0772101, 0.109043, 0.130383, 0.165115, 0.179554, 0.193965, 0.208325", \
             "0.100096, 0.132129, 0.153944, 0.18939, 0.204071, 0.218677, 0.233239", \
             "0.121102, 0.155343, 0.176783, 0.212187, 0.226919, 0.241605, 0.256223", \
             "0.149824, 0.193118, 0.219393, 0.25889, 0.274421, 0.28888, 0.303397", \
@@ -218,8 +218,8 @@ library (dls_typ_1p20V_25C) {
             "0.0818331, 0.11702, 0.143249, 0.188476, 0.208011, 0.228001, 0.248725", \
             "0.107782, 0.143644, 0.165546, 0.20541, 0.223156, 0.241482, 0.260308", \
             "0.15034, 0.191118, 0.216646, 0.258007, 0.274987, 0.291929, 0.308686", \
-            "0.219052, 0.270751, 0.302153, 0.350514, 0.37013, 0.389493, 0.40889", \
-            "0.329032, 0.398771, 0.439216, 0.501856, 0.526811, 0.551424, 0.575548" \
+            "0.219418, 0.270751, 0.302153, 0.350514, 0.37013, 0.389493, 0.40889", \
+            "0.329032, 0.398771, 0.439216, 0.501856, 0.526811, 0.551424, 0.575589" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -256,19 +256,19 @@ library (dls_typ_1p20V_25C) {
             "0.530478, 0.688593, 0.740504, 0.821293, 0.855626, 0.89013, 0.924754", \
             "0.586262, 0.749881, 0.803115, 0.883948, 0.918289, 0.95282, 0.987472", \
             "0.663712, 0.836397, 0.905579, 0.986564, 1.02082, 1.05528, 1.0899", \
-            "0.768423, 0.92832, 1.04438, 1.13034, 1.16432, 1.19864, 1.23314", \
-            "0.900106, 1.05014, 1.1644, 1.31409, 1.34793, 1.3818, 1.41603" \
+            "0.768438, 0.928377, 1.04438, 1.13034, 1.16432, 1.19864, 1.23314", \
+            "0.900166, 1.05032, 1.16449, 1.31419, 1.34801, 1.38187, 1.41613" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.37336, 0.437257, 0.484676, 0.562084, 0.590968, 0.615108, 0.637994", \
-            "0.37362, 0.437471, 0.484858, 0.562174, 0.59112, 0.615245, 0.638194", \
-            "0.374199, 0.43801, 0.485332, 0.562631, 0.591579, 0.615792, 0.638691", \
-            "0.380222, 0.443581, 0.490918, 0.568987, 0.599123, 0.625054, 0.647223", \
-            "0.403463, 0.465924, 0.513292, 0.59326, 0.62612, 0.657675, 0.68612", \
+            "0.373443, 0.437295, 0.484681, 0.562093, 0.590968, 0.615108, 0.637994", \
+            "0.373728, 0.437523, 0.484918, 0.562276, 0.591148, 0.615286, 0.638199", \
+            "0.374261, 0.438012, 0.485335, 0.562631, 0.591579, 0.615792, 0.638691", \
+            "0.380268, 0.443616, 0.490938, 0.569033, 0.599146, 0.625058, 0.647223", \
+            "0.403481, 0.46593, 0.513292, 0.593336, 0.626242, 0.657782, 0.68612", \
             "0.434683, 0.505926, 0.551637, 0.631687, 0.665854, 0.700055, 0.733762", \
-            "0.407853, 0.561114, 0.605905, 0.683983, 0.717433, 0.751228, 0.785559" \
+            "0.407853, 0.561114, 0.605905, 0.683983, 0.717433, 0.751288, 0.785748" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -351,22 +351,22 @@ library (dls_typ_1p20V_25C) {
           values ( \
             "0.465895, 0.61817, 0.722866, 0.894787, 0.966449, 1.0379, 1.10923", \
             "0.498961, 0.65118, 0.755953, 0.927913, 0.999594, 1.07108, 1.14242", \
-            "0.532051, 0.684328, 0.789094, 0.961199, 1.03294, 1.10445, 1.17578", \
-            "0.590436, 0.742744, 0.847544, 1.01978, 1.09158, 1.1631, 1.23452", \
-            "0.672381, 0.824835, 0.929697, 1.10209, 1.17393, 1.24555, 1.31702", \
-            "0.779424, 0.93173, 1.03673, 1.20928, 1.28119, 1.35291, 1.42445", \
-            "0.912066, 1.06446, 1.16938, 1.34209, 1.41414, 1.48593, 1.55755" \
+            "0.532108, 0.684328, 0.789094, 0.961199, 1.03294, 1.10445, 1.17578", \
+            "0.590439, 0.742744, 0.84758, 1.01978, 1.09158, 1.16311, 1.23452", \
+            "0.672524, 0.824904, 0.929795, 1.10211, 1.17396, 1.24558, 1.31705", \
+            "0.779424, 0.931864, 1.03683, 1.20928, 1.28123, 1.35292, 1.42446", \
+            "0.912175, 1.06451, 1.16952, 1.34218, 1.41418, 1.48597, 1.5576" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.398185, 0.602001, 0.743628, 0.978758, 1.07712, 1.17535, 1.27356", \
-            "0.39846, 0.602185, 0.743917, 0.97929, 1.07738, 1.17556, 1.27331", \
-            "0.398719, 0.602338, 0.744107, 0.979348, 1.07758, 1.17578, 1.27378", \
-            "0.399086, 0.602615, 0.744387, 0.979065, 1.07765, 1.17593, 1.27441", \
+            "0.398237, 0.602001, 0.743628, 0.978758, 1.07712, 1.17535, 1.27362", \
+            "0.39846, 0.602185, 0.743917, 0.97929, 1.07738, 1.17557, 1.27349", \
+            "0.398719, 0.602338, 0.744107, 0.979348, 1.07758, 1.17578, 1.27381", \
+            "0.399086, 0.602728, 0.744429, 0.979526, 1.07786, 1.17608, 1.27441", \
             "0.399674, 0.603322, 0.74502, 0.979781, 1.0783, 1.17656, 1.27494", \
-            "0.400585, 0.604172, 0.745798, 0.980813, 1.07863, 1.17676, 1.27557", \
-            "0.401822, 0.605212, 0.746894, 0.982209, 1.08026, 1.17777, 1.27625" \
+            "0.400585, 0.604172, 0.745799, 0.980813, 1.07865, 1.17698, 1.27569", \
+            "0.401822, 0.605294, 0.746894, 0.982209, 1.08029, 1.17784, 1.27669" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -396,7 +396,7 @@ library (dls_typ_1p20V_25C) {
         related_pin : "DATA_IN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0986356, 0.0995081, 0.0999433, 0.100552, 0.100772, 0.100972, 0.101151", \
+            "0.135605, 0.0995081, 0.0999433, 0.100552, 0.100772, 0.100972, 0.101151", \
             "0.0963318, 0.0973494, 0.0979611, 0.0988197, 0.0991239, 0.0993973, 0.0996419", \
             "0.0955973, 0.096429, 0.0969989, 0.0978558, 0.0981707, 0.0984578, 0.0987177", \
             "0.0951673, 0.0957387, 0.0961925, 0.0969326, 0.0972179, 0.0974835, 0.0977284", \
@@ -426,8 +426,8 @@ library (dls_typ_1p20V_25C) {
             "0.104812, 0.104404, 0.10411, 0.103751, 0.103636, 0.103532, 0.103434", \
             "0.1047, 0.104343, 0.104066, 0.103726, 0.103618, 0.103524, 0.10344", \
             "0.105215, 0.105018, 0.104767, 0.104437, 0.104331, 0.104239, 0.10416", \
-            "0.107532, 0.107589, 0.107407, 0.107096, 0.106991, 0.106898, 0.106818", \
-            "0.113531, 0.113887, 0.11384, 0.113599, 0.113497, 0.113404, 0.113321" \
+            "0.0970224, 0.0970794, 0.096898, 0.107096, 0.106991, 0.106898, 0.106818", \
+            "0.101042, 0.101398, 0.101352, 0.10111, 0.101007, 0.100914, 0.10083" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -471,13 +471,13 @@ library (dls_typ_1p20V_25C) {
         related_pin : "BIT_CAL_P";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0458135, 0.0458664, 0.0458033, 0.0449923, 0.0441051, 0.0427282, 0.0407678", \
+            "0.0458135, 0.0458664, 0.0458033, 0.0449923, 0.0441051, 0.0427282, 0.0407609", \
             "0.0455569, 0.045616, 0.0455859, 0.0450435, 0.0444052, 0.043375, 0.041858", \
-            "0.0454769, 0.0455389, 0.0455289, 0.045168, 0.0447101, 0.0439422, 0.0427738", \
-            "0.045496, 0.0455633, 0.0455755, 0.0454284, 0.0452026, 0.0447915, 0.0441225", \
-            "0.0458132, 0.0458852, 0.0459109, 0.0459058, 0.0458607, 0.0457584, 0.0455647", \
-            "0.0467353, 0.0468106, 0.0468432, 0.0468757, 0.046883, 0.0468852, 0.046879", \
-            "0.0489946, 0.0490706, 0.0491072, 0.0491494, 0.0491625, 0.0491734, 0.0491829" \
+            "0.0454633, 0.0455389, 0.0455289, 0.045168, 0.0447101, 0.0439422, 0.0427738", \
+            "0.0454803, 0.0455633, 0.0455608, 0.0454284, 0.0452026, 0.04478, 0.0441225", \
+            "0.0457925, 0.0458648, 0.0458908, 0.0458861, 0.0458412, 0.0457392, 0.0455458", \
+            "0.0467353, 0.046804, 0.0468367, 0.0468757, 0.0468768, 0.046879, 0.0468728", \
+            "0.0489946, 0.0490707, 0.0491074, 0.0491498, 0.0491629, 0.0491738, 0.0491833" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -529,21 +529,21 @@ library (dls_typ_1p20V_25C) {
             "0.11525, 0.129567, 0.139465, 0.155714, 0.162489, 0.169249, 0.176004", \
             "0.14201, 0.156562, 0.16658, 0.183029, 0.189868, 0.196699, 0.203508", \
             "0.168561, 0.183173, 0.193265, 0.20982, 0.21671, 0.223581, 0.230436", \
-            "0.21803, 0.234915, 0.246156, 0.263993, 0.27122, 0.278209, 0.285071", \
-            "0.294248, 0.316482, 0.331089, 0.354012, 0.363217, 0.372229, 0.381067", \
-            "0.40505, 0.436158, 0.456509, 0.488224, 0.500905, 0.51328, 0.525373", \
-            "0.561831, 0.605715, 0.634514, 0.679473, 0.697472, 0.715046, 0.732229" \
+            "0.218033, 0.234915, 0.246156, 0.263993, 0.27122, 0.278209, 0.285071", \
+            "0.294285, 0.31649, 0.331105, 0.354015, 0.363219, 0.372229, 0.381067", \
+            "0.405123, 0.436197, 0.456558, 0.488268, 0.500946, 0.51332, 0.525409", \
+            "0.56209, 0.605948, 0.634736, 0.67968, 0.697676, 0.715247, 0.732427" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
             "0.122399, 0.140897, 0.153834, 0.175457, 0.184577, 0.193873, 0.203088", \
-            "0.121808, 0.140504, 0.153534, 0.1752, 0.184403, 0.193622, 0.20293", \
-            "0.125819, 0.143059, 0.15517, 0.176048, 0.184862, 0.19384, 0.202863", \
-            "0.146591, 0.160994, 0.17206, 0.190527, 0.198461, 0.206754, 0.215047", \
-            "0.197008, 0.212326, 0.223246, 0.24114, 0.248348, 0.255972, 0.263437", \
-            "0.285426, 0.305526, 0.318062, 0.338816, 0.347485, 0.356171, 0.36495", \
-            "0.431735, 0.457118, 0.473971, 0.503305, 0.515199, 0.527176, 0.538763" \
+            "0.121808, 0.140504, 0.153534, 0.175269, 0.184441, 0.193763, 0.203025", \
+            "0.125819, 0.143064, 0.155309, 0.176048, 0.184913, 0.193978, 0.202988", \
+            "0.146591, 0.161385, 0.17206, 0.190689, 0.198631, 0.206754, 0.215065", \
+            "0.197472, 0.212591, 0.223366, 0.241407, 0.248676, 0.256071, 0.2636", \
+            "0.286188, 0.306181, 0.318664, 0.338992, 0.347804, 0.35633, 0.365194", \
+            "0.431735, 0.457118, 0.474265, 0.503305, 0.515532, 0.527383, 0.539151" \
           );
         }
       }
@@ -608,18 +608,18 @@ library (dls_typ_1p20V_25C) {
             "0.516856, 0.547746, 0.569298, 0.604364, 0.618807, 0.633347, 0.647944", \
             "0.614751, 0.645828, 0.667347, 0.702564, 0.717004, 0.731841, 0.746382", \
             "0.765853, 0.797189, 0.818644, 0.853955, 0.86877, 0.883303, 0.897896", \
-            "0.984907, 1.01675, 1.03845, 1.0739, 1.08856, 1.10314, 1.11773" \
+            "0.984907, 1.01675, 1.03907, 1.09411, 1.11026, 1.12448, 1.13787" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.265766, 0.307998, 0.337266, 0.385303, 0.40552, 0.425761, 0.445886", \
-            "0.265323, 0.308056, 0.337221, 0.385319, 0.405603, 0.425876, 0.445788", \
-            "0.26591, 0.308562, 0.337251, 0.385404, 0.405668, 0.425897, 0.445781", \
-            "0.265136, 0.307547, 0.337417, 0.385405, 0.405647, 0.42594, 0.445891", \
-            "0.269517, 0.310787, 0.339546, 0.387083, 0.406916, 0.426806, 0.446695", \
-            "0.276238, 0.316176, 0.343211, 0.389414, 0.4093, 0.429039, 0.44876", \
-            "0.292016, 0.329951, 0.356034, 0.39994, 0.418201, 0.436392, 0.454884" \
+            "0.321858, 0.353334, 0.376238, 0.416474, 0.433857, 0.451639, 0.469812", \
+            "0.32368, 0.35531, 0.378061, 0.417725, 0.434936, 0.452498, 0.470452", \
+            "0.324488, 0.356465, 0.379067, 0.41851, 0.435637, 0.453072, 0.470912", \
+            "0.324497, 0.356129, 0.378793, 0.418275, 0.435397, 0.452918, 0.470827", \
+            "0.324919, 0.355667, 0.37842, 0.418552, 0.436045, 0.453717, 0.471595", \
+            "0.324393, 0.356064, 0.379736, 0.421948, 0.440269, 0.458802, 0.477478", \
+            "0.34288, 0.375139, 0.398431, 0.439226, 0.45669, 0.474361, 0.492148" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -651,22 +651,22 @@ library (dls_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.373282, 0.402969, 0.423411, 0.457029, 0.47081, 0.484976, 0.498853", \
-            "0.401968, 0.431645, 0.45216, 0.485785, 0.499547, 0.5137, 0.527623", \
-            "0.431837, 0.461504, 0.481956, 0.515583, 0.52936, 0.543544, 0.557437", \
-            "0.492556, 0.522167, 0.542735, 0.576326, 0.590237, 0.604063, 0.618179", \
-            "0.600782, 0.630289, 0.650748, 0.68425, 0.698091, 0.712209, 0.726053", \
+            "0.374986, 0.404809, 0.425504, 0.459214, 0.473076, 0.487062, 0.5011", \
+            "0.403561, 0.433409, 0.454098, 0.487822, 0.501716, 0.515657, 0.529733", \
+            "0.433221, 0.463052, 0.483472, 0.517245, 0.531221, 0.545351, 0.559207", \
+            "0.493556, 0.52334, 0.544042, 0.577809, 0.591673, 0.605775, 0.619809", \
+            "0.600782, 0.630289, 0.650748, 0.68425, 0.698328, 0.712399, 0.726215", \
             "0.757122, 0.786769, 0.8073, 0.840791, 0.854699, 0.868755, 0.882569", \
             "0.975613, 1.0062, 1.02692, 1.06053, 1.07454, 1.08833, 1.10227" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.247175, 0.28673, 0.314931, 0.360256, 0.379454, 0.398753, 0.418173", \
-            "0.247453, 0.286781, 0.31496, 0.360277, 0.379475, 0.398776, 0.418191", \
-            "0.247292, 0.286727, 0.314979, 0.360286, 0.379479, 0.398775, 0.418192", \
+            "0.247502, 0.287229, 0.314931, 0.360274, 0.37952, 0.398842, 0.418253", \
+            "0.247641, 0.287418, 0.31496, 0.360309, 0.379553, 0.398872, 0.418273", \
+            "0.247292, 0.287142, 0.314979, 0.360286, 0.379479, 0.398775, 0.418212", \
             "0.248508, 0.288094, 0.315217, 0.360529, 0.37973, 0.398987, 0.418344", \
-            "0.250632, 0.289761, 0.317221, 0.361903, 0.380893, 0.399999, 0.419272", \
+            "0.250632, 0.290099, 0.317239, 0.361922, 0.380913, 0.400028, 0.419289", \
             "0.263076, 0.300368, 0.326063, 0.369902, 0.388406, 0.407269, 0.426011", \
             "0.288018, 0.320953, 0.346317, 0.386228, 0.403681, 0.421517, 0.439408" \
           );
@@ -712,10 +712,10 @@ library (dls_typ_1p20V_25C) {
             "0.0897358, 0.0902603, 0.0905885, 0.0910521, 0.0912156, 0.0913615, 0.0914903", \
             "0.0879975, 0.0885972, 0.0889717, 0.0895019, 0.0896901, 0.0898589, 0.0900093", \
             "0.087035, 0.0876473, 0.0880328, 0.0885827, 0.0887791, 0.088956, 0.0891144", \
-            "0.0861688, 0.0867665, 0.0871482, 0.0876975, 0.0878948, 0.088073, 0.0882328", \
-            "0.0861575, 0.0866815, 0.0870217, 0.087515, 0.087693, 0.0878542, 0.0879994", \
-            "0.0891224, 0.0894779, 0.0897133, 0.090048, 0.0901644, 0.0902668, 0.0903562", \
-            "0.0981841, 0.0982567, 0.0983085, 0.0983628, 0.0983714, 0.0983726, 0.0983676" \
+            "0.0776924, 0.0867665, 0.0871482, 0.0876975, 0.0878948, 0.088073, 0.0882328", \
+            "0.07757, 0.078211, 0.0786294, 0.0792468, 0.0794748, 0.079685, 0.0879994", \
+            "0.0799566, 0.0804574, 0.0807898, 0.0812779, 0.0814558, 0.0816185, 0.0817669", \
+            "0.0883325, 0.0885879, 0.0887602, 0.0890009, 0.0890826, 0.0891541, 0.0892166" \
           );
         }
       }
@@ -754,7 +754,7 @@ library (dls_typ_1p20V_25C) {
             "0.0679136, 0.067945, 0.0679593, 0.0679714, 0.0679728, 0.067972, 0.0679694", \
             "0.0678264, 0.0678779, 0.0679087, 0.0679514, 0.0679666, 0.0679801, 0.0679923", \
             "0.0694594, 0.0695083, 0.0695403, 0.0695891, 0.0696081, 0.069626, 0.0696432", \
-            "0.0749084, 0.0749407, 0.0749638, 0.0750019, 0.0750177, 0.0750331, 0.0750483" \
+            "0.0749084, 0.0749407, 0.0910189, 0.0911785, 0.0912373, 0.0912916, 0.0913421" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -773,11 +773,11 @@ library (dls_typ_1p20V_25C) {
         related_pin : "BIT_CAL_N";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0319976, 0.0321117, 0.0321771, 0.0322618, 0.0322871, 0.0323043, 0.0323121", \
-            "0.0317178, 0.0318325, 0.0318994, 0.0319909, 0.0320225, 0.0320494, 0.0320713", \
-            "0.0315337, 0.0316455, 0.0317121, 0.0318059, 0.0318399, 0.0318707, 0.0318984", \
-            "0.0313249, 0.0314313, 0.0314966, 0.0315915, 0.0316271, 0.0316605, 0.0316921", \
-            "0.0313408, 0.0314335, 0.0314923, 0.0315806, 0.0316147, 0.031647, 0.031678", \
+            "0.0391947, 0.0393179, 0.039387, 0.0394748, 0.0395005, 0.0395178, 0.0395252", \
+            "0.0387696, 0.0388949, 0.0389667, 0.0390633, 0.0390961, 0.039124, 0.0391466", \
+            "0.0385237, 0.0386494, 0.038723, 0.0388251, 0.0388617, 0.0388946, 0.038924", \
+            "0.0383302, 0.0384551, 0.0385304, 0.0386382, 0.0386781, 0.0387154, 0.0387504", \
+            "0.0313408, 0.0314335, 0.0314923, 0.0315806, 0.0389223, 0.0389602, 0.0389963", \
             "0.0319411, 0.0320094, 0.0320548, 0.0321257, 0.0321539, 0.032181, 0.0322074", \
             "0.0337802, 0.0338161, 0.0338426, 0.0338871, 0.0339058, 0.0339243, 0.0339428" \
           );
@@ -798,9 +798,9 @@ library (dls_typ_1p20V_25C) {
     pin (DATA_IN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0449994;
-      rise_capacitance : 0.045032;
-      fall_capacitance : 0.0449667;
+      capacitance : 0.0480301;
+      rise_capacitance : 0.0480769;
+      fall_capacitance : 0.0479833;
     }
     pin (GLOBAL_EN) {
       direction : "input";
@@ -826,9 +826,9 @@ library (dls_typ_1p20V_25C) {
     pin (BIT_CAL_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00484359;
-      rise_capacitance : 0.00481646;
-      fall_capacitance : 0.00487073;
+      capacitance : 0.00556835;
+      rise_capacitance : 0.00557824;
+      fall_capacitance : 0.00555847;
     }
   }
 }

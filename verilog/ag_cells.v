@@ -59,6 +59,6 @@ module ag_pdslice_2 (GATE_P, GATE_N, DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_
     (DATA_IN => GATE_N) = (0.9193, 0.2640);
     (GLOBAL_EN => GATE_N) = (1.1968, 0.6748);
     (ODT_EN => GATE_N) = (0.6044, 0.4803);
-    (BIT_CAL_N => GATE_N) = (0.5763, 0.6540);
+    (BIT_CAL_N => GATE_N) = (0.5778, 0.6540);
   endspecify
 endmodule

@@ -403,6 +403,25 @@ std::vector<double> measure_leakage(const fs::path& file, const Cell& cell, doub
 
 // CHARACTERISATION
 
+std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& points, bool rise) {
+    if (points.empty()) throw CharacteriseError("no side state to screen");
+    const std::size_t count = points.front().size();
+    if (count == 0) throw CharacteriseError("side state 0 has no screened point");
+    std::set<std::size_t> slowest;
+    for (std::size_t p = 0; p < count; ++p) {
+        std::size_t best = 0;
+        for (std::size_t state = 0; state < points.size(); ++state) {
+            if (points[state].size() != count)
+                throw CharacteriseError("side state " + std::to_string(state) + " has " + std::to_string(points[state].size()) +
+                                        " screened points, not " + std::to_string(count));
+            const auto delay = [&](std::size_t which) { return rise ? points[which][p].rise_delay : points[which][p].fall_delay; };
+            if (delay(state) > delay(best)) best = state;
+        }
+        slowest.insert(best);
+    }
+    return slowest;
+}
+
 namespace {
 
 using simulation::Task;
@@ -509,7 +528,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
         const auto loads = loads_of(cell, arc.output);
         for (const bool least : {true, false}) {
             ArcRun run{&cell, &arc, arc.states[screen.state], least ? kit_slews.front() : kit_slews.back(),
-                       {least ? loads.front() : loads.back()}};
+                       {loads.front(), loads.back()}};
             const fs::path folder = corner_folder / cell.name /
                                     ("screen_" + arc.output + "_from_" + arc.pin + state_name(run.state) +
                                      (least ? "_least" : "_greatest"));
@@ -527,36 +546,23 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
 
     run_all(tasks, setup.jobs);
 
-    // Slowest state per output direction: the greater sum of the two delays, each over its arc's greatest
+    // The states run over the grid: each one that is the slowest at a corner of the grid
     for (std::size_t c = 0; c < results.size(); ++c)
         for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
-            std::vector<const Screen*> mine;
-            for (const auto& screen : screens)
-                if (screen.cell == c && screen.arc == a) mine.push_back(&screen);
-            if (mine.empty()) continue;
-            auto slowest = [&](bool rise) {
-                auto delay = [&](const std::vector<Point>& points) {
-                    return rise ? points.front().rise_delay : points.front().fall_delay;
-                };
-                double least_top = 0, greatest_top = 0;
-                for (const auto* screen : mine) {
-                    least_top = std::max(least_top, delay(screen->least));
-                    greatest_top = std::max(greatest_top, delay(screen->greatest));
-                }
-                std::size_t best = 0;
-                double best_score = -1e9;
-                for (const auto* screen : mine) {
-                    const double score = delay(screen->least) / least_top + delay(screen->greatest) / greatest_top;
-                    if (score > best_score) best_score = score, best = screen->state;
-                }
-                return best;
-            };
-            results[c].arcs[a].rise_state = slowest(true);
-            results[c].arcs[a].fall_state = slowest(false);
+            auto& tables = results[c].arcs[a];
+            if (tables.arc.states.size() < 2) continue;
+            std::vector<std::vector<Point>> corners(tables.arc.states.size());
+            for (const auto& screen : screens) {
+                if (screen.cell != c || screen.arc != a) continue;
+                corners[screen.state] = screen.least;
+                corners[screen.state].insert(corners[screen.state].end(), screen.greatest.begin(), screen.greatest.end());
+            }
+            tables.rise_states = slowest_states(corners, true);
+            tables.fall_states = slowest_states(corners, false);
         }
 
     // GRID
-    // Each slowest state at every slew, the seven loads on seven copies
+    // Each of those states at every slew, the seven loads on seven copies
     struct GridRun {
         std::size_t cell, arc, state, slew;
         std::vector<Point> points;
@@ -570,7 +576,8 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
     std::vector<GridRun> grid_runs;
     for (const std::size_t c : order)
         for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
-            std::set<std::size_t> states = {results[c].arcs[a].rise_state, results[c].arcs[a].fall_state};
+            std::set<std::size_t> states = results[c].arcs[a].rise_states;
+            states.insert(results[c].arcs[a].fall_states.begin(), results[c].arcs[a].fall_states.end());
             for (const auto state : states)
                 for (std::size_t s = 0; s < grid; ++s) grid_runs.push_back({c, a, state, s, {}});
         }
@@ -599,24 +606,39 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
 
     // TABLES
     // Capacitance is the charge over the swing at the middle slew and load, in each pin's rise-state run.
+    // Each entry takes the greatest delay over its direction's states with that state's energy, and
+    // the greatest transition.
+    using Taken = std::array<std::array<bool, grid>, grid>;
+    std::map<std::pair<std::size_t, std::size_t>, std::pair<Taken, Taken>> taken;  // rise, fall
     for (const auto& grid_run : grid_runs) {
         auto& tables = results[grid_run.cell].arcs[grid_run.arc];
+        auto& [rise_taken, fall_taken] = taken[{grid_run.cell, grid_run.arc}];
         const auto loads = loads_of(results[grid_run.cell].cell, tables.arc.output);
         const std::size_t s = grid_run.slew;
         for (std::size_t l = 0; l < grid; ++l) {
             const Point& point = grid_run.points[l];
-            if (grid_run.state == tables.rise_state) {
-                tables.cell_rise[s][l] = point.rise_delay;
-                tables.rise_transition[s][l] = point.rise_transition;
-                tables.rise_power[s][l] = point.rise_energy - loads[l] * corner.vdd * corner.vdd;
+            if (tables.rise_states.count(grid_run.state)) {
+                const bool first = !rise_taken[s][l];
+                if (first || point.rise_delay > tables.cell_rise[s][l]) {
+                    tables.cell_rise[s][l] = point.rise_delay;
+                    tables.rise_power[s][l] = point.rise_energy - loads[l] * corner.vdd * corner.vdd;
+                }
+                tables.rise_transition[s][l] =
+                    first ? point.rise_transition : std::max(tables.rise_transition[s][l], point.rise_transition);
+                rise_taken[s][l] = true;
             }
-            if (grid_run.state == tables.fall_state) {
-                tables.cell_fall[s][l] = point.fall_delay;
-                tables.fall_transition[s][l] = point.fall_transition;
-                tables.fall_power[s][l] = point.fall_energy;
+            if (tables.fall_states.count(grid_run.state)) {
+                const bool first = !fall_taken[s][l];
+                if (first || point.fall_delay > tables.cell_fall[s][l]) {
+                    tables.cell_fall[s][l] = point.fall_delay;
+                    tables.fall_power[s][l] = point.fall_energy;
+                }
+                tables.fall_transition[s][l] =
+                    first ? point.fall_transition : std::max(tables.fall_transition[s][l], point.fall_transition);
+                fall_taken[s][l] = true;
             }
         }
-        if (grid_run.state == tables.rise_state && s == grid / 2) {
+        if (tables.rise_states.count(grid_run.state) && s == grid / 2) {
             const Point& point = grid_run.points[grid / 2];
             auto& capacitance = results[grid_run.cell].capacitance[tables.arc.pin];
             capacitance.rise = std::max(capacitance.rise, point.charge_rising_input / corner.vdd);

@@ -3,6 +3,7 @@
 #include <array>
 #include <filesystem>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -99,6 +100,10 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const std::filesys
                      const std::string& data);
 std::vector<Point> measure_arc(const std::filesystem::path& file, const ArcRun& run, double vdd);
 
+// Screening: each side state's points at the corners of the grid, in the same order for every
+// state. The states that are the slowest at one point at least, by the delay of one output direction.
+std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& points, bool rise);
+
 struct Setup;
 // Writes, runs and measures one arc run in `folder`. A run whose measurement fails (an output that
 // has not crossed or settled in its window) runs again with the settling time doubled, at most
@@ -115,8 +120,10 @@ std::vector<double> measure_leakage(const std::filesystem::path& file, const Cel
 // RESULTS
 struct ArcTables {
     Arc arc;
-    std::size_t rise_state = 0;  // the slowest side state of each output direction
-    std::size_t fall_state = 0;
+    // The side states run over the grid for each output direction: every one that is the slowest
+    // at a corner of the grid. Each entry holds the slowest of them at its own slew and load.
+    std::set<std::size_t> rise_states = {0};
+    std::set<std::size_t> fall_states = {0};
     Table cell_rise{}, rise_transition{}, cell_fall{}, fall_transition{};
     Table rise_power{}, fall_power{};  // joules, the load's CV^2 taken off the rise
 };

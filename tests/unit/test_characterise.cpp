@@ -271,6 +271,35 @@ BOOST_AUTO_TEST_CASE(liberty_states_the_held_loads) {
     BOOST_TEST(text.find("7x7ds") == std::string::npos);
 }
 
+// SCREENING
+namespace {
+
+std::vector<Point> falling(const std::vector<double>& delays) {
+    std::vector<Point> points(delays.size());
+    for (std::size_t p = 0; p < delays.size(); ++p) points[p].fall_delay = delays[p], points[p].rise_delay = 1e-10;
+    return points;
+}
+
+}  // namespace
+
+// A state that is the slowest at one corner of the grid only is run as well, whichever state comes first.
+BOOST_AUTO_TEST_CASE(every_state_slowest_at_a_corner_is_kept) {
+    const auto one = falling({2e-10, 2e-10, 2e-10, 2e-10});
+    const auto other = falling({1e-10, 1e-10, 2.1e-10, 1e-10});
+    BOOST_TEST((slowest_states({one, other}, false) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({other, one}, false) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({one, falling({1e-10, 1e-10, 1.9e-10, 1e-10})}, false) == std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({falling({1e-10, 1e-10, 1.9e-10, 1e-10}), one}, false) == std::set<std::size_t>{1}));
+    // Equal rise delays everywhere: the first state alone
+    BOOST_TEST((slowest_states({one, other}, true) == std::set<std::size_t>{0}));
+}
+
+BOOST_AUTO_TEST_CASE(screening_with_missing_points_is_refused) {
+    BOOST_CHECK_THROW(slowest_states({}, true), CharacteriseError);
+    BOOST_CHECK_THROW(slowest_states({{}, {}}, true), CharacteriseError);
+    BOOST_CHECK_THROW(slowest_states({falling({1e-10, 1e-10}), falling({1e-10})}, true), CharacteriseError);
+}
+
 // CONFIGURATION
 BOOST_AUTO_TEST_CASE(cells_of_the_block_configuration) {
     BOOST_TEST(library_cells(source, fs::path("signoff") / "dls.toml") == std::vector<std::string>{"ag_pdslice_2"});
