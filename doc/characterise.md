@@ -7,7 +7,7 @@
 - Netlists are those of `signoff extract signoff/ag.toml CELL` (build/extracted/CELL.spice), with the kit's `cornerMOSlv.lib` section of the corner's process, its temperature and VDD.
 - The header follows the kit's Liberty: units, 50 % delay thresholds, 20 to 80 % slews, and the corner's nominal voltage, temperature and operating conditions. The 7 × 7 templates take the kit's slew index and its load index times the cell's drive.
 - Each arc is an output and an input with every state of the other inputs in which the output follows it, unate as the function says. The input is a straight ramp whose 0 to 100 % time is the slew over 0.6. It rises, then falls, so one run gives both output edges.
-- An arc with more than one side state has each state screened at the four corners of the grid, in one run at the least slew and one at the greatest, each with the least and the greatest load on two copies. For each output direction, every state that is the slowest at one of those points is run over the grid, one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter. Each entry takes the greatest delay of those states at its own slew and load, with that state's energy, and the greatest transition. A state that is the slowest only inside the grid is not run. Timing groups have no `when`, because signoff then compares with the slowest side state.
+- An arc with more than one side state has each state screened at the four corners of the grid, in one run at the least slew and one at the greatest, each with the least and the greatest load on two copies. For each output direction, every state that is the slowest at one of those points is run over the grid, one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter. Each entry takes the greatest delay of those states at its own slew and load, with that state's energy, and the greatest transition. A state that is the slowest only inside the grid is not run. Timing groups have no `when`, because signoff then compares with the slowest side state. Each table therefore holds the slowest side state and overstates the faster ones, so min-delay (hold) analysis with these files is optimistic.
 - Pin capacitance is the charge into the pin over the swing, at the middle slew and load. The edge's window covers 98 % of a rising swing and 99 % of a falling one, so the charge is scaled to the whole swing. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
 - The time step follows ngspice's truncation error estimate at a tenth of its default relative tolerance and a hundredth of its charge tolerance (`reltol=1e-4 chgtol=1e-16`, Gear integration), with no step ceiling. The ramp's corners are breakpoints, so the steps are short while the copies switch and long once they have settled, and a long settling window costs little.
 - The charges come from integrators in the deck: each copy's VDD current and input current drive a current-controlled source into 1 pF, so the node reads the charge in pC. ngspice integrates them with the circuit, so they stay exact over long steps. A trapezoid over the sampled currents does not: on ag_nor3_4's arc from C at 1263 ps and 1.2 pF it lost 0.008 pJ of the 1.756 pJ drawn, which is a third of the 0.028 pJ of internal energy left after the load's CV².

@@ -63,7 +63,7 @@ Each driver turns its leg off directly from DATA_IN, through two devices in seri
 
 The sensing gates are skewed towards the safe side. p_sense has a strong pull-up and a two-high pull-down, so p_ok_b falls only when GATE_P is close to VDD, and n_sense has a strong pull-down and a two-high pull-up, so n_ok rises only when GATE_N is close to VSS.
 
-A slice cannot see the other slices' gates, because its ports are fixed by the specification's netlist. Each sense gate therefore also waits for a replica of the other side's turn-off in the slowest slice. p_replica is a quarter-scale copy of GATE_P's turn-off: the same two-high PMOS pull-up against a copy of the three-high NMOS stack, with the static inputs tied on, into a PMOS capacitor of about 21 fF, a quarter of the 60 fF that GATE_P may carry and some 35 % more, which mismatch at ff and 125 C needs (finding S3 in doc/design_review.rst). n_replica is the same for GATE_N and a quarter of its 24 fF maximum. Their devices follow the drivers by the fixed ratios in src/cells/pdslice.cpp and their capacitors do not, so a narrower driver gives a slower replica, as it gives a slower output into the same load, and no sizing step can outrun the interlock (review finding S1 in doc/design_review.rst). The replicas switch on DATA_IN whatever the calibration bits are, so a slice with one side disabled still waits for the other slices. They are gated by run, which every slice shares. In termination or high impedance their outputs stay at "other side on", so they do not switch, and the first turn-on after a mode change still waits for them.
+A slice cannot see the other slices' gates, because its ports are fixed by the specification's netlist. Each sense gate therefore also waits for a replica of the other side's turn-off in the slowest slice. p_replica is a quarter-scale copy of GATE_P's turn-off: the same two-high PMOS pull-up against a copy of the three-high NMOS stack, with the static inputs tied on, into a PMOS capacitor of about 21 fF, a quarter of the 60 fF that GATE_P may carry and some 35 % more, which mismatch at ff and 125 C needs (finding S3 in doc/design_review.rst). n_replica is the same for GATE_N and a quarter of its 24 fF maximum. Break-before-make across legs holds for leg loads from the nominal 40 fF on GATE_P and 16 fF on GATE_N up to the greatest 60 fF and 24 fF. Lighter legs, such as binary-weighted ones, fail it with mismatch at the fast corner, where a light leg can turn on before a heavy leg is off. Their devices follow the drivers by the fixed ratios in src/cells/pdslice.cpp and their capacitors do not, so a narrower driver gives a slower replica, as it gives a slower output into the same load, and no sizing step can outrun the interlock (review finding S1 in doc/design_review.rst). The replicas switch on DATA_IN whatever the calibration bits are, so a slice with one side disabled still waits for the other slices. They are gated by run, which every slice shares. In termination or high impedance their outputs stay at "other side on", so they do not switch, and the first turn-on after a mode change still waits for them.
 
 In termination (ODT_EN high) p_force and n_force_b drive both outputs directly and the interlock does not apply. The feedback terms change nothing in steady state: tests/unit/test_cells.cpp (`slice_settles_to_its_functions`) settles every stage at switch level for all 32 input vectors and compares the outputs with the functions above.
 
