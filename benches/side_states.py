@@ -1,12 +1,11 @@
 import argparse
 import itertools
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from slice_liberty import BenchError, excess, number, parse_measures, run_ngspice
+from slice_liberty import (BenchError, edge_measures, excess, number, parse_measures, run_ngspice, run_sta,
+                           signoff_environment)
 
 # The arcs whose output follows the input in more than one state of the other inputs
 ARCS = {
@@ -70,20 +69,13 @@ def deck(cell, header, netlist, ports, slew_ps, vdd):
              f"Vin in 0 PWL(0 0 {LEAD_PS}p 0 {rise_end:.4f}p {vdd} {fall_start:.4f}p {vdd} "
              f"{fall_start + ramp:.4f}p 0)"]
     measures = []
-    middle, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     for index, (state, load) in enumerate(copies(cell), 1):
         name = f"y_{index}"
         levels = {pin: "in", output: name, "VDD": "vdd", "VSS": "0"}
         levels.update({other: "high" if level else "0" for other, level in state.items()})
         lines += [f"X{index} {' '.join(levels[port] for port in ports)} {cell}", f"Cload_{index} {name} 0 {load}f"]
         # The arcs are negative unate: the output falls on the input's rise.
-        measures += [
-            f".meas tran {name}_fall_delay TRIG v(in) VAL={middle} RISE=1 TARG v({name}) VAL={middle} FALL=1",
-            f".meas tran {name}_fall_transition TRIG v({name}) VAL={high} FALL=1 TARG v({name}) VAL={low} FALL=1",
-            f".meas tran {name}_rise_delay TRIG v(in) VAL={middle} FALL=1 TARG v({name}) VAL={middle} RISE=1",
-            f".meas tran {name}_rise_transition TRIG v({name}) VAL={low} RISE=1 TARG v({name}) VAL={high} RISE=1",
-            f".meas tran {name}_low FIND v({name}) AT={fall_start:.4f}p",
-            f".meas tran {name}_high FIND v({name}) AT={stop - 10:.4f}p"]
+        measures += edge_measures(name, "in", vdd, fall_start, stop)
     lines += ["", ".option method=gear reltol=1e-4 chgtol=1e-16",
               f".tran 1p {stop:.4f}p 0 {HOLD_PS}p", *measures, ".end", ""]
     return "\n".join(lines)
@@ -190,10 +182,7 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, choices=sorted(ARCS))
     parser.add_argument("--lib", required=True, help="the corner's Liberty, {corner} for SIGNOFF_CORNER")
     args = parser.parse_args(argv)
-    try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR")}
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set; signoff runs this bench") from None
+    environment = signoff_environment()
     vdd = float(environment["VDD"])
     folder = Path(environment["DIR"])
     liberty = Path(args.lib.format(corner=environment["CORNER"])).resolve()
@@ -205,16 +194,8 @@ def main(argv=None):
         raise BenchError(f"cannot read the netlist: {error}")
 
     (folder / "side_states.v").write_text(sta_netlist(args.cell))
-    script = folder / "side_states.tcl"
-    script.write_text(sta_script(args.cell, liberty, folder / "side_states.v"))
-    try:
-        result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"cannot run OpenSTA: {error}")
-    (folder / "side_states.sta.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^(Error|Warning)", result.stdout + result.stderr, re.M):
-        raise BenchError(f"OpenSTA fails or warns reading {liberty}; see side_states.sta.log")
-    tables = parse_sta(result.stdout, args.cell)
+    tables = parse_sta(run_sta(folder, "side_states", sta_script(args.cell, liberty, folder / "side_states.v"), liberty),
+                       args.cell)
 
     simulations = {}
     for slew_ps in SLEWS_PS:

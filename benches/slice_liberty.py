@@ -88,18 +88,44 @@ def deck(header, netlist, ports, slew_ps, vdd):
         for output in OUTPUTS:
             lines.append(f"Cload_{node(output, index)} {node(output, index)} 0 {copy.load(output)}f")
         for output in copy.measured:
-            name = node(output, index)
-            low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
-            measures += [
-                f".meas tran {name}_fall_delay TRIG v(data_in) VAL={middle} RISE=1 TARG v({name}) VAL={middle} FALL=1",
-                f".meas tran {name}_fall_transition TRIG v({name}) VAL={high} FALL=1 TARG v({name}) VAL={low} FALL=1",
-                f".meas tran {name}_rise_delay TRIG v(data_in) VAL={middle} FALL=1 TARG v({name}) VAL={middle} RISE=1",
-                f".meas tran {name}_rise_transition TRIG v({name}) VAL={low} RISE=1 TARG v({name}) VAL={high} RISE=1",
-                f".meas tran {name}_low FIND v({name}) AT={fall_start:.4f}p",
-                f".meas tran {name}_high FIND v({name}) AT={stop - 10:.4f}p"]
+            measures += edge_measures(node(output, index), "data_in", vdd, fall_start, stop)
     lines += ["", ".option method=gear reltol=1e-4 chgtol=1e-16",
               f".tran 1p {stop:.4f}p 0 {HOLD_PS}p", *measures, ".end", ""]
     return "\n".join(lines)
+
+
+def edge_measures(name, source, vdd, fall_start, stop):
+    """Delays and 20 to 80 % transitions of an output that falls as `source` rises and rises as it
+    falls, and its level at the end of each half."""
+    low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    return [
+        f".meas tran {name}_fall_delay TRIG v({source}) VAL={middle} RISE=1 TARG v({name}) VAL={middle} FALL=1",
+        f".meas tran {name}_fall_transition TRIG v({name}) VAL={high} FALL=1 TARG v({name}) VAL={low} FALL=1",
+        f".meas tran {name}_rise_delay TRIG v({source}) VAL={middle} FALL=1 TARG v({name}) VAL={middle} RISE=1",
+        f".meas tran {name}_rise_transition TRIG v({name}) VAL={low} RISE=1 TARG v({name}) VAL={high} RISE=1",
+        f".meas tran {name}_low FIND v({name}) AT={fall_start:.4f}p",
+        f".meas tran {name}_high FIND v({name}) AT={stop - 10:.4f}p"]
+
+
+def signoff_environment():
+    try:
+        return {name: os.environ[f"SIGNOFF_{name}"] for name in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR")}
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set; signoff runs this bench") from None
+
+
+def run_sta(folder, stem, script_text, liberty):
+    """OpenSTA's output for a script, which must run without an error or a warning."""
+    script = folder / f"{stem}.tcl"
+    script.write_text(script_text)
+    try:
+        result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise BenchError(f"cannot run OpenSTA: {error}")
+    (folder / f"{stem}.sta.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^(Error|Warning)", result.stdout + result.stderr, re.M):
+        raise BenchError(f"OpenSTA fails or warns reading {liberty}; see {stem}.sta.log")
+    return result.stdout
 
 
 def kit_spiceinit():
@@ -291,10 +317,7 @@ def main(argv=None):
     parser.add_argument("--lib", required=True, action="append",
                         help="a Liberty file of the corner, {corner} for SIGNOFF_CORNER; may be repeated")
     args = parser.parse_args(argv)
-    try:
-        environment = {name: os.environ[f"SIGNOFF_{name}"] for name in ("CORNER", "VDD", "HEADER", "NETLIST", "DIR")}
-    except KeyError as error:
-        raise BenchError(f"{error.args[0]} is not set; signoff runs this bench") from None
+    environment = signoff_environment()
     vdd = float(environment["VDD"])
     folder = Path(environment["DIR"])
     libraries = [Path(pattern.format(corner=environment["CORNER"])).resolve() for pattern in args.lib]
@@ -311,17 +334,8 @@ def main(argv=None):
     (folder / "slice_liberty.v").write_text(STA_NETLIST)
     read = {}
     for liberty in libraries:
-        script = folder / f"{liberty.stem}.tcl"
-        script.write_text(sta_script(liberty, folder / "slice_liberty.v", cases))
-        try:
-            result = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=folder, capture_output=True,
-                                    text=True)
-        except OSError as error:
-            raise BenchError(f"cannot run OpenSTA: {error}")
-        (folder / f"{liberty.stem}.sta.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or re.search(r"^(Error|Warning)", result.stdout + result.stderr, re.M):
-            raise BenchError(f"OpenSTA fails or warns reading {liberty}; see {liberty.stem}.sta.log")
-        read[liberty.name] = parse_sta(result.stdout, cases)
+        text = run_sta(folder, liberty.stem, sta_script(liberty, folder / "slice_liberty.v", cases), liberty)
+        read[liberty.name] = parse_sta(text, cases)
 
     simulations = {}
     for slew_ps in SLEWS_PS:
