@@ -256,19 +256,19 @@ library (dls_fast_1p32V_m40C) {
             "0.356355, 0.453422, 0.485934, 0.536738, 0.558293, 0.579946, 0.601662", \
             "0.391304, 0.499055, 0.534475, 0.585265, 0.606771, 0.628412, 0.650122", \
             "0.439595, 0.547293, 0.602411, 0.65398, 0.675355, 0.696913, 0.718583", \
-            "0.503146, 0.600429, 0.679565, 0.741541, 0.762699, 0.784096, 0.805675", \
-            "0.578744, 0.673545, 0.74253, 0.847122, 0.869057, 0.890127, 0.911455" \
+            "0.503095, 0.600391, 0.679526, 0.741538, 0.762693, 0.784095, 0.805673", \
+            "0.578726, 0.673507, 0.742467, 0.847096, 0.869057, 0.890124, 0.911451" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.236136, 0.276901, 0.307151, 0.355975, 0.373997, 0.388799, 0.402965", \
-            "0.236508, 0.277175, 0.307401, 0.356265, 0.374305, 0.389134, 0.403224", \
-            "0.239198, 0.27969, 0.309898, 0.358984, 0.37772, 0.393395, 0.407066", \
-            "0.250443, 0.290306, 0.320567, 0.3713, 0.39176, 0.410666, 0.426844", \
-            "0.268789, 0.309451, 0.339072, 0.390542, 0.41222, 0.433601, 0.454249", \
+            "0.236094, 0.276901, 0.307151, 0.355815, 0.373947, 0.388799, 0.402965", \
+            "0.236439, 0.277175, 0.307401, 0.356142, 0.374117, 0.389049, 0.403224", \
+            "0.239161, 0.27967, 0.309877, 0.358984, 0.37772, 0.393395, 0.407066", \
+            "0.250443, 0.290295, 0.320558, 0.3713, 0.39176, 0.410666, 0.426844", \
+            "0.268789, 0.309446, 0.339072, 0.390454, 0.41222, 0.433601, 0.454249", \
             "0.281345, 0.335131, 0.364038, 0.4145, 0.436247, 0.45813, 0.480119", \
-            "0.262467, 0.367707, 0.395598, 0.445354, 0.466809, 0.488288, 0.510103" \
+            "0.262467, 0.367707, 0.395598, 0.445354, 0.466697, 0.488288, 0.510103" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -349,24 +349,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.298177, 0.393918, 0.459442, 0.566544, 0.611104, 0.655551, 0.699909", \
+            "0.298168, 0.393918, 0.459442, 0.566544, 0.611104, 0.655551, 0.699909", \
             "0.329203, 0.424971, 0.490498, 0.59763, 0.642235, 0.686686, 0.731052", \
-            "0.356496, 0.452235, 0.517823, 0.625009, 0.669631, 0.714104, 0.758489", \
-            "0.394908, 0.490746, 0.556374, 0.663656, 0.708294, 0.752782, 0.797188", \
-            "0.444981, 0.54086, 0.606493, 0.713883, 0.758512, 0.803055, 0.84748", \
-            "0.506833, 0.602691, 0.668409, 0.77588, 0.820549, 0.865113, 0.909559", \
-            "0.576717, 0.672587, 0.738338, 0.845892, 0.890564, 0.935145, 0.97962" \
+            "0.356422, 0.45222, 0.517823, 0.625009, 0.669631, 0.714104, 0.758489", \
+            "0.394889, 0.490746, 0.556374, 0.663656, 0.708294, 0.752782, 0.797188", \
+            "0.444945, 0.54086, 0.606471, 0.713879, 0.758506, 0.803045, 0.847469", \
+            "0.506791, 0.602669, 0.668403, 0.775854, 0.820532, 0.86508, 0.909553", \
+            "0.57662, 0.672542, 0.738275, 0.845841, 0.89051, 0.935096, 0.979578" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
             "0.258304, 0.387467, 0.47723, 0.625937, 0.688407, 0.750645, 0.812931", \
-            "0.258409, 0.387554, 0.477341, 0.626035, 0.688506, 0.750747, 0.813038", \
+            "0.258409, 0.387554, 0.477335, 0.626035, 0.688506, 0.750747, 0.813038", \
             "0.258509, 0.387669, 0.477477, 0.626018, 0.688496, 0.750788, 0.813141", \
-            "0.258766, 0.387815, 0.477662, 0.626381, 0.688569, 0.7509, 0.813296", \
-            "0.258994, 0.388158, 0.478063, 0.627005, 0.68901, 0.750992, 0.813342", \
-            "0.259522, 0.388628, 0.478465, 0.627043, 0.689394, 0.751351, 0.813497", \
-            "0.260173, 0.38926, 0.479084, 0.627942, 0.690061, 0.752082, 0.814252" \
+            "0.258766, 0.387808, 0.477662, 0.626316, 0.688569, 0.7509, 0.813296", \
+            "0.258994, 0.388158, 0.478063, 0.627005, 0.68901, 0.750992, 0.813287", \
+            "0.259522, 0.388628, 0.478465, 0.627043, 0.689394, 0.751318, 0.813497", \
+            "0.26017, 0.38926, 0.479084, 0.627942, 0.690061, 0.752082, 0.814016" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -426,8 +426,8 @@ library (dls_fast_1p32V_m40C) {
             "0.129427, 0.129004, 0.128684, 0.128293, 0.128167, 0.128057, 0.12796", \
             "0.130602, 0.130304, 0.130009, 0.129634, 0.129512, 0.129406, 0.129312", \
             "0.134632, 0.134506, 0.134281, 0.133923, 0.133803, 0.133698, 0.133605", \
-            "0.127926, 0.12803, 0.127895, 0.127579, 0.127462, 0.127358, 0.127267", \
-            "0.142903, 0.143346, 0.143285, 0.143073, 0.166835, 0.142866, 0.142775" \
+            "0.144626, 0.14473, 0.144595, 0.144279, 0.144161, 0.144058, 0.143967", \
+            "0.166769, 0.167212, 0.167151, 0.166942, 0.166835, 0.166734, 0.166643" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -471,13 +471,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "BIT_CAL_P";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.056224, 0.0563447, 0.0563737, 0.0563639, 0.0563147, 0.0562064, 0.0560039", \
+            "0.056242, 0.0563447, 0.0563737, 0.0563639, 0.0563147, 0.0562064, 0.0560039", \
             "0.0559582, 0.0560624, 0.0560952, 0.0561035, 0.0560777, 0.0560135, 0.0558856", \
-            "0.0560153, 0.0561232, 0.056178, 0.0562012, 0.0561911, 0.056156, 0.0560783", \
-            "0.0565174, 0.056647, 0.0566898, 0.056728, 0.0567332, 0.0567279, 0.0567047", \
-            "0.0579825, 0.0581091, 0.0581377, 0.0581874, 0.0582012, 0.0582117, 0.0582189", \
-            "0.0614847, 0.0615882, 0.0616378, 0.061695, 0.0617126, 0.0617273, 0.0617402", \
-            "0.0691933, 0.0692851, 0.0693333, 0.0693933, 0.0694131, 0.0694303, 0.0694456" \
+            "0.0560336, 0.0561402, 0.056178, 0.0562012, 0.0561911, 0.056156, 0.0560783", \
+            "0.056539, 0.056647, 0.0566898, 0.056728, 0.0567332, 0.0567279, 0.0567047", \
+            "0.0580014, 0.0581091, 0.0581563, 0.0582056, 0.0582193, 0.0582296, 0.0582364", \
+            "0.0614875, 0.061591, 0.0616406, 0.0616977, 0.0617152, 0.0617299, 0.0617427", \
+            "0.0691932, 0.0692852, 0.0693334, 0.0693933, 0.0694131, 0.0694303, 0.0694455" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -528,22 +528,22 @@ library (dls_fast_1p32V_m40C) {
           values ( \
             "0.0798403, 0.0896691, 0.096458, 0.107614, 0.112267, 0.116914, 0.121557", \
             "0.102644, 0.112629, 0.119513, 0.130819, 0.13553, 0.140233, 0.144934", \
-            "0.125072, 0.135916, 0.143185, 0.154461, 0.159162, 0.16387, 0.168579", \
-            "0.159989, 0.173344, 0.182212, 0.196247, 0.201935, 0.207529, 0.213041", \
-            "0.212352, 0.229814, 0.241346, 0.259508, 0.266834, 0.274021, 0.281079", \
-            "0.288236, 0.311825, 0.327371, 0.351845, 0.361696, 0.371329, 0.380751", \
-            "0.396143, 0.428502, 0.449873, 0.483456, 0.496885, 0.509986, 0.522776" \
+            "0.125039, 0.135889, 0.143164, 0.154461, 0.159162, 0.16387, 0.168579", \
+            "0.159922, 0.173289, 0.182161, 0.196203, 0.201894, 0.20749, 0.213003", \
+            "0.212255, 0.229723, 0.241256, 0.259424, 0.266753, 0.273941, 0.281001", \
+            "0.288093, 0.311695, 0.327249, 0.351734, 0.36159, 0.371226, 0.380651", \
+            "0.396136, 0.42849, 0.44986, 0.483438, 0.496877, 0.509974, 0.522766" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0853634, 0.0984144, 0.107545, 0.122821, 0.129332, 0.135854, 0.142399", \
-            "0.086646, 0.0990431, 0.107775, 0.122685, 0.12902, 0.13544, 0.142049", \
-            "0.0957587, 0.10711, 0.11516, 0.128897, 0.134885, 0.140894, 0.146921", \
-            "0.120964, 0.132019, 0.139477, 0.152429, 0.157528, 0.162649, 0.167966", \
-            "0.166097, 0.178686, 0.186926, 0.201099, 0.20714, 0.21313, 0.219104", \
-            "0.241433, 0.257917, 0.268662, 0.286286, 0.293572, 0.300895, 0.30809", \
-            "0.366154, 0.389014, 0.403646, 0.428504, 0.43838, 0.448295, 0.457749" \
+            "0.0853489, 0.0984093, 0.107544, 0.12282, 0.129326, 0.135845, 0.142383", \
+            "0.086646, 0.0990332, 0.107775, 0.122671, 0.129007, 0.135426, 0.142037", \
+            "0.0956796, 0.107092, 0.115064, 0.128897, 0.134854, 0.140824, 0.14684", \
+            "0.120964, 0.131847, 0.139442, 0.15235, 0.157353, 0.162487, 0.167875", \
+            "0.165913, 0.178686, 0.186926, 0.201095, 0.206985, 0.212982, 0.218956", \
+            "0.24135, 0.25783, 0.268662, 0.28615, 0.29348, 0.300751, 0.307948", \
+            "0.366053, 0.388248, 0.402966, 0.427977, 0.438001, 0.447859, 0.457324" \
           );
         }
       }
@@ -602,24 +602,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.274769, 0.294312, 0.307577, 0.329509, 0.338693, 0.347767, 0.356773", \
+            "0.274769, 0.294312, 0.307577, 0.329509, 0.338693, 0.347767, 0.35668", \
             "0.293386, 0.312965, 0.326408, 0.348458, 0.357486, 0.366717, 0.375759", \
             "0.315566, 0.335191, 0.348736, 0.370871, 0.379913, 0.389211, 0.398317", \
             "0.358806, 0.378576, 0.392135, 0.414382, 0.423681, 0.432911, 0.441974", \
             "0.427637, 0.447638, 0.461282, 0.483726, 0.493101, 0.502297, 0.511655", \
             "0.530569, 0.550829, 0.564601, 0.596224, 0.609629, 0.620473, 0.629883", \
-            "0.699405, 0.719874, 0.732662, 0.753398, 0.76179, 0.77016, 0.778539" \
+            "0.699405, 0.719874, 0.73238, 0.752538, 0.760961, 0.769408, 0.777868" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
             "0.205961, 0.226025, 0.240834, 0.26679, 0.27802, 0.289574, 0.301228", \
-            "0.207753, 0.227613, 0.24212, 0.267551, 0.278672, 0.289963, 0.301391", \
-            "0.207731, 0.22767, 0.242237, 0.267701, 0.278802, 0.289996, 0.301443", \
-            "0.208948, 0.228234, 0.242675, 0.268077, 0.279153, 0.290505, 0.302064", \
-            "0.209099, 0.229519, 0.244637, 0.271198, 0.282768, 0.294425, 0.306171", \
+            "0.207753, 0.227613, 0.24212, 0.267519, 0.278663, 0.289963, 0.301365", \
+            "0.207731, 0.227574, 0.242113, 0.267539, 0.278702, 0.289996, 0.301443", \
+            "0.208341, 0.227742, 0.242279, 0.267849, 0.279093, 0.290505, 0.302064", \
+            "0.208429, 0.229246, 0.244637, 0.271198, 0.282768, 0.294425, 0.306171", \
             "0.216354, 0.237084, 0.252309, 0.278407, 0.289661, 0.301041, 0.312447", \
-            "0.239121, 0.258422, 0.272964, 0.29743, 0.307935, 0.318444, 0.328976" \
+            "0.239121, 0.258422, 0.272559, 0.296046, 0.305909, 0.315714, 0.325476" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -655,20 +655,20 @@ library (dls_fast_1p32V_m40C) {
             "0.273647, 0.292653, 0.305858, 0.327294, 0.336109, 0.345017, 0.353941", \
             "0.301534, 0.320527, 0.333731, 0.355192, 0.364002, 0.372944, 0.381861", \
             "0.353395, 0.372383, 0.385484, 0.406926, 0.4158, 0.424586, 0.433589", \
-            "0.430326, 0.449458, 0.462587, 0.484109, 0.493055, 0.501855, 0.510885", \
-            "0.541941, 0.561122, 0.574208, 0.59544, 0.604166, 0.612999, 0.621706", \
-            "0.702025, 0.722683, 0.736507, 0.75865, 0.767705, 0.776685, 0.78564" \
+            "0.430311, 0.449458, 0.462587, 0.484109, 0.493055, 0.501855, 0.510885", \
+            "0.539524, 0.55888, 0.572088, 0.593552, 0.602551, 0.611387, 0.620243", \
+            "0.696918, 0.717642, 0.731523, 0.753793, 0.762947, 0.772006, 0.780994" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.160862, 0.185955, 0.202771, 0.231568, 0.243692, 0.255859, 0.268175", \
-            "0.1611, 0.185867, 0.202777, 0.231622, 0.243748, 0.255927, 0.268158", \
-            "0.161106, 0.186087, 0.202774, 0.231644, 0.243764, 0.255916, 0.268227", \
-            "0.162636, 0.187189, 0.203838, 0.232396, 0.244462, 0.25653, 0.268692", \
-            "0.168856, 0.192096, 0.208844, 0.236787, 0.248517, 0.26027, 0.272182", \
-            "0.180914, 0.203023, 0.218677, 0.244955, 0.256355, 0.267769, 0.279204", \
-            "0.206105, 0.226881, 0.240663, 0.265301, 0.275831, 0.286386, 0.296957" \
+            "0.159173, 0.18433, 0.202192, 0.231081, 0.243326, 0.255622, 0.267987", \
+            "0.159758, 0.184952, 0.202334, 0.231192, 0.243437, 0.255708, 0.268029", \
+            "0.159795, 0.184959, 0.202397, 0.231233, 0.243474, 0.255744, 0.268066", \
+            "0.161291, 0.186209, 0.203199, 0.231858, 0.24401, 0.256208, 0.268441", \
+            "0.166857, 0.190382, 0.207371, 0.23552, 0.247397, 0.259337, 0.271427", \
+            "0.178044, 0.200357, 0.216416, 0.243042, 0.254545, 0.26608, 0.277744", \
+            "0.203819, 0.223633, 0.238595, 0.262953, 0.273235, 0.283939, 0.294841" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -684,13 +684,13 @@ library (dls_fast_1p32V_m40C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.266415, 0.304688, 0.331411, 0.375577, 0.393964, 0.412223, 0.430572", \
-            "0.266485, 0.304745, 0.331389, 0.375479, 0.393935, 0.412298, 0.430642", \
-            "0.266579, 0.304765, 0.33138, 0.375503, 0.394138, 0.412467, 0.430745", \
-            "0.267168, 0.305247, 0.331645, 0.375868, 0.394349, 0.412624, 0.430833", \
-            "0.26919, 0.306915, 0.333611, 0.377258, 0.395452, 0.413668, 0.431916", \
-            "0.273161, 0.310183, 0.336458, 0.379644, 0.397713, 0.415804, 0.433907", \
-            "0.283766, 0.319458, 0.344822, 0.386976, 0.404666, 0.42236, 0.440093" \
+            "0.266399, 0.304675, 0.331266, 0.375577, 0.393964, 0.412187, 0.430368", \
+            "0.266482, 0.304723, 0.331294, 0.375447, 0.393906, 0.412276, 0.430626", \
+            "0.266573, 0.304737, 0.33138, 0.375427, 0.393977, 0.412356, 0.430708", \
+            "0.26716, 0.305239, 0.331645, 0.375868, 0.394327, 0.412598, 0.430797", \
+            "0.26919, 0.30674, 0.333611, 0.377073, 0.395212, 0.413484, 0.431833", \
+            "0.273161, 0.310161, 0.336458, 0.37961, 0.39767, 0.41575, 0.433843", \
+            "0.283766, 0.319458, 0.344651, 0.386976, 0.404666, 0.422294, 0.439911" \
           );
         }
       }
@@ -711,11 +711,11 @@ library (dls_fast_1p32V_m40C) {
           values ( \
             "0.111718, 0.11231, 0.112683, 0.113213, 0.113404, 0.113577, 0.113733", \
             "0.109035, 0.109697, 0.110117, 0.110724, 0.110944, 0.111145, 0.111329", \
-            "0.0979399, 0.0986795, 0.0991603, 0.109855, 0.11007, 0.110268, 0.110449", \
-            "0.0984811, 0.0991308, 0.0995626, 0.100212, 0.100457, 0.100687, 0.100902", \
-            "0.102743, 0.103159, 0.103447, 0.103885, 0.104051, 0.104206, 0.104352", \
-            "0.116301, 0.116338, 0.116378, 0.116434, 0.116451, 0.116466, 0.116478", \
-            "0.147755, 0.147351, 0.14709, 0.146673, 0.146501, 0.146333, 0.146168" \
+            "0.108236, 0.108863, 0.109267, 0.109855, 0.11007, 0.110268, 0.110449", \
+            "0.108819, 0.10933, 0.109669, 0.110172, 0.110358, 0.110531, 0.110691", \
+            "0.113738, 0.113979, 0.114152, 0.114411, 0.114505, 0.114591, 0.114669", \
+            "0.128193, 0.128017, 0.127921, 0.127775, 0.127715, 0.127656, 0.127597", \
+            "0.161042, 0.160344, 0.15989, 0.159178, 0.158895, 0.15862, 0.158354" \
           );
         }
       }
@@ -748,13 +748,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "ODT_EN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0847894, 0.0847581, 0.0847181, 0.0846332, 0.0845936, 0.0845523, 0.0863204", \
+            "0.0847894, 0.0847581, 0.0847181, 0.0846332, 0.0845936, 0.0845523, 0.0845102", \
             "0.0831081, 0.083096, 0.0830738, 0.0830207, 0.0829943, 0.082966, 0.0829366", \
             "0.0825803, 0.0825932, 0.0825929, 0.0825791, 0.0825695, 0.0825577, 0.0825445", \
             "0.0829824, 0.0830302, 0.083057, 0.0830905, 0.0831009, 0.0831092, 0.0831159", \
             "0.0861787, 0.0862304, 0.0862641, 0.0863148, 0.0863341, 0.0863521, 0.0863691", \
             "0.0954104, 0.0954381, 0.0954597, 0.149208, 0.149274, 0.149337, 0.149396", \
-            "0.171867, 0.171965, 0.129717, 0.129827, 0.129866, 0.129902, 0.129935" \
+            "0.171867, 0.171965, 0.172018, 0.172088, 0.172112, 0.172133, 0.172152" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -777,9 +777,9 @@ library (dls_fast_1p32V_m40C) {
             "0.0484637, 0.0486225, 0.0487154, 0.0488443, 0.048891, 0.0489339, 0.0489738", \
             "0.0483708, 0.048529, 0.0486239, 0.0487589, 0.0488087, 0.0488549, 0.0488982", \
             "0.0489121, 0.0490586, 0.0491495, 0.0492829, 0.0493333, 0.0493807, 0.0494256", \
-            "0.038661, 0.0511977, 0.0512742, 0.0513907, 0.051436, 0.0514793, 0.0515209", \
-            "0.0419069, 0.041855, 0.0418285, 0.0481373, 0.048128, 0.0481202, 0.0481143", \
-            "0.0493678, 0.0492433, 0.0491713, 0.0554037, 0.0553686, 0.0553364, 0.055307" \
+            "0.0510793, 0.0511977, 0.0512742, 0.0513907, 0.051436, 0.0514793, 0.0515209", \
+            "0.0568765, 0.0569507, 0.0570022, 0.0570853, 0.0571191, 0.057152, 0.0571843", \
+            "0.0705204, 0.0705345, 0.0705503, 0.0705831, 0.0705987, 0.0706147, 0.0706314" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -819,9 +819,9 @@ library (dls_fast_1p32V_m40C) {
     pin (BIT_CAL_P) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00519448;
-      rise_capacitance : 0.00516428;
-      fall_capacitance : 0.00522467;
+      capacitance : 0.00519443;
+      rise_capacitance : 0.00516424;
+      fall_capacitance : 0.00522462;
     }
     pin (BIT_CAL_N) {
       direction : "input";

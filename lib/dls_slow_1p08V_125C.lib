@@ -202,24 +202,24 @@ library (dls_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.118534, 0.167676, 0.200921, 0.255236, 0.277845, 0.3004, 0.322911", \
-            "0.145004, 0.19578, 0.229894, 0.285218, 0.308138, 0.330969, 0.353714", \
-            "0.170211, 0.220399, 0.254661, 0.310353, 0.333426, 0.356401, 0.379287", \
-            "0.214702, 0.271982, 0.305643, 0.3612, 0.384361, 0.407434, 0.430449", \
-            "0.276106, 0.350439, 0.394718, 0.460447, 0.486057, 0.510836, 0.534868", \
-            "0.357496, 0.461453, 0.52183, 0.609133, 0.642473, 0.674413, 0.705162", \
-            "0.458218, 0.605435, 0.690983, 0.813845, 0.860357, 0.904621, 0.946958" \
+            "0.118534, 0.167653, 0.200868, 0.255131, 0.277718, 0.300259, 0.322748", \
+            "0.144977, 0.195703, 0.229799, 0.28506, 0.307962, 0.330776, 0.353504", \
+            "0.170169, 0.220302, 0.25454, 0.310186, 0.333242, 0.3562, 0.379073", \
+            "0.214501, 0.271817, 0.305487, 0.361014, 0.384161, 0.407223, 0.430225", \
+            "0.275921, 0.350332, 0.394615, 0.460344, 0.485955, 0.510737, 0.534775", \
+            "0.3573, 0.461318, 0.521683, 0.608992, 0.642328, 0.674268, 0.705018", \
+            "0.457776, 0.605033, 0.690612, 0.813508, 0.860031, 0.904308, 0.946658" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.106439, 0.172036, 0.217149, 0.291481, 0.322798, 0.354401, 0.386083", \
-            "0.106167, 0.172161, 0.217301, 0.291719, 0.322944, 0.354504, 0.38647", \
-            "0.109025, 0.170767, 0.21648, 0.291366, 0.322899, 0.354559, 0.386434", \
-            "0.135208, 0.186826, 0.226488, 0.295204, 0.32502, 0.355477, 0.386456", \
-            "0.184173, 0.240153, 0.276712, 0.334136, 0.360153, 0.387248, 0.415287", \
-            "0.272523, 0.338359, 0.37794, 0.441983, 0.468383, 0.494444, 0.520675", \
-            "0.414104, 0.502374, 0.552709, 0.63115, 0.662628, 0.693619, 0.724304" \
+            "0.106137, 0.171617, 0.216731, 0.291001, 0.32233, 0.353946, 0.385644", \
+            "0.105853, 0.171741, 0.216857, 0.291245, 0.322458, 0.354032, 0.386046", \
+            "0.108713, 0.17039, 0.216085, 0.290848, 0.32248, 0.354137, 0.386049", \
+            "0.134748, 0.186362, 0.226106, 0.294822, 0.324643, 0.355111, 0.386109", \
+            "0.184173, 0.239609, 0.276412, 0.333785, 0.359828, 0.386954, 0.414986", \
+            "0.270748, 0.33667, 0.377492, 0.44162, 0.467959, 0.494166, 0.520483", \
+            "0.413578, 0.502044, 0.552284, 0.630949, 0.662496, 0.693515, 0.724304" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -253,21 +253,21 @@ library (dls_slow_1p08V_125C) {
           values ( \
             "0.732758, 0.994494, 1.0819, 1.20919, 1.26312, 1.31712, 1.37099", \
             "0.768024, 1.03005, 1.11743, 1.24488, 1.29897, 1.35328, 1.40775", \
-            "0.803552, 1.06571, 1.15304, 1.28053, 1.33465, 1.38905, 1.44366", \
+            "0.803552, 1.06571, 1.15304, 1.28053, 1.33465, 1.38905, 1.44365", \
             "0.872981, 1.1361, 1.22379, 1.3515, 1.40571, 1.46017, 1.51486", \
-            "0.98766, 1.25768, 1.35352, 1.48145, 1.53568, 1.59019, 1.64493", \
+            "0.98766, 1.25768, 1.35352, 1.48145, 1.53568, 1.59019, 1.64491", \
             "1.14768, 1.40715, 1.55968, 1.6901, 1.74404, 1.79842, 1.85307", \
-            "1.36066, 1.6007, 1.79035, 1.97945, 2.03286, 2.08679, 2.14111" \
+            "1.36061, 1.60062, 1.79027, 1.97945, 2.03286, 2.08679, 2.14111" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.599102, 0.699133, 0.773057, 0.895167, 0.942962, 0.985814, 1.02476", \
-            "0.599582, 0.699589, 0.773442, 0.895369, 0.942885, 0.985281, 1.02315", \
-            "0.59988, 0.699824, 0.773684, 0.895428, 0.943014, 0.984994, 1.02263", \
-            "0.601443, 0.701306, 0.774915, 0.89673, 0.944394, 0.986529, 1.02358", \
-            "0.615711, 0.714958, 0.788574, 0.911407, 0.960814, 1.00623, 1.04537", \
-            "0.658996, 0.761858, 0.834494, 0.959412, 1.01171, 1.06349, 1.11324", \
+            "0.59897, 0.699119, 0.773, 0.895084, 0.942833, 0.985744, 1.02476", \
+            "0.599445, 0.699494, 0.773371, 0.895369, 0.942885, 0.985281, 1.02305", \
+            "0.59979, 0.699824, 0.773545, 0.895315, 0.942715, 0.984909, 1.02263", \
+            "0.601289, 0.701074, 0.774914, 0.896685, 0.944369, 0.986527, 1.02358", \
+            "0.615634, 0.714868, 0.788542, 0.911374, 0.960781, 1.0062, 1.04536", \
+            "0.658996, 0.761858, 0.834494, 0.959412, 1.01171, 1.06348, 1.11324", \
             "0.656172, 0.842449, 0.913042, 1.0351, 1.08782, 1.14101, 1.19511" \
           );
         }
@@ -350,23 +350,23 @@ library (dls_slow_1p08V_125C) {
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
             "0.741496, 0.981768, 1.1476, 1.42016, 1.53383, 1.64728, 1.76051", \
-            "0.775895, 1.01618, 1.18208, 1.45469, 1.56838, 1.68182, 1.79507", \
+            "0.775895, 1.01618, 1.18208, 1.45469, 1.56836, 1.68182, 1.79507", \
             "0.809998, 1.05012, 1.21573, 1.48783, 1.60141, 1.71463, 1.82773", \
             "0.879927, 1.12004, 1.28581, 1.55813, 1.67176, 1.78505, 1.89822", \
-            "0.999188, 1.23931, 1.40519, 1.67784, 1.79159, 1.90506, 2.01833", \
-            "1.16507, 1.40563, 1.57151, 1.84453, 1.95834, 2.07197, 2.18538", \
-            "1.38171, 1.62216, 1.78826, 2.06158, 2.17542, 2.2892, 2.40283" \
+            "0.999093, 1.23931, 1.40515, 1.67781, 1.79159, 1.90506, 2.01833", \
+            "1.1649, 1.40535, 1.5714, 1.84444, 1.95825, 2.07188, 2.18529", \
+            "1.38171, 1.62216, 1.7882, 2.0615, 2.17542, 2.2892, 2.4028" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
             "0.623369, 0.941676, 1.1634, 1.52992, 1.6837, 1.83741, 1.9916", \
-            "0.623626, 0.942001, 1.16371, 1.53113, 1.68431, 1.83798, 1.99168", \
-            "0.620902, 0.939208, 1.16092, 1.52858, 1.68188, 1.83539, 1.98779", \
-            "0.621536, 0.939979, 1.16162, 1.52859, 1.68177, 1.83512, 1.98969", \
+            "0.623626, 0.941908, 1.16371, 1.53069, 1.68431, 1.83798, 1.99168", \
+            "0.620902, 0.939208, 1.16092, 1.52857, 1.68185, 1.83534, 1.98778", \
+            "0.621536, 0.939979, 1.16162, 1.52857, 1.68174, 1.83512, 1.98969", \
             "0.62284, 0.941172, 1.16288, 1.52979, 1.68345, 1.83714, 1.99102", \
             "0.624721, 0.942975, 1.16467, 1.53152, 1.68465, 1.83797, 1.99255", \
-            "0.627226, 0.945352, 1.16694, 1.53453, 1.68769, 1.84111, 1.99393" \
+            "0.627226, 0.945352, 1.16694, 1.53453, 1.68769, 1.84111, 1.9938" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -396,13 +396,13 @@ library (dls_slow_1p08V_125C) {
         related_pin : "DATA_IN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.109211, 0.0797214, 0.0800118, 0.0804393, 0.0805927, 0.0807263, 0.0808356", \
-            "0.0776197, 0.0784564, 0.0789156, 0.0795381, 0.079753, 0.0799421, 0.0801056", \
-            "0.0769686, 0.0777568, 0.0782396, 0.0789202, 0.0791596, 0.0793727, 0.0795607", \
-            "0.076352, 0.0769976, 0.0774453, 0.0781217, 0.0783693, 0.0785937, 0.0787954", \
-            "0.0759624, 0.0764238, 0.0767892, 0.0773788, 0.0776034, 0.0778105, 0.0779994", \
-            "0.0763985, 0.0765397, 0.076758, 0.0771713, 0.0773381, 0.0774949, 0.0776402", \
-            "0.0797829, 0.0793879, 0.079322, 0.0793634, 0.0794, 0.0794379, 0.0794742" \
+            "0.109211, 0.109679, 0.109895, 0.110133, 0.110184, 0.110203, 0.110188", \
+            "0.107584, 0.108357, 0.108741, 0.109172, 0.109283, 0.109357, 0.109396", \
+            "0.106906, 0.107627, 0.108033, 0.10852, 0.108655, 0.108753, 0.108815", \
+            "0.106275, 0.106846, 0.107213, 0.107691, 0.107831, 0.107938, 0.108012", \
+            "0.105915, 0.106288, 0.106566, 0.106944, 0.107057, 0.107142, 0.107199", \
+            "0.10641, 0.106452, 0.106573, 0.106755, 0.106801, 0.106824, 0.106827", \
+            "0.109635, 0.109159, 0.109004, 0.108804, 0.108707, 0.108596, 0.108473" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -421,13 +421,13 @@ library (dls_slow_1p08V_125C) {
         related_pin : "GLOBAL_EN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0841706, 0.083811, 0.083485, 0.0825528, 0.0817553, 0.0728615, 0.0710917", \
+            "0.0841706, 0.083811, 0.083485, 0.0825528, 0.0817553, 0.0805346, 0.0787686", \
             "0.083983, 0.0836483, 0.0833682, 0.0827416, 0.0822488, 0.0814859, 0.0803506", \
-            "0.0838592, 0.0835347, 0.0832747, 0.0827978, 0.0824688, 0.0819653, 0.0736625", \
+            "0.0838592, 0.0835347, 0.0832747, 0.0827978, 0.0824688, 0.0819653, 0.0812057", \
             "0.0836945, 0.0833842, 0.0831407, 0.0827879, 0.0826084, 0.0823582, 0.0819881", \
-            "0.08359, 0.0833444, 0.0831187, 0.0828242, 0.0827203, 0.0826134, 0.0749325", \
+            "0.08359, 0.0833444, 0.0831187, 0.0828242, 0.0827203, 0.0826134, 0.0824876", \
             "0.083984, 0.0839166, 0.0837266, 0.0834517, 0.0833596, 0.0832791, 0.0832084", \
-            "0.0773517, 0.0775304, 0.0774353, 0.0855947, 0.0855045, 0.0854238, 0.0853521" \
+            "0.0857512, 0.0859301, 0.085835, 0.0855947, 0.0855045, 0.0854238, 0.0853521" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -472,12 +472,12 @@ library (dls_slow_1p08V_125C) {
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
             "0.0370595, 0.0371044, 0.037107, 0.0370089, 0.0368634, 0.0365918, 0.0361365", \
-            "0.0369072, 0.0369533, 0.0369581, 0.036883, 0.0367572, 0.0365458, 0.036168", \
+            "0.0369072, 0.0369533, 0.0369581, 0.036883, 0.036767, 0.0365458, 0.036168", \
             "0.0365856, 0.0364606, 0.035798, 0.031996, 0.0290453, 0.0252651, 0.0207285", \
             "0.0365355, 0.0364989, 0.0361641, 0.0338075, 0.031756, 0.0289553, 0.0254017", \
-            "0.0365816, 0.0366084, 0.0365303, 0.0357114, 0.0348304, 0.0334713, 0.0315542", \
-            "0.0368784, 0.03692, 0.0369285, 0.0368546, 0.0367305, 0.0364919, 0.0360841", \
-            "0.0376787, 0.0377292, 0.0377421, 0.0377607, 0.0377714, 0.0377703, 0.0377546" \
+            "0.0365867, 0.0366084, 0.0365345, 0.0357137, 0.0348304, 0.0334713, 0.0315542", \
+            "0.0368812, 0.0369227, 0.036931, 0.0368567, 0.0367324, 0.0364934, 0.0360853", \
+            "0.0376787, 0.0377292, 0.03775, 0.0377685, 0.0377714, 0.0377703, 0.0377622" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -530,20 +530,20 @@ library (dls_slow_1p08V_125C) {
             "0.216765, 0.240769, 0.257347, 0.284545, 0.295861, 0.307159, 0.318445", \
             "0.244847, 0.269041, 0.285707, 0.313069, 0.324449, 0.335804, 0.347143", \
             "0.302624, 0.326902, 0.343707, 0.371267, 0.382732, 0.394175, 0.405595", \
-            "0.407272, 0.43668, 0.456174, 0.486971, 0.499404, 0.511612, 0.523623", \
-            "0.56718, 0.607479, 0.633857, 0.675005, 0.691458, 0.707525, 0.723241", \
-            "0.799061, 0.857356, 0.895401, 0.954411, 0.977907, 1.00078, 1.02308" \
+            "0.407229, 0.436673, 0.456157, 0.486965, 0.499401, 0.511612, 0.523623", \
+            "0.567049, 0.607363, 0.633728, 0.674898, 0.691358, 0.707428, 0.723148", \
+            "0.798801, 0.857122, 0.895164, 0.954217, 0.977721, 1.00059, 1.0229" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.201607, 0.232033, 0.253278, 0.288842, 0.303881, 0.319119, 0.334435", \
-            "0.201538, 0.231991, 0.253276, 0.288886, 0.303944, 0.319142, 0.334519", \
-            "0.200701, 0.23145, 0.252877, 0.288629, 0.303707, 0.31904, 0.334461", \
-            "0.210208, 0.238138, 0.25767, 0.29155, 0.306008, 0.320575, 0.335382", \
-            "0.256345, 0.278996, 0.295457, 0.324698, 0.337299, 0.350203, 0.363542", \
-            "0.358915, 0.38454, 0.401782, 0.43074, 0.442742, 0.455323, 0.467432", \
-            "0.538226, 0.570654, 0.593075, 0.62887, 0.644102, 0.658654, 0.673676" \
+            "0.201607, 0.232033, 0.253278, 0.288812, 0.30385, 0.319119, 0.334435", \
+            "0.201504, 0.231947, 0.253244, 0.288807, 0.30386, 0.319142, 0.334519", \
+            "0.200701, 0.231407, 0.252824, 0.288575, 0.303704, 0.318982, 0.334429", \
+            "0.210071, 0.238008, 0.257553, 0.291428, 0.30585, 0.320374, 0.335273", \
+            "0.255554, 0.278996, 0.295457, 0.324574, 0.337299, 0.35018, 0.363214", \
+            "0.358915, 0.383679, 0.401782, 0.430477, 0.442672, 0.454832, 0.467289", \
+            "0.537968, 0.570364, 0.592777, 0.628669, 0.643649, 0.658389, 0.673542" \
           );
         }
       }
@@ -602,7 +602,7 @@ library (dls_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.68563, 0.733652, 0.766833, 0.820692, 0.843264, 0.865426, 0.888242", \
+            "0.68563, 0.733652, 0.766833, 0.820692, 0.843264, 0.865426, 0.887886", \
             "0.707945, 0.756028, 0.789511, 0.843697, 0.866134, 0.888449, 0.911114", \
             "0.732944, 0.781238, 0.814449, 0.868516, 0.891406, 0.913831, 0.936159", \
             "0.787127, 0.835385, 0.868978, 0.923435, 0.946085, 0.968383, 0.991276", \
@@ -656,19 +656,19 @@ library (dls_slow_1p08V_125C) {
             "0.669707, 0.716547, 0.748567, 0.80127, 0.823505, 0.845452, 0.867036", \
             "0.731871, 0.77867, 0.810647, 0.863606, 0.885531, 0.907694, 0.929449", \
             "0.858417, 0.905158, 0.937377, 0.990298, 1.01199, 1.03428, 1.05618", \
-            "1.07804, 1.12461, 1.15642, 1.20893, 1.23104, 1.25275, 1.27438", \
-            "1.39651, 1.44345, 1.47552, 1.52818, 1.55018, 1.57203, 1.59357" \
+            "1.07584, 1.12263, 1.15478, 1.2075, 1.22972, 1.25168, 1.27329", \
+            "1.38989, 1.43719, 1.46941, 1.52234, 1.54455, 1.56652, 1.58817" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.389012, 0.450884, 0.493922, 0.56342, 0.593152, 0.623031, 0.653013", \
-            "0.38866, 0.451202, 0.492202, 0.56308, 0.592963, 0.622876, 0.65259", \
-            "0.388551, 0.451144, 0.492178, 0.563155, 0.593034, 0.622946, 0.652921", \
-            "0.388104, 0.450923, 0.492617, 0.562983, 0.592895, 0.622814, 0.652634", \
-            "0.390126, 0.451729, 0.493438, 0.563535, 0.593311, 0.623137, 0.653069", \
-            "0.398562, 0.458325, 0.499065, 0.567932, 0.5973, 0.626725, 0.656269", \
-            "0.424033, 0.480114, 0.519084, 0.584882, 0.613341, 0.641873, 0.670449" \
+            "0.388133, 0.450884, 0.491781, 0.563049, 0.592958, 0.62287, 0.65283", \
+            "0.387498, 0.450546, 0.492202, 0.562908, 0.592858, 0.622791, 0.652566", \
+            "0.388551, 0.450996, 0.492178, 0.563155, 0.593034, 0.622946, 0.652921", \
+            "0.38747, 0.450555, 0.492443, 0.56294, 0.592888, 0.622814, 0.652634", \
+            "0.388338, 0.450036, 0.493438, 0.563316, 0.59302, 0.622856, 0.652921", \
+            "0.39632, 0.457443, 0.497576, 0.567376, 0.596866, 0.626372, 0.656008", \
+            "0.420111, 0.477483, 0.516463, 0.583105, 0.61163, 0.640389, 0.669371" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -713,9 +713,9 @@ library (dls_slow_1p08V_125C) {
             "0.0703882, 0.070837, 0.0711096, 0.0714784, 0.0716013, 0.0717058, 0.0717923", \
             "0.0699555, 0.0704388, 0.0707367, 0.0711508, 0.0712943, 0.0714207, 0.0715304", \
             "0.069274, 0.0697719, 0.0700834, 0.0705241, 0.0706802, 0.0708199, 0.070944", \
-            "0.0618161, 0.062378, 0.0627381, 0.0632627, 0.0634544, 0.0636296, 0.0703092", \
-            "0.0617738, 0.0622981, 0.0626378, 0.0631348, 0.0633168, 0.0634836, 0.0636358", \
-            "0.0639592, 0.0643753, 0.0646487, 0.0650459, 0.0651893, 0.0653193, 0.0654365" \
+            "0.0686502, 0.0691354, 0.0694432, 0.0698837, 0.0700411, 0.0701828, 0.0703092", \
+            "0.0688083, 0.0692272, 0.0694959, 0.0698803, 0.0700171, 0.0701398, 0.0702489", \
+            "0.0715088, 0.0717944, 0.0719797, 0.0722373, 0.0723249, 0.0724007, 0.0724654" \
           );
         }
       }
@@ -748,7 +748,7 @@ library (dls_slow_1p08V_125C) {
         related_pin : "ODT_EN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0564967, 0.0563046, 0.0560552, 0.0553194, 0.0548557, 0.0542829, 0.0545904", \
+            "0.0564967, 0.0563046, 0.0560552, 0.0553194, 0.0548557, 0.0542829, 0.0535919", \
             "0.0562215, 0.0561301, 0.0560036, 0.0556091, 0.055348, 0.0550146, 0.0545988", \
             "0.0560437, 0.0559986, 0.0559313, 0.0557146, 0.0555666, 0.0553732, 0.0551257", \
             "0.0556851, 0.0556792, 0.0556609, 0.0555941, 0.0555462, 0.0554812, 0.055395", \
@@ -778,8 +778,8 @@ library (dls_slow_1p08V_125C) {
             "0.0312888, 0.0313745, 0.03141, 0.0313975, 0.0313521, 0.0312735, 0.0311544", \
             "0.0310762, 0.0311688, 0.0312209, 0.031279, 0.0312887, 0.0312859, 0.0312675", \
             "0.0309379, 0.0310306, 0.0310866, 0.0311667, 0.031196, 0.0312225, 0.0312462", \
-            "0.0255137, 0.0255812, 0.0256241, 0.0256887, 0.0257138, 0.0257376, 0.0257605", \
-            "0.0260517, 0.0261013, 0.0261342, 0.0261856, 0.0262061, 0.0262258, 0.026245" \
+            "0.031201, 0.0312864, 0.0313396, 0.031418, 0.0314479, 0.0314761, 0.031503", \
+            "0.0323609, 0.0324318, 0.0324773, 0.0325463, 0.0325731, 0.0325987, 0.0326234" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -812,9 +812,9 @@ library (dls_slow_1p08V_125C) {
     pin (ODT_EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.012871;
+      capacitance : 0.0128706;
       rise_capacitance : 0.0129208;
-      fall_capacitance : 0.0128213;
+      fall_capacitance : 0.0128203;
     }
     pin (BIT_CAL_P) {
       direction : "input";

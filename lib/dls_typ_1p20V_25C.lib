@@ -202,24 +202,24 @@ library (dls_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0772101, 0.109043, 0.130383, 0.165115, 0.179554, 0.193965, 0.208325", \
-            "0.100096, 0.132129, 0.153944, 0.18939, 0.204071, 0.218677, 0.233239", \
-            "0.121102, 0.155343, 0.176783, 0.212187, 0.226919, 0.241605, 0.256223", \
-            "0.149824, 0.193118, 0.219393, 0.25889, 0.274421, 0.28888, 0.303397", \
-            "0.189335, 0.24677, 0.280767, 0.330682, 0.349977, 0.368565, 0.38654", \
-            "0.24013, 0.318356, 0.364421, 0.431409, 0.457036, 0.481567, 0.505148", \
-            "0.300853, 0.408097, 0.471296, 0.563167, 0.598259, 0.631793, 0.664009" \
+            "0.0772101, 0.109024, 0.130345, 0.165044, 0.179471, 0.193871, 0.208221", \
+            "0.100054, 0.132074, 0.153885, 0.189287, 0.203953, 0.218565, 0.233104", \
+            "0.121036, 0.155278, 0.176706, 0.212083, 0.226804, 0.241483, 0.256091", \
+            "0.149661, 0.192999, 0.219283, 0.258788, 0.274318, 0.288773, 0.303301", \
+            "0.189216, 0.246648, 0.280643, 0.330559, 0.349849, 0.368437, 0.386414", \
+            "0.239956, 0.318199, 0.364271, 0.431265, 0.456894, 0.481429, 0.505014", \
+            "0.300616, 0.407912, 0.471131, 0.563013, 0.598117, 0.631669, 0.663892" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0687945, 0.110949, 0.13997, 0.187926, 0.208154, 0.228513, 0.249168", \
-            "0.0694692, 0.110118, 0.139526, 0.187786, 0.208123, 0.228575, 0.24932", \
-            "0.0818331, 0.11702, 0.143249, 0.188476, 0.208011, 0.228001, 0.248725", \
-            "0.107782, 0.143644, 0.165546, 0.20541, 0.223156, 0.241482, 0.260308", \
-            "0.15034, 0.191118, 0.216646, 0.258007, 0.274987, 0.291929, 0.308686", \
-            "0.219418, 0.270751, 0.302153, 0.350514, 0.37013, 0.389493, 0.40889", \
-            "0.329032, 0.398771, 0.439216, 0.501856, 0.526811, 0.551424, 0.575589" \
+            "0.0685141, 0.110676, 0.139662, 0.18762, 0.207855, 0.228234, 0.2489", \
+            "0.0692457, 0.109872, 0.139214, 0.187455, 0.207781, 0.228339, 0.249069", \
+            "0.0816066, 0.116781, 0.143016, 0.188236, 0.207783, 0.227787, 0.248522", \
+            "0.107356, 0.143272, 0.165363, 0.205211, 0.222947, 0.241291, 0.260141", \
+            "0.150186, 0.190854, 0.216356, 0.257731, 0.274675, 0.291749, 0.308593", \
+            "0.219418, 0.270648, 0.301824, 0.350314, 0.369937, 0.389429, 0.408833", \
+            "0.328802, 0.39791, 0.4389, 0.501673, 0.526704, 0.551386, 0.575589" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -256,19 +256,19 @@ library (dls_typ_1p20V_25C) {
             "0.530478, 0.688593, 0.740504, 0.821293, 0.855626, 0.89013, 0.924754", \
             "0.586262, 0.749881, 0.803115, 0.883948, 0.918289, 0.95282, 0.987472", \
             "0.663712, 0.836397, 0.905579, 0.986564, 1.02082, 1.05528, 1.0899", \
-            "0.768438, 0.928377, 1.04438, 1.13034, 1.16432, 1.19864, 1.23314", \
-            "0.900166, 1.05032, 1.16449, 1.31419, 1.34801, 1.38187, 1.41613" \
+            "0.768423, 0.92832, 1.04438, 1.13034, 1.16432, 1.19864, 1.23314", \
+            "0.900106, 1.05014, 1.1644, 1.31409, 1.34793, 1.3818, 1.41603" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.373443, 0.437295, 0.484681, 0.562093, 0.590968, 0.615108, 0.637994", \
-            "0.373728, 0.437523, 0.484918, 0.562276, 0.591148, 0.615286, 0.638199", \
-            "0.374261, 0.438012, 0.485335, 0.562631, 0.591579, 0.615792, 0.638691", \
-            "0.380268, 0.443616, 0.490938, 0.569033, 0.599146, 0.625058, 0.647223", \
-            "0.403481, 0.46593, 0.513292, 0.593336, 0.626242, 0.657782, 0.68612", \
+            "0.37336, 0.437257, 0.484676, 0.562084, 0.590968, 0.615108, 0.637994", \
+            "0.37362, 0.437471, 0.484858, 0.562174, 0.59112, 0.615245, 0.638194", \
+            "0.374199, 0.43801, 0.485332, 0.562631, 0.591579, 0.615792, 0.638691", \
+            "0.380222, 0.443581, 0.490918, 0.568987, 0.599123, 0.625054, 0.647223", \
+            "0.403463, 0.465924, 0.513292, 0.59326, 0.62612, 0.657675, 0.68612", \
             "0.434683, 0.505926, 0.551637, 0.631687, 0.665854, 0.700055, 0.733762", \
-            "0.407853, 0.561114, 0.605905, 0.683983, 0.717433, 0.751288, 0.785748" \
+            "0.407853, 0.561114, 0.605905, 0.683983, 0.717433, 0.751228, 0.785559" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -351,22 +351,22 @@ library (dls_typ_1p20V_25C) {
           values ( \
             "0.465895, 0.61817, 0.722866, 0.894787, 0.966449, 1.0379, 1.10923", \
             "0.498961, 0.65118, 0.755953, 0.927913, 0.999594, 1.07108, 1.14242", \
-            "0.532108, 0.684328, 0.789094, 0.961199, 1.03294, 1.10445, 1.17578", \
-            "0.590439, 0.742744, 0.84758, 1.01978, 1.09158, 1.16311, 1.23452", \
-            "0.672524, 0.824904, 0.929795, 1.10211, 1.17396, 1.24558, 1.31705", \
-            "0.779424, 0.931864, 1.03683, 1.20928, 1.28123, 1.35292, 1.42446", \
-            "0.912175, 1.06451, 1.16952, 1.34218, 1.41418, 1.48597, 1.5576" \
+            "0.532051, 0.684328, 0.789094, 0.961199, 1.03294, 1.10445, 1.17578", \
+            "0.590436, 0.742744, 0.847544, 1.01978, 1.09158, 1.1631, 1.23452", \
+            "0.672381, 0.824835, 0.929697, 1.10209, 1.17393, 1.24555, 1.31702", \
+            "0.779424, 0.93173, 1.03673, 1.20928, 1.28119, 1.35291, 1.42445", \
+            "0.912066, 1.06446, 1.16938, 1.34209, 1.41414, 1.48593, 1.55755" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.398237, 0.602001, 0.743628, 0.978758, 1.07712, 1.17535, 1.27362", \
-            "0.39846, 0.602185, 0.743917, 0.97929, 1.07738, 1.17557, 1.27349", \
-            "0.398719, 0.602338, 0.744107, 0.979348, 1.07758, 1.17578, 1.27381", \
-            "0.399086, 0.602728, 0.744429, 0.979526, 1.07786, 1.17608, 1.27441", \
+            "0.398185, 0.602001, 0.743628, 0.978758, 1.07712, 1.17535, 1.27356", \
+            "0.39846, 0.602185, 0.743917, 0.97929, 1.07738, 1.17556, 1.27331", \
+            "0.398719, 0.602338, 0.744107, 0.979348, 1.07758, 1.17578, 1.27378", \
+            "0.399086, 0.602615, 0.744387, 0.979065, 1.07765, 1.17593, 1.27441", \
             "0.399674, 0.603322, 0.74502, 0.979781, 1.0783, 1.17656, 1.27494", \
-            "0.400585, 0.604172, 0.745799, 0.980813, 1.07865, 1.17698, 1.27569", \
-            "0.401822, 0.605294, 0.746894, 0.982209, 1.08029, 1.17784, 1.27669" \
+            "0.400585, 0.604172, 0.745798, 0.980813, 1.07863, 1.17676, 1.27557", \
+            "0.401822, 0.605212, 0.746894, 0.982209, 1.08026, 1.17777, 1.27625" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -396,13 +396,13 @@ library (dls_typ_1p20V_25C) {
         related_pin : "DATA_IN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.135605, 0.0995081, 0.0999433, 0.100552, 0.100772, 0.100972, 0.101151", \
-            "0.0963318, 0.0973494, 0.0979611, 0.0988197, 0.0991239, 0.0993973, 0.0996419", \
-            "0.0955973, 0.096429, 0.0969989, 0.0978558, 0.0981707, 0.0984578, 0.0987177", \
-            "0.0951673, 0.0957387, 0.0961925, 0.0969326, 0.0972179, 0.0974835, 0.0977284", \
-            "0.0958109, 0.0959718, 0.0962336, 0.0967438, 0.0969555, 0.097158, 0.0973488", \
-            "0.0999269, 0.0994086, 0.0993066, 0.0993427, 0.0993889, 0.0994406, 0.0994932", \
-            "0.111775, 0.110495, 0.109911, 0.109231, 0.109008, 0.10881, 0.108629" \
+            "0.135605, 0.136401, 0.136745, 0.13712, 0.137213, 0.137273, 0.137301", \
+            "0.133177, 0.134116, 0.134635, 0.135256, 0.135432, 0.135564, 0.135656", \
+            "0.132408, 0.133153, 0.133627, 0.134242, 0.134427, 0.13457, 0.134675", \
+            "0.131993, 0.132466, 0.132817, 0.133305, 0.133456, 0.133574, 0.133661", \
+            "0.132723, 0.132767, 0.132913, 0.133151, 0.13322, 0.133268, 0.133292", \
+            "0.136771, 0.136145, 0.135932, 0.135683, 0.135576, 0.135458, 0.135329", \
+            "0.148181, 0.146822, 0.146146, 0.145191, 0.14481, 0.144431, 0.144056" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -426,8 +426,8 @@ library (dls_typ_1p20V_25C) {
             "0.104812, 0.104404, 0.10411, 0.103751, 0.103636, 0.103532, 0.103434", \
             "0.1047, 0.104343, 0.104066, 0.103726, 0.103618, 0.103524, 0.10344", \
             "0.105215, 0.105018, 0.104767, 0.104437, 0.104331, 0.104239, 0.10416", \
-            "0.0970224, 0.0970794, 0.096898, 0.107096, 0.106991, 0.106898, 0.106818", \
-            "0.101042, 0.101398, 0.101352, 0.10111, 0.101007, 0.100914, 0.10083" \
+            "0.107532, 0.107589, 0.107407, 0.107096, 0.106991, 0.106898, 0.106818", \
+            "0.113531, 0.113887, 0.11384, 0.113599, 0.113497, 0.113404, 0.113321" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -471,13 +471,13 @@ library (dls_typ_1p20V_25C) {
         related_pin : "BIT_CAL_P";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0458135, 0.0458664, 0.0458033, 0.0449923, 0.0441051, 0.0427282, 0.0407609", \
+            "0.0458135, 0.0458664, 0.0458033, 0.0449923, 0.0441051, 0.0427282, 0.0407678", \
             "0.0455569, 0.045616, 0.0455859, 0.0450435, 0.0444052, 0.043375, 0.041858", \
-            "0.0454633, 0.0455389, 0.0455289, 0.045168, 0.0447101, 0.0439422, 0.0427738", \
-            "0.0454803, 0.0455633, 0.0455608, 0.0454284, 0.0452026, 0.04478, 0.0441225", \
-            "0.0457925, 0.0458648, 0.0458908, 0.0458861, 0.0458412, 0.0457392, 0.0455458", \
-            "0.0467353, 0.046804, 0.0468367, 0.0468757, 0.0468768, 0.046879, 0.0468728", \
-            "0.0489946, 0.0490707, 0.0491074, 0.0491498, 0.0491629, 0.0491738, 0.0491833" \
+            "0.0454769, 0.0455389, 0.0455289, 0.045168, 0.0447101, 0.0439422, 0.0427738", \
+            "0.045496, 0.0455633, 0.0455755, 0.0454284, 0.0452026, 0.0447915, 0.0441225", \
+            "0.0458132, 0.0458852, 0.0459109, 0.0459058, 0.0458607, 0.0457584, 0.0455647", \
+            "0.0467353, 0.0468106, 0.0468432, 0.0468757, 0.046883, 0.0468852, 0.046879", \
+            "0.0489946, 0.0490706, 0.0491072, 0.0491494, 0.0491625, 0.0491734, 0.0491829" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -529,21 +529,21 @@ library (dls_typ_1p20V_25C) {
             "0.11525, 0.129567, 0.139465, 0.155714, 0.162489, 0.169249, 0.176004", \
             "0.14201, 0.156562, 0.16658, 0.183029, 0.189868, 0.196699, 0.203508", \
             "0.168561, 0.183173, 0.193265, 0.20982, 0.21671, 0.223581, 0.230436", \
-            "0.218033, 0.234915, 0.246156, 0.263993, 0.27122, 0.278209, 0.285071", \
-            "0.294285, 0.31649, 0.331105, 0.354015, 0.363219, 0.372229, 0.381067", \
-            "0.405123, 0.436197, 0.456558, 0.488268, 0.500946, 0.51332, 0.525409", \
-            "0.56209, 0.605948, 0.634736, 0.67968, 0.697676, 0.715247, 0.732427" \
+            "0.21803, 0.234915, 0.246156, 0.263993, 0.27122, 0.278209, 0.285071", \
+            "0.294248, 0.316482, 0.331089, 0.354012, 0.363217, 0.372229, 0.381067", \
+            "0.40505, 0.436158, 0.456509, 0.488224, 0.500905, 0.51328, 0.525373", \
+            "0.561831, 0.605715, 0.634514, 0.679473, 0.697472, 0.715046, 0.732229" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
             "0.122399, 0.140897, 0.153834, 0.175457, 0.184577, 0.193873, 0.203088", \
-            "0.121808, 0.140504, 0.153534, 0.175269, 0.184441, 0.193763, 0.203025", \
-            "0.125819, 0.143064, 0.155309, 0.176048, 0.184913, 0.193978, 0.202988", \
-            "0.146591, 0.161385, 0.17206, 0.190689, 0.198631, 0.206754, 0.215065", \
-            "0.197472, 0.212591, 0.223366, 0.241407, 0.248676, 0.256071, 0.2636", \
-            "0.286188, 0.306181, 0.318664, 0.338992, 0.347804, 0.35633, 0.365194", \
-            "0.431735, 0.457118, 0.474265, 0.503305, 0.515532, 0.527383, 0.539151" \
+            "0.121808, 0.140504, 0.153534, 0.1752, 0.184403, 0.193622, 0.20293", \
+            "0.125819, 0.143059, 0.15517, 0.176048, 0.184862, 0.19384, 0.202863", \
+            "0.146591, 0.160994, 0.17206, 0.190527, 0.198461, 0.206754, 0.215047", \
+            "0.197008, 0.212326, 0.223246, 0.24114, 0.248348, 0.255972, 0.263437", \
+            "0.285426, 0.305526, 0.318062, 0.338816, 0.347485, 0.356171, 0.36495", \
+            "0.431735, 0.457118, 0.473971, 0.503305, 0.515199, 0.527176, 0.538763" \
           );
         }
       }
@@ -655,20 +655,20 @@ library (dls_typ_1p20V_25C) {
             "0.403561, 0.433409, 0.454098, 0.487822, 0.501716, 0.515657, 0.529733", \
             "0.433221, 0.463052, 0.483472, 0.517245, 0.531221, 0.545351, 0.559207", \
             "0.493556, 0.52334, 0.544042, 0.577809, 0.591673, 0.605775, 0.619809", \
-            "0.600782, 0.630289, 0.650748, 0.68425, 0.698328, 0.712399, 0.726215", \
-            "0.757122, 0.786769, 0.8073, 0.840791, 0.854699, 0.868755, 0.882569", \
-            "0.975613, 1.0062, 1.02692, 1.06053, 1.07454, 1.08833, 1.10227" \
+            "0.600317, 0.630119, 0.650547, 0.684224, 0.698328, 0.712399, 0.726215", \
+            "0.754244, 0.784199, 0.804771, 0.838494, 0.852561, 0.866629, 0.880461", \
+            "0.969314, 0.999935, 1.0207, 1.05452, 1.06863, 1.08258, 1.09638" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.247502, 0.287229, 0.314931, 0.360274, 0.37952, 0.398842, 0.418253", \
-            "0.247641, 0.287418, 0.31496, 0.360309, 0.379553, 0.398872, 0.418273", \
-            "0.247292, 0.287142, 0.314979, 0.360286, 0.379479, 0.398775, 0.418212", \
-            "0.248508, 0.288094, 0.315217, 0.360529, 0.37973, 0.398987, 0.418344", \
-            "0.250632, 0.290099, 0.317239, 0.361922, 0.380913, 0.400028, 0.419289", \
-            "0.263076, 0.300368, 0.326063, 0.369902, 0.388406, 0.407269, 0.426011", \
-            "0.288018, 0.320953, 0.346317, 0.386228, 0.403681, 0.421517, 0.439408" \
+            "0.247502, 0.287229, 0.314843, 0.360274, 0.37952, 0.398842, 0.418253", \
+            "0.247641, 0.287418, 0.314875, 0.360309, 0.379553, 0.398872, 0.418273", \
+            "0.247091, 0.287142, 0.31487, 0.360246, 0.379468, 0.398775, 0.418212", \
+            "0.247639, 0.287196, 0.315005, 0.360368, 0.379589, 0.3989, 0.418311", \
+            "0.250571, 0.290099, 0.317239, 0.361922, 0.380913, 0.400028, 0.419289", \
+            "0.261556, 0.299272, 0.324548, 0.368864, 0.387602, 0.406663, 0.425188", \
+            "0.284987, 0.319072, 0.343287, 0.384046, 0.401608, 0.419527, 0.437483" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -712,10 +712,10 @@ library (dls_typ_1p20V_25C) {
             "0.0897358, 0.0902603, 0.0905885, 0.0910521, 0.0912156, 0.0913615, 0.0914903", \
             "0.0879975, 0.0885972, 0.0889717, 0.0895019, 0.0896901, 0.0898589, 0.0900093", \
             "0.087035, 0.0876473, 0.0880328, 0.0885827, 0.0887791, 0.088956, 0.0891144", \
-            "0.0776924, 0.0867665, 0.0871482, 0.0876975, 0.0878948, 0.088073, 0.0882328", \
-            "0.07757, 0.078211, 0.0786294, 0.0792468, 0.0794748, 0.079685, 0.0879994", \
-            "0.0799566, 0.0804574, 0.0807898, 0.0812779, 0.0814558, 0.0816185, 0.0817669", \
-            "0.0883325, 0.0885879, 0.0887602, 0.0890009, 0.0890826, 0.0891541, 0.0892166" \
+            "0.0861688, 0.0867665, 0.0871482, 0.0876975, 0.0878948, 0.088073, 0.0882328", \
+            "0.0861575, 0.0866815, 0.0870217, 0.087515, 0.087693, 0.0878542, 0.0879994", \
+            "0.0891224, 0.0894779, 0.0897133, 0.090048, 0.0901644, 0.0902668, 0.0903562", \
+            "0.0981841, 0.0982567, 0.0983085, 0.0983628, 0.0983714, 0.0983726, 0.0983676" \
           );
         }
       }
@@ -777,9 +777,9 @@ library (dls_typ_1p20V_25C) {
             "0.0387696, 0.0388949, 0.0389667, 0.0390633, 0.0390961, 0.039124, 0.0391466", \
             "0.0385237, 0.0386494, 0.038723, 0.0388251, 0.0388617, 0.0388946, 0.038924", \
             "0.0383302, 0.0384551, 0.0385304, 0.0386382, 0.0386781, 0.0387154, 0.0387504", \
-            "0.0313408, 0.0314335, 0.0314923, 0.0315806, 0.0389223, 0.0389602, 0.0389963", \
-            "0.0319411, 0.0320094, 0.0320548, 0.0321257, 0.0321539, 0.032181, 0.0322074", \
-            "0.0337802, 0.0338161, 0.0338426, 0.0338871, 0.0339058, 0.0339243, 0.0339428" \
+            "0.0385875, 0.0387038, 0.0387759, 0.038882, 0.0389223, 0.0389602, 0.0389963", \
+            "0.0399217, 0.0400188, 0.0400811, 0.0401753, 0.0402119, 0.0402468, 0.0402804", \
+            "0.0436146, 0.0436835, 0.0437296, 0.0438023, 0.0438314, 0.0438595, 0.043887" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {

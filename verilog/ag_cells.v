@@ -52,7 +52,7 @@ module ag_pdslice_2 (GATE_P, GATE_N, DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_
   assign GATE_P = ~(BIT_CAL_P & (ODT_EN | (GLOBAL_EN & DATA_IN)));
   assign GATE_N = BIT_CAL_N & (ODT_EN | (GLOBAL_EN & ~DATA_IN));
   specify
-    (DATA_IN => GATE_P) = (0.2589, 0.8625);
+    (DATA_IN => GATE_P) = (0.2588, 0.8625);
     (GLOBAL_EN => GATE_P) = (0.8839, 1.1867);
     (ODT_EN => GATE_P) = (0.6282, 0.6134);
     (BIT_CAL_P => GATE_P) = (1.0198, 0.6207);

@@ -409,15 +409,19 @@ std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& poin
     if (count == 0) throw CharacteriseError("side state 0 has no screened point");
     std::set<std::size_t> slowest;
     for (std::size_t p = 0; p < count; ++p) {
+        const auto delay = [&](std::size_t which) { return rise ? points[which][p].rise_delay : points[which][p].fall_delay; };
         std::size_t best = 0;
         for (std::size_t state = 0; state < points.size(); ++state) {
             if (points[state].size() != count)
                 throw CharacteriseError("side state " + std::to_string(state) + " has " + std::to_string(points[state].size()) +
                                         " screened points, not " + std::to_string(count));
-            const auto delay = [&](std::size_t which) { return rise ? points[which][p].rise_delay : points[which][p].fall_delay; };
             if (delay(state) > delay(best)) best = state;
         }
-        slowest.insert(best);
+        // A state already kept that comes this close to the slowest covers the point.
+        const double margin = std::max(screening_relative * delay(best), screening_absolute);
+        const bool covered = std::any_of(slowest.begin(), slowest.end(),
+                                         [&](std::size_t kept) { return delay(kept) >= delay(best) - margin; });
+        if (!covered) slowest.insert(best);
     }
     return slowest;
 }

@@ -101,7 +101,10 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const std::filesys
 std::vector<Point> measure_arc(const std::filesystem::path& file, const ArcRun& run, double vdd);
 
 // Screening: each side state's points at the corners of the grid, in the same order for every
-// state. The states that are the slowest at one point at least, by the delay of one output direction.
+// state. For one output direction, the slowest state at each point in turn is kept unless a state
+// kept already comes within 1 % or 1 ps of it there, whichever is larger.
+constexpr double screening_relative = 0.01;
+constexpr double screening_absolute = 1e-12;
 std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& points, bool rise);
 
 struct Setup;

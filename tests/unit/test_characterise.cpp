@@ -294,6 +294,24 @@ BOOST_AUTO_TEST_CASE(every_state_slowest_at_a_corner_is_kept) {
     BOOST_TEST((slowest_states({one, other}, true) == std::set<std::size_t>{0}));
 }
 
+// A state that is the slowest at a corner by less than 1 % or 1 ps, whichever is larger, is covered
+// by a state kept already; just past either margin it is run as well, whichever state comes first.
+BOOST_AUTO_TEST_CASE(a_state_within_the_margin_is_not_run) {
+    const auto slow = falling({300e-12, 300e-12, 300e-12, 300e-12});
+    const auto just_inside = falling({100e-12, 100e-12, 302.9e-12, 100e-12});
+    const auto just_past = falling({100e-12, 100e-12, 303.1e-12, 100e-12});
+    BOOST_TEST((slowest_states({slow, just_inside}, false) == std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({just_inside, slow}, false) == std::set<std::size_t>{1}));
+    BOOST_TEST((slowest_states({slow, just_past}, false) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({just_past, slow}, false) == std::set<std::size_t>{0, 1}));
+    // Below 100 ps the 1 ps margin is the larger one.
+    const auto short_slow = falling({50e-12, 50e-12, 50e-12, 50e-12});
+    BOOST_TEST((slowest_states({short_slow, falling({10e-12, 10e-12, 50.9e-12, 10e-12})}, false) ==
+                std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({short_slow, falling({10e-12, 10e-12, 51.1e-12, 10e-12})}, false) ==
+                std::set<std::size_t>{0, 1}));
+}
+
 BOOST_AUTO_TEST_CASE(screening_with_missing_points_is_refused) {
     BOOST_CHECK_THROW(slowest_states({}, true), CharacteriseError);
     BOOST_CHECK_THROW(slowest_states({{}, {}}, true), CharacteriseError);

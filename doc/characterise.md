@@ -7,7 +7,7 @@
 - Netlists are those of `signoff extract signoff/ag.toml CELL` (build/extracted/CELL.spice), with the kit's `cornerMOSlv.lib` section of the corner's process, its temperature and VDD.
 - The header follows the kit's Liberty: units, 50 % delay thresholds, 20 to 80 % slews, and the corner's nominal voltage, temperature and operating conditions. The 7 × 7 templates take the kit's slew index and its load index times the cell's drive.
 - Each arc is an output and an input with every state of the other inputs in which the output follows it, unate as the function says. The input is a straight ramp whose 0 to 100 % time is the slew over 0.6. It rises, then falls, so one run gives both output edges.
-- An arc with more than one side state has each state screened at the four corners of the grid, in one run at the least slew and one at the greatest, each with the least and the greatest load on two copies. For each output direction, every state that is the slowest at one of those points is run over the grid, one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter. Each entry takes the greatest delay of those states at its own slew and load, with that state's energy, and the greatest transition. A state that is the slowest only inside the grid is not run. Timing groups have no `when`, because signoff then compares with the slowest side state. Each table therefore holds the slowest side state and overstates the faster ones, so min-delay (hold) analysis with these files is optimistic.
+- An arc with more than one side state has each state screened at the four corners of the grid, in one run at the least slew and one at the greatest, each with the least and the greatest load on two copies. For each output direction, the slowest state at each of those points is run over the grid, unless a state kept already comes within 1 % or 1 ps of it there (whichever is larger), one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter. Each entry takes the greatest delay of those states at its own slew and load, with that state's energy, and the greatest transition. An entry can therefore lie up to 1 % or 1 ps below the slowest state at a corner of the grid, and a state that is the slowest only inside the grid is not run. Timing groups have no `when`, because signoff then compares with the slowest side state. Each table therefore holds the slowest side state and overstates the faster ones, so min-delay (hold) analysis with these files is optimistic.
 - Pin capacitance is the charge into the pin over the swing, at the middle slew and load. The edge's window covers 98 % of a rising swing and 99 % of a falling one, so the charge is scaled to the whole swing. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
 - The time step follows ngspice's truncation error estimate at a tenth of its default relative tolerance and a hundredth of its charge tolerance (`reltol=1e-4 chgtol=1e-16`, Gear integration), with no step ceiling. The ramp's corners are breakpoints, so the steps are short while the copies switch and long once they have settled, and a long settling window costs little.
 - The charges come from integrators in the deck: each copy's VDD current and input current drive a current-controlled source into 1 pF, so the node reads the charge in pC. ngspice integrates them with the circuit, so they stay exact over long steps. A trapezoid over the sampled currents does not: on ag_nor3_4's arc from C at 1263 ps and 1.2 pF it lost 0.008 pJ of the 1.756 pJ drawn, which is a third of the 0.028 pJ of internal energy left after the load's CV².
@@ -37,7 +37,7 @@ benches/slice_liberty.py runs as the bench `slice_liberty` of signoff/ag.toml at
 
 | corner | worst entry, over its allowance | most optimistic entry | max_capacitance, GATE_P and GATE_N |
 |---|---|---|---|
-| typ_1p20V_25C | 0.54: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, table 755.9 ps, ngspice 736.0 ps | GATE_P cell_rise, 400 ps, legs 60 and 24 fF, 322.2 against 325.6 ps | 60 and 24 fF |
+| typ_1p20V_25C | 0.54: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, table 755.9 ps, ngspice 736.0 ps | GATE_P cell_rise, 400 ps, legs 60 and 24 fF, 322.1 against 325.6 ps | 60 and 24 fF |
 | slow_1p08V_125C | 0.45: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, 1237.2 against 1210.2 ps | GATE_N cell_rise, 18.6 ps, legs 40 and 16 fF, 1290.9 against 1299.4 ps | 60 and 24 fF |
 | fast_1p32V_m40C | 0.55: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, 496.2 against 483.0 ps | GATE_P fall_transition, 2507.4 ps, legs 40 and 16 fF, 206.3 against 209.8 ps | 60 and 24 fF |
 
@@ -51,7 +51,7 @@ benches/side_states.py runs as the benches `side_states_a21oi` and `side_states_
 
 ## Counts and time
 
-For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4, two runs each), 98 or 105 grid runs and 4 leakage runs. ag_a21oi_4's B1 arc runs two states over the grid and ag_o21ai_4's two or three, the other arcs one. The slice adds 80 screening runs (40 side states), one leakage run of 32 copies, and 119, 126 and 147 grid runs at typ, slow and fast, 17 to 21 of its arc and state pairs at seven slews. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner. With no step ceiling the settled part of a window costs a few steps, so the window stays that long. A run whose measurement fails runs again with the settling time doubled, at most twice. The leakage runs start first and the grid runs of the largest netlists next, so that the pool of runs ends on short ones.
+For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4, two runs each), 98 grid runs and 4 leakage runs. The B1 arcs run two states each over the grid, the other arcs one. The slice adds 80 screening runs (40 side states), one leakage run of 32 copies, and 91, 91 and 98 grid runs at typ, slow and fast, 13 or 14 of its arc and state pairs at seven slews. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner. With no step ceiling the settled part of a window costs a few steps, so the window stays that long. A run whose measurement fails runs again with the settling time doubled, at most twice. The leakage runs start first and the grid runs of the largest netlists next, so that the pool of runs ends on short ones.
 
 | run | simulations | wall time |
 |---|---|---|
@@ -59,7 +59,7 @@ For the four logic cells each corner takes 12 screening runs (six side states of
 | now: `taskset -c 0,1 build/cmake/aglo characterise ag_nand3_4 ag_nor3_4 ag_a21oi_4 ag_o21ai_4 ag_pdslice_2 --root . --jobs 2 --extracted build/extracted`, typ_1p20V_25C, at 83e9f21 | 265 | 716 s |
 | the same run, slow_1p08V_125C and fast_1p32V_m40C | 272 (13 run again) and 265 | 818 s and 675 s, 2209 s (37 min) for the three corners |
 | with the slice's total-load index: `taskset -c 0-5 make characterise JOBS=6`, typ, slow and fast | 272 (2 run again), 272 (17 run again) and 258 | 369 s, 362 s and 310 s, 1044 s for the three corners on six cores |
-| with every state that is the slowest at a corner of the grid: `nice -n 19 taskset -c 2-7 make characterise JOBS=6`, typ, slow and fast, beside a clean-clone CI run for its first ten minutes | 321, 328 (13 run again) and 342 | 606 s, 476 s and 554 s, 1640 s for the three corners on six cores |
+| with the slowest state at each corner of the grid, within 1 % or 1 ps: `taskset -c 2-7 make characterise JOBS=6`, typ, slow and fast, beside a clean-clone CI run on the other two cores | 286, 286 (11 run again) and 293 | 342 s, 311 s and 413 s, 1068 s for the three corners on six cores |
 
 A grid run of the logic cells now takes 3 to 5 s, against about 13 s with the 5 ps ceiling. The slice gains less. One of its grid runs evaluates seven slices of 94 transistors each, and at the accuracy below ngspice still needs 400 to 600 time points with about three iterations each, at about 10 ms per iteration, nearly all of it in the PSP model. Its grid runs take about three quarters of each corner. So the five cells stay above the 10 minutes on two cores that the CI budget allows, and brief:study:characterise gives the time and the means left.
 
@@ -114,7 +114,7 @@ The command prints one line per kind with the number of entries compared and the
 | `test_compare_liberty`: an entry just past and just inside 1 % for each kind and 0.5 ps for a delay, the largest of two differences of either sign with either one first in the file, a table, value, arc, pin and cell missing from either file, different indices and units, garbled and missing files | pass |
 | `aglo compare-liberty lib/ag_typ_1p20V_25C.lib lib/ag_typ_1p20V_25C.lib` (ctest `aglo_compare_liberty_same_file`) | LIBERTY MATCH, with a largest difference of 0 for every kind (980 entries of each of the six table kinds, 51 capacitance and 69 leakage values) |
 | tests/checks/test_fixture.py: no fixture in signoff/ag.toml, signoff/dls.toml and signoff/slice_schematic.toml, with must-fail configurations (a fixture in [[cell]], an empty one, one in [library]) and missing and garbled files | pass |
-| `test_characterise`: a state that is the slowest at one corner of the grid only is kept with either state first, equal delays keep the first state, missing and unequal screened points are refused | pass |
+| `test_characterise`: a state that is the slowest at one corner of the grid only is kept with either state first, one within 1 % or 1 ps of a kept state there is not run and one just past either margin is, in both orders, equal delays keep the first state, missing and unequal screened points are refused | pass |
 | tests/checks/test_side_states.py: the states in which Y follows B1, each copy tied to its state and load, the greatest delay and transition kept with either state first, an output that has not settled, a missing measure, missing and garbled OpenSTA reports, the worst entry first with either edge worse, the committed typical Liberty read through OpenSTA, a run outside signoff and a missing Liberty | pass |
 | tests/checks/test_slice_liberty.py: the allowance just inside and just past 5 % and 2 ps, the greatest delay and transition kept with either side state first, the worst entry first with either output worse, missing, repeated, failed and non-finite measures, an output that has not settled, missing arcs and limits in OpenSTA's report, a report naming the wrong pin, the committed typical Liberty read through OpenSTA, a run outside signoff and a missing Liberty | pass |
 
