@@ -94,17 +94,19 @@ def deck(header, netlist, ports, slew_ps, vdd):
     return "\n".join(lines)
 
 
-def edge_measures(name, source, vdd, fall_start, stop):
+def edge_measures(name, source, vdd, fall_start, stop, positive=False):
     """Delays and 20 to 80 % transitions of an output that falls as `source` rises and rises as it
-    falls, and its level at the end of each half."""
+    falls (or, if positive, follows it), and its level at the end of each half."""
     low, middle, high = 0.2 * vdd, 0.5 * vdd, 0.8 * vdd
+    fall_trigger, rise_trigger = ("FALL", "RISE") if positive else ("RISE", "FALL")
+    low_at, high_at = (stop - 10, fall_start) if positive else (fall_start, stop - 10)
     return [
-        f".meas tran {name}_fall_delay TRIG v({source}) VAL={middle} RISE=1 TARG v({name}) VAL={middle} FALL=1",
+        f".meas tran {name}_fall_delay TRIG v({source}) VAL={middle} {fall_trigger}=1 TARG v({name}) VAL={middle} FALL=1",
         f".meas tran {name}_fall_transition TRIG v({name}) VAL={high} FALL=1 TARG v({name}) VAL={low} FALL=1",
-        f".meas tran {name}_rise_delay TRIG v({source}) VAL={middle} FALL=1 TARG v({name}) VAL={middle} RISE=1",
+        f".meas tran {name}_rise_delay TRIG v({source}) VAL={middle} {rise_trigger}=1 TARG v({name}) VAL={middle} RISE=1",
         f".meas tran {name}_rise_transition TRIG v({name}) VAL={low} RISE=1 TARG v({name}) VAL={high} RISE=1",
-        f".meas tran {name}_low FIND v({name}) AT={fall_start:.4f}p",
-        f".meas tran {name}_high FIND v({name}) AT={stop - 10:.4f}p"]
+        f".meas tran {name}_low FIND v({name}) AT={low_at:.4f}p",
+        f".meas tran {name}_high FIND v({name}) AT={high_at:.4f}p"]
 
 
 def signoff_environment():
