@@ -3,7 +3,8 @@ Design review findings
 
 Findings DR1 to DR12 come from the design review of the plan that preceded any design work,
 DR13 to DR17 from its review after the first cells, DR18 to DR22 from its review for the slice's
-speed limits, as recorded with the plan, and DR23 from the review of the slice's load index.
+speed limits, as recorded with the plan, DR23 from the review of the slice's load index, and DR24
+from a fault found in the slice's enable tables.
 Cases R1 to R4 come from a second reading of the plan and the specification, in which nothing was
 simulated. Each finding is listed with its failing case, the fix taken into the plan, and the test
 or run that covers it. Where the covering test belongs to a part that is not built yet, the part is named and
@@ -188,6 +189,12 @@ the item stands in signoff/pending.
        nominal load optimistic; index-point checks cannot fail.
      - Total pin load; other output at its greatest.
      - slice_liberty rows at off-index points; a ``tool:`` row.
+   * - DR24
+     - minor
+     - GLOBAL_EN to GATE_N fall_transition held the slowest-delay state: 428.0 ps against 452.2 ps
+       with BIT_CAL_P low (typ, 16 fF).
+     - Fewest states near the greatest delay and transition of both edges.
+     - slice_enable row; screening unit cases.
    * - R1
      - critical
      - Slices 0 to 2 with BIT_CAL_P = 1 and slice 3 with BIT_CAL_P = 0, all BIT_CAL_N = 1: on a

@@ -202,24 +202,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0496837, 0.0699934, 0.0835638, 0.105562, 0.114692, 0.123784, 0.132865", \
-            "0.069177, 0.0901446, 0.103632, 0.125893, 0.135168, 0.144385, 0.153582", \
-            "0.0812417, 0.107029, 0.122891, 0.146811, 0.155859, 0.16497, 0.17412", \
-            "0.0986281, 0.13078, 0.150229, 0.179255, 0.19061, 0.201588, 0.212257", \
-            "0.121405, 0.163304, 0.188326, 0.225237, 0.239537, 0.253302, 0.266618", \
-            "0.147667, 0.2037, 0.236984, 0.285771, 0.304557, 0.322565, 0.339934", \
-            "0.171267, 0.247063, 0.292112, 0.358007, 0.38331, 0.407529, 0.430885" \
+            "0.049694, 0.0699852, 0.0835429, 0.105523, 0.114644, 0.12373, 0.132805", \
+            "0.0691249, 0.090109, 0.103583, 0.125834, 0.135104, 0.144315, 0.153507", \
+            "0.0811707, 0.106964, 0.122828, 0.14675, 0.155799, 0.164907, 0.174052", \
+            "0.0985469, 0.130698, 0.150146, 0.179172, 0.190527, 0.201506, 0.212175", \
+            "0.121326, 0.16321, 0.188231, 0.225141, 0.239438, 0.253202, 0.26652", \
+            "0.14756, 0.203607, 0.2369, 0.28568, 0.304473, 0.322484, 0.339858", \
+            "0.171255, 0.247052, 0.292089, 0.357978, 0.383282, 0.40751, 0.430863" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0441596, 0.0712683, 0.0898348, 0.120621, 0.133612, 0.146656, 0.159888", \
-            "0.0514196, 0.0742863, 0.0912571, 0.120414, 0.133011, 0.146088, 0.159571", \
-            "0.0651307, 0.0874822, 0.101957, 0.128536, 0.140221, 0.152162, 0.164482", \
-            "0.0864368, 0.111691, 0.128215, 0.15476, 0.165578, 0.175819, 0.186644", \
-            "0.12318, 0.152941, 0.171637, 0.201377, 0.213632, 0.225766, 0.237877", \
-            "0.181728, 0.220716, 0.243982, 0.280016, 0.294501, 0.308806, 0.322991", \
-            "0.274948, 0.328807, 0.360785, 0.4077, 0.426239, 0.444271, 0.461885" \
+            "0.0440395, 0.0711051, 0.0896503, 0.120441, 0.133432, 0.146476, 0.159727", \
+            "0.0512745, 0.0741543, 0.0911055, 0.120249, 0.132852, 0.145939, 0.159456", \
+            "0.0650486, 0.0873202, 0.101811, 0.128392, 0.140098, 0.152035, 0.164413", \
+            "0.0863037, 0.111558, 0.128085, 0.154645, 0.165477, 0.175753, 0.186606", \
+            "0.122558, 0.152679, 0.171454, 0.201308, 0.213504, 0.225702, 0.23783", \
+            "0.181638, 0.220541, 0.24378, 0.279938, 0.294472, 0.308803, 0.323031", \
+            "0.274741, 0.328644, 0.359853, 0.407554, 0.426182, 0.444244, 0.461886" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -251,46 +251,46 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.299725, 0.39316, 0.425212, 0.475949, 0.497486, 0.519127, 0.540829", \
-            "0.330709, 0.424555, 0.45666, 0.507428, 0.528974, 0.550625, 0.572335", \
-            "0.356355, 0.453422, 0.485934, 0.536738, 0.558293, 0.579946, 0.601662", \
-            "0.391304, 0.499055, 0.534475, 0.585265, 0.606771, 0.628412, 0.650122", \
-            "0.439595, 0.547293, 0.602411, 0.65398, 0.675355, 0.696913, 0.718583", \
-            "0.503095, 0.600391, 0.679526, 0.741538, 0.762693, 0.784095, 0.805673", \
-            "0.578726, 0.673507, 0.742467, 0.847096, 0.869057, 0.890124, 0.911451" \
+            "0.29963, 0.393135, 0.425197, 0.475934, 0.497472, 0.519109, 0.540827", \
+            "0.330566, 0.424508, 0.456628, 0.507392, 0.52894, 0.550587, 0.572316", \
+            "0.356276, 0.453402, 0.48591, 0.53672, 0.558277, 0.579935, 0.601656", \
+            "0.391268, 0.499015, 0.534445, 0.585245, 0.606757, 0.628395, 0.650104", \
+            "0.439579, 0.547285, 0.60237, 0.653936, 0.675333, 0.696889, 0.718545", \
+            "0.503146, 0.600429, 0.679565, 0.741541, 0.762699, 0.784096, 0.805675", \
+            "0.578744, 0.673545, 0.74253, 0.847122, 0.869056, 0.890127, 0.911455" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.236094, 0.276901, 0.307151, 0.355815, 0.373947, 0.388799, 0.402965", \
-            "0.236439, 0.277175, 0.307401, 0.356142, 0.374117, 0.389049, 0.403224", \
-            "0.239161, 0.27967, 0.309877, 0.358984, 0.37772, 0.393395, 0.407066", \
-            "0.250443, 0.290295, 0.320558, 0.3713, 0.39176, 0.410666, 0.426844", \
-            "0.268789, 0.309446, 0.339072, 0.390454, 0.41222, 0.433601, 0.454249", \
-            "0.281345, 0.335131, 0.364038, 0.4145, 0.436247, 0.45813, 0.480119", \
-            "0.262467, 0.367707, 0.395598, 0.445354, 0.466697, 0.488288, 0.510103" \
+            "0.236136, 0.276872, 0.3071, 0.355975, 0.373997, 0.388785, 0.402862", \
+            "0.236508, 0.277167, 0.307368, 0.356265, 0.374305, 0.389134, 0.403136", \
+            "0.239198, 0.27969, 0.309898, 0.358976, 0.377668, 0.393349, 0.407025", \
+            "0.250436, 0.290306, 0.320567, 0.371293, 0.391712, 0.410578, 0.42667", \
+            "0.268771, 0.309451, 0.339045, 0.390542, 0.412062, 0.433363, 0.45416", \
+            "0.281317, 0.335082, 0.363996, 0.414434, 0.436199, 0.458095, 0.480109", \
+            "0.262432, 0.367648, 0.395546, 0.445345, 0.466809, 0.488278, 0.509899" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.618649, 0.647565, 0.665615, 0.693613, 0.704888, 0.715982, 0.726934", \
-            "0.64699, 0.675888, 0.693941, 0.721939, 0.733213, 0.744308, 0.755259", \
-            "0.675824, 0.704722, 0.722774, 0.750771, 0.762046, 0.77314, 0.784091", \
-            "0.733235, 0.762135, 0.78018, 0.808175, 0.819449, 0.830543, 0.841495", \
-            "0.829555, 0.858403, 0.876458, 0.904445, 0.915718, 0.926812, 0.937763", \
-            "0.964383, 0.993257, 1.01133, 1.03932, 1.0506, 1.0617, 1.07265", \
-            "1.14949, 1.17837, 1.19646, 1.2245, 1.2358, 1.24692, 1.2579" \
+            "0.618489, 0.647369, 0.66541, 0.693386, 0.704655, 0.715744, 0.72669", \
+            "0.646802, 0.675673, 0.693717, 0.721693, 0.732962, 0.74405, 0.754997", \
+            "0.67566, 0.70453, 0.722573, 0.750549, 0.761818, 0.772906, 0.783853", \
+            "0.733083, 0.761946, 0.779986, 0.80796, 0.819228, 0.830317, 0.841263", \
+            "0.829386, 0.858243, 0.876276, 0.904249, 0.915517, 0.926605, 0.937551", \
+            "0.964268, 0.993085, 1.01113, 1.03911, 1.05038, 1.06147, 1.07242", \
+            "1.14929, 1.17818, 1.19625, 1.22428, 1.23557, 1.24668, 1.25765" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0746995, 0.101586, 0.119956, 0.150648, 0.1635, 0.176399, 0.189339", \
-            "0.0747874, 0.101587, 0.119986, 0.150627, 0.163483, 0.176389, 0.189331", \
-            "0.074781, 0.10159, 0.119982, 0.150632, 0.163486, 0.176391, 0.189332", \
-            "0.0745928, 0.101579, 0.119993, 0.150658, 0.163517, 0.176408, 0.189345", \
-            "0.0745574, 0.101604, 0.120025, 0.150663, 0.163529, 0.176408, 0.189343", \
-            "0.0747446, 0.101706, 0.120143, 0.15076, 0.163583, 0.176527, 0.189512", \
-            "0.0751054, 0.101892, 0.120477, 0.151043, 0.163873, 0.176851, 0.189852" \
+            "0.0745002, 0.101491, 0.11995, 0.150561, 0.163383, 0.176237, 0.189195", \
+            "0.074461, 0.101479, 0.11993, 0.150552, 0.163371, 0.176227, 0.18921", \
+            "0.0744722, 0.101478, 0.11993, 0.150556, 0.163374, 0.17623, 0.189209", \
+            "0.0744781, 0.101483, 0.119936, 0.150563, 0.16338, 0.176236, 0.189213", \
+            "0.0746788, 0.10152, 0.119933, 0.150573, 0.163413, 0.176312, 0.189267", \
+            "0.0747283, 0.101613, 0.120055, 0.150589, 0.163501, 0.176446, 0.189422", \
+            "0.0749669, 0.101854, 0.1203, 0.151019, 0.163867, 0.176779, 0.18975" \
           );
         }
       }
@@ -333,13 +333,13 @@ library (dls_fast_1p32V_m40C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0823799, 0.133583, 0.169881, 0.229761, 0.254621, 0.279515, 0.304148", \
-            "0.0823358, 0.133556, 0.169641, 0.229643, 0.254506, 0.279239, 0.303964", \
-            "0.082376, 0.133566, 0.16976, 0.229675, 0.254508, 0.279326, 0.303964", \
-            "0.082315, 0.133526, 0.170082, 0.22995, 0.254962, 0.27981, 0.304583", \
-            "0.0823334, 0.133514, 0.170052, 0.230259, 0.255377, 0.280369, 0.305302", \
-            "0.0821305, 0.133048, 0.169536, 0.230222, 0.25555, 0.280788, 0.305991", \
-            "0.083589, 0.132708, 0.168689, 0.229149, 0.254743, 0.280318, 0.305718" \
+            "0.0842997, 0.134408, 0.170305, 0.230058, 0.254883, 0.279611, 0.30434", \
+            "0.0840813, 0.134284, 0.170238, 0.229828, 0.254796, 0.279562, 0.304234", \
+            "0.0841787, 0.134337, 0.170215, 0.229872, 0.254852, 0.279643, 0.304311", \
+            "0.0841843, 0.134369, 0.170433, 0.2303, 0.255273, 0.280092, 0.304844", \
+            "0.0842767, 0.13443, 0.170398, 0.230467, 0.255568, 0.280627, 0.30544", \
+            "0.0842746, 0.133986, 0.170097, 0.230421, 0.255867, 0.281118, 0.306207", \
+            "0.0867641, 0.13503, 0.169694, 0.229625, 0.254989, 0.280535, 0.305835" \
           );
         }
       }
@@ -349,24 +349,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.298168, 0.393918, 0.459442, 0.566544, 0.611104, 0.655551, 0.699909", \
-            "0.329203, 0.424971, 0.490498, 0.59763, 0.642235, 0.686686, 0.731052", \
-            "0.356422, 0.45222, 0.517823, 0.625009, 0.669631, 0.714104, 0.758489", \
-            "0.394889, 0.490746, 0.556374, 0.663656, 0.708294, 0.752782, 0.797188", \
-            "0.444945, 0.54086, 0.606471, 0.713879, 0.758506, 0.803045, 0.847469", \
-            "0.506791, 0.602669, 0.668403, 0.775854, 0.820532, 0.86508, 0.909553", \
-            "0.57662, 0.672542, 0.738275, 0.845841, 0.89051, 0.935096, 0.979578" \
+            "0.298177, 0.393893, 0.459399, 0.566514, 0.611079, 0.655529, 0.69989", \
+            "0.329178, 0.424916, 0.49048, 0.597625, 0.642204, 0.686666, 0.731037", \
+            "0.356496, 0.452235, 0.517796, 0.625004, 0.669622, 0.714098, 0.758485", \
+            "0.394908, 0.490726, 0.556342, 0.663629, 0.708259, 0.752755, 0.797164", \
+            "0.444981, 0.540853, 0.606493, 0.713883, 0.758512, 0.803055, 0.84748", \
+            "0.506833, 0.602691, 0.668409, 0.77588, 0.820549, 0.865113, 0.909559", \
+            "0.576717, 0.672587, 0.738338, 0.845892, 0.890564, 0.935145, 0.97962" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.258304, 0.387467, 0.47723, 0.625937, 0.688407, 0.750645, 0.812931", \
-            "0.258409, 0.387554, 0.477335, 0.626035, 0.688506, 0.750747, 0.813038", \
-            "0.258509, 0.387669, 0.477477, 0.626018, 0.688496, 0.750788, 0.813141", \
-            "0.258766, 0.387808, 0.477662, 0.626316, 0.688569, 0.7509, 0.813296", \
-            "0.258994, 0.388158, 0.478063, 0.627005, 0.68901, 0.750992, 0.813287", \
-            "0.259522, 0.388628, 0.478465, 0.627043, 0.689394, 0.751318, 0.813497", \
-            "0.26017, 0.38926, 0.479084, 0.627942, 0.690061, 0.752082, 0.814016" \
+            "0.258239, 0.387431, 0.4772, 0.625922, 0.688391, 0.750628, 0.812914", \
+            "0.25836, 0.387542, 0.477341, 0.625929, 0.688429, 0.750701, 0.813034", \
+            "0.258459, 0.387634, 0.477454, 0.626015, 0.688466, 0.750763, 0.813125", \
+            "0.258711, 0.387815, 0.477658, 0.626381, 0.688485, 0.750844, 0.813268", \
+            "0.258958, 0.388123, 0.47802, 0.626972, 0.688933, 0.750898, 0.813342", \
+            "0.259506, 0.388582, 0.478454, 0.626973, 0.689364, 0.751351, 0.813389", \
+            "0.260173, 0.389193, 0.478988, 0.62792, 0.689885, 0.75185, 0.814252" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -382,13 +382,13 @@ library (dls_fast_1p32V_m40C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0786516, 0.126557, 0.16088, 0.218343, 0.242623, 0.266938, 0.291239", \
-            "0.0786804, 0.126571, 0.160886, 0.218387, 0.242636, 0.266936, 0.291256", \
-            "0.0786936, 0.12657, 0.160891, 0.218351, 0.242627, 0.26694, 0.291236", \
-            "0.0786504, 0.126781, 0.16093, 0.218405, 0.242645, 0.26696, 0.29132", \
-            "0.0792973, 0.126923, 0.161115, 0.218421, 0.242718, 0.267008, 0.291303", \
-            "0.0801143, 0.127517, 0.161452, 0.218696, 0.242906, 0.26716, 0.291446", \
-            "0.0830899, 0.12933, 0.162813, 0.219594, 0.243589, 0.267696, 0.291981" \
+            "0.080327, 0.12737, 0.161368, 0.218559, 0.242757, 0.266997, 0.291272", \
+            "0.0803789, 0.127351, 0.161304, 0.218563, 0.242706, 0.266991, 0.291332", \
+            "0.0803805, 0.127403, 0.16139, 0.218571, 0.24275, 0.267011, 0.291269", \
+            "0.0802844, 0.127574, 0.161492, 0.218615, 0.2428, 0.267049, 0.29132", \
+            "0.0809769, 0.127774, 0.16166, 0.218696, 0.242896, 0.267092, 0.291367", \
+            "0.0820622, 0.128444, 0.162124, 0.219072, 0.243118, 0.267249, 0.291591", \
+            "0.0851263, 0.130546, 0.163695, 0.220028, 0.243945, 0.267962, 0.29213" \
           );
         }
       }
@@ -396,13 +396,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "DATA_IN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.121553, 0.122791, 0.123381, 0.124178, 0.124463, 0.12472, 0.124952", \
-            "0.118874, 0.119893, 0.12057, 0.121582, 0.121954, 0.122293, 0.1226", \
-            "0.118785, 0.119403, 0.119915, 0.120771, 0.121105, 0.121417, 0.121705", \
-            "0.12059, 0.120575, 0.120783, 0.121281, 0.121503, 0.121722, 0.121931", \
-            "0.127658, 0.126708, 0.126383, 0.126165, 0.126135, 0.126124, 0.126124", \
-            "0.14637, 0.144435, 0.143461, 0.142249, 0.14184, 0.14147, 0.141132", \
-            "0.186949, 0.184033, 0.182388, 0.180084, 0.179229, 0.178424, 0.177666" \
+            "0.166368, 0.167492, 0.167966, 0.168486, 0.168627, 0.168727, 0.168791", \
+            "0.163531, 0.164423, 0.164979, 0.165706, 0.165931, 0.16611, 0.166247", \
+            "0.163471, 0.163943, 0.164324, 0.164883, 0.165066, 0.165215, 0.165329", \
+            "0.165427, 0.165237, 0.165297, 0.165474, 0.165537, 0.165583, 0.165611", \
+            "0.172675, 0.171537, 0.171053, 0.170485, 0.17028, 0.17008, 0.169882", \
+            "0.191453, 0.189347, 0.18822, 0.186648, 0.186049, 0.185475, 0.18492", \
+            "0.231262, 0.228257, 0.22651, 0.223899, 0.222861, 0.221848, 0.220864" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -421,24 +421,24 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "GLOBAL_EN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.129819, 0.129324, 0.128978, 0.128559, 0.128425, 0.128309, 0.128208", \
-            "0.129315, 0.128839, 0.128503, 0.128093, 0.127961, 0.127846, 0.127746", \
-            "0.129427, 0.129004, 0.128684, 0.128293, 0.128167, 0.128057, 0.12796", \
-            "0.130602, 0.130304, 0.130009, 0.129634, 0.129512, 0.129406, 0.129312", \
-            "0.134632, 0.134506, 0.134281, 0.133923, 0.133803, 0.133698, 0.133605", \
-            "0.144626, 0.14473, 0.144595, 0.144279, 0.144161, 0.144058, 0.143967", \
-            "0.166769, 0.167212, 0.167151, 0.166942, 0.166835, 0.166734, 0.166643" \
+            "0.118284, 0.117794, 0.117451, 0.117035, 0.116902, 0.116787, 0.116687", \
+            "0.117876, 0.117403, 0.11707, 0.116664, 0.116533, 0.116419, 0.11632", \
+            "0.117859, 0.117438, 0.117121, 0.116733, 0.116608, 0.116499, 0.116404", \
+            "0.118539, 0.118243, 0.117948, 0.117574, 0.117454, 0.117348, 0.117255", \
+            "0.121198, 0.121071, 0.120845, 0.12049, 0.12037, 0.120265, 0.120173", \
+            "0.127926, 0.12803, 0.127895, 0.127579, 0.127462, 0.127358, 0.127267", \
+            "0.142903, 0.143346, 0.143285, 0.143073, 0.142967, 0.142866, 0.142775" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.100331, 0.100441, 0.100505, 0.100591, 0.100621, 0.100648, 0.100673", \
-            "0.0997762, 0.0998838, 0.0999465, 0.100032, 0.100062, 0.100089, 0.100114", \
-            "0.0998857, 0.0999916, 0.100054, 0.100138, 0.100168, 0.100195, 0.10022", \
-            "0.100916, 0.101017, 0.101077, 0.10116, 0.10119, 0.101217, 0.101241", \
-            "0.104505, 0.1046, 0.104656, 0.104735, 0.104763, 0.10479, 0.104814", \
-            "0.113943, 0.114033, 0.114084, 0.114157, 0.114184, 0.114209, 0.114232", \
-            "0.135447, 0.135528, 0.135573, 0.135637, 0.135661, 0.135684, 0.135706" \
+            "0.0926236, 0.0927306, 0.0927928, 0.0928773, 0.0929072, 0.0929342, 0.0929589", \
+            "0.0922785, 0.0923835, 0.0924451, 0.0925292, 0.0925589, 0.0925859, 0.0926105", \
+            "0.0923694, 0.0924729, 0.0925339, 0.0926175, 0.0926472, 0.0926741, 0.0926987", \
+            "0.0931043, 0.0932041, 0.0932632, 0.093345, 0.0933743, 0.0934011, 0.0934256", \
+            "0.0956343, 0.0957272, 0.0957822, 0.0958599, 0.0958882, 0.0959143, 0.0959384", \
+            "0.102209, 0.102296, 0.102347, 0.102418, 0.102445, 0.10247, 0.102493", \
+            "0.117073, 0.117152, 0.117197, 0.11726, 0.117284, 0.117307, 0.117328" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "BIT_CAL_P";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.056242, 0.0563447, 0.0563737, 0.0563639, 0.0563147, 0.0562064, 0.0560039", \
-            "0.0559582, 0.0560624, 0.0560952, 0.0561035, 0.0560777, 0.0560135, 0.0558856", \
-            "0.0560336, 0.0561402, 0.056178, 0.0562012, 0.0561911, 0.056156, 0.0560783", \
-            "0.056539, 0.056647, 0.0566898, 0.056728, 0.0567332, 0.0567279, 0.0567047", \
-            "0.0580014, 0.0581091, 0.0581563, 0.0582056, 0.0582193, 0.0582296, 0.0582364", \
-            "0.0614875, 0.061591, 0.0616406, 0.0616977, 0.0617152, 0.0617299, 0.0617427", \
-            "0.0691932, 0.0692852, 0.0693334, 0.0693933, 0.0694131, 0.0694303, 0.0694455" \
+            "0.056224, 0.0563292, 0.0563598, 0.0563522, 0.0563038, 0.0561962, 0.0559945", \
+            "0.0559412, 0.0560474, 0.0560814, 0.0560916, 0.0560665, 0.0560029, 0.0558756", \
+            "0.0560153, 0.0561232, 0.0561618, 0.0561863, 0.0561768, 0.0561422, 0.0560651", \
+            "0.0565174, 0.056626, 0.0566692, 0.0567081, 0.0567137, 0.0567087, 0.0566858", \
+            "0.0579825, 0.0580904, 0.0581377, 0.0581874, 0.0582012, 0.0582117, 0.0582189", \
+            "0.0614847, 0.0615882, 0.0616378, 0.061695, 0.0617126, 0.0617273, 0.0617402", \
+            "0.0691933, 0.0692851, 0.0693333, 0.0693933, 0.0694131, 0.0694303, 0.0694456" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -526,24 +526,24 @@ library (dls_fast_1p32V_m40C) {
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0798403, 0.0896691, 0.096458, 0.107614, 0.112267, 0.116914, 0.121557", \
-            "0.102644, 0.112629, 0.119513, 0.130819, 0.13553, 0.140233, 0.144934", \
-            "0.125039, 0.135889, 0.143164, 0.154461, 0.159162, 0.16387, 0.168579", \
-            "0.159922, 0.173289, 0.182161, 0.196203, 0.201894, 0.20749, 0.213003", \
-            "0.212255, 0.229723, 0.241256, 0.259424, 0.266753, 0.273941, 0.281001", \
-            "0.288093, 0.311695, 0.327249, 0.351734, 0.36159, 0.371226, 0.380651", \
-            "0.396136, 0.42849, 0.44986, 0.483438, 0.496877, 0.509974, 0.522766" \
+            "0.0798151, 0.0896344, 0.0964196, 0.107561, 0.112212, 0.116855, 0.121494", \
+            "0.102636, 0.112608, 0.119496, 0.130786, 0.135493, 0.140194, 0.144892", \
+            "0.125072, 0.135916, 0.143185, 0.15446, 0.159156, 0.163858, 0.168566", \
+            "0.159989, 0.173344, 0.182212, 0.196247, 0.201935, 0.207529, 0.213041", \
+            "0.212352, 0.229814, 0.241346, 0.259508, 0.266834, 0.274021, 0.281079", \
+            "0.288236, 0.311825, 0.327371, 0.351845, 0.361696, 0.371329, 0.380751", \
+            "0.396143, 0.428502, 0.449873, 0.483456, 0.496885, 0.509986, 0.522776" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0853489, 0.0984093, 0.107544, 0.12282, 0.129326, 0.135845, 0.142383", \
-            "0.086646, 0.0990332, 0.107775, 0.122671, 0.129007, 0.135426, 0.142037", \
-            "0.0956796, 0.107092, 0.115064, 0.128897, 0.134854, 0.140824, 0.14684", \
-            "0.120964, 0.131847, 0.139442, 0.15235, 0.157353, 0.162487, 0.167875", \
-            "0.165913, 0.178686, 0.186926, 0.201095, 0.206985, 0.212982, 0.218956", \
-            "0.24135, 0.25783, 0.268662, 0.28615, 0.29348, 0.300751, 0.307948", \
-            "0.366053, 0.388248, 0.402966, 0.427977, 0.438001, 0.447859, 0.457324" \
+            "0.0853634, 0.0984144, 0.107545, 0.122821, 0.129332, 0.135854, 0.142399", \
+            "0.0866393, 0.0990431, 0.107771, 0.122685, 0.12902, 0.13544, 0.142049", \
+            "0.0957587, 0.10711, 0.11516, 0.128889, 0.134885, 0.140894, 0.146921", \
+            "0.120681, 0.132019, 0.139477, 0.152429, 0.157528, 0.162649, 0.167966", \
+            "0.166097, 0.178199, 0.186847, 0.201099, 0.20714, 0.21313, 0.219104", \
+            "0.241433, 0.257917, 0.268404, 0.286286, 0.293572, 0.300895, 0.30809", \
+            "0.366154, 0.389014, 0.403646, 0.428504, 0.43838, 0.448295, 0.457749" \
           );
         }
       }
@@ -564,13 +564,13 @@ library (dls_fast_1p32V_m40C) {
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.129116, 0.147957, 0.161247, 0.183206, 0.19231, 0.201572, 0.210918", \
-            "0.129163, 0.148002, 0.161263, 0.18323, 0.192373, 0.201468, 0.210884", \
+            "0.129201, 0.147957, 0.161247, 0.183206, 0.192327, 0.201654, 0.210918", \
+            "0.129193, 0.148002, 0.161263, 0.18323, 0.192383, 0.201631, 0.210884", \
             "0.129314, 0.148016, 0.161158, 0.183145, 0.192423, 0.201626, 0.210705", \
-            "0.129117, 0.147952, 0.161246, 0.183203, 0.192299, 0.20158, 0.210919", \
-            "0.129259, 0.147969, 0.161073, 0.182984, 0.192376, 0.201705, 0.210888", \
+            "0.129146, 0.147952, 0.161246, 0.183203, 0.192299, 0.201652, 0.210919", \
+            "0.129259, 0.147969, 0.161185, 0.183143, 0.192376, 0.201705, 0.210928", \
             "0.128644, 0.147528, 0.160768, 0.182785, 0.191961, 0.201127, 0.210523", \
-            "0.128579, 0.147301, 0.160501, 0.182301, 0.191319, 0.20064, 0.209889" \
+            "0.128579, 0.147301, 0.160501, 0.182301, 0.191319, 0.20064, 0.209901" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -586,13 +586,13 @@ library (dls_fast_1p32V_m40C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.245351, 0.25949, 0.268875, 0.284326, 0.290782, 0.297203, 0.30359", \
-            "0.244286, 0.258102, 0.267363, 0.282607, 0.288933, 0.295338, 0.301773", \
-            "0.246621, 0.260298, 0.269419, 0.284406, 0.29065, 0.297039, 0.303386", \
-            "0.255674, 0.270639, 0.279749, 0.294354, 0.300593, 0.306872, 0.313136", \
-            "0.265966, 0.285422, 0.295466, 0.310682, 0.316914, 0.323244, 0.329576", \
-            "0.272985, 0.309446, 0.324109, 0.340685, 0.346756, 0.3528, 0.35878", \
-            "0.281668, 0.319479, 0.347365, 0.381721, 0.389926, 0.396753, 0.403058" \
+            "0.259573, 0.275532, 0.285413, 0.301143, 0.307709, 0.314214, 0.320741", \
+            "0.258014, 0.273539, 0.283252, 0.298883, 0.305428, 0.311949, 0.318445", \
+            "0.259529, 0.275077, 0.284684, 0.300103, 0.306594, 0.313036, 0.319491", \
+            "0.26632, 0.283885, 0.294088, 0.30993, 0.316196, 0.322478, 0.328894", \
+            "0.268175, 0.298472, 0.310653, 0.327015, 0.333426, 0.339872, 0.346257", \
+            "0.272985, 0.311182, 0.336419, 0.359435, 0.366357, 0.372772, 0.378975", \
+            "0.281668, 0.319479, 0.347365, 0.390559, 0.406744, 0.417865, 0.426199" \
           );
         }
       }
@@ -608,18 +608,18 @@ library (dls_fast_1p32V_m40C) {
             "0.358806, 0.378576, 0.392135, 0.414382, 0.423681, 0.432911, 0.441974", \
             "0.427637, 0.447638, 0.461282, 0.483726, 0.493101, 0.502297, 0.511655", \
             "0.530569, 0.550829, 0.564601, 0.596224, 0.609629, 0.620473, 0.629883", \
-            "0.699405, 0.719874, 0.73238, 0.752538, 0.760961, 0.769408, 0.777868" \
+            "0.699405, 0.719874, 0.732662, 0.753398, 0.76179, 0.77016, 0.778539" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
             "0.205961, 0.226025, 0.240834, 0.26679, 0.27802, 0.289574, 0.301228", \
-            "0.207753, 0.227613, 0.24212, 0.267519, 0.278663, 0.289963, 0.301365", \
-            "0.207731, 0.227574, 0.242113, 0.267539, 0.278702, 0.289996, 0.301443", \
-            "0.208341, 0.227742, 0.242279, 0.267849, 0.279093, 0.290505, 0.302064", \
-            "0.208429, 0.229246, 0.244637, 0.271198, 0.282768, 0.294425, 0.306171", \
+            "0.207753, 0.227613, 0.24212, 0.267551, 0.278672, 0.289963, 0.301391", \
+            "0.207731, 0.22767, 0.242237, 0.267701, 0.278802, 0.289996, 0.301443", \
+            "0.208948, 0.228234, 0.242675, 0.268077, 0.279153, 0.290505, 0.302064", \
+            "0.209099, 0.229519, 0.244637, 0.271198, 0.282768, 0.294425, 0.306171", \
             "0.216354, 0.237084, 0.252309, 0.278407, 0.289661, 0.301041, 0.312447", \
-            "0.239121, 0.258422, 0.272559, 0.296046, 0.305909, 0.315714, 0.325476" \
+            "0.239121, 0.258422, 0.272964, 0.29743, 0.307935, 0.318444, 0.328976" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -641,7 +641,7 @@ library (dls_fast_1p32V_m40C) {
             "0.137244, 0.155041, 0.167462, 0.1879, 0.196513, 0.205202, 0.213828", \
             "0.140118, 0.156656, 0.168413, 0.187996, 0.196342, 0.204741, 0.213363", \
             "0.1496, 0.164826, 0.175834, 0.194472, 0.202526, 0.210655, 0.218704", \
-            "0.169281, 0.183372, 0.193756, 0.211237, 0.218633, 0.226262, 0.233867" \
+            "0.1765, 0.190669, 0.200915, 0.217873, 0.22498, 0.232625, 0.240078" \
           );
         }
       }
@@ -651,24 +651,24 @@ library (dls_fast_1p32V_m40C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.246906, 0.265985, 0.279065, 0.300512, 0.309263, 0.31829, 0.327118", \
-            "0.273647, 0.292653, 0.305858, 0.327294, 0.336109, 0.345017, 0.353941", \
-            "0.301534, 0.320527, 0.333731, 0.355192, 0.364002, 0.372944, 0.381861", \
-            "0.353395, 0.372383, 0.385484, 0.406926, 0.4158, 0.424586, 0.433589", \
-            "0.430311, 0.449458, 0.462587, 0.484109, 0.493055, 0.501855, 0.510885", \
-            "0.539524, 0.55888, 0.572088, 0.593552, 0.602551, 0.611387, 0.620243", \
-            "0.696918, 0.717642, 0.731523, 0.753793, 0.762947, 0.772006, 0.780994" \
+            "0.24597, 0.264955, 0.277872, 0.299212, 0.308222, 0.317075, 0.32577", \
+            "0.272889, 0.291869, 0.304877, 0.326247, 0.335096, 0.344054, 0.35283", \
+            "0.300971, 0.319929, 0.332953, 0.354318, 0.363143, 0.37212, 0.380913", \
+            "0.353364, 0.37225, 0.385181, 0.406477, 0.415449, 0.424235, 0.433037", \
+            "0.431751, 0.450773, 0.463754, 0.485151, 0.494106, 0.502895, 0.511797", \
+            "0.542439, 0.561759, 0.574887, 0.596245, 0.605157, 0.613978, 0.622701", \
+            "0.7013, 0.722129, 0.736023, 0.758312, 0.767401, 0.776482, 0.785451" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.159173, 0.18433, 0.202192, 0.231081, 0.243326, 0.255622, 0.267987", \
-            "0.159758, 0.184952, 0.202334, 0.231192, 0.243437, 0.255708, 0.268029", \
-            "0.159795, 0.184959, 0.202397, 0.231233, 0.243474, 0.255744, 0.268066", \
-            "0.161291, 0.186209, 0.203199, 0.231858, 0.24401, 0.256208, 0.268441", \
-            "0.166857, 0.190382, 0.207371, 0.23552, 0.247397, 0.259337, 0.271427", \
-            "0.178044, 0.200357, 0.216416, 0.243042, 0.254545, 0.26608, 0.277744", \
-            "0.203819, 0.223633, 0.238595, 0.262953, 0.273235, 0.283939, 0.294841" \
+            "0.160467, 0.185576, 0.202608, 0.231369, 0.243554, 0.255807, 0.26812", \
+            "0.159919, 0.184839, 0.202412, 0.231225, 0.243424, 0.255708, 0.268061", \
+            "0.159906, 0.184839, 0.20249, 0.231274, 0.24347, 0.255747, 0.268098", \
+            "0.162075, 0.186862, 0.203279, 0.232105, 0.244205, 0.256363, 0.26842", \
+            "0.167989, 0.191169, 0.207981, 0.236171, 0.247964, 0.259932, 0.27192", \
+            "0.179959, 0.201929, 0.217969, 0.244303, 0.255658, 0.267048, 0.278578", \
+            "0.206316, 0.226614, 0.24033, 0.264799, 0.275149, 0.285527, 0.296325" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -709,13 +709,13 @@ library (dls_fast_1p32V_m40C) {
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.111718, 0.11231, 0.112683, 0.113213, 0.113404, 0.113577, 0.113733", \
-            "0.109035, 0.109697, 0.110117, 0.110724, 0.110944, 0.111145, 0.111329", \
-            "0.108236, 0.108863, 0.109267, 0.109855, 0.11007, 0.110268, 0.110449", \
-            "0.108819, 0.10933, 0.109669, 0.110172, 0.110358, 0.110531, 0.110691", \
-            "0.113738, 0.113979, 0.114152, 0.114411, 0.114505, 0.114591, 0.114669", \
-            "0.128193, 0.128017, 0.127921, 0.127775, 0.127715, 0.127656, 0.127597", \
-            "0.161042, 0.160344, 0.15989, 0.159178, 0.158895, 0.15862, 0.158354" \
+            "0.100478, 0.101183, 0.101635, 0.102297, 0.102542, 0.10277, 0.10298", \
+            "0.0984752, 0.0992432, 0.0997375, 0.100464, 0.100734, 0.100984, 0.101216", \
+            "0.0979399, 0.0986795, 0.0991603, 0.0998716, 0.100136, 0.100383, 0.100612", \
+            "0.0984811, 0.0991308, 0.0995626, 0.100212, 0.100457, 0.100687, 0.100902", \
+            "0.102743, 0.103159, 0.103447, 0.103885, 0.104051, 0.104206, 0.104352", \
+            "0.116301, 0.116338, 0.116378, 0.116434, 0.116451, 0.116466, 0.116478", \
+            "0.147755, 0.147351, 0.14709, 0.146673, 0.146501, 0.146333, 0.146168" \
           );
         }
       }
@@ -754,7 +754,7 @@ library (dls_fast_1p32V_m40C) {
             "0.0829824, 0.0830302, 0.083057, 0.0830905, 0.0831009, 0.0831092, 0.0831159", \
             "0.0861787, 0.0862304, 0.0862641, 0.0863148, 0.0863341, 0.0863521, 0.0863691", \
             "0.0954104, 0.0954381, 0.0954597, 0.149208, 0.149274, 0.149337, 0.149396", \
-            "0.171867, 0.171965, 0.172018, 0.172088, 0.172112, 0.172133, 0.172152" \
+            "0.171867, 0.171965, 0.129717, 0.129827, 0.129866, 0.129902, 0.129935" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -773,13 +773,13 @@ library (dls_fast_1p32V_m40C) {
         related_pin : "BIT_CAL_N";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0490371, 0.0491945, 0.0492845, 0.049407, 0.0494507, 0.0494906, 0.0495274", \
-            "0.0484637, 0.0486225, 0.0487154, 0.0488443, 0.048891, 0.0489339, 0.0489738", \
-            "0.0483708, 0.048529, 0.0486239, 0.0487589, 0.0488087, 0.0488549, 0.0488982", \
-            "0.0489121, 0.0490586, 0.0491495, 0.0492829, 0.0493333, 0.0493807, 0.0494256", \
-            "0.0510793, 0.0511977, 0.0512742, 0.0513907, 0.051436, 0.0514793, 0.0515209", \
-            "0.0568765, 0.0569507, 0.0570022, 0.0570853, 0.0571191, 0.057152, 0.0571843", \
-            "0.0705204, 0.0705345, 0.0705503, 0.0705831, 0.0705987, 0.0706147, 0.0706314" \
+            "0.0386855, 0.0388293, 0.0389133, 0.0390297, 0.0390718, 0.0391105, 0.0391465", \
+            "0.0382669, 0.0384079, 0.0384919, 0.0386104, 0.0386539, 0.038694, 0.0387316", \
+            "0.0381059, 0.0382405, 0.0383229, 0.038442, 0.0384865, 0.0385281, 0.0385673", \
+            "0.0382509, 0.038367, 0.038441, 0.0385519, 0.0385945, 0.0386349, 0.0386735", \
+            "0.0392732, 0.0393537, 0.0394081, 0.0394941, 0.0395285, 0.0395617, 0.039594", \
+            "0.0421858, 0.0422159, 0.0422409, 0.0422863, 0.0423062, 0.0423261, 0.0423463", \
+            "0.0491354, 0.0490979, 0.0490822, 0.0490692, 0.0490675, 0.0490673, 0.0490687" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -798,37 +798,37 @@ library (dls_fast_1p32V_m40C) {
     pin (DATA_IN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0455941;
-      rise_capacitance : 0.0456338;
-      fall_capacitance : 0.0455544;
+      capacitance : 0.0487736;
+      rise_capacitance : 0.0488136;
+      fall_capacitance : 0.0487336;
     }
     pin (GLOBAL_EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0156322;
-      rise_capacitance : 0.0156739;
-      fall_capacitance : 0.0155906;
+      capacitance : 0.0149871;
+      rise_capacitance : 0.0150267;
+      fall_capacitance : 0.0149474;
     }
     pin (ODT_EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0132874;
+      capacitance : 0.0132875;
       rise_capacitance : 0.0133341;
-      fall_capacitance : 0.0132406;
+      fall_capacitance : 0.0132408;
     }
     pin (BIT_CAL_P) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00519443;
-      rise_capacitance : 0.00516424;
-      fall_capacitance : 0.00522462;
+      capacitance : 0.00519448;
+      rise_capacitance : 0.00516428;
+      fall_capacitance : 0.00522467;
     }
     pin (BIT_CAL_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00570957;
-      rise_capacitance : 0.00571987;
-      fall_capacitance : 0.00569927;
+      capacitance : 0.00494528;
+      rise_capacitance : 0.00491591;
+      fall_capacitance : 0.00497466;
     }
   }
 }

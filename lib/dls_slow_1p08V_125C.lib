@@ -251,46 +251,46 @@ library (dls_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.732758, 0.994494, 1.0819, 1.20919, 1.26312, 1.31712, 1.37099", \
-            "0.768024, 1.03005, 1.11743, 1.24488, 1.29897, 1.35328, 1.40775", \
-            "0.803552, 1.06571, 1.15304, 1.28053, 1.33465, 1.38905, 1.44365", \
-            "0.872981, 1.1361, 1.22379, 1.3515, 1.40571, 1.46017, 1.51486", \
-            "0.98766, 1.25768, 1.35352, 1.48145, 1.53568, 1.59019, 1.64491", \
-            "1.14768, 1.40715, 1.55968, 1.6901, 1.74404, 1.79842, 1.85307", \
-            "1.36061, 1.60062, 1.79027, 1.97945, 2.03286, 2.08679, 2.14111" \
+            "0.732443, 0.994443, 1.08183, 1.20915, 1.2631, 1.31712, 1.37099", \
+            "0.76773, 1.02991, 1.11734, 1.24479, 1.29888, 1.3532, 1.40768", \
+            "0.80323, 1.06557, 1.15293, 1.28049, 1.33464, 1.38904, 1.44366", \
+            "0.872682, 1.13591, 1.22365, 1.35136, 1.40556, 1.46003, 1.51474", \
+            "0.987434, 1.25762, 1.35351, 1.48143, 1.53565, 1.59017, 1.64493", \
+            "1.14752, 1.40712, 1.55963, 1.69006, 1.74401, 1.79839, 1.85305", \
+            "1.36066, 1.6007, 1.79035, 1.97944, 2.03285, 2.08678, 2.1411" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.59897, 0.699119, 0.773, 0.895084, 0.942833, 0.985744, 1.02476", \
-            "0.599445, 0.699494, 0.773371, 0.895369, 0.942885, 0.985281, 1.02305", \
-            "0.59979, 0.699824, 0.773545, 0.895315, 0.942715, 0.984909, 1.02263", \
-            "0.601289, 0.701074, 0.774914, 0.896685, 0.944369, 0.986527, 1.02358", \
-            "0.615634, 0.714868, 0.788542, 0.911374, 0.960781, 1.0062, 1.04536", \
-            "0.658996, 0.761858, 0.834494, 0.959412, 1.01171, 1.06348, 1.11324", \
-            "0.656172, 0.842449, 0.913042, 1.0351, 1.08782, 1.14101, 1.19511" \
+            "0.599102, 0.699133, 0.773057, 0.895167, 0.942962, 0.985814, 1.02473", \
+            "0.599582, 0.699589, 0.773442, 0.895358, 0.942854, 0.985193, 1.02315", \
+            "0.59988, 0.699775, 0.773684, 0.895428, 0.943014, 0.984994, 1.02239", \
+            "0.601443, 0.701306, 0.774915, 0.89673, 0.944394, 0.986529, 1.02358", \
+            "0.615711, 0.714958, 0.788574, 0.911407, 0.960814, 1.00623, 1.04537", \
+            "0.658977, 0.761839, 0.834464, 0.95939, 1.01171, 1.06349, 1.11324", \
+            "0.656152, 0.842361, 0.912964, 1.03505, 1.08777, 1.14097, 1.19502" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "1.587, 1.6553, 1.69807, 1.76459, 1.79143, 1.81788, 1.84403", \
-            "1.61858, 1.68688, 1.72965, 1.79617, 1.82301, 1.84947, 1.87561", \
-            "1.65016, 1.71847, 1.76124, 1.82775, 1.8546, 1.88105, 1.90719", \
-            "1.71421, 1.78252, 1.82529, 1.8918, 1.91864, 1.9451, 1.97124", \
-            "1.84439, 1.91268, 1.95545, 2.02196, 2.04881, 2.07526, 2.10141", \
-            "2.09567, 2.16394, 2.20669, 2.27319, 2.30003, 2.32649, 2.35263", \
-            "2.4894, 2.55764, 2.60038, 2.66686, 2.6937, 2.72015, 2.74629" \
+            "1.58633, 1.65455, 1.69726, 1.76372, 1.79055, 1.81699, 1.84313", \
+            "1.61791, 1.68614, 1.72885, 1.7953, 1.82214, 1.84858, 1.87471", \
+            "1.64951, 1.71774, 1.76044, 1.8269, 1.85373, 1.88017, 1.90631", \
+            "1.71355, 1.78177, 1.82448, 1.89094, 1.91777, 1.94421, 1.97035", \
+            "1.84383, 1.91205, 1.95475, 2.0212, 2.04804, 2.07448, 2.10061", \
+            "2.09517, 2.16336, 2.20605, 2.27249, 2.29933, 2.32577, 2.3519", \
+            "2.48885, 2.55695, 2.59969, 2.66608, 2.6929, 2.71934, 2.74547" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.174642, 0.236642, 0.279382, 0.350677, 0.380693, 0.410828, 0.441186", \
-            "0.174641, 0.236643, 0.279382, 0.350674, 0.380693, 0.410826, 0.441187", \
-            "0.174641, 0.236643, 0.279382, 0.350673, 0.380693, 0.410826, 0.441187", \
-            "0.174643, 0.236647, 0.27939, 0.35067, 0.380695, 0.410824, 0.441191", \
-            "0.174645, 0.236648, 0.279389, 0.350682, 0.380697, 0.410832, 0.441189", \
-            "0.174657, 0.236679, 0.279431, 0.350693, 0.380723, 0.410845, 0.44122", \
-            "0.174726, 0.236739, 0.279567, 0.350808, 0.38074, 0.410934, 0.441218" \
+            "0.174157, 0.236393, 0.279196, 0.350475, 0.380432, 0.410673, 0.441015", \
+            "0.174161, 0.23639, 0.279191, 0.350475, 0.380429, 0.410674, 0.441014", \
+            "0.174147, 0.236397, 0.279202, 0.350473, 0.380433, 0.410669, 0.441014", \
+            "0.174199, 0.236495, 0.27931, 0.350428, 0.380478, 0.410609, 0.441046", \
+            "0.174133, 0.23642, 0.279226, 0.350474, 0.380445, 0.410667, 0.441018", \
+            "0.17416, 0.236422, 0.279229, 0.3505, 0.380459, 0.410693, 0.441035", \
+            "0.174221, 0.236604, 0.279371, 0.350524, 0.380493, 0.410713, 0.440986" \
           );
         }
       }
@@ -333,13 +333,13 @@ library (dls_slow_1p08V_125C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.205514, 0.333901, 0.425201, 0.574505, 0.636933, 0.698807, 0.76024", \
-            "0.205504, 0.333625, 0.425159, 0.574207, 0.636575, 0.698453, 0.760073", \
-            "0.205852, 0.333913, 0.42474, 0.574235, 0.636297, 0.698403, 0.759872", \
-            "0.205836, 0.333863, 0.42471, 0.574129, 0.636164, 0.698253, 0.759704", \
-            "0.205741, 0.333681, 0.425228, 0.574306, 0.636703, 0.698603, 0.760246", \
-            "0.205676, 0.333895, 0.425155, 0.575536, 0.638016, 0.700582, 0.762474", \
-            "0.203712, 0.331861, 0.423783, 0.575435, 0.638659, 0.702061, 0.764856" \
+            "0.209376, 0.334881, 0.425201, 0.574568, 0.636933, 0.698813, 0.760398", \
+            "0.209326, 0.334795, 0.425159, 0.574355, 0.636575, 0.698504, 0.760073", \
+            "0.209244, 0.334685, 0.424934, 0.574235, 0.636326, 0.698403, 0.759872", \
+            "0.209023, 0.334731, 0.424923, 0.574129, 0.636287, 0.698253, 0.759704", \
+            "0.208772, 0.334878, 0.425228, 0.574454, 0.636866, 0.698621, 0.760246", \
+            "0.209504, 0.335062, 0.425371, 0.575668, 0.638294, 0.700668, 0.762499", \
+            "0.207567, 0.33302, 0.424075, 0.575591, 0.638828, 0.702061, 0.764867" \
           );
         }
       }
@@ -349,24 +349,24 @@ library (dls_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.741496, 0.981768, 1.1476, 1.42016, 1.53383, 1.64728, 1.76051", \
-            "0.775895, 1.01618, 1.18208, 1.45469, 1.56836, 1.68182, 1.79507", \
-            "0.809998, 1.05012, 1.21573, 1.48783, 1.60141, 1.71463, 1.82773", \
-            "0.879927, 1.12004, 1.28581, 1.55813, 1.67176, 1.78505, 1.89822", \
-            "0.999093, 1.23931, 1.40515, 1.67781, 1.79159, 1.90506, 2.01833", \
-            "1.1649, 1.40535, 1.5714, 1.84444, 1.95825, 2.07188, 2.18529", \
-            "1.38171, 1.62216, 1.7882, 2.0615, 2.17542, 2.2892, 2.4028" \
+            "0.741438, 0.98166, 1.14755, 1.42013, 1.5338, 1.64724, 1.76048", \
+            "0.775872, 1.01613, 1.18204, 1.45467, 1.56838, 1.68179, 1.79505", \
+            "0.809923, 1.04994, 1.21568, 1.48778, 1.60136, 1.71458, 1.82768", \
+            "0.879896, 1.12, 1.28567, 1.55801, 1.67168, 1.78497, 1.89815", \
+            "0.999188, 1.23926, 1.40519, 1.67784, 1.79159, 1.90506, 2.01833", \
+            "1.16507, 1.40563, 1.57151, 1.84453, 1.95834, 2.07197, 2.18538", \
+            "1.38164, 1.622, 1.78826, 2.06158, 2.17541, 2.2892, 2.40283" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.623369, 0.941676, 1.1634, 1.52992, 1.6837, 1.83741, 1.9916", \
-            "0.623626, 0.941908, 1.16371, 1.53069, 1.68431, 1.83798, 1.99168", \
-            "0.620902, 0.939208, 1.16092, 1.52857, 1.68185, 1.83534, 1.98778", \
-            "0.621536, 0.939979, 1.16162, 1.52857, 1.68174, 1.83512, 1.98969", \
-            "0.62284, 0.941172, 1.16288, 1.52979, 1.68345, 1.83714, 1.99102", \
-            "0.624721, 0.942975, 1.16467, 1.53152, 1.68465, 1.83797, 1.99255", \
-            "0.627226, 0.945352, 1.16694, 1.53453, 1.68769, 1.84111, 1.9938" \
+            "0.623314, 0.941645, 1.16336, 1.5299, 1.68367, 1.83739, 1.99157", \
+            "0.623559, 0.942001, 1.16353, 1.53113, 1.6843, 1.83768, 1.99093", \
+            "0.62071, 0.939161, 1.16085, 1.52858, 1.68188, 1.83539, 1.98779", \
+            "0.621427, 0.939916, 1.16159, 1.52859, 1.68177, 1.83504, 1.98965", \
+            "0.622808, 0.94112, 1.16284, 1.52976, 1.68342, 1.83711, 1.991", \
+            "0.624639, 0.942919, 1.16463, 1.53148, 1.68462, 1.83795, 1.99253", \
+            "0.627147, 0.945299, 1.16686, 1.53441, 1.68757, 1.84098, 1.99393" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -382,13 +382,13 @@ library (dls_slow_1p08V_125C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.196122, 0.316267, 0.402395, 0.545893, 0.60625, 0.666878, 0.72775", \
-            "0.195926, 0.316257, 0.402399, 0.545888, 0.606255, 0.666873, 0.727751", \
-            "0.196099, 0.316344, 0.402382, 0.545927, 0.606299, 0.66698, 0.727695", \
-            "0.196075, 0.316329, 0.402396, 0.545919, 0.606274, 0.666949, 0.72772", \
-            "0.196644, 0.316416, 0.402288, 0.545815, 0.60637, 0.667019, 0.727704", \
-            "0.196737, 0.316757, 0.402476, 0.546023, 0.606475, 0.667135, 0.727685", \
-            "0.198936, 0.317571, 0.403201, 0.54631, 0.606552, 0.667121, 0.727926" \
+            "0.199443, 0.317482, 0.402705, 0.545893, 0.60625, 0.666878, 0.72775", \
+            "0.199528, 0.317491, 0.402612, 0.545888, 0.606255, 0.666873, 0.727751", \
+            "0.199684, 0.317417, 0.402691, 0.545927, 0.606299, 0.66698, 0.727695", \
+            "0.199626, 0.317469, 0.402696, 0.545919, 0.606274, 0.666949, 0.72772", \
+            "0.199564, 0.317549, 0.402715, 0.545821, 0.60637, 0.667019, 0.727704", \
+            "0.200019, 0.317955, 0.402925, 0.546023, 0.606475, 0.667135, 0.727685", \
+            "0.202391, 0.318952, 0.403791, 0.54631, 0.60659, 0.667121, 0.727926" \
           );
         }
       }
@@ -421,24 +421,24 @@ library (dls_slow_1p08V_125C) {
         related_pin : "GLOBAL_EN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0841706, 0.083811, 0.083485, 0.0825528, 0.0817553, 0.0805346, 0.0787686", \
-            "0.083983, 0.0836483, 0.0833682, 0.0827416, 0.0822488, 0.0814859, 0.0803506", \
-            "0.0838592, 0.0835347, 0.0832747, 0.0827978, 0.0824688, 0.0819653, 0.0812057", \
-            "0.0836945, 0.0833842, 0.0831407, 0.0827879, 0.0826084, 0.0823582, 0.0819881", \
-            "0.08359, 0.0833444, 0.0831187, 0.0828242, 0.0827203, 0.0826134, 0.0824876", \
-            "0.083984, 0.0839166, 0.0837266, 0.0834517, 0.0833596, 0.0832791, 0.0832084", \
-            "0.0857512, 0.0859301, 0.085835, 0.0855947, 0.0855045, 0.0854238, 0.0853521" \
+            "0.07651, 0.0761527, 0.0758261, 0.0748881, 0.0740865, 0.0728615, 0.0710917", \
+            "0.0763913, 0.0760602, 0.0757817, 0.0751534, 0.0746589, 0.0738939, 0.0727563", \
+            "0.0763113, 0.075991, 0.0757321, 0.0752564, 0.0749272, 0.0744232, 0.0736625", \
+            "0.07618, 0.0758709, 0.0756288, 0.0752778, 0.075099, 0.0748494, 0.0744797", \
+            "0.0760308, 0.0757856, 0.0755605, 0.0752673, 0.075164, 0.0750577, 0.0749325", \
+            "0.0762035, 0.0761363, 0.0759462, 0.0756721, 0.0755805, 0.0755004, 0.0754301", \
+            "0.0773517, 0.0775304, 0.0774353, 0.077195, 0.0771049, 0.0770242, 0.0769526" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0662975, 0.0663844, 0.066427, 0.0664739, 0.0664831, 0.0664834, 0.0664727", \
-            "0.0660337, 0.0661217, 0.0661662, 0.0662207, 0.066237, 0.0662485, 0.0662543", \
-            "0.0658993, 0.0659876, 0.0660326, 0.0660897, 0.0661084, 0.0661241, 0.0661363", \
-            "0.0657843, 0.065873, 0.0659185, 0.0659772, 0.0659972, 0.066015, 0.0660308", \
-            "0.0657746, 0.0658631, 0.0659087, 0.065968, 0.0659885, 0.066007, 0.0660237", \
-            "0.0661956, 0.0662815, 0.0663254, 0.0663835, 0.0664039, 0.0664224, 0.0664393", \
-            "0.0679604, 0.0680426, 0.0680837, 0.0681381, 0.0681576, 0.0681755, 0.068192" \
+            "0.0612385, 0.0613237, 0.0613655, 0.0614112, 0.0614197, 0.0614195, 0.0614081", \
+            "0.0610674, 0.0611538, 0.0611974, 0.0612511, 0.061267, 0.0612782, 0.0612836", \
+            "0.0609851, 0.0610718, 0.0611161, 0.0611724, 0.0611908, 0.0612063, 0.0612183", \
+            "0.0609188, 0.0610059, 0.0610507, 0.0611086, 0.0611284, 0.061146, 0.0611616", \
+            "0.0609215, 0.0610086, 0.0610535, 0.0611122, 0.0611325, 0.0611508, 0.0611674", \
+            "0.061227, 0.0613116, 0.0613549, 0.0614123, 0.0614325, 0.0614509, 0.0614677", \
+            "0.0625144, 0.0625953, 0.0626357, 0.0626894, 0.0627086, 0.0627263, 0.0627427" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (dls_slow_1p08V_125C) {
         related_pin : "BIT_CAL_P";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0370595, 0.0371044, 0.037107, 0.0370089, 0.0368634, 0.0365918, 0.0361365", \
-            "0.0369072, 0.0369533, 0.0369581, 0.036883, 0.036767, 0.0365458, 0.036168", \
-            "0.0365856, 0.0364606, 0.035798, 0.031996, 0.0290453, 0.0252651, 0.0207285", \
-            "0.0365355, 0.0364989, 0.0361641, 0.0338075, 0.031756, 0.0289553, 0.0254017", \
-            "0.0365867, 0.0366084, 0.0365345, 0.0357137, 0.0348304, 0.0334713, 0.0315542", \
-            "0.0368812, 0.0369227, 0.036931, 0.0368567, 0.0367324, 0.0364934, 0.0360853", \
-            "0.0376787, 0.0377292, 0.03775, 0.0377685, 0.0377714, 0.0377703, 0.0377622" \
+            "0.0370458, 0.0370919, 0.0370953, 0.0369987, 0.0368538, 0.0365829, 0.0361283", \
+            "0.0368931, 0.0369405, 0.0369461, 0.0368725, 0.0367572, 0.0365369, 0.0361599", \
+            "0.0365729, 0.0364501, 0.0357905, 0.0319945, 0.0290458, 0.0252672, 0.0207316", \
+            "0.0365251, 0.0364896, 0.0361566, 0.0338042, 0.0317547, 0.0289558, 0.0254038", \
+            "0.0365816, 0.0366037, 0.0365303, 0.0357114, 0.0348292, 0.0334712, 0.0315553", \
+            "0.0368784, 0.03692, 0.0369285, 0.0368546, 0.0367305, 0.0364919, 0.0360841", \
+            "0.0376707, 0.0377213, 0.0377421, 0.0377607, 0.0377637, 0.0377626, 0.0377546" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -526,24 +526,24 @@ library (dls_slow_1p08V_125C) {
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.186675, 0.210401, 0.226806, 0.253784, 0.265032, 0.276263, 0.28748", \
-            "0.216765, 0.240769, 0.257347, 0.284545, 0.295861, 0.307159, 0.318445", \
-            "0.244847, 0.269041, 0.285707, 0.313069, 0.324449, 0.335804, 0.347143", \
-            "0.302624, 0.326902, 0.343707, 0.371267, 0.382732, 0.394175, 0.405595", \
-            "0.407229, 0.436673, 0.456157, 0.486965, 0.499401, 0.511612, 0.523623", \
-            "0.567049, 0.607363, 0.633728, 0.674898, 0.691358, 0.707428, 0.723148", \
-            "0.798801, 0.857122, 0.895164, 0.954217, 0.977721, 1.00059, 1.0229" \
+            "0.186502, 0.210211, 0.226608, 0.253569, 0.264808, 0.276032, 0.287243", \
+            "0.216613, 0.240603, 0.257153, 0.284338, 0.295655, 0.30695, 0.318227", \
+            "0.24473, 0.268899, 0.285564, 0.312907, 0.32428, 0.335633, 0.346965", \
+            "0.30259, 0.326851, 0.343625, 0.37118, 0.382646, 0.394084, 0.405495", \
+            "0.407272, 0.43668, 0.456174, 0.486971, 0.499404, 0.511612, 0.52362", \
+            "0.56718, 0.607479, 0.633857, 0.675005, 0.691458, 0.707525, 0.723241", \
+            "0.799061, 0.857356, 0.895401, 0.954411, 0.977907, 1.00078, 1.02308" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.201607, 0.232033, 0.253278, 0.288812, 0.30385, 0.319119, 0.334435", \
-            "0.201504, 0.231947, 0.253244, 0.288807, 0.30386, 0.319142, 0.334519", \
-            "0.200701, 0.231407, 0.252824, 0.288575, 0.303704, 0.318982, 0.334429", \
-            "0.210071, 0.238008, 0.257553, 0.291428, 0.30585, 0.320374, 0.335273", \
-            "0.255554, 0.278996, 0.295457, 0.324574, 0.337299, 0.35018, 0.363214", \
-            "0.358915, 0.383679, 0.401782, 0.430477, 0.442672, 0.454832, 0.467289", \
-            "0.537968, 0.570364, 0.592777, 0.628669, 0.643649, 0.658389, 0.673542" \
+            "0.201587, 0.23198, 0.253259, 0.288842, 0.303881, 0.319051, 0.334317", \
+            "0.201538, 0.231991, 0.253276, 0.288886, 0.303944, 0.319128, 0.334393", \
+            "0.200694, 0.23145, 0.252877, 0.288629, 0.303707, 0.31904, 0.334461", \
+            "0.210208, 0.238138, 0.25767, 0.29155, 0.306008, 0.320575, 0.335382", \
+            "0.256345, 0.278763, 0.295427, 0.324698, 0.337047, 0.350203, 0.363542", \
+            "0.358042, 0.38454, 0.401297, 0.43074, 0.442742, 0.455323, 0.467432", \
+            "0.538226, 0.570654, 0.593075, 0.62887, 0.644102, 0.658654, 0.673676" \
           );
         }
       }
@@ -564,20 +564,20 @@ library (dls_slow_1p08V_125C) {
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.307972, 0.355506, 0.388238, 0.44271, 0.465542, 0.488373, 0.51126", \
-            "0.308097, 0.355169, 0.387856, 0.442956, 0.465716, 0.488374, 0.51104", \
-            "0.308508, 0.355467, 0.388422, 0.442553, 0.46524, 0.487993, 0.511112", \
-            "0.308107, 0.355156, 0.387841, 0.442951, 0.465715, 0.488379, 0.511046", \
-            "0.308499, 0.355403, 0.388373, 0.442486, 0.465164, 0.488068, 0.511164", \
-            "0.308443, 0.355686, 0.388548, 0.442759, 0.465486, 0.488264, 0.511047", \
-            "0.308605, 0.355682, 0.388572, 0.442714, 0.465417, 0.488171, 0.511031" \
+            "0.30809, 0.355548, 0.388325, 0.44271, 0.465542, 0.488373, 0.51126", \
+            "0.308097, 0.355501, 0.388262, 0.442956, 0.465716, 0.488374, 0.511216", \
+            "0.308508, 0.355467, 0.388422, 0.442566, 0.465484, 0.488341, 0.511112", \
+            "0.30811, 0.355554, 0.388336, 0.442951, 0.465715, 0.488379, 0.511191", \
+            "0.308499, 0.355546, 0.388453, 0.44267, 0.465402, 0.488182, 0.511164", \
+            "0.308443, 0.355686, 0.388548, 0.442759, 0.465516, 0.488346, 0.511224", \
+            "0.308605, 0.355682, 0.388572, 0.442719, 0.46543, 0.488198, 0.511031" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
             "0.696772, 0.766155, 0.814455, 0.895328, 0.928144, 0.954249, 0.97569", \
             "0.741603, 0.810997, 0.859198, 0.93982, 0.971261, 0.995663, 1.01636", \
-            "0.775375, 0.839501, 0.880558, 0.939968, 0.960818, 0.978681, 0.992914", \
+            "0.775375, 0.839501, 0.880558, 0.939968, 0.962169, 0.996104, 1.02879", \
             "0.849936, 0.921021, 0.969836, 1.05018, 1.08025, 1.10343, 1.12289", \
             "0.968269, 1.04148, 1.09179, 1.17538, 1.20955, 1.2371, 1.25933", \
             "1.13656, 1.21083, 1.26224, 1.34669, 1.3821, 1.41763, 1.45297", \
@@ -586,13 +586,13 @@ library (dls_slow_1p08V_125C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.612188, 0.647252, 0.670035, 0.707664, 0.723295, 0.739096, 0.754847", \
-            "0.608019, 0.642646, 0.665497, 0.703049, 0.718895, 0.734562, 0.750204", \
-            "0.607405, 0.644869, 0.671181, 0.719127, 0.741346, 0.76503, 0.790202", \
-            "0.606875, 0.640522, 0.663092, 0.700679, 0.716779, 0.73324, 0.749919", \
-            "0.61885, 0.65266, 0.674543, 0.7107, 0.726008, 0.741143, 0.756522", \
-            "0.648043, 0.690948, 0.714418, 0.751314, 0.766773, 0.782381, 0.79807", \
-            "0.651368, 0.746681, 0.786464, 0.827327, 0.842324, 0.856855, 0.871531" \
+            "0.645965, 0.687779, 0.71196, 0.750145, 0.765925, 0.781942, 0.79788", \
+            "0.64246, 0.683221, 0.707376, 0.745454, 0.761502, 0.777352, 0.793441", \
+            "0.640731, 0.680626, 0.704469, 0.742585, 0.758455, 0.77443, 0.790453", \
+            "0.639466, 0.679069, 0.702892, 0.741427, 0.758026, 0.774883, 0.792012", \
+            "0.647997, 0.688822, 0.712271, 0.749295, 0.764888, 0.780446, 0.796105", \
+            "0.65722, 0.723669, 0.751105, 0.789758, 0.80549, 0.821025, 0.836908", \
+            "0.651368, 0.746681, 0.811067, 0.870635, 0.887494, 0.903012, 0.918127" \
           );
         }
       }
@@ -651,24 +651,24 @@ library (dls_slow_1p08V_125C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.610585, 0.657391, 0.689276, 0.742107, 0.764229, 0.786229, 0.80785", \
-            "0.639743, 0.686553, 0.718472, 0.771397, 0.793342, 0.815452, 0.83716", \
-            "0.669707, 0.716547, 0.748567, 0.80127, 0.823505, 0.845452, 0.867036", \
-            "0.731871, 0.77867, 0.810647, 0.863606, 0.885531, 0.907694, 0.929449", \
-            "0.858417, 0.905158, 0.937377, 0.990298, 1.01199, 1.03428, 1.05618", \
-            "1.07584, 1.12263, 1.15478, 1.2075, 1.22972, 1.25168, 1.27329", \
-            "1.38989, 1.43719, 1.46941, 1.52234, 1.54455, 1.56652, 1.58817" \
+            "0.608308, 0.65474, 0.687162, 0.739775, 0.76154, 0.783328, 0.805317", \
+            "0.637647, 0.684269, 0.71602, 0.768761, 0.790834, 0.812808, 0.834408", \
+            "0.667842, 0.714448, 0.74618, 0.798973, 0.82099, 0.843, 0.864628", \
+            "0.730488, 0.777042, 0.808888, 0.861643, 0.883499, 0.905599, 0.927301", \
+            "0.857501, 0.903994, 0.936009, 0.988433, 1.01067, 1.03246, 1.05406", \
+            "1.07804, 1.12461, 1.15642, 1.20893, 1.23104, 1.25275, 1.27438", \
+            "1.39651, 1.44345, 1.47552, 1.52818, 1.55018, 1.57203, 1.59357" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.388133, 0.450884, 0.491781, 0.563049, 0.592958, 0.62287, 0.65283", \
-            "0.387498, 0.450546, 0.492202, 0.562908, 0.592858, 0.622791, 0.652566", \
-            "0.388551, 0.450996, 0.492178, 0.563155, 0.593034, 0.622946, 0.652921", \
-            "0.38747, 0.450555, 0.492443, 0.56294, 0.592888, 0.622814, 0.652634", \
-            "0.388338, 0.450036, 0.493438, 0.563316, 0.59302, 0.622856, 0.652921", \
-            "0.39632, 0.457443, 0.497576, 0.567376, 0.596866, 0.626372, 0.656008", \
-            "0.420111, 0.477483, 0.516463, 0.583105, 0.61163, 0.640389, 0.669371" \
+            "0.389012, 0.449432, 0.493922, 0.56342, 0.593152, 0.623031, 0.653013", \
+            "0.38866, 0.451202, 0.491918, 0.56308, 0.592963, 0.622876, 0.65259", \
+            "0.388512, 0.451144, 0.49206, 0.56305, 0.592944, 0.622852, 0.652559", \
+            "0.388104, 0.450923, 0.492617, 0.562983, 0.592895, 0.622791, 0.652544", \
+            "0.390126, 0.451729, 0.493231, 0.563535, 0.593311, 0.623137, 0.653069", \
+            "0.398562, 0.458325, 0.499065, 0.567932, 0.5973, 0.626725, 0.656269", \
+            "0.424033, 0.480114, 0.519084, 0.584882, 0.613341, 0.641873, 0.670449" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -709,13 +709,13 @@ library (dls_slow_1p08V_125C) {
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.070832, 0.0711945, 0.0714077, 0.0716748, 0.0717525, 0.0718094, 0.0718457", \
-            "0.0703882, 0.070837, 0.0711096, 0.0714784, 0.0716013, 0.0717058, 0.0717923", \
-            "0.0699555, 0.0704388, 0.0707367, 0.0711508, 0.0712943, 0.0714207, 0.0715304", \
-            "0.069274, 0.0697719, 0.0700834, 0.0705241, 0.0706802, 0.0708199, 0.070944", \
-            "0.0686502, 0.0691354, 0.0694432, 0.0698837, 0.0700411, 0.0701828, 0.0703092", \
-            "0.0688083, 0.0692272, 0.0694959, 0.0698803, 0.0700171, 0.0701398, 0.0702489", \
-            "0.0715088, 0.0717944, 0.0719797, 0.0722373, 0.0723249, 0.0724007, 0.0724654" \
+            "0.0639248, 0.0644095, 0.0647168, 0.065159, 0.0653181, 0.065462, 0.065591", \
+            "0.0633714, 0.0639086, 0.0642472, 0.0647339, 0.0649097, 0.0650694, 0.0652135", \
+            "0.0629664, 0.0635244, 0.0638768, 0.0643844, 0.0645684, 0.0647359, 0.0648876", \
+            "0.0624026, 0.0629658, 0.063323, 0.063839, 0.0640263, 0.064197, 0.0643518", \
+            "0.0618161, 0.062378, 0.0627381, 0.0632627, 0.0634544, 0.0636296, 0.0637889", \
+            "0.0617738, 0.0622981, 0.0626378, 0.0631348, 0.0633168, 0.0634836, 0.0636358", \
+            "0.0639592, 0.0643753, 0.0646487, 0.0650459, 0.0651893, 0.0653193, 0.0654365" \
           );
         }
       }
@@ -736,7 +736,7 @@ library (dls_slow_1p08V_125C) {
           values ( \
             "0.101707, 0.101543, 0.101432, 0.101243, 0.101151, 0.101041, 0.100902", \
             "0.101859, 0.101697, 0.101584, 0.101402, 0.101324, 0.10124, 0.101144", \
-            "0.0950531, 0.0813178, 0.068503, 0.044002, 0.0334264, 0.0231045, 0.0132723", \
+            "0.0950531, 0.0813178, 0.068503, 0.044002, 0.0919377, 0.0918595, 0.0917766", \
             "0.101997, 0.100189, 0.0975465, 0.0898453, 0.0852539, 0.0798513, 0.0736776", \
             "0.101229, 0.101244, 0.101202, 0.100925, 0.100673, 0.100299, 0.0997703", \
             "0.101185, 0.101274, 0.10131, 0.101338, 0.101342, 0.101345, 0.101348", \
@@ -773,13 +773,13 @@ library (dls_slow_1p08V_125C) {
         related_pin : "BIT_CAL_N";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0316857, 0.0317228, 0.0316759, 0.0313769, 0.0311376, 0.0308135, 0.0303938", \
-            "0.0314538, 0.0315262, 0.0315368, 0.0314299, 0.0313171, 0.0311504, 0.0309204", \
-            "0.0312888, 0.0313745, 0.03141, 0.0313975, 0.0313521, 0.0312735, 0.0311544", \
-            "0.0310762, 0.0311688, 0.0312209, 0.031279, 0.0312887, 0.0312859, 0.0312675", \
-            "0.0309379, 0.0310306, 0.0310866, 0.0311667, 0.031196, 0.0312225, 0.0312462", \
-            "0.031201, 0.0312864, 0.0313396, 0.031418, 0.0314479, 0.0314761, 0.031503", \
-            "0.0323609, 0.0324318, 0.0324773, 0.0325463, 0.0325731, 0.0325987, 0.0326234" \
+            "0.0260488, 0.0260819, 0.0260354, 0.0257428, 0.0255083, 0.0251903, 0.0247779", \
+            "0.0259024, 0.0259691, 0.0259784, 0.0258738, 0.0257635, 0.0256003, 0.0253747", \
+            "0.0257933, 0.0258717, 0.0259043, 0.0258906, 0.0258459, 0.0257687, 0.0256518", \
+            "0.025632, 0.0257136, 0.0257603, 0.0258124, 0.0258204, 0.0258166, 0.0257976", \
+            "0.0254615, 0.02554, 0.0255883, 0.0256585, 0.0256845, 0.0257081, 0.0257292", \
+            "0.0255137, 0.0255812, 0.0256241, 0.0256887, 0.0257138, 0.0257376, 0.0257605", \
+            "0.0260517, 0.0261013, 0.0261342, 0.0261856, 0.0262061, 0.0262258, 0.026245" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -805,9 +805,9 @@ library (dls_slow_1p08V_125C) {
     pin (GLOBAL_EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0152119;
-      rise_capacitance : 0.0152547;
-      fall_capacitance : 0.0151691;
+      capacitance : 0.0145847;
+      rise_capacitance : 0.0146251;
+      fall_capacitance : 0.0145443;
     }
     pin (ODT_EN) {
       direction : "input";
@@ -819,16 +819,16 @@ library (dls_slow_1p08V_125C) {
     pin (BIT_CAL_P) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00499477;
-      rise_capacitance : 0.00496677;
-      fall_capacitance : 0.00502277;
+      capacitance : 0.00499473;
+      rise_capacitance : 0.00496673;
+      fall_capacitance : 0.00502274;
     }
     pin (BIT_CAL_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00543565;
-      rise_capacitance : 0.00544521;
-      fall_capacitance : 0.00542608;
+      capacitance : 0.00474606;
+      rise_capacitance : 0.00471936;
+      fall_capacitance : 0.00477277;
     }
   }
 }

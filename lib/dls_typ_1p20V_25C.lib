@@ -251,46 +251,46 @@ library (dls_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.464301, 0.621652, 0.673432, 0.754135, 0.788438, 0.82291, 0.857515", \
-            "0.497734, 0.655232, 0.707048, 0.787786, 0.822097, 0.856575, 0.891185", \
-            "0.530478, 0.688593, 0.740504, 0.821293, 0.855626, 0.89013, 0.924754", \
-            "0.586262, 0.749881, 0.803115, 0.883948, 0.918289, 0.95282, 0.987472", \
-            "0.663712, 0.836397, 0.905579, 0.986564, 1.02082, 1.05528, 1.0899", \
-            "0.768423, 0.92832, 1.04438, 1.13034, 1.16432, 1.19864, 1.23314", \
-            "0.900106, 1.05014, 1.1644, 1.31409, 1.34793, 1.3818, 1.41603" \
+            "0.464102, 0.621574, 0.673376, 0.754097, 0.788404, 0.822881, 0.857491", \
+            "0.497456, 0.655162, 0.706979, 0.787733, 0.822041, 0.856528, 0.891146", \
+            "0.530319, 0.688468, 0.740404, 0.821216, 0.855552, 0.890055, 0.924687", \
+            "0.586153, 0.749816, 0.803063, 0.883904, 0.918248, 0.952785, 0.987441", \
+            "0.663573, 0.836379, 0.905561, 0.98655, 1.02081, 1.05527, 1.08988", \
+            "0.768438, 0.928377, 1.04438, 1.13034, 1.16431, 1.19863, 1.23313", \
+            "0.900166, 1.05032, 1.16449, 1.31419, 1.34801, 1.38187, 1.41613" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.37336, 0.437257, 0.484676, 0.562084, 0.590968, 0.615108, 0.637994", \
-            "0.37362, 0.437471, 0.484858, 0.562174, 0.59112, 0.615245, 0.638194", \
-            "0.374199, 0.43801, 0.485332, 0.562631, 0.591579, 0.615792, 0.638691", \
-            "0.380222, 0.443581, 0.490918, 0.568987, 0.599123, 0.625054, 0.647223", \
-            "0.403463, 0.465924, 0.513292, 0.59326, 0.62612, 0.657675, 0.68612", \
-            "0.434683, 0.505926, 0.551637, 0.631687, 0.665854, 0.700055, 0.733762", \
-            "0.407853, 0.561114, 0.605905, 0.683983, 0.717433, 0.751228, 0.785559" \
+            "0.373443, 0.437295, 0.484681, 0.562093, 0.590967, 0.615099, 0.637992", \
+            "0.373728, 0.437523, 0.484918, 0.562276, 0.591148, 0.615286, 0.638199", \
+            "0.374261, 0.438012, 0.485335, 0.562565, 0.591529, 0.615729, 0.638675", \
+            "0.380268, 0.443616, 0.490938, 0.569033, 0.599146, 0.625058, 0.647176", \
+            "0.403481, 0.46593, 0.513291, 0.593336, 0.626242, 0.657782, 0.685977", \
+            "0.434642, 0.505889, 0.5516, 0.631655, 0.665793, 0.699984, 0.733611", \
+            "0.407633, 0.561068, 0.605811, 0.683893, 0.717398, 0.751288, 0.785748" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.953317, 0.995739, 1.0222, 1.06308, 1.07952, 1.09569, 1.11164", \
-            "0.983894, 1.02632, 1.05277, 1.09366, 1.1101, 1.12627, 1.14221", \
-            "1.01456, 1.05702, 1.08346, 1.12437, 1.14081, 1.15697, 1.17292", \
-            "1.07694, 1.1194, 1.14584, 1.18675, 1.20319, 1.21935, 1.2353", \
-            "1.1989, 1.2413, 1.26775, 1.30862, 1.32506, 1.34123, 1.35718", \
-            "1.39357, 1.43599, 1.46242, 1.5033, 1.51974, 1.53591, 1.55185", \
-            "1.66133, 1.70373, 1.73019, 1.77108, 1.78754, 1.80372, 1.81968" \
+            "0.952929, 0.995356, 1.02176, 1.06262, 1.07905, 1.09521, 1.11116", \
+            "0.983527, 1.02591, 1.05234, 1.0932, 1.10963, 1.12579, 1.14173", \
+            "1.01425, 1.05663, 1.08306, 1.12392, 1.14035, 1.15651, 1.17245", \
+            "1.07671, 1.11913, 1.14553, 1.1864, 1.20283, 1.21899, 1.23493", \
+            "1.19859, 1.241, 1.26739, 1.30825, 1.32468, 1.34084, 1.35678", \
+            "1.39323, 1.43562, 1.46201, 1.50287, 1.5193, 1.53546, 1.5514", \
+            "1.66087, 1.70329, 1.72971, 1.77059, 1.78703, 1.8032, 1.81916" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.108634, 0.146847, 0.173048, 0.216251, 0.234463, 0.252637, 0.271044", \
-            "0.10864, 0.146846, 0.173047, 0.216246, 0.234465, 0.252642, 0.271041", \
-            "0.108781, 0.146854, 0.172904, 0.216334, 0.234451, 0.252713, 0.271033", \
-            "0.108778, 0.146849, 0.172912, 0.216333, 0.234457, 0.252707, 0.271032", \
-            "0.108647, 0.146864, 0.173067, 0.216264, 0.234482, 0.252657, 0.271056", \
-            "0.108855, 0.146949, 0.173063, 0.216375, 0.234498, 0.252686, 0.271097", \
-            "0.108925, 0.147161, 0.173332, 0.216619, 0.234772, 0.253006, 0.271397" \
+            "0.10863, 0.146739, 0.172872, 0.21611, 0.234325, 0.252505, 0.270874", \
+            "0.108531, 0.146714, 0.172834, 0.216137, 0.234283, 0.252527, 0.270908", \
+            "0.108531, 0.146715, 0.172834, 0.216137, 0.234283, 0.252527, 0.270909", \
+            "0.108617, 0.146731, 0.172865, 0.216134, 0.234316, 0.252494, 0.270895", \
+            "0.108639, 0.146759, 0.172894, 0.216132, 0.234337, 0.25251, 0.270891", \
+            "0.108722, 0.146793, 0.172885, 0.21622, 0.234286, 0.252623, 0.270912", \
+            "0.108759, 0.146998, 0.17315, 0.216377, 0.234636, 0.252859, 0.271124" \
           );
         }
       }
@@ -333,13 +333,13 @@ library (dls_typ_1p20V_25C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.123133, 0.198548, 0.252426, 0.340728, 0.377727, 0.414582, 0.45121", \
-            "0.123241, 0.198538, 0.252362, 0.340561, 0.377551, 0.41434, 0.450932", \
-            "0.123054, 0.198589, 0.252128, 0.340546, 0.377389, 0.414249, 0.450872", \
-            "0.123128, 0.198641, 0.252262, 0.340679, 0.377495, 0.414444, 0.451082", \
-            "0.123278, 0.198791, 0.25235, 0.34111, 0.378265, 0.4151, 0.451914", \
-            "0.122844, 0.198389, 0.252026, 0.341557, 0.378941, 0.416087, 0.453156", \
-            "0.122506, 0.19688, 0.250367, 0.340463, 0.37812, 0.415851, 0.453445" \
+            "0.125728, 0.199637, 0.252695, 0.341003, 0.377988, 0.414692, 0.451282", \
+            "0.125781, 0.199557, 0.252627, 0.340774, 0.377784, 0.414424, 0.450969", \
+            "0.125813, 0.199562, 0.252598, 0.340737, 0.377723, 0.414369, 0.450903", \
+            "0.125628, 0.199672, 0.252569, 0.340988, 0.377766, 0.414679, 0.451295", \
+            "0.125709, 0.199781, 0.252993, 0.341518, 0.378584, 0.415521, 0.452266", \
+            "0.12565, 0.199568, 0.252963, 0.341887, 0.379304, 0.416328, 0.453435", \
+            "0.125573, 0.198095, 0.251308, 0.340761, 0.378565, 0.416182, 0.45368" \
           );
         }
       }
@@ -349,24 +349,24 @@ library (dls_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.465895, 0.61817, 0.722866, 0.894787, 0.966449, 1.0379, 1.10923", \
-            "0.498961, 0.65118, 0.755953, 0.927913, 0.999594, 1.07108, 1.14242", \
-            "0.532051, 0.684328, 0.789094, 0.961199, 1.03294, 1.10445, 1.17578", \
-            "0.590436, 0.742744, 0.847544, 1.01978, 1.09158, 1.1631, 1.23452", \
-            "0.672381, 0.824835, 0.929697, 1.10209, 1.17393, 1.24555, 1.31702", \
-            "0.779424, 0.93173, 1.03673, 1.20928, 1.28119, 1.35291, 1.42445", \
-            "0.912066, 1.06446, 1.16938, 1.34209, 1.41414, 1.48593, 1.55755" \
+            "0.465871, 0.618013, 0.72281, 0.894772, 0.966435, 1.03789, 1.10923", \
+            "0.498943, 0.651001, 0.755786, 0.927846, 0.999572, 1.07107, 1.14239", \
+            "0.532108, 0.684221, 0.78902, 0.961141, 1.03289, 1.10439, 1.17573", \
+            "0.590439, 0.742675, 0.84758, 1.01977, 1.09154, 1.16311, 1.23451", \
+            "0.672524, 0.824904, 0.929795, 1.10211, 1.17396, 1.24558, 1.31705", \
+            "0.779424, 0.931864, 1.03683, 1.20928, 1.28123, 1.35292, 1.42446", \
+            "0.912175, 1.06451, 1.16952, 1.34218, 1.41418, 1.48597, 1.5576" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.398185, 0.602001, 0.743628, 0.978758, 1.07712, 1.17535, 1.27356", \
-            "0.39846, 0.602185, 0.743917, 0.97929, 1.07738, 1.17556, 1.27331", \
-            "0.398719, 0.602338, 0.744107, 0.979348, 1.07758, 1.17578, 1.27378", \
-            "0.399086, 0.602615, 0.744387, 0.979065, 1.07765, 1.17593, 1.27441", \
-            "0.399674, 0.603322, 0.74502, 0.979781, 1.0783, 1.17656, 1.27494", \
-            "0.400585, 0.604172, 0.745798, 0.980813, 1.07863, 1.17676, 1.27557", \
-            "0.401822, 0.605212, 0.746894, 0.982209, 1.08026, 1.17777, 1.27625" \
+            "0.398237, 0.601963, 0.743585, 0.978548, 1.07702, 1.17527, 1.27362", \
+            "0.398443, 0.602134, 0.74389, 0.979198, 1.07737, 1.17557, 1.27349", \
+            "0.398649, 0.602292, 0.744066, 0.979295, 1.07755, 1.17576, 1.27381", \
+            "0.399033, 0.602728, 0.744429, 0.979526, 1.07786, 1.17608, 1.27424", \
+            "0.399496, 0.60325, 0.744936, 0.979601, 1.07795, 1.17626, 1.27492", \
+            "0.40046, 0.603989, 0.745799, 0.980551, 1.07865, 1.17698, 1.27569", \
+            "0.401755, 0.605294, 0.746893, 0.982059, 1.08029, 1.17784, 1.27669" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
@@ -382,13 +382,13 @@ library (dls_typ_1p20V_25C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.118204, 0.188991, 0.239643, 0.324791, 0.360588, 0.396558, 0.432668", \
-            "0.118197, 0.188985, 0.239673, 0.324806, 0.360607, 0.396582, 0.432651", \
-            "0.118111, 0.188968, 0.239698, 0.324822, 0.360623, 0.3966, 0.43264", \
-            "0.118255, 0.189017, 0.239714, 0.324755, 0.360638, 0.396602, 0.432681", \
-            "0.118488, 0.189183, 0.239947, 0.324915, 0.360762, 0.396711, 0.432682", \
-            "0.119296, 0.18959, 0.2402, 0.325035, 0.360843, 0.39676, 0.432741", \
-            "0.121402, 0.190825, 0.240876, 0.325394, 0.361151, 0.397001, 0.433034" \
+            "0.120539, 0.190046, 0.240403, 0.324986, 0.360779, 0.396656, 0.432668", \
+            "0.120435, 0.190029, 0.240418, 0.325009, 0.360783, 0.39666, 0.432651", \
+            "0.120785, 0.190035, 0.240385, 0.325013, 0.360778, 0.396672, 0.43265", \
+            "0.120758, 0.190069, 0.240384, 0.325034, 0.360771, 0.396681, 0.432681", \
+            "0.120441, 0.190299, 0.240502, 0.325089, 0.360886, 0.396764, 0.432797", \
+            "0.121404, 0.190758, 0.240764, 0.325275, 0.360946, 0.39676, 0.432827", \
+            "0.123871, 0.19218, 0.241849, 0.325935, 0.361438, 0.397225, 0.433034" \
           );
         }
       }
@@ -421,24 +421,24 @@ library (dls_typ_1p20V_25C) {
         related_pin : "GLOBAL_EN";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.105482, 0.105057, 0.104753, 0.104379, 0.104254, 0.104131, 0.103995", \
-            "0.105013, 0.104594, 0.104295, 0.103927, 0.103807, 0.103696, 0.103583", \
-            "0.104812, 0.104404, 0.10411, 0.103751, 0.103636, 0.103532, 0.103434", \
-            "0.1047, 0.104343, 0.104066, 0.103726, 0.103618, 0.103524, 0.10344", \
-            "0.105215, 0.105018, 0.104767, 0.104437, 0.104331, 0.104239, 0.10416", \
-            "0.107532, 0.107589, 0.107407, 0.107096, 0.106991, 0.106898, 0.106818", \
-            "0.113531, 0.113887, 0.11384, 0.113599, 0.113497, 0.113404, 0.113321" \
+            "0.0959899, 0.0955689, 0.0952666, 0.0948958, 0.0947712, 0.0946489, 0.0945136", \
+            "0.0956452, 0.0952306, 0.0949322, 0.0945668, 0.0944477, 0.0943372, 0.0942252", \
+            "0.095478, 0.0950717, 0.0947797, 0.094424, 0.0943098, 0.0942073, 0.0941096", \
+            "0.0953112, 0.0949554, 0.0946797, 0.0943419, 0.0942347, 0.0941412, 0.0940579", \
+            "0.0955413, 0.0953447, 0.0950941, 0.0947645, 0.094659, 0.094568, 0.0944891", \
+            "0.0970224, 0.0970794, 0.096898, 0.096587, 0.0964816, 0.0963895, 0.0963088", \
+            "0.101042, 0.101398, 0.101352, 0.10111, 0.101007, 0.100914, 0.10083" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0818653, 0.0819814, 0.0820422, 0.082121, 0.0821479, 0.0821721, 0.0821938", \
-            "0.0814239, 0.0815393, 0.0816, 0.0816786, 0.0817056, 0.0817297, 0.0817515", \
-            "0.0812666, 0.0813811, 0.0814416, 0.0815201, 0.081547, 0.0815712, 0.081593", \
-            "0.0812304, 0.081344, 0.0814041, 0.0814826, 0.0815096, 0.0815339, 0.0815558", \
-            "0.081709, 0.0818182, 0.081876, 0.0819526, 0.0819792, 0.0820034, 0.0820253", \
-            "0.0837952, 0.0838981, 0.083952, 0.0840242, 0.08405, 0.0840735, 0.0840951", \
-            "0.089614, 0.0897112, 0.0897603, 0.0898262, 0.08985, 0.089872, 0.0898924" \
+            "0.0755696, 0.0756832, 0.075743, 0.0758206, 0.0758473, 0.0758712, 0.0758929", \
+            "0.0752811, 0.075394, 0.0754537, 0.0755313, 0.075558, 0.0755819, 0.0756036", \
+            "0.0751842, 0.0752966, 0.0753561, 0.0754337, 0.0754605, 0.0754845, 0.0755061", \
+            "0.0751665, 0.0752778, 0.0753369, 0.0754143, 0.075441, 0.0754651, 0.0754869", \
+            "0.0755078, 0.0756151, 0.075672, 0.0757476, 0.075774, 0.075798, 0.0758198", \
+            "0.0770069, 0.0771081, 0.0771611, 0.0772325, 0.0772579, 0.0772812, 0.0773026", \
+            "0.0811211, 0.081217, 0.0812654, 0.0813305, 0.0813541, 0.0813759, 0.0813961" \
           );
         }
       }
@@ -471,13 +471,13 @@ library (dls_typ_1p20V_25C) {
         related_pin : "BIT_CAL_P";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_P) {
           values ( \
-            "0.0458135, 0.0458664, 0.0458033, 0.0449923, 0.0441051, 0.0427282, 0.0407678", \
-            "0.0455569, 0.045616, 0.0455859, 0.0450435, 0.0444052, 0.043375, 0.041858", \
-            "0.0454769, 0.0455389, 0.0455289, 0.045168, 0.0447101, 0.0439422, 0.0427738", \
-            "0.045496, 0.0455633, 0.0455755, 0.0454284, 0.0452026, 0.0447915, 0.0441225", \
-            "0.0458132, 0.0458852, 0.0459109, 0.0459058, 0.0458607, 0.0457584, 0.0455647", \
-            "0.0467353, 0.0468106, 0.0468432, 0.0468757, 0.046883, 0.0468852, 0.046879", \
-            "0.0489946, 0.0490706, 0.0491072, 0.0491494, 0.0491625, 0.0491734, 0.0491829" \
+            "0.0457971, 0.0458516, 0.0457898, 0.0449814, 0.0440955, 0.0427199, 0.0407609", \
+            "0.0455419, 0.0456023, 0.0455735, 0.0450333, 0.0443961, 0.0433672, 0.0418514", \
+            "0.0454633, 0.0455264, 0.0455173, 0.0451582, 0.0447013, 0.0439346, 0.0427674", \
+            "0.0454803, 0.0455482, 0.0455608, 0.0454151, 0.0451901, 0.04478, 0.044112", \
+            "0.0457925, 0.0458648, 0.0458908, 0.0458861, 0.0458412, 0.0457392, 0.0455458", \
+            "0.0467285, 0.046804, 0.0468367, 0.0468693, 0.0468768, 0.046879, 0.0468728", \
+            "0.0489946, 0.0490707, 0.0491074, 0.0491498, 0.0491629, 0.0491738, 0.0491833" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_P) {
@@ -526,24 +526,24 @@ library (dls_typ_1p20V_25C) {
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.11525, 0.129567, 0.139465, 0.155714, 0.162489, 0.169249, 0.176004", \
-            "0.14201, 0.156562, 0.16658, 0.183029, 0.189868, 0.196699, 0.203508", \
-            "0.168561, 0.183173, 0.193265, 0.20982, 0.21671, 0.223581, 0.230436", \
-            "0.21803, 0.234915, 0.246156, 0.263993, 0.27122, 0.278209, 0.285071", \
-            "0.294248, 0.316482, 0.331089, 0.354012, 0.363217, 0.372229, 0.381067", \
-            "0.40505, 0.436158, 0.456509, 0.488224, 0.500905, 0.51328, 0.525373", \
-            "0.561831, 0.605715, 0.634514, 0.679473, 0.697472, 0.715046, 0.732229" \
+            "0.115114, 0.129429, 0.139312, 0.155561, 0.162331, 0.16909, 0.175841", \
+            "0.141897, 0.156444, 0.16646, 0.182901, 0.189738, 0.196565, 0.203373", \
+            "0.168465, 0.183062, 0.193158, 0.209704, 0.216593, 0.22346, 0.230316", \
+            "0.218033, 0.234909, 0.246148, 0.263975, 0.271201, 0.278185, 0.285035", \
+            "0.294285, 0.31649, 0.331105, 0.354015, 0.363219, 0.372229, 0.381066", \
+            "0.405123, 0.436197, 0.456558, 0.488268, 0.500946, 0.51332, 0.525409", \
+            "0.56209, 0.605948, 0.634736, 0.67968, 0.697676, 0.715247, 0.732427" \
           );
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.122399, 0.140897, 0.153834, 0.175457, 0.184577, 0.193873, 0.203088", \
-            "0.121808, 0.140504, 0.153534, 0.1752, 0.184403, 0.193622, 0.20293", \
-            "0.125819, 0.143059, 0.15517, 0.176048, 0.184862, 0.19384, 0.202863", \
-            "0.146591, 0.160994, 0.17206, 0.190527, 0.198461, 0.206754, 0.215047", \
-            "0.197008, 0.212326, 0.223246, 0.24114, 0.248348, 0.255972, 0.263437", \
-            "0.285426, 0.305526, 0.318062, 0.338816, 0.347485, 0.356171, 0.36495", \
-            "0.431735, 0.457118, 0.473971, 0.503305, 0.515199, 0.527176, 0.538763" \
+            "0.12238, 0.140869, 0.153812, 0.175443, 0.184573, 0.193865, 0.203085", \
+            "0.121786, 0.140486, 0.153529, 0.175269, 0.184441, 0.193763, 0.203025", \
+            "0.12575, 0.143064, 0.155309, 0.17601, 0.184913, 0.193978, 0.202988", \
+            "0.146527, 0.161385, 0.171877, 0.190689, 0.198631, 0.20669, 0.215065", \
+            "0.197472, 0.212591, 0.223366, 0.241407, 0.248676, 0.256071, 0.2636", \
+            "0.286188, 0.306181, 0.318664, 0.338992, 0.347804, 0.35633, 0.365194", \
+            "0.431059, 0.456761, 0.474265, 0.503145, 0.515532, 0.527383, 0.539151" \
           );
         }
       }
@@ -564,13 +564,13 @@ library (dls_typ_1p20V_25C) {
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.1987, 0.228795, 0.25003, 0.284929, 0.299442, 0.314299, 0.329055", \
-            "0.19865, 0.228718, 0.249989, 0.284855, 0.29949, 0.314316, 0.329047", \
-            "0.198579, 0.228733, 0.249693, 0.284833, 0.299695, 0.314352, 0.328935", \
-            "0.198653, 0.228719, 0.249989, 0.284855, 0.299491, 0.314316, 0.329047", \
-            "0.198794, 0.228905, 0.250049, 0.284981, 0.299478, 0.314009, 0.328824", \
-            "0.198474, 0.228616, 0.249846, 0.284731, 0.299677, 0.314383, 0.329002", \
-            "0.197057, 0.226775, 0.247896, 0.282484, 0.296998, 0.311572, 0.326071" \
+            "0.198776, 0.228916, 0.25003, 0.285016, 0.299661, 0.314299, 0.329055", \
+            "0.198778, 0.228916, 0.249989, 0.285029, 0.299646, 0.314316, 0.329047", \
+            "0.198774, 0.228913, 0.249793, 0.285, 0.299695, 0.314352, 0.328935", \
+            "0.198669, 0.228787, 0.25, 0.284953, 0.299491, 0.314316, 0.329047", \
+            "0.198794, 0.228926, 0.250049, 0.285037, 0.299651, 0.314155, 0.328824", \
+            "0.198504, 0.22867, 0.249846, 0.284782, 0.299682, 0.314383, 0.329002", \
+            "0.197105, 0.226974, 0.247896, 0.282484, 0.296998, 0.311572, 0.326071" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -586,13 +586,13 @@ library (dls_typ_1p20V_25C) {
         }
         fall_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.369588, 0.391564, 0.40561, 0.428651, 0.438573, 0.448591, 0.458825", \
-            "0.367218, 0.388631, 0.402415, 0.424851, 0.434369, 0.443859, 0.453356", \
-            "0.367338, 0.388388, 0.401928, 0.424048, 0.433343, 0.442692, 0.452004", \
-            "0.371873, 0.392913, 0.406305, 0.428012, 0.437208, 0.446402, 0.455546", \
-            "0.385903, 0.411371, 0.425651, 0.448131, 0.457439, 0.46674, 0.476255", \
-            "0.387158, 0.438363, 0.458658, 0.483072, 0.492335, 0.501362, 0.510411", \
-            "0.395844, 0.451656, 0.492385, 0.54365, 0.555695, 0.565773, 0.574991" \
+            "0.388261, 0.415545, 0.430831, 0.454578, 0.464655, 0.474923, 0.48537", \
+            "0.386345, 0.412394, 0.427283, 0.450326, 0.459941, 0.469594, 0.479242", \
+            "0.385955, 0.411496, 0.426147, 0.448906, 0.45839, 0.46788, 0.477326", \
+            "0.388764, 0.414834, 0.429479, 0.451946, 0.461213, 0.470614, 0.479948", \
+            "0.393465, 0.430725, 0.447229, 0.470816, 0.480234, 0.489785, 0.499331", \
+            "0.387158, 0.442851, 0.477389, 0.508862, 0.518973, 0.528436, 0.537688", \
+            "0.396146, 0.451656, 0.492385, 0.556404, 0.579447, 0.59507, 0.60696" \
           );
         }
       }
@@ -641,7 +641,7 @@ library (dls_typ_1p20V_25C) {
             "0.197533, 0.22448, 0.243197, 0.274004, 0.28678, 0.299607, 0.312395", \
             "0.200165, 0.225768, 0.243689, 0.273367, 0.285884, 0.298474, 0.311014", \
             "0.207552, 0.231077, 0.247987, 0.276359, 0.288398, 0.30042, 0.312565", \
-            "0.227301, 0.248805, 0.264259, 0.290989, 0.302106, 0.313663, 0.325321" \
+            "0.234089, 0.254944, 0.270164, 0.296148, 0.307149, 0.31807, 0.329638" \
           );
         }
       }
@@ -651,24 +651,24 @@ library (dls_typ_1p20V_25C) {
         timing_type : combinational;
         cell_rise (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.374986, 0.404809, 0.425504, 0.459214, 0.473076, 0.487062, 0.5011", \
-            "0.403561, 0.433409, 0.454098, 0.487822, 0.501716, 0.515657, 0.529733", \
-            "0.433221, 0.463052, 0.483472, 0.517245, 0.531221, 0.545351, 0.559207", \
-            "0.493556, 0.52334, 0.544042, 0.577809, 0.591673, 0.605775, 0.619809", \
-            "0.600317, 0.630119, 0.650547, 0.684224, 0.698328, 0.712399, 0.726215", \
-            "0.754244, 0.784199, 0.804771, 0.838494, 0.852561, 0.866629, 0.880461", \
-            "0.969314, 0.999935, 1.0207, 1.05452, 1.06863, 1.08258, 1.09638" \
+            "0.373282, 0.402969, 0.423411, 0.457029, 0.47081, 0.484976, 0.498853", \
+            "0.401968, 0.431645, 0.45216, 0.485785, 0.499547, 0.5137, 0.527623", \
+            "0.431837, 0.461504, 0.481956, 0.515583, 0.52936, 0.543544, 0.557437", \
+            "0.492556, 0.522167, 0.542735, 0.576326, 0.590237, 0.604063, 0.618179", \
+            "0.600782, 0.630289, 0.650748, 0.68425, 0.698091, 0.712209, 0.726053", \
+            "0.757122, 0.786769, 0.8073, 0.840791, 0.854699, 0.868755, 0.882569", \
+            "0.975613, 1.0062, 1.02692, 1.06053, 1.07454, 1.08833, 1.10227" \
           );
         }
         rise_transition (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.247502, 0.287229, 0.314843, 0.360274, 0.37952, 0.398842, 0.418253", \
-            "0.247641, 0.287418, 0.314875, 0.360309, 0.379553, 0.398872, 0.418273", \
-            "0.247091, 0.287142, 0.31487, 0.360246, 0.379468, 0.398775, 0.418212", \
-            "0.247639, 0.287196, 0.315005, 0.360368, 0.379589, 0.3989, 0.418311", \
-            "0.250571, 0.290099, 0.317239, 0.361922, 0.380913, 0.400028, 0.419289", \
-            "0.261556, 0.299272, 0.324548, 0.368864, 0.387602, 0.406663, 0.425188", \
-            "0.284987, 0.319072, 0.343287, 0.384046, 0.401608, 0.419527, 0.437483" \
+            "0.247175, 0.28673, 0.314931, 0.360256, 0.379454, 0.398753, 0.418173", \
+            "0.247453, 0.286781, 0.31496, 0.360277, 0.379475, 0.398776, 0.418191", \
+            "0.247292, 0.286727, 0.314979, 0.360286, 0.379479, 0.398775, 0.418192", \
+            "0.248508, 0.288094, 0.315217, 0.360529, 0.37973, 0.398987, 0.418344", \
+            "0.250632, 0.289761, 0.317221, 0.361903, 0.380893, 0.399999, 0.419272", \
+            "0.263076, 0.300368, 0.326063, 0.369902, 0.388406, 0.407269, 0.426011", \
+            "0.288018, 0.320953, 0.346317, 0.386228, 0.403681, 0.421517, 0.439408" \
           );
         }
         cell_fall (TIMING_DELAY_7x7_ag_pdslice_2_GATE_N) {
@@ -709,13 +709,13 @@ library (dls_typ_1p20V_25C) {
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0897358, 0.0902603, 0.0905885, 0.0910521, 0.0912156, 0.0913615, 0.0914903", \
-            "0.0879975, 0.0885972, 0.0889717, 0.0895019, 0.0896901, 0.0898589, 0.0900093", \
-            "0.087035, 0.0876473, 0.0880328, 0.0885827, 0.0887791, 0.088956, 0.0891144", \
-            "0.0861688, 0.0867665, 0.0871482, 0.0876975, 0.0878948, 0.088073, 0.0882328", \
-            "0.0861575, 0.0866815, 0.0870217, 0.087515, 0.087693, 0.0878542, 0.0879994", \
-            "0.0891224, 0.0894779, 0.0897133, 0.090048, 0.0901644, 0.0902668, 0.0903562", \
-            "0.0981841, 0.0982567, 0.0983085, 0.0983628, 0.0983714, 0.0983726, 0.0983676" \
+            "0.0804593, 0.0810699, 0.0814595, 0.082026, 0.0822328, 0.0824219, 0.0825941", \
+            "0.0791071, 0.0797872, 0.0802189, 0.0808445, 0.0810725, 0.0812811, 0.0814712", \
+            "0.0783685, 0.0790613, 0.0795035, 0.0801468, 0.0803821, 0.0805976, 0.0807943", \
+            "0.0776924, 0.0783799, 0.078823, 0.079472, 0.0797101, 0.0799285, 0.080128", \
+            "0.07757, 0.078211, 0.0786294, 0.0792468, 0.0794748, 0.079685, 0.0798783", \
+            "0.0799566, 0.0804574, 0.0807898, 0.0812779, 0.0814558, 0.0816185, 0.0817669", \
+            "0.0883325, 0.0885879, 0.0887602, 0.0890009, 0.0890826, 0.0891541, 0.0892166" \
           );
         }
       }
@@ -773,13 +773,13 @@ library (dls_typ_1p20V_25C) {
         related_pin : "BIT_CAL_N";
         rise_power (POWER_7x7_ag_pdslice_2_GATE_N) {
           values ( \
-            "0.0391947, 0.0393179, 0.039387, 0.0394748, 0.0395005, 0.0395178, 0.0395252", \
-            "0.0387696, 0.0388949, 0.0389667, 0.0390633, 0.0390961, 0.039124, 0.0391466", \
-            "0.0385237, 0.0386494, 0.038723, 0.0388251, 0.0388617, 0.0388946, 0.038924", \
-            "0.0383302, 0.0384551, 0.0385304, 0.0386382, 0.0386781, 0.0387154, 0.0387504", \
-            "0.0385875, 0.0387038, 0.0387759, 0.038882, 0.0389223, 0.0389602, 0.0389963", \
-            "0.0399217, 0.0400188, 0.0400811, 0.0401753, 0.0402119, 0.0402468, 0.0402804", \
-            "0.0436146, 0.0436835, 0.0437296, 0.0438023, 0.0438314, 0.0438595, 0.043887" \
+            "0.0319976, 0.0321117, 0.0321771, 0.0322618, 0.0322871, 0.0323043, 0.0323121", \
+            "0.0317178, 0.0318325, 0.0318994, 0.0319909, 0.0320225, 0.0320494, 0.0320713", \
+            "0.0315337, 0.0316455, 0.0317121, 0.0318059, 0.0318399, 0.0318707, 0.0318984", \
+            "0.0313249, 0.0314313, 0.0314966, 0.0315915, 0.0316271, 0.0316605, 0.0316921", \
+            "0.0313408, 0.0314335, 0.0314923, 0.0315806, 0.0316147, 0.031647, 0.031678", \
+            "0.0319411, 0.0320094, 0.0320548, 0.0321257, 0.0321539, 0.032181, 0.0322074", \
+            "0.0337802, 0.0338161, 0.0338426, 0.0338871, 0.0339058, 0.0339243, 0.0339428" \
           );
         }
         fall_power (POWER_7x7_ag_pdslice_2_GATE_N) {
@@ -805,30 +805,30 @@ library (dls_typ_1p20V_25C) {
     pin (GLOBAL_EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0154145;
-      rise_capacitance : 0.015459;
-      fall_capacitance : 0.01537;
+      capacitance : 0.0147777;
+      rise_capacitance : 0.0148194;
+      fall_capacitance : 0.0147361;
     }
     pin (ODT_EN) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0130699;
+      capacitance : 0.0130701;
       rise_capacitance : 0.0131197;
-      fall_capacitance : 0.0130202;
+      fall_capacitance : 0.0130204;
     }
     pin (BIT_CAL_P) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00509249;
-      rise_capacitance : 0.00506434;
-      fall_capacitance : 0.00512065;
+      capacitance : 0.00509244;
+      rise_capacitance : 0.00506429;
+      fall_capacitance : 0.0051206;
     }
     pin (BIT_CAL_N) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.00556835;
-      rise_capacitance : 0.00557824;
-      fall_capacitance : 0.00555847;
+      capacitance : 0.00484359;
+      rise_capacitance : 0.00481646;
+      fall_capacitance : 0.00487073;
     }
   }
 }

@@ -53,12 +53,12 @@ module ag_pdslice_2 (GATE_P, GATE_N, DATA_IN, GLOBAL_EN, ODT_EN, BIT_CAL_P, BIT_
   assign GATE_N = BIT_CAL_N & (ODT_EN | (GLOBAL_EN & ~DATA_IN));
   specify
     (DATA_IN => GATE_P) = (0.2588, 0.8625);
-    (GLOBAL_EN => GATE_P) = (0.8839, 1.1867);
+    (GLOBAL_EN => GATE_P) = (0.8839, 1.1864);
     (ODT_EN => GATE_P) = (0.6282, 0.6134);
     (BIT_CAL_P => GATE_P) = (1.0198, 0.6207);
     (DATA_IN => GATE_N) = (0.9193, 0.2640);
     (GLOBAL_EN => GATE_N) = (1.1968, 0.6748);
     (ODT_EN => GATE_N) = (0.6044, 0.4803);
-    (BIT_CAL_N => GATE_N) = (0.5778, 0.6540);
+    (BIT_CAL_N => GATE_N) = (0.5763, 0.6540);
   endspecify
 endmodule

@@ -403,27 +403,47 @@ std::vector<double> measure_leakage(const fs::path& file, const Cell& cell, doub
 
 // CHARACTERISATION
 
-std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& points, bool rise) {
+std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& points) {
     if (points.empty()) throw CharacteriseError("no side state to screen");
     const std::size_t count = points.front().size();
     if (count == 0) throw CharacteriseError("side state 0 has no screened point");
-    std::set<std::size_t> slowest;
-    for (std::size_t p = 0; p < count; ++p) {
-        const auto delay = [&](std::size_t which) { return rise ? points[which][p].rise_delay : points[which][p].fall_delay; };
-        std::size_t best = 0;
-        for (std::size_t state = 0; state < points.size(); ++state) {
-            if (points[state].size() != count)
-                throw CharacteriseError("side state " + std::to_string(state) + " has " + std::to_string(points[state].size()) +
-                                        " screened points, not " + std::to_string(count));
-            if (delay(state) > delay(best)) best = state;
+    for (std::size_t state = 0; state < points.size(); ++state)
+        if (points[state].size() != count)
+            throw CharacteriseError("side state " + std::to_string(state) + " has " + std::to_string(points[state].size()) +
+                                    " screened points, not " + std::to_string(count));
+
+    // Each grid run gives both edges, so a state kept for one edge counts for the other. At each
+    // point and for each figure, the states that come close enough to the greatest:
+    const std::size_t states = points.size();
+    using Figure = double Point::*;
+    std::vector<std::vector<bool>> near;
+    for (const Figure figure : {&Point::rise_delay, &Point::fall_delay, &Point::rise_transition, &Point::fall_transition})
+        for (std::size_t p = 0; p < count; ++p) {
+            double greatest = points[0][p].*figure;
+            for (std::size_t state = 1; state < states; ++state) greatest = std::max(greatest, points[state][p].*figure);
+            const double margin = std::max(screening_relative * greatest, screening_absolute);
+            std::vector<bool> row(states);
+            for (std::size_t state = 0; state < states; ++state) row[state] = points[state][p].*figure >= greatest - margin;
+            near.push_back(row);
         }
-        // A state already kept that comes this close to the slowest covers the point.
-        const double margin = std::max(screening_relative * delay(best), screening_absolute);
-        const bool covered = std::any_of(slowest.begin(), slowest.end(),
-                                         [&](std::size_t kept) { return delay(kept) >= delay(best) - margin; });
-        if (!covered) slowest.insert(best);
+
+    // The fewest states with one of them near at every point and figure, the first such set in
+    // index order. All the states together always are.
+    for (std::size_t size = 1;; ++size) {
+        std::vector<std::size_t> chosen(size);
+        std::iota(chosen.begin(), chosen.end(), 0);
+        for (;;) {
+            const bool enough = std::all_of(near.begin(), near.end(), [&](const std::vector<bool>& row) {
+                return std::any_of(chosen.begin(), chosen.end(), [&](std::size_t state) { return row[state]; });
+            });
+            if (enough) return {chosen.begin(), chosen.end()};
+            std::size_t last = size;
+            while (last > 0 && chosen[last - 1] == states - size + last - 1) --last;
+            if (last == 0) break;
+            ++chosen[last - 1];
+            for (std::size_t next = last; next < size; ++next) chosen[next] = chosen[next - 1] + 1;
+        }
     }
-    return slowest;
 }
 
 namespace {
@@ -550,7 +570,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
 
     run_all(tasks, setup.jobs);
 
-    // The states run over the grid: each one that is the slowest at a corner of the grid
+    // The states run over the grid: each one with the greatest delay or transition at a corner of the grid
     for (std::size_t c = 0; c < results.size(); ++c)
         for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
             auto& tables = results[c].arcs[a];
@@ -561,8 +581,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
                 corners[screen.state] = screen.least;
                 corners[screen.state].insert(corners[screen.state].end(), screen.greatest.begin(), screen.greatest.end());
             }
-            tables.rise_states = slowest_states(corners, true);
-            tables.fall_states = slowest_states(corners, false);
+            tables.states = slowest_states(corners);
         }
 
     // GRID
@@ -580,9 +599,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
     std::vector<GridRun> grid_runs;
     for (const std::size_t c : order)
         for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
-            std::set<std::size_t> states = results[c].arcs[a].rise_states;
-            states.insert(results[c].arcs[a].fall_states.begin(), results[c].arcs[a].fall_states.end());
-            for (const auto state : states)
+            for (const auto state : results[c].arcs[a].states)
                 for (std::size_t s = 0; s < grid; ++s) grid_runs.push_back({c, a, state, s, {}});
         }
     tasks.clear();
@@ -609,40 +626,33 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
     count.retried += reruns;
 
     // TABLES
-    // Capacitance is the charge over the swing at the middle slew and load, in each pin's rise-state run.
-    // Each entry takes the greatest delay over its direction's states with that state's energy, and
+    // Capacitance is the charge over the swing at the middle slew and load, the greatest over the
+    // states run. Each entry takes the greatest delay over the states with that state's energy, and
     // the greatest transition.
-    using Taken = std::array<std::array<bool, grid>, grid>;
-    std::map<std::pair<std::size_t, std::size_t>, std::pair<Taken, Taken>> taken;  // rise, fall
+    std::map<std::pair<std::size_t, std::size_t>, std::array<std::array<bool, grid>, grid>> taken;
     for (const auto& grid_run : grid_runs) {
         auto& tables = results[grid_run.cell].arcs[grid_run.arc];
-        auto& [rise_taken, fall_taken] = taken[{grid_run.cell, grid_run.arc}];
+        auto& filled = taken[{grid_run.cell, grid_run.arc}];
         const auto loads = loads_of(results[grid_run.cell].cell, tables.arc.output);
         const std::size_t s = grid_run.slew;
         for (std::size_t l = 0; l < grid; ++l) {
             const Point& point = grid_run.points[l];
-            if (tables.rise_states.count(grid_run.state)) {
-                const bool first = !rise_taken[s][l];
-                if (first || point.rise_delay > tables.cell_rise[s][l]) {
-                    tables.cell_rise[s][l] = point.rise_delay;
-                    tables.rise_power[s][l] = point.rise_energy - loads[l] * corner.vdd * corner.vdd;
-                }
-                tables.rise_transition[s][l] =
-                    first ? point.rise_transition : std::max(tables.rise_transition[s][l], point.rise_transition);
-                rise_taken[s][l] = true;
+            const bool first = !filled[s][l];
+            if (first || point.rise_delay > tables.cell_rise[s][l]) {
+                tables.cell_rise[s][l] = point.rise_delay;
+                tables.rise_power[s][l] = point.rise_energy - loads[l] * corner.vdd * corner.vdd;
             }
-            if (tables.fall_states.count(grid_run.state)) {
-                const bool first = !fall_taken[s][l];
-                if (first || point.fall_delay > tables.cell_fall[s][l]) {
-                    tables.cell_fall[s][l] = point.fall_delay;
-                    tables.fall_power[s][l] = point.fall_energy;
-                }
-                tables.fall_transition[s][l] =
-                    first ? point.fall_transition : std::max(tables.fall_transition[s][l], point.fall_transition);
-                fall_taken[s][l] = true;
+            if (first || point.fall_delay > tables.cell_fall[s][l]) {
+                tables.cell_fall[s][l] = point.fall_delay;
+                tables.fall_power[s][l] = point.fall_energy;
             }
+            tables.rise_transition[s][l] =
+                first ? point.rise_transition : std::max(tables.rise_transition[s][l], point.rise_transition);
+            tables.fall_transition[s][l] =
+                first ? point.fall_transition : std::max(tables.fall_transition[s][l], point.fall_transition);
+            filled[s][l] = true;
         }
-        if (tables.rise_states.count(grid_run.state) && s == grid / 2) {
+        if (s == grid / 2) {
             const Point& point = grid_run.points[grid / 2];
             auto& capacitance = results[grid_run.cell].capacitance[tables.arc.pin];
             capacitance.rise = std::max(capacitance.rise, point.charge_rising_input / corner.vdd);

@@ -101,11 +101,11 @@ std::string arc_deck(const ArcRun& run, const Corner& corner, const std::filesys
 std::vector<Point> measure_arc(const std::filesystem::path& file, const ArcRun& run, double vdd);
 
 // Screening: each side state's points at the corners of the grid, in the same order for every
-// state. For one output direction, the slowest state at each point in turn is kept unless a state
-// kept already comes within 1 % or 1 ps of it there, whichever is larger.
+// state. The states kept are the fewest such that at every point, for the delay and the transition
+// of both output edges, one of them comes within 1 % or 1 ps (whichever is larger) of the greatest.
 constexpr double screening_relative = 0.01;
 constexpr double screening_absolute = 1e-12;
-std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& points, bool rise);
+std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& points);
 
 struct Setup;
 // Writes, runs and measures one arc run in `folder`. A run whose measurement fails (an output that
@@ -123,10 +123,9 @@ std::vector<double> measure_leakage(const std::filesystem::path& file, const Cel
 // RESULTS
 struct ArcTables {
     Arc arc;
-    // The side states run over the grid for each output direction: every one that is the slowest
-    // at a corner of the grid. Each entry holds the slowest of them at its own slew and load.
-    std::set<std::size_t> rise_states = {0};
-    std::set<std::size_t> fall_states = {0};
+    // The side states run over the grid (slowest_states). Each entry holds the greatest of them at
+    // its own slew and load.
+    std::set<std::size_t> states = {0};
     Table cell_rise{}, rise_transition{}, cell_fall{}, fall_transition{};
     Table rise_power{}, fall_power{};  // joules, the load's CV^2 taken off the rise
 };

@@ -274,9 +274,10 @@ BOOST_AUTO_TEST_CASE(liberty_states_the_held_loads) {
 // SCREENING
 namespace {
 
-std::vector<Point> falling(const std::vector<double>& delays) {
+// Both edges' delays as given, no transition
+std::vector<Point> screened(const std::vector<double>& delays) {
     std::vector<Point> points(delays.size());
-    for (std::size_t p = 0; p < delays.size(); ++p) points[p].fall_delay = delays[p], points[p].rise_delay = 1e-10;
+    for (std::size_t p = 0; p < delays.size(); ++p) points[p].fall_delay = points[p].rise_delay = delays[p];
     return points;
 }
 
@@ -284,38 +285,88 @@ std::vector<Point> falling(const std::vector<double>& delays) {
 
 // A state that is the slowest at one corner of the grid only is run as well, whichever state comes first.
 BOOST_AUTO_TEST_CASE(every_state_slowest_at_a_corner_is_kept) {
-    const auto one = falling({2e-10, 2e-10, 2e-10, 2e-10});
-    const auto other = falling({1e-10, 1e-10, 2.1e-10, 1e-10});
-    BOOST_TEST((slowest_states({one, other}, false) == std::set<std::size_t>{0, 1}));
-    BOOST_TEST((slowest_states({other, one}, false) == std::set<std::size_t>{0, 1}));
-    BOOST_TEST((slowest_states({one, falling({1e-10, 1e-10, 1.9e-10, 1e-10})}, false) == std::set<std::size_t>{0}));
-    BOOST_TEST((slowest_states({falling({1e-10, 1e-10, 1.9e-10, 1e-10}), one}, false) == std::set<std::size_t>{1}));
-    // Equal rise delays everywhere: the first state alone
-    BOOST_TEST((slowest_states({one, other}, true) == std::set<std::size_t>{0}));
+    const auto one = screened({2e-10, 2e-10, 2e-10, 2e-10});
+    const auto other = screened({1e-10, 1e-10, 2.1e-10, 1e-10});
+    BOOST_TEST((slowest_states({one, other}) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({other, one}) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({one, screened({1e-10, 1e-10, 1.9e-10, 1e-10})}) == std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({screened({1e-10, 1e-10, 1.9e-10, 1e-10}), one}) == std::set<std::size_t>{1}));
+    // Equal figures everywhere: the first state alone
+    BOOST_TEST((slowest_states({one, one}) == std::set<std::size_t>{0}));
 }
 
 // A state that is the slowest at a corner by less than 1 % or 1 ps, whichever is larger, is covered
 // by a state kept already; just past either margin it is run as well, whichever state comes first.
 BOOST_AUTO_TEST_CASE(a_state_within_the_margin_is_not_run) {
-    const auto slow = falling({300e-12, 300e-12, 300e-12, 300e-12});
-    const auto just_inside = falling({100e-12, 100e-12, 302.9e-12, 100e-12});
-    const auto just_past = falling({100e-12, 100e-12, 303.1e-12, 100e-12});
-    BOOST_TEST((slowest_states({slow, just_inside}, false) == std::set<std::size_t>{0}));
-    BOOST_TEST((slowest_states({just_inside, slow}, false) == std::set<std::size_t>{1}));
-    BOOST_TEST((slowest_states({slow, just_past}, false) == std::set<std::size_t>{0, 1}));
-    BOOST_TEST((slowest_states({just_past, slow}, false) == std::set<std::size_t>{0, 1}));
+    const auto slow = screened({300e-12, 300e-12, 300e-12, 300e-12});
+    const auto just_inside = screened({100e-12, 100e-12, 302.9e-12, 100e-12});
+    const auto just_past = screened({100e-12, 100e-12, 303.1e-12, 100e-12});
+    BOOST_TEST((slowest_states({slow, just_inside}) == std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({just_inside, slow}) == std::set<std::size_t>{1}));
+    BOOST_TEST((slowest_states({slow, just_past}) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({just_past, slow}) == std::set<std::size_t>{0, 1}));
     // Below 100 ps the 1 ps margin is the larger one.
-    const auto short_slow = falling({50e-12, 50e-12, 50e-12, 50e-12});
-    BOOST_TEST((slowest_states({short_slow, falling({10e-12, 10e-12, 50.9e-12, 10e-12})}, false) ==
-                std::set<std::size_t>{0}));
-    BOOST_TEST((slowest_states({short_slow, falling({10e-12, 10e-12, 51.1e-12, 10e-12})}, false) ==
+    const auto short_slow = screened({50e-12, 50e-12, 50e-12, 50e-12});
+    BOOST_TEST((slowest_states({short_slow, screened({10e-12, 10e-12, 50.9e-12, 10e-12})}) == std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({short_slow, screened({10e-12, 10e-12, 51.1e-12, 10e-12})}) ==
                 std::set<std::size_t>{0, 1}));
 }
 
+// A state whose transition is the greatest at a corner, by more than the margin, is run as well
+// although its delay is not the greatest, whichever state comes first, on either edge.
+BOOST_AUTO_TEST_CASE(a_state_with_the_greatest_transition_is_kept) {
+    auto slow = screened({300e-12, 300e-12, 300e-12, 300e-12});
+    auto long_edge = screened({200e-12, 200e-12, 200e-12, 200e-12});
+    for (auto* points : {&slow, &long_edge})
+        for (auto& point : *points) point.fall_transition = point.rise_transition = 400e-12;
+    long_edge[1].fall_transition = 404.1e-12;
+    BOOST_TEST((slowest_states({slow, long_edge}) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({long_edge, slow}) == std::set<std::size_t>{0, 1}));
+    long_edge[1].fall_transition = 400e-12;
+    long_edge[2].rise_transition = 404.1e-12;
+    BOOST_TEST((slowest_states({slow, long_edge}) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({long_edge, slow}) == std::set<std::size_t>{0, 1}));
+    // Within 1 % of the kept state's transition: not run
+    long_edge[2].rise_transition = 403.9e-12;
+    BOOST_TEST((slowest_states({slow, long_edge}) == std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({long_edge, slow}) == std::set<std::size_t>{1}));
+}
+
+// A state kept for the greatest delay of one edge covers the other edge wherever it comes within
+// the margin there, whichever edge it was kept for.
+BOOST_AUTO_TEST_CASE(a_state_kept_for_one_edge_covers_the_other) {
+    auto rising = screened({300e-12, 300e-12, 300e-12, 300e-12});
+    auto other = screened({300e-12, 300e-12, 300e-12, 300e-12});
+    for (auto& point : rising) point.rise_delay = 500e-12;
+    other[3].fall_delay = 302.9e-12;
+    BOOST_TEST((slowest_states({rising, other}) == std::set<std::size_t>{0}));
+    BOOST_TEST((slowest_states({other, rising}) == std::set<std::size_t>{1}));
+    other[3].fall_delay = 303.1e-12;
+    BOOST_TEST((slowest_states({rising, other}) == std::set<std::size_t>{0, 1}));
+    BOOST_TEST((slowest_states({other, rising}) == std::set<std::size_t>{0, 1}));
+    // The same with the edges swapped
+    for (auto* points : {&rising, &other})
+        for (auto& point : *points) std::swap(point.rise_delay, point.fall_delay);
+    BOOST_TEST((slowest_states({rising, other}) == std::set<std::size_t>{0, 1}));
+    other[3].rise_delay = 302.9e-12;
+    BOOST_TEST((slowest_states({other, rising}) == std::set<std::size_t>{1}));
+}
+
+// One state near the greatest at both points is enough, where taking the greatest at each point
+// would run two.
+BOOST_AUTO_TEST_CASE(the_fewest_states_are_kept) {
+    const auto first = screened({300e-12, 100e-12});
+    const auto middle = screened({299e-12, 299e-12});
+    const auto last = screened({100e-12, 300e-12});
+    BOOST_TEST((slowest_states({first, middle, last}) == std::set<std::size_t>{1}));
+    BOOST_TEST((slowest_states({last, middle, first}) == std::set<std::size_t>{1}));
+    BOOST_TEST((slowest_states({first, screened({296e-12, 296e-12}), last}) == std::set<std::size_t>{0, 2}));
+}
+
 BOOST_AUTO_TEST_CASE(screening_with_missing_points_is_refused) {
-    BOOST_CHECK_THROW(slowest_states({}, true), CharacteriseError);
-    BOOST_CHECK_THROW(slowest_states({{}, {}}, true), CharacteriseError);
-    BOOST_CHECK_THROW(slowest_states({falling({1e-10, 1e-10}), falling({1e-10})}, true), CharacteriseError);
+    BOOST_CHECK_THROW(slowest_states({}), CharacteriseError);
+    BOOST_CHECK_THROW(slowest_states({{}, {}}), CharacteriseError);
+    BOOST_CHECK_THROW(slowest_states({screened({1e-10, 1e-10}), screened({1e-10})}), CharacteriseError);
 }
 
 // CONFIGURATION

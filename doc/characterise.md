@@ -7,8 +7,8 @@
 - Netlists are those of `signoff extract signoff/ag.toml CELL` (build/extracted/CELL.spice), with the kit's `cornerMOSlv.lib` section of the corner's process, its temperature and VDD.
 - The header follows the kit's Liberty: units, 50 % delay thresholds, 20 to 80 % slews, and the corner's nominal voltage, temperature and operating conditions. The 7 × 7 templates take the kit's slew index and its load index times the cell's drive.
 - Each arc is an output and an input with every state of the other inputs in which the output follows it, unate as the function says. The input is a straight ramp whose 0 to 100 % time is the slew over 0.6. It rises, then falls, so one run gives both output edges.
-- An arc with more than one side state has each state screened at the four corners of the grid, in one run at the least slew and one at the greatest, each with the least and the greatest load on two copies. For each output direction, the slowest state at each of those points is run over the grid, unless a state kept already comes within 1 % or 1 ps of it there (whichever is larger), one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter. Each entry takes the greatest delay of those states at its own slew and load, with that state's energy, and the greatest transition. An entry can therefore lie up to 1 % or 1 ps below the slowest state at a corner of the grid, and a state that is the slowest only inside the grid is not run. Timing groups have no `when`, because signoff then compares with the slowest side state. Each table therefore holds the slowest side state and overstates the faster ones, so min-delay (hold) analysis with these files is optimistic.
-- Pin capacitance is the charge into the pin over the swing, at the middle slew and load. The edge's window covers 98 % of a rising swing and 99 % of a falling one, so the charge is scaled to the whole swing. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
+- An arc with more than one side state has each state screened at the four corners of the grid, in one run at the least slew and one at the greatest, each with the least and the greatest load on two copies. The states run over the grid are the fewest that include, at each of those points and for the delay and the transition of both output edges, one within 1 % or 1 ps (whichever is larger) of the greatest. A grid run is one run per slew with the seven loads on seven copies of the cell, each with its own supplies and input ammeter, and gives both edges. Each entry takes the greatest delay of those states at its own slew and load, with that state's energy, and the greatest transition, which may come from another state. An entry can therefore lie up to 1 % or 1 ps below the slowest state at a corner of the grid, and a state that is the slowest only inside the grid is not run. Timing groups have no `when`, because signoff then compares with the slowest side state. Each table therefore holds the slowest side state and overstates the faster ones, so min-delay (hold) analysis with these files is optimistic.
+- Pin capacitance is the charge into the pin over the swing, at the middle slew and load, the greatest over the states run. The edge's window covers 98 % of a rising swing and 99 % of a falling one, so the charge is scaled to the whole swing. Leakage is VDD times the drawn current in every input state, and the cell leakage is their mean. Internal power is the energy drawn from VDD in each output edge's window, less the leakage and, for the rise, the load's CV². Each window's leakage is the current on the last sample where the input lies on its rail.
 - The time step follows ngspice's truncation error estimate at a tenth of its default relative tolerance and a hundredth of its charge tolerance (`reltol=1e-4 chgtol=1e-16`, Gear integration), with no step ceiling. The ramp's corners are breakpoints, so the steps are short while the copies switch and long once they have settled, and a long settling window costs little.
 - The charges come from integrators in the deck: each copy's VDD current and input current drive a current-controlled source into 1 pF, so the node reads the charge in pC. ngspice integrates them with the circuit, so they stay exact over long steps. A trapezoid over the sampled currents does not: on ag_nor3_4's arc from C at 1263 ps and 1.2 pF it lost 0.008 pJ of the 1.756 pJ drawn, which is a third of the 0.028 pJ of internal energy left after the load's CV².
 - A missing or garbled netlist, an ngspice error and a measurement that cannot be taken stop the run with the name of the run.
@@ -41,9 +41,23 @@ benches/slice_liberty.py runs as the bench `slice_liberty` of signoff/ag.toml at
 | slow_1p08V_125C | 0.45: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, 1237.2 against 1210.2 ps | GATE_N cell_rise, 18.6 ps, legs 40 and 16 fF, 1290.9 against 1299.4 ps | 60 and 24 fF |
 | fast_1p32V_m40C | 0.55: GATE_P cell_fall, 18.6 ps, legs 40 and 16 fF, 496.2 against 483.0 ps | GATE_P fall_transition, 2507.4 ps, legs 40 and 16 fF, 206.3 against 209.8 ps | 60 and 24 fF |
 
-The worst entries are the pull-up turn-on at the nominal legs, where the table holds GATE_N at 24 fF and is slow by 13 to 27 ps. The slow corner's most optimistic entry is 8.5 ps (0.7 %) below ngspice, although both states of BIT_CAL_P were run over the grid there. Its cause was not looked into.
+The worst entries are the pull-up turn-on at the nominal legs, where the table holds GATE_N at 24 fF and is slow by 13 to 27 ps. The slow corner's most optimistic entry is 8.5 ps (0.7 %) below ngspice, and the slice_enable bench below finds the slow delays 0.4 to 0.6 % low as well. The cause was not looked into.
 
 `signoff run signoff/ag.toml --only liberty,arcs,logic,rebuilt` on the Liberty in lib/ passed liberty 92, arcs 378, logic 37 and rebuilt 17 items, and `signoff run signoff/dls.toml --only liberty,arcs,logic` passed liberty 28, arcs 128 and logic 13. The slice's arcs items pass on `signoff`'s own circuit, the checked table's load on both outputs (at slow, DATA_IN to GATE_P falling at 60 fF: table 1348 ps, ngspice 1267 to 1541 ps over the side states). They judge a circuit other than the one characterised.
+
+### The enable arc in both calibration states
+
+GATE_N follows GLOBAL_EN in two side states, BIT_CAL_P low and high. The high state has the longer delay and the low state the longer fall transition, so the two figures of one entry come from different states. benches/slice_enable.py runs as the bench `slice_enable` of signoff/ag.toml at every corner. It holds DATA_IN and ODT_EN low and BIT_CAL_N high, drives GLOBAL_EN at 329.4 ps (an index point inside the screened corners) and puts 60 fF on GATE_P and 0.247, 16 and 24 fF on GATE_N. ngspice runs both states, and OpenSTA's reading of both files is compared with the greatest delay and the greatest transition. Row `slice_enable_error` bounds the worst error over the allowance of 5 % or 2 ps. tests/checks/test_slice_enable.py tests the bench.
+
+`signoff sim signoff/ag.toml slice_enable --corner CORNER --samples 0` on the Liberty in lib/ gave:
+
+| corner | worst entry, over its allowance | GATE_N fall_transition at 16 fF (BIT_CAL_P low) | GATE_N cell_fall at 16 fF (BIT_CAL_P high) |
+|---|---|---|---|
+| typ_1p20V_25C | 0.04: fall_transition at 0.247 fF, table 388.8 ps, ngspice 389.5 ps | 451.9 against 452.2 ps | 674.8 against 675.5 ps |
+| slow_1p08V_125C | 0.11: cell_fall at 24 fF, 1122.9 against 1129.1 ps | 741.4 against 740.7 ps | 1050.2 against 1054.9 ps |
+| fast_1p32V_m40C | 0.03: fall_transition at 0.247 fF, 266.3 against 266.7 ps | 309.9 against 310.2 ps | 467.7 against 468.2 ps |
+
+At slow the delays lie 0.4 to 0.6 % below ngspice, as in the slice_liberty bench above (cause not looked into).
 
 ## Side states of the split cells
 
@@ -51,7 +65,7 @@ benches/side_states.py runs as the benches `side_states_a21oi` and `side_states_
 
 ## Counts and time
 
-For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4, two runs each), 98 grid runs and 4 leakage runs. The B1 arcs run two states each over the grid, the other arcs one. The slice adds 80 screening runs (40 side states), one leakage run of 32 copies, and 91, 91 and 98 grid runs at typ, slow and fast, 13 or 14 of its arc and state pairs at seven slews. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner. With no step ceiling the settled part of a window costs a few steps, so the window stays that long. A run whose measurement fails runs again with the settling time doubled, at most twice. The leakage runs start first and the grid runs of the largest netlists next, so that the pool of runs ends on short ones.
+For the four logic cells each corner takes 12 screening runs (six side states of the B1 arcs of ag_a21oi_4 and ag_o21ai_4, two runs each), 98 grid runs and 4 leakage runs. The B1 arcs run two states each over the grid, the other arcs one. The slice adds 80 screening runs (40 side states), one leakage run of 32 copies, and 105, 98 and 119 grid runs at typ, slow and fast, 15, 14 and 17 of its arc and state pairs at seven slews. Each output edge may take 1 ns plus 16 ns per greatest kit load and drive to settle, which nor3's three-high pull-up needs at the slow corner. With no step ceiling the settled part of a window costs a few steps, so the window stays that long. A run whose measurement fails runs again with the settling time doubled, at most twice. The leakage runs start first and the grid runs of the largest netlists next, so that the pool of runs ends on short ones.
 
 | run | simulations | wall time |
 |---|---|---|
@@ -60,6 +74,8 @@ For the four logic cells each corner takes 12 screening runs (six side states of
 | the same run, slow_1p08V_125C and fast_1p32V_m40C | 272 (13 run again) and 265 | 818 s and 675 s, 2209 s (37 min) for the three corners |
 | with the slice's total-load index: `taskset -c 0-5 make characterise JOBS=6`, typ, slow and fast | 272 (2 run again), 272 (17 run again) and 258 | 369 s, 362 s and 310 s, 1044 s for the three corners on six cores |
 | with the slowest state at each corner of the grid, within 1 % or 1 ps: `taskset -c 2-7 make characterise JOBS=6`, typ, slow and fast, beside a clean-clone CI run on the other two cores | 286, 286 (11 run again) and 293 | 342 s, 311 s and 413 s, 1068 s for the three corners on six cores |
+| the same version (15f9a0c) run again in a clone, `taskset -c 2-7 make characterise JOBS=6`, short benches on the other two cores | 286, 286 (11 run again) and 293 | 405 s, 357 s and 393 s, 1155 s for the three corners, 6811 s of CPU |
+| with the fewest states near the greatest delay and transition of both edges: the same command on this version, the other two cores idle | 300, 293 (11 run again) and 314 | 413 s, 391 s and 436 s, 1240 s for the three corners, 7324 s of CPU |
 
 A grid run of the logic cells now takes 3 to 5 s, against about 13 s with the 5 ps ceiling. The slice gains less. One of its grid runs evaluates seven slices of 94 transistors each, and at the accuracy below ngspice still needs 400 to 600 time points with about three iterations each, at about 10 ms per iteration, nearly all of it in the PSP model. Its grid runs take about three quarters of each corner. So the five cells stay above the 10 minutes on two cores that the CI budget allows, and brief:study:characterise gives the time and the means left.
 
@@ -114,7 +130,9 @@ The command prints one line per kind with the number of entries compared and the
 | `test_compare_liberty`: an entry just past and just inside 1 % for each kind and 0.5 ps for a delay, the largest of two differences of either sign with either one first in the file, a table, value, arc, pin and cell missing from either file, different indices and units, garbled and missing files | pass |
 | `aglo compare-liberty lib/ag_typ_1p20V_25C.lib lib/ag_typ_1p20V_25C.lib` (ctest `aglo_compare_liberty_same_file`) | LIBERTY MATCH, with a largest difference of 0 for every kind (980 entries of each of the six table kinds, 51 capacitance and 69 leakage values) |
 | tests/checks/test_fixture.py: no fixture in signoff/ag.toml, signoff/dls.toml and signoff/slice_schematic.toml, with must-fail configurations (a fixture in [[cell]], an empty one, one in [library]) and missing and garbled files | pass |
-| `test_characterise`: a state that is the slowest at one corner of the grid only is kept with either state first, one within 1 % or 1 ps of a kept state there is not run and one just past either margin is, in both orders, equal delays keep the first state, missing and unequal screened points are refused | pass |
+| `test_characterise`: a state that is the slowest at one corner of the grid only is kept with either state first, one within 1 % or 1 ps of a kept state there is not run and one just past either margin is, in both orders, equal figures keep the first state, missing and unequal screened points are refused | pass |
+| `test_characterise`: a state whose rise or fall transition is the greatest by just past 1 % is kept although its delay is not, in both orders, and one just inside is not; a state kept for one edge's delay covers the other edge within the margin, with either edge and either state first; one state near the greatest at two points is kept rather than the two greatest | pass |
+| tests/checks/test_slice_enable.py: each copy tied to its state and loads, GATE_N measured as following GLOBAL_EN, the greatest delay and transition kept from different states in either order, an output that has not settled, missing and garbled measures and OpenSTA reports, the worst entry first with either edge worse, both committed typical files read through OpenSTA, a run outside signoff and a missing Liberty | pass |
 | tests/checks/test_side_states.py: the states in which Y follows B1, each copy tied to its state and load, the greatest delay and transition kept with either state first, an output that has not settled, a missing measure, missing and garbled OpenSTA reports, the worst entry first with either edge worse, the committed typical Liberty read through OpenSTA, a run outside signoff and a missing Liberty | pass |
 | tests/checks/test_slice_liberty.py: the allowance just inside and just past 5 % and 2 ps, the greatest delay and transition kept with either side state first, the worst entry first with either output worse, missing, repeated, failed and non-finite measures, an output that has not settled, missing arcs and limits in OpenSTA's report, a report naming the wrong pin, the committed typical Liberty read through OpenSTA, a run outside signoff and a missing Liberty | pass |
 
