@@ -420,7 +420,11 @@ std::set<std::size_t> slowest_states(const std::vector<std::vector<Point>>& poin
     for (const Figure figure : {&Point::rise_delay, &Point::fall_delay, &Point::rise_transition, &Point::fall_transition})
         for (std::size_t p = 0; p < count; ++p) {
             double greatest = points[0][p].*figure;
-            for (std::size_t state = 1; state < states; ++state) greatest = std::max(greatest, points[state][p].*figure);
+            for (std::size_t state = 0; state < states; ++state) {
+                if (!std::isfinite(points[state][p].*figure))
+                    throw CharacteriseError("side state " + std::to_string(state) + " has a screened figure that is not a number");
+                greatest = std::max(greatest, points[state][p].*figure);
+            }
             const double margin = std::max(screening_relative * greatest, screening_absolute);
             std::vector<bool> row(states);
             for (std::size_t state = 0; state < states; ++state) row[state] = points[state][p].*figure >= greatest - margin;
@@ -570,7 +574,7 @@ std::vector<CellTables> characterise(const std::vector<Cell>& cells, const Corne
 
     run_all(tasks, setup.jobs);
 
-    // The states run over the grid: each one with the greatest delay or transition at a corner of the grid
+    // The states run over the grid: the fewest near the greatest figures at the corners of the grid
     for (std::size_t c = 0; c < results.size(); ++c)
         for (std::size_t a = 0; a < results[c].arcs.size(); ++a) {
             auto& tables = results[c].arcs[a];

@@ -367,6 +367,9 @@ BOOST_AUTO_TEST_CASE(screening_with_missing_points_is_refused) {
     BOOST_CHECK_THROW(slowest_states({}), CharacteriseError);
     BOOST_CHECK_THROW(slowest_states({{}, {}}), CharacteriseError);
     BOOST_CHECK_THROW(slowest_states({screened({1e-10, 1e-10}), screened({1e-10})}), CharacteriseError);
+    auto garbled = screened({1e-10, 1e-10});
+    garbled[1].fall_transition = std::nan("");
+    BOOST_CHECK_THROW(slowest_states({screened({1e-10, 1e-10}), garbled}), CharacteriseError);
 }
 
 // CONFIGURATION

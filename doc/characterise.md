@@ -130,7 +130,7 @@ The command prints one line per kind with the number of entries compared and the
 | `test_compare_liberty`: an entry just past and just inside 1 % for each kind and 0.5 ps for a delay, the largest of two differences of either sign with either one first in the file, a table, value, arc, pin and cell missing from either file, different indices and units, garbled and missing files | pass |
 | `aglo compare-liberty lib/ag_typ_1p20V_25C.lib lib/ag_typ_1p20V_25C.lib` (ctest `aglo_compare_liberty_same_file`) | LIBERTY MATCH, with a largest difference of 0 for every kind (980 entries of each of the six table kinds, 51 capacitance and 69 leakage values) |
 | tests/checks/test_fixture.py: no fixture in signoff/ag.toml, signoff/dls.toml and signoff/slice_schematic.toml, with must-fail configurations (a fixture in [[cell]], an empty one, one in [library]) and missing and garbled files | pass |
-| `test_characterise`: a state that is the slowest at one corner of the grid only is kept with either state first, one within 1 % or 1 ps of a kept state there is not run and one just past either margin is, in both orders, equal figures keep the first state, missing and unequal screened points are refused | pass |
+| `test_characterise`: a state that is the slowest at one corner of the grid only is kept with either state first, one within 1 % or 1 ps of a kept state there is not run and one just past either margin is, in both orders, equal figures keep the first state, missing and unequal screened points and a figure that is not a number are refused | pass |
 | `test_characterise`: a state whose rise or fall transition is the greatest by just past 1 % is kept although its delay is not, in both orders, and one just inside is not; a state kept for one edge's delay covers the other edge within the margin, with either edge and either state first; one state near the greatest at two points is kept rather than the two greatest | pass |
 | tests/checks/test_slice_enable.py: each copy tied to its state and loads, GATE_N measured as following GLOBAL_EN, the greatest delay and transition kept from different states in either order, an output that has not settled, missing and garbled measures and OpenSTA reports, the worst entry first with either edge worse, both committed typical files read through OpenSTA, a run outside signoff and a missing Liberty | pass |
 | tests/checks/test_side_states.py: the states in which Y follows B1, each copy tied to its state and load, the greatest delay and transition kept with either state first, an output that has not settled, a missing measure, missing and garbled OpenSTA reports, the worst entry first with either edge worse, the committed typical Liberty read through OpenSTA, a run outside signoff and a missing Liberty | pass |
