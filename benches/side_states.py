@@ -2,10 +2,9 @@ import argparse
 import itertools
 import re
 import sys
-from pathlib import Path
 
-from slice_liberty import (BenchError, edge_measures, excess, number, parse_measures, run_ngspice, run_sta,
-                           signoff_environment)
+from slice_liberty import (BenchError, bench_setup, edge_measures, excess, number, parse_measures, print_entries,
+                           run_ngspice, run_sta, worst_first)
 
 # The arcs whose output follows the input in more than one state of the other inputs
 ARCS = {
@@ -171,10 +170,7 @@ def compare(cell, simulations, tables):
                 entries.append((ratio, f"{cell} {output} from {pin} {name}, slew {slew_ps:g} ps, {load:g} fF: table "
                                        f"{table:.1f} ps, ngspice {value:.1f} ps (slowest state {states}), "
                                        f"{ratio:.2f} of the allowance"))
-    if not entries:
-        raise BenchError("nothing to compare")
-    entries.sort(key=lambda entry: (-entry[0], entry[1]))
-    return entries
+    return worst_first(entries)
 
 
 def main(argv=None):
@@ -182,16 +178,8 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, choices=sorted(ARCS))
     parser.add_argument("--lib", required=True, help="the corner's Liberty, {corner} for SIGNOFF_CORNER")
     args = parser.parse_args(argv)
-    environment = signoff_environment()
-    vdd = float(environment["VDD"])
-    folder = Path(environment["DIR"])
-    liberty = Path(args.lib.format(corner=environment["CORNER"])).resolve()
-    if not liberty.is_file():
-        raise BenchError(f"{liberty} is missing")
-    try:
-        ports = subckt_ports(Path(environment["NETLIST"]).read_text(), args.cell)
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist: {error}")
+    environment, vdd, folder, (liberty,), netlist_text = bench_setup([args.lib])
+    ports = subckt_ports(netlist_text, args.cell)
 
     (folder / "side_states.v").write_text(sta_netlist(args.cell))
     tables = parse_sta(run_sta(folder, "side_states", sta_script(args.cell, liberty, folder / "side_states.v"), liberty),
@@ -204,10 +192,7 @@ def main(argv=None):
         log = run_ngspice(folder, text, run)
         simulations[slew_ps] = simulated(args.cell, parse_measures(log, measure_names(args.cell), run), vdd)
 
-    entries = compare(args.cell, simulations, tables)
-    for _, text in entries:
-        print(text)
-    print(f"worst_error_ratio = {entries[0][0]:.4f}")
+    print_entries(compare(args.cell, simulations, tables))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,8 @@
 import argparse
 import sys
-from pathlib import Path
 
-from slice_liberty import (CELL, BenchError, edge_measures, excess, number, parse_measures, run_ngspice, run_sta,
-                           signoff_environment, subckt_ports)
+from slice_liberty import (CELL, BenchError, bench_setup, edge_measures, excess, number, parse_measures,
+                           print_entries, run_ngspice, run_sta, subckt_ports, worst_first)
 
 # GATE_N follows GLOBAL_EN with DATA_IN and ODT_EN low and BIT_CAL_N high, in either state of BIT_CAL_P.
 PIN, OUTPUT = "GLOBAL_EN", "GATE_N"
@@ -130,10 +129,7 @@ def compare(measured, tables, label=""):
             entries.append((ratio, f"{label}{OUTPUT} from {PIN} {name}, slew {SLEW_PS:g} ps, GATE_P {GATE_P_FF:g} fF, "
                                    f"GATE_N {load:g} fF: table {table:.1f} ps, ngspice {value:.1f} ps "
                                    f"(greatest with BIT_CAL_P={state}), {ratio:.2f} of the allowance"))
-    if not entries:
-        raise BenchError("nothing to compare")
-    entries.sort(key=lambda entry: (-entry[0], entry[1]))
-    return entries
+    return worst_first(entries)
 
 
 def main(argv=None):
@@ -142,17 +138,8 @@ def main(argv=None):
     parser.add_argument("--lib", required=True, action="append",
                         help="a Liberty file of the corner, {corner} for SIGNOFF_CORNER; may be repeated")
     args = parser.parse_args(argv)
-    environment = signoff_environment()
-    vdd = float(environment["VDD"])
-    folder = Path(environment["DIR"])
-    libraries = [Path(pattern.format(corner=environment["CORNER"])).resolve() for pattern in args.lib]
-    for liberty in libraries:
-        if not liberty.is_file():
-            raise BenchError(f"{liberty} is missing")
-    try:
-        ports = subckt_ports(Path(environment["NETLIST"]).read_text())
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist: {error}")
+    environment, vdd, folder, libraries, netlist_text = bench_setup(args.lib)
+    ports = subckt_ports(netlist_text)
 
     (folder / "slice_enable.v").write_text(STA_NETLIST)
     read = {liberty.name: parse_sta(run_sta(folder, liberty.stem, sta_script(liberty, folder / "slice_enable.v"),
@@ -164,10 +151,7 @@ def main(argv=None):
     entries = []
     for name, tables in read.items():
         entries += compare(measured, tables, f"{name}: ")
-    entries.sort(key=lambda entry: (-entry[0], entry[1]))
-    for _, text in entries:
-        print(text)
-    print(f"worst_error_ratio = {entries[0][0]:.4f}")
+    print_entries(worst_first(entries))
 
 
 if __name__ == "__main__":

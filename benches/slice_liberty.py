@@ -116,6 +116,21 @@ def signoff_environment():
         raise BenchError(f"{error.args[0]} is not set; signoff runs this bench") from None
 
 
+def bench_setup(patterns):
+    """signoff's environment, vdd, the run folder, the corner's Liberty files, each of which must
+    exist, and the netlist's text."""
+    environment = signoff_environment()
+    libraries = [Path(pattern.format(corner=environment["CORNER"])).resolve() for pattern in patterns]
+    for liberty in libraries:
+        if not liberty.is_file():
+            raise BenchError(f"{liberty} is missing")
+    try:
+        netlist_text = Path(environment["NETLIST"]).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}")
+    return environment, float(environment["VDD"]), Path(environment["DIR"]), libraries, netlist_text
+
+
 def run_sta(folder, stem, script_text, liberty):
     """OpenSTA's output for a script, which must run without an error or a warning."""
     script = folder / f"{stem}.tcl"
@@ -291,6 +306,18 @@ def excess(table_ps, simulated_ps):
     return abs(table_ps - simulated_ps) / max(RELATIVE * abs(simulated_ps), ABSOLUTE_PS)
 
 
+def worst_first(entries):
+    if not entries:
+        raise BenchError("nothing to compare")
+    return sorted(entries, key=lambda entry: (-entry[0], entry[1]))
+
+
+def print_entries(entries):
+    for _, text in entries:
+        print(text)
+    print(f"worst_error_ratio = {entries[0][0]:.4f}")
+
+
 def compare(simulations, tables, label=""):
     """Every entry as (ratio, text), worst first; simulations: slew_ps -> simulated()."""
     entries = []
@@ -303,10 +330,7 @@ def compare(simulations, tables, label=""):
                 entries.append((ratio, f"{label}{output} from DATA_IN {name}, slew {slew_ps:g} ps, legs {loads[0]:g} "
                                        f"and {loads[1]:g} fF: table {table:.1f} ps, ngspice {value:.1f} ps, "
                                        f"{ratio:.2f} of the allowance"))
-    if not entries:
-        raise BenchError("nothing to compare")
-    entries.sort(key=lambda entry: (-entry[0], entry[1]))
-    return entries
+    return worst_first(entries)
 
 
 def table_cases():
@@ -319,17 +343,7 @@ def main(argv=None):
     parser.add_argument("--lib", required=True, action="append",
                         help="a Liberty file of the corner, {corner} for SIGNOFF_CORNER; may be repeated")
     args = parser.parse_args(argv)
-    environment = signoff_environment()
-    vdd = float(environment["VDD"])
-    folder = Path(environment["DIR"])
-    libraries = [Path(pattern.format(corner=environment["CORNER"])).resolve() for pattern in args.lib]
-    for liberty in libraries:
-        if not liberty.is_file():
-            raise BenchError(f"{liberty} is missing")
-    try:
-        netlist_text = Path(environment["NETLIST"]).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read the netlist: {error}")
+    environment, vdd, folder, libraries, netlist_text = bench_setup(args.lib)
     ports = subckt_ports(netlist_text)
 
     cases = table_cases()
@@ -352,10 +366,7 @@ def main(argv=None):
         entries += compare(simulations, tables, f"{name}: ")
         for output in OUTPUTS:
             print(f"{output.lower()}_max_capacitance_ff = {limits[output]:.3f}")
-    entries.sort(key=lambda entry: (-entry[0], entry[1]))
-    for _, text in entries:
-        print(text)
-    print(f"worst_error_ratio = {entries[0][0]:.4f}")
+    print_entries(worst_first(entries))
 
 
 if __name__ == "__main__":
