@@ -20,7 +20,7 @@ ag_pdslice_2's outputs are coupled by the interlock. GATE_P's fall waits for GAT
 - Each table is indexed, as Liberty defines it, by the total capacitance on its own pin. The index runs in the kit's proportions up to the nominal leg load (`nominal_load_ff` in cells/ag_pdslice_2.json), which is its middle point, and then in three equal steps to the greatest leg load (`max_load_ff`). max_capacitance is the greatest load, which the replica wait is sized to cover (AGLO architecture, Pre-driver slice). The Verilog specify delays, taken at the middle load, therefore lie at the nominal leg load.
 - During each arc the other output carries its greatest load, so each table holds the slowest case over the leg loads that the slice covers. The header of each Liberty file states this.
 - Internal power leaves out the charging energy of the capacitors outside the cell: the index load's CV² on the output's rise, and the charge into the held load when the other output rises in the same window, because a timing tool counts that energy on the other net.
-- The side states come from the functions alone, so an arc to GATE_P takes both values of BIT_CAL_N, and one to GATE_N both values of BIT_CAL_P. Each arc has 2, 6 or 10 side states, 40 in all, each screened at two grid points.
+- The side states come from the functions alone, so an arc to GATE_P takes both values of BIT_CAL_N, and one to GATE_N both values of BIT_CAL_P. Each arc has 2, 6 or 10 side states, 40 in all, each screened in two runs at the four corners of the grid.
 
 | output | nominal leg load | greatest leg load (max_capacitance) | load index | held during the other output's arcs |
 |---|---|---|---|---|
@@ -56,8 +56,6 @@ GATE_N follows GLOBAL_EN in two side states, BIT_CAL_P low and high. The high st
 | typ_1p20V_25C | 0.04: fall_transition at 0.247 fF, table 388.8 ps, ngspice 389.5 ps | 451.9 against 452.2 ps | 674.8 against 675.5 ps |
 | slow_1p08V_125C | 0.11: cell_fall at 24 fF, 1122.9 against 1129.1 ps | 741.4 against 740.7 ps | 1050.2 against 1054.9 ps |
 | fast_1p32V_m40C | 0.03: fall_transition at 0.247 fF, 266.3 against 266.7 ps | 309.9 against 310.2 ps | 467.7 against 468.2 ps |
-
-At slow the delays lie 0.4 to 0.6 % below ngspice, as in the slice_liberty bench above (cause not looked into).
 
 ## Side states of the split cells
 
